@@ -1,0 +1,42 @@
+# hortrack build, main job and tests
+
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := hortrack_bias hortrack_clock hortrack_input_buffer hortrack_sampler \
+         hortrack_steering hortrack_output_buffer hortrack_trim
+NETLISTS := $(CELLS:%=build/%.spice)
+
+.PHONY: all netlists run test clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem wants a settings folder in HOME, which CI leaves empty
+build/%.spice: xschem/%.sch | build
+	@mkdir -p $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build \
+	    --tcl 'set undo_type memory; set top_is_subckt 1' $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+build:
+	mkdir -p build
+
+clean:
+	rm -rf build
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# main job: the channel at the typical corner
+run: netlists
+	signoff sim signoff/hortrack.toml channel --corner typical
+
+# measurement tests, then every sign-off configuration, then what stays open
+test: netlists
+	@mkdir -p build/tests
+	tclsh tests/all.tcl
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+	@echo "Pending (signoff/pending):"
+	@cat signoff/pending

@@ -1,0 +1,43 @@
+* hortrack top cell: differential track-and-hold for the 10-bit SAR ADC
+
+.subckt hortrack vdd vss inp inn outp outn clk en trim5 trim4 trim3 trim2 trim1 trim0
+
+* bias, clock
+xbias vdd vss en pbias nbias clock_high trim_ref hortrack_bias
+xclock vdd vss clk en clock_high track hold mute mute_b hortrack_clock
+
+* input followers
+xinput_p vdd vss inp gate_p pbias mute mute_b hortrack_input_buffer
+xinput_n vdd vss inn gate_n pbias mute mute_b hortrack_input_buffer
+
+* sampler core and its tails
+* pin_p is inp and pin_n is inn here. The replica capacitors cross the halves
+* inside the core alone, so crossing them here as well would flip the feedforward.
+xsampler vdd vss gate_p gate_n hold_p hold_n inp inn diode_p diode_n hortrack_sampler
+xsteering vdd vss pbias track hold en gate_p gate_n hold_p hold_n diode_p diode_n hortrack_steering
+
+* output followers and offset trim
+xoutput_p vdd vss hold_p outp pbias en hortrack_output_buffer
+xoutput_n vdd vss hold_n outn pbias en hortrack_output_buffer
+xtrim vdd vss trim5 trim4 trim3 trim2 trim1 trim0 en trim_ref outp outn hortrack_trim
+
+* estimated wire loads, until the blocks are placed
+cwire_inp inp vss 30f
+cwire_inn inn vss 30f
+cwire_gate_p gate_p vss 40f
+cwire_gate_n gate_n vss 40f
+cwire_hold_p hold_p vss 30f
+cwire_hold_n hold_n vss 30f
+cwire_diode_p diode_p vss 20f
+cwire_diode_n diode_n vss 20f
+cwire_track track vss 60f
+cwire_hold hold vss 60f
+cwire_mute mute vss 40f
+cwire_mute_b mute_b vss 40f
+cwire_pbias pbias vdd 60f
+cwire_clock_high clock_high vss 30f
+cwire_trim_ref trim_ref vdd 20f
+cwire_outp outp vss 40f
+cwire_outn outn vss 40f
+
+.ends hortrack
