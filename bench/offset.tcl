@@ -103,6 +103,13 @@ proc offset::parse {text count} {
     return $values
 }
 
+# Channel gain from the held pair: the input steps from +swing to -swing
+# differential, so the held value moves by twice the swing times the gain
+proc offset::gain {values} {
+    variable swing
+    return [expr {([dict get $values held_plus] - [dict get $values held_minus]) / (2.0 * $swing)}]
+}
+
 # Input-referred offsets (V) at codes, and the gain, at a temperature
 proc offset::measure {codes {temperature {}}} {
     variable runs
@@ -126,7 +133,7 @@ proc offset::measure {codes {temperature {}}} {
     close $channel
 
     set values [parse $text [llength $codes]]
-    set gain [expr {([dict get $values held_plus] - [dict get $values held_minus]) / $swing}]
+    set gain [gain $values]
     if {$gain < 0.2} {
         error "offset: channel gain $gain at $temperature C is no working channel"
     }

@@ -78,6 +78,21 @@ test deck-2 {a code outside the DAC fails} -setup {
     offset::deck {12 64} 27
 } -returnCodes error -result {offset: trim code 64 is not 0 to 63}
 
+test gain-1 {gain from the held pair of a +/-0.2 V differential input} -body {
+    format %.4f [offset::gain {held_plus 0.1752 held_minus -0.1748}]
+} -result 0.8750
+
+test deck-3 {the gain pair steps the input by +/-swing differential} -setup {
+    set env(SIGNOFF_VDD) 3.3
+    set env(SIGNOFF_HEADER) header.spice
+    set env(SIGNOFF_NETLIST) cells.spice
+} -body {
+    set deck [offset::deck {31} 27]
+    regexp -line {^vsource_p source_p 0 pwl\(0 (\S+) \S+ \S+ \S+ (\S+) } $deck -> plus minus
+    regexp -line {^vsource_n source_n 0 pwl\(0 (\S+) \S+ \S+ \S+ (\S+) } $deck -> plus_n minus_n
+    list [format %.3f [expr {$plus - $plus_n}]] [format %.3f [expr {$minus - $minus_n}]] $offset::swing
+} -result {0.200 -0.200 0.2}
+
 test parse-1 {held values from a log} -body {
     offset::parse "held_plus = 1.0e-01\nheld_minus = -9.0e-02\nheld_0 = 2.0e-03\n" 1
 } -result {held_plus 1.0e-01 held_minus -9.0e-02 held_0 2.0e-03}

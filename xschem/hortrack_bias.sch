@@ -506,10 +506,10 @@ model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 2520 1690 0 0 {name=l105 lab=tail_ref}
-C {lab_pin.sym} 2480 1660 0 0 {name=l106 lab=trim_ref}
+C {lab_pin.sym} 2480 1660 0 0 {name=l106 lab=clock_ref}
 C {lab_pin.sym} 2520 1630 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 2520 1660 0 0 {name=l108 lab=vdd}
-T {adds 5 uA of V_SG/R current, a margin that grows at cold and slow corners where the overdrive shrinks} 2550 1600 0 0 0.2 0.2 {}
+T {adds 5 uA of V_SG/R current from its own diode, a margin that grows at cold and slow corners where the overdrive shrinks} 2550 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1920 0 0 {name=MCH4
 W=16
 L=0.5
@@ -681,14 +681,14 @@ C {lab_pin.sym} 1820 2470 0 0 {name=l146 lab=vss}
 C {lab_pin.sym} 1820 2440 0 0 {name=l147 lab=vss}
 T {RTR current diode, long L to keep vdd out} 1850 2380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 2440 0 0 {name=MTR5
-W=2.5
+W=2.42
 L=4
 nf=1
 mult=1
-ad=0.725
-pd=5.58
-as=0.725
-ps=5.58
+ad=0.7018
+pd=5.42
+as=0.7018
+ps=5.42
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -698,7 +698,7 @@ C {lab_pin.sym} 2520 2410 0 0 {name=l148 lab=trim_ref}
 C {lab_pin.sym} 2480 2440 0 0 {name=l149 lab=trim_mirror}
 C {lab_pin.sym} 2520 2470 0 0 {name=l150 lab=vss}
 C {lab_pin.sym} 2520 2440 0 0 {name=l151 lab=vss}
-T {copies the RTR current to the trim_ref diode} 2550 2380 0 0 0.2 0.2 {}
+T {V_SG/R share of trim_ref, about 4.8 uA, falls with temperature} 2550 2380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 2700 0 0 {name=MTR6
 W=1
 L=4
@@ -717,7 +717,7 @@ C {lab_pin.sym} 420 2730 0 0 {name=l152 lab=trim_ref}
 C {lab_pin.sym} 380 2700 0 0 {name=l153 lab=trim_ref}
 C {lab_pin.sym} 420 2670 0 0 {name=l154 lab=vdd}
 C {lab_pin.sym} 420 2700 0 0 {name=l155 lab=vdd}
-T {trim_ref master, 8 DAC units at 0.625 uA} 450 2640 0 0 0.2 0.2 {}
+T {trim_ref master, 8 DAC units at 0.9 uA} 450 2640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 2700 0 0 {name=MTR7
 W=1
 L=0.5
@@ -775,3 +775,79 @@ C {lab_pin.sym} 2480 2700 0 0 {name=l165 lab=en}
 C {lab_pin.sym} 2520 2670 0 0 {name=l166 lab=vdd}
 C {lab_pin.sym} 2520 2700 0 0 {name=l167 lab=vdd}
 T {pulls trim_ref to vdd while disabled} 2550 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 2960 0 0 {name=MTR10
+W=0.6
+L=2
+nf=1
+mult=1
+ad=0.174
+pd=1.78
+as=0.174
+ps=1.78
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 420 2930 0 0 {name=l168 lab=trim_ref}
+C {lab_pin.sym} 380 2960 0 0 {name=l169 lab=nbias}
+C {lab_pin.sym} 420 2990 0 0 {name=l170 lab=vss}
+C {lab_pin.sym} 420 2960 0 0 {name=l171 lab=vss}
+T {constant-gm share of trim_ref, about 2.4 uA from nbias. It rises with temperature, and with 2 parts in 3 of V_SG/R the step per code at the output stays within 1.5% from -40 to 85 C} 450 2900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 2960 0 0 {name=MTR11
+W=2.5
+L=4
+nf=1
+mult=1
+ad=0.725
+pd=5.58
+as=0.725
+ps=5.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 2930 0 0 {name=l172 lab=clock_ref}
+C {lab_pin.sym} 1080 2960 0 0 {name=l173 lab=trim_mirror}
+C {lab_pin.sym} 1120 2990 0 0 {name=l174 lab=vss}
+C {lab_pin.sym} 1120 2960 0 0 {name=l175 lab=vss}
+T {copies the RTR current, 5 uA, to the clock_high diode} 1150 2900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 2960 0 0 {name=MTR12
+W=1
+L=4
+nf=1
+mult=8
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 2990 0 0 {name=l176 lab=clock_ref}
+C {lab_pin.sym} 1780 2960 0 0 {name=l177 lab=clock_ref}
+C {lab_pin.sym} 1820 2930 0 0 {name=l178 lab=vdd}
+C {lab_pin.sym} 1820 2960 0 0 {name=l179 lab=vdd}
+T {V_SG/R diode of the clock_high replica, 8 trim units at 0.625 uA} 1850 2900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2500 2960 0 0 {name=MTR13
+W=1
+L=0.5
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 2520 2990 0 0 {name=l180 lab=clock_ref}
+C {lab_pin.sym} 2480 2960 0 0 {name=l181 lab=en}
+C {lab_pin.sym} 2520 2930 0 0 {name=l182 lab=vdd}
+C {lab_pin.sym} 2520 2960 0 0 {name=l183 lab=vdd}
+T {pulls clock_ref to vdd while disabled} 2550 2900 0 0 0.2 0.2 {}

@@ -19,3 +19,5 @@ Both outputs are now driven from one lightly loaded node through their own pre-d
 | fast_hot | 1.10 ns | 1.18 ns | 0.28 ns |
 
 The hold edge is taken where `hold` crosses half of `clock_high`, and the mute nets where they cross half of vdd.
+
+The clock cell was later rebuilt for a faster sampling edge (see the note on the slow sampling edge), and its mute now comes from a NAND of the track request and a delayed hold request. The table above belongs to the first cell.
