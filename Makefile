@@ -5,7 +5,7 @@ CELLS := hortrack_bias hortrack_clock hortrack_input_buffer hortrack_sampler \
          hortrack_steering hortrack_output_buffer hortrack_trim
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all netlists run test clean
+.PHONY: all netlists run test plots clean
 
 all: netlists
 
@@ -40,3 +40,8 @@ test: netlists
 	done
 	@echo "Pending (signoff/pending):"
 	@cat signoff/pending
+
+# datasheet curves: three benches at the typical corner, then gnuplot
+plots: netlists
+	signoff sim --out build/plots signoff/hortrack.toml track thd settle --corner typical --samples 0
+	gnuplot -e "runs='build/plots/spec'" doc/plots.gp

@@ -6,12 +6,14 @@
 vsupply vdd 0 {vdd}
 venable enable_drive 0 {vdd}
 
-* clk high is track; the falling edge at 50 ns of each period samples
-vclock clock_drive 0 pulse(0 {vdd} 0 0.2n 0.2n 49.8n 100n)
+* clk high is track; the falling edge at 50 ns of each period samples.
+* It starts high, so the operating point after the run is a track point.
+vclock clock_drive 0 pulse({vdd} 0 50n 0.2n 0.2n 49.8n 100n)
 
-* 0.8 Vpp differential at 0.9 V, 1.1 MHz
-vsource_p source_p 0 sin(0.9 0.2 1.1meg 0 0 0)
-vsource_n source_n 0 sin(0.9 -0.2 1.1meg 0 0 0)
+* 0.8 Vpp differential at 0.9 V, 1.1 MHz; the dc values put the p half at
+* its trough for the operating point that checks the tail stack
+vsource_p source_p 0 dc 0.7 sin(0.9 0.2 1.1meg 0 0 0)
+vsource_n source_n 0 dc 1.1 sin(0.9 -0.2 1.1meg 0 0 0)
 
 .tran 0.1n 4.3u 0 0.5n
 
@@ -25,6 +27,16 @@ set wr_vecnames
 option numdgt=10
 run
 wrdata channel.txt v(source_p) v(source_n) v(outp) v(outn) v(clk)
+
+* tail stack margins over Vdsat, p half at its trough, in track
+op
+let tail_margin_v = @m.xdut.xsteering.xmtp1.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xsteering.xmtp1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let track_margin_v = @m.xdut.xsteering.xmstp.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xsteering.xmstp.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let stack_margin_v = tail_margin_v
+if track_margin_v < tail_margin_v
+  let stack_margin_v = track_margin_v
+end
+print tail_margin_v track_margin_v stack_margin_v
 * batch mode would run the netlist's analysis again after this block
 quit
 .endc

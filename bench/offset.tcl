@@ -4,7 +4,7 @@
 namespace eval offset {
     variable period 100e-9
     variable read 75.1e-9
-    variable warm 8
+    variable warm 4
     variable swing 0.2
     variable runs 0
 }
@@ -28,7 +28,8 @@ proc offset::steps {name node levels} {
 }
 
 # Deck text: a gain pair (+swing, -swing) at the first code, then each code
-# with the input shorted, one clock period each
+# with the input shorted, one clock period each. The operating point starts
+# the run settled, and a full-scale step settles within one track phase.
 proc offset::deck {codes temperature} {
     variable period
     variable read
@@ -37,7 +38,7 @@ proc offset::deck {codes temperature} {
 
     set root [pwd]
     set vdd [environment SIGNOFF_VDD]
-    set first [expr {$warm + 5}]
+    set first [expr {$warm + 2}]
     set stop [expr {($first + [llength $codes]) * $period}]
 
     set lines [list "* hortrack offset at trim codes [join $codes {, }]"]
@@ -54,8 +55,8 @@ proc offset::deck {codes temperature} {
     set half [expr {$swing / 2.0}]
     foreach {node sign} {source_p 1 source_n -1} {
         set levels [list [list 0 [expr {0.9 + $sign * $half}]] \
-            [list [expr {($warm + 2) * $period + 1e-9}] [expr {0.9 - $sign * $half}]] \
-            [list [expr {($warm + 4) * $period + 1e-9}] 0.9]]
+            [list [expr {($warm + 1) * $period + 1e-9}] [expr {0.9 - $sign * $half}]] \
+            [list [expr {($warm + 2) * $period + 1e-9}] 0.9]]
         lappend lines [steps v$node $node $levels]
     }
 
@@ -75,8 +76,8 @@ proc offset::deck {codes temperature} {
     }
 
     lappend lines "bheld held 0 v=v(outp)-v(outn)" "" ".tran 0.1n [format %.6g $stop] 0 0.5n"
-    lappend lines ".meas tran held_plus find v(held) at=[format %.6g [expr {($warm + 1) * $period + $read}]]"
-    lappend lines ".meas tran held_minus find v(held) at=[format %.6g [expr {($warm + 3) * $period + $read}]]"
+    lappend lines ".meas tran held_plus find v(held) at=[format %.6g [expr {$warm * $period + $read}]]"
+    lappend lines ".meas tran held_minus find v(held) at=[format %.6g [expr {($warm + 1) * $period + $read}]]"
     set index 0
     foreach code $codes {
         lappend lines ".meas tran held_$index find v(held) at=[format %.6g [expr {($first + $index) * $period + $read}]]"

@@ -36,4 +36,14 @@ bheld held 0 v=v(outp)-v(outn)
 .meas tran acquisition_mv param='max(rise_error_mv,fall_error_mv)'
 .meas tran hold_step_mv param='max(rise_hold_mv,fall_hold_mv)'
 .meas tran error_mv param='max(acquisition_mv,hold_step_mv)'
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+run
+wrdata settle.txt v(held) v(source_p) v(source_n) v(clk)
+* batch mode would run the netlist's analysis again after this block
+quit
+.endc
 .end

@@ -20,6 +20,10 @@ meas ac bandwidth when gain=$&level fall=1
 let bandwidth_mhz = bandwidth / 1e6
 let peaking_db = 20 * log10(gain_peak / gain_low)
 print bandwidth_mhz peaking_db
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata track.txt gain
 
 * follower gate-source ripple at 4.9 MHz, then again with the replica capacitors
 * cut to 1 aF, which leaves C_H's charging current to the follower
@@ -34,5 +38,13 @@ ac lin 1 4.9meg 4.9meg
 let ripple_cut = mag(v(xdut.gate_p) - v(xdut.hold_p))
 let replica_ratio = ripple_cut / $with
 print replica_ratio
+
+* tail stack margins with the p input at its trough, in track
+alter vsource_p dc=0.7
+alter vsource_n dc=1.1
+op
+let tail_margin_v = @m.xdut.xsteering.xmtp1.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xsteering.xmtp1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let track_margin_v = @m.xdut.xsteering.xmstp.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xsteering.xmstp.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+print tail_margin_v track_margin_v
 .endc
 .end

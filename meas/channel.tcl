@@ -7,7 +7,8 @@ source [file join $here fit.tcl]
 
 namespace eval channel {
     variable settings {
-        file channel.txt start 1e-6 samples 32 read 25e-9 bound 5e-9 threshold {}
+        file channel.txt start 1e-6 samples 32 read 25e-9 bound 5e-9 gains {0.75 1.0}
+        threshold {}
     }
 }
 
@@ -52,7 +53,7 @@ proc channel::figures {table args} {
         lappend common [expr {($p + $n) / 2.0}]
     }
 
-    set result [fit::held [list wave::at $times $source] $edges $held $bound]
+    set result [fit::held [list wave::at $times $source] $edges $held $bound $gains]
     dict set result common [expr {[tcl::mathfunc::sum {*}$common] / [llength $common]}]
     return $result
 }

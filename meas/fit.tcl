@@ -25,9 +25,11 @@ proc fit::line {xs ys} {
 }
 
 # Fit held values to source(edge + delay) with the delay searched within
-# +/- bound of each edge. source is a command prefix that takes a time.
-# Returns a dict: gain offset delay error (largest residual) residuals.
-proc fit::held {source edges held bound {step 1e-11}} {
+# +/- bound of each edge and the gain held inside gains {least most}.
+# source is a command prefix that takes a time. Returns a dict: gain
+# offset delay error (largest residual) residuals.
+proc fit::held {source edges held bound gains {step 1e-11}} {
+    lassign $gains least most
     if {[llength $edges] != [llength $held]} {
         error "fit: [llength $edges] edges but [llength $held] held values"
     }
@@ -37,6 +39,12 @@ proc fit::held {source edges held bound {step 1e-11}} {
         set delay [expr {$k * $step}]
         set xs [lmap edge $edges {{*}$source [expr {$edge + $delay}]}]
         lassign [line $xs $held] gain offset
+
+        # a dead or inverted channel must not fit itself away with its gain
+        if {$gain < $least || $gain > $most} {
+            set gain [expr {$gain < $least ? $least : $most}]
+            set offset [expr {([tcl::mathfunc::sum {*}$held] - $gain * [tcl::mathfunc::sum {*}$xs]) / [llength $xs]}]
+        }
         set squares 0.0
         set residuals {}
         foreach x $xs y $held {

@@ -48,6 +48,14 @@ proc spectrum::distortion {magnitudes bin {highest 9}} {
     return $result
 }
 
+# Seconds of transient analysis that ngspice's "rusage all" reports in a log
+proc spectrum::cpu_seconds {log} {
+    if {![regexp {Transient analysis time(?: \(seconds\))? = ([0-9.eE+-]+)} $log -> seconds]} {
+        error "spectrum: the log has no transient analysis time"
+    }
+    return $seconds
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] ni {2 3}} {
         puts stderr "Error: usage: spectrum.tcl SPECTRUM_FILE FUNDAMENTAL_BIN ?SIMULATED_US?"
@@ -72,8 +80,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set channel [open [file join $folder run.log] r]
         set log [read $channel]
         close $channel
-        if {![regexp {Transient analysis time \(seconds\) = (\S+)} $log -> seconds]} {
-            puts stderr "Error: the log has no transient analysis time"
+        if {[catch {spectrum::cpu_seconds $log} seconds]} {
+            puts stderr "Error: $seconds"
             exit 1
         }
         puts [format "cpu_seconds_per_us = %.3f" [expr {$seconds / $simulated}]]

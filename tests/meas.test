@@ -106,6 +106,18 @@ test channel-3 {samples taken a half period late do not fit within 5 ns} -body {
     expr {[dict get $result error] > 5e-3}
 } -result 1
 
+test channel-5 {a dead output does not fit itself away with a zero gain} -body {
+    set table [synthetic_channel 0.93 0.0 0.0]
+    dict set table rows [lmap row [dict get $table rows] {lreplace $row 3 4 2.1 2.1}]
+    set result [channel::figures $table]
+    list [dict get $result gain] [expr {[dict get $result error] > 0.25}]
+} -result {0.75 1}
+
+test channel-6 {an inverted channel is held to the least gain} -body {
+    set result [channel::figures [synthetic_channel -0.9 0.0 0.0]]
+    list [dict get $result gain] [expr {[dict get $result error] > 0.5}]
+} -result {0.75 1}
+
 test channel-4 {too few hold edges fail} -body {
     channel::figures [synthetic_channel 0.93 0.0 0.0] samples 100
 } -returnCodes error -match glob -result {channel: 34 hold edges*100 needed}
@@ -147,6 +159,14 @@ test spectrum-5 {ngspice's fft of a signal with known distortion} -body {
     list [expr {[llength [dict get $table rows]]}] [format %.1f [dict get $result hd2]] \
         [format %.1f [dict get $result hd3]] [format %.1f [dict get $result thd]]
 } -result {65 -60.0 -70.0 -59.6}
+
+test spectrum-6 {CPU seconds from ngspice's resource report} -body {
+    spectrum::cpu_seconds "Total analysis time (seconds) = 301.5\nTransient analysis time = 298.25\nTransient load time = 120.1\n"
+} -result 298.25
+
+test spectrum-7 {a log without the report fails} -body {
+    spectrum::cpu_seconds "No. of Data Rows : 128\n"
+} -returnCodes error -result {spectrum: the log has no transient analysis time}
 
 test tone-1 {amplitude of a tone over whole periods, with offset and droop} -body {
     set pi [expr {acos(-1)}]

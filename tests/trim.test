@@ -63,10 +63,10 @@ test deck-1 {trim bits of each code in their slots} -setup {
     set env(SIGNOFF_NETLIST) cells.spice
 } -body {
     set deck [offset::deck {37 26} 27]
-    list [regexp -line {^vtrim5 trim5_drive 0 pwl\(0 3.3 1.41e-06 3.3 1.4105e-06 0\)$} $deck] \
-        [regexp -line {^vtrim0 trim0_drive 0 pwl\(0 3.3 1.41e-06 3.3 1.4105e-06 0\)$} $deck] \
-        [regexp -line {^vtrim1 trim1_drive 0 pwl\(0 0 1.41e-06 0 1.4105e-06 3.3\)$} $deck] \
-        [regexp -line {^.meas tran held_1 find v\(held\) at=1.4751e-06$} $deck] \
+    list [regexp -line {^vtrim5 trim5_drive 0 pwl\(0 3.3 7.1e-07 3.3 7.105e-07 0\)$} $deck] \
+        [regexp -line {^vtrim0 trim0_drive 0 pwl\(0 3.3 7.1e-07 3.3 7.105e-07 0\)$} $deck] \
+        [regexp -line {^vtrim1 trim1_drive 0 pwl\(0 0 7.1e-07 0 7.105e-07 3.3\)$} $deck] \
+        [regexp -line {^.meas tran held_1 find v\(held\) at=7.751e-07$} $deck] \
         [regexp -line {^.temp 27$} $deck]
 } -result {1 1 1 1 1}
 

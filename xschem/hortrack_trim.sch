@@ -205,7 +205,7 @@ C {lab_pin.sym} 1220 3230 2 0 {name=l37 lab=out_p}
 C {lab_pin.sym} 1180 3200 0 0 {name=l38 lab=bit0_b}
 C {lab_pin.sym} 1220 3170 2 0 {name=l39 lab=tail0}
 C {lab_pin.sym} 1220 3200 2 0 {name=l40 lab=vdd}
-T {bit 0 to out_p when set, width scaled with the current for a drop under 40 mV} 1260 3150 0 0 0.2 0.2 {}
+T {bit 0 to out_p when set, width scaled with the current for a drop under 70 mV at full current} 1260 3150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 3400 0 0 {name=MS0N
 W=0.5
 L=0.5
@@ -338,7 +338,7 @@ C {lab_pin.sym} 1220 2730 2 0 {name=l65 lab=out_p}
 C {lab_pin.sym} 1180 2700 0 0 {name=l66 lab=bit1_b}
 C {lab_pin.sym} 1220 2670 2 0 {name=l67 lab=tail1}
 C {lab_pin.sym} 1220 2700 2 0 {name=l68 lab=vdd}
-T {bit 1 to out_p when set, width scaled with the current for a drop under 40 mV} 1260 2650 0 0 0.2 0.2 {}
+T {bit 1 to out_p when set, width scaled with the current for a drop under 70 mV at full current} 1260 2650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 2900 0 0 {name=MS1N
 W=0.5
 L=0.5
@@ -490,7 +490,7 @@ C {lab_pin.sym} 1220 2230 2 0 {name=l97 lab=out_p}
 C {lab_pin.sym} 1180 2200 0 0 {name=l98 lab=bit2_b}
 C {lab_pin.sym} 1220 2170 2 0 {name=l99 lab=tail2}
 C {lab_pin.sym} 1220 2200 2 0 {name=l100 lab=vdd}
-T {bit 2 to out_p when set, width scaled with the current for a drop under 40 mV} 1260 2150 0 0 0.2 0.2 {}
+T {bit 2 to out_p when set, width scaled with the current for a drop under 70 mV at full current} 1260 2150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 2400 0 0 {name=MS2N
 W=1
 L=0.5
@@ -680,7 +680,7 @@ C {lab_pin.sym} 1220 1730 2 0 {name=l137 lab=out_p}
 C {lab_pin.sym} 1180 1700 0 0 {name=l138 lab=bit3_b}
 C {lab_pin.sym} 1220 1670 2 0 {name=l139 lab=tail3}
 C {lab_pin.sym} 1220 1700 2 0 {name=l140 lab=vdd}
-T {bit 3 to out_p when set, width scaled with the current for a drop under 40 mV} 1260 1650 0 0 0.2 0.2 {}
+T {bit 3 to out_p when set, width scaled with the current for a drop under 70 mV at full current} 1260 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1900 0 0 {name=MS3N
 W=2
 L=0.5
@@ -946,7 +946,7 @@ C {lab_pin.sym} 1220 1230 2 0 {name=l193 lab=out_p}
 C {lab_pin.sym} 1180 1200 0 0 {name=l194 lab=bit4_b}
 C {lab_pin.sym} 1220 1170 2 0 {name=l195 lab=tail4}
 C {lab_pin.sym} 1220 1200 2 0 {name=l196 lab=vdd}
-T {bit 4 to out_p when set, width scaled with the current for a drop under 40 mV} 1260 1150 0 0 0.2 0.2 {}
+T {bit 4 to out_p when set, width scaled with the current for a drop under 70 mV at full current} 1260 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1400 0 0 {name=MS4N
 W=4
 L=0.5
@@ -1364,7 +1364,7 @@ C {lab_pin.sym} 1220 730 2 0 {name=l281 lab=out_p}
 C {lab_pin.sym} 1180 700 0 0 {name=l282 lab=bit5_b}
 C {lab_pin.sym} 1220 670 2 0 {name=l283 lab=tail5}
 C {lab_pin.sym} 1220 700 2 0 {name=l284 lab=vdd}
-T {bit 5 to out_p when set, width scaled with the current for a drop under 40 mV} 1260 650 0 0 0.2 0.2 {}
+T {bit 5 to out_p when set, width scaled with the current for a drop under 70 mV at full current} 1260 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 900 0 0 {name=MS5N
 W=8
 L=0.5

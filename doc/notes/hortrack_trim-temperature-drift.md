@@ -17,3 +17,5 @@ In these benches trim_ref came from a V_SG/R replica (16 trim units as the diode
 ## Fix
 
 Not fixed in this cut. The unit current should follow the output follower's gm, falling about 5% at -40 C and rising about 3% at 85 C with the present follower. That can be done in the bias block, for example by running the V_SG reference pfet at a higher current density, where the temperature coefficient of V_SG is smaller, or by combining the V_SG/R current with a fraction of the constant-gm current. The drift must be measured again with the real bias block, because these figures come from bench replicas.
+
+Later fixed in the bias cell: the trim reference now mixes the V_SG/R current with about one third of constant-gm current, and the correction per code stays within about 1.3% from -40 to 85 C at typical (see the note on the trim unit drift).
