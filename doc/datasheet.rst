@@ -91,7 +91,7 @@ Channel gain is 0.877 at typical, 0.888 at slow_cold and 0.867 at fast_hot (benc
 Offset trim
 -----------
 
-The trim DAC steers 63 equal pmos units into the output followers' sources. Each unit mixes a V_SG/R current with about a third of constant-gm current, so the correction per code stays within about 2% from -40 to 85 C. One code moves the input-referred offset by about 0.85 mV at typical, and the range covers about +/-27 mV. Mid-scale lies between codes 31 and 32.
+The trim DAC steers 63 equal pmos units into the output followers' sources. Each unit mixes a V_SG/R current with about a third of constant-gm current, so the correction per code stays within 1.3% from -40 to 85 C at typical and within 4% at the fast corner (operating points of the bias, trim and output cells). One code moves the input-referred offset by 0.83 to 0.91 mV over the 20 mismatch samples of R1 (bench trim), and the range covers about +/-27 mV. Mid-scale lies between codes 31 and 32.
 
 The production procedure (``trim/procedure.tcl``) runs on the tester with the inputs shorted at 0.9 V:
 
@@ -104,7 +104,165 @@ The measurement is a callback, so the tester, the transistor bench (``bench/offs
 Characteristics
 ---------------
 
-RESULTS_TABLE
+All figures are from the schematic, in the sign-off run R1 (``signoff run signoff/hortrack.toml`` on 2026-12-20, circuits of commit 8ca00ee). The bench that made each one is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Status
+     - Netlist
+     - Bench in run R1
+   * - ``function_typical``
+     - at most 1 mV
+     - 0.093751 mV
+     - typical
+     - met
+     - schematic
+     - channel
+   * - ``function``
+     - at most 1 mV
+     - 0.12651 mV
+     - fast_hot
+     - met
+     - schematic
+     - channel
+   * - ``output_common_mode``
+     - at least 1.5, at most 2.5 V
+     - 1.8184 V
+     - fast_hot
+     - met
+     - schematic
+     - channel
+   * - ``supply_current``
+     - at most 3.3 mA
+     - 1.3875 mA
+     - typical
+     - met
+     - schematic
+     - channel
+   * - ``thd``
+     - at most -60 dBc
+     - -69.496 dBc
+     - fast_hot
+     - met
+     - schematic
+     - thd
+   * - ``thd_mismatch``
+     - at most -60 dBc
+     - -71.172 dBc
+     - typical sample 4
+     - met
+     - schematic
+     - thd
+   * - ``thd_stretch``
+     - at most -66 dBc
+     - -71.691 dBc
+     - typical
+     - met (stretch)
+     - schematic
+     - thd
+   * - ``bandwidth``
+     - at least 60 MHz
+     - 99.395 MHz
+     - slow_cold
+     - met
+     - schematic
+     - track
+   * - ``settling``
+     - at most 0.4 mV
+     - 0.0037906 mV
+     - slow_cold
+     - met
+     - schematic
+     - settle
+   * - ``feedthrough``
+     - at most -54 dB
+     - -82.192 dB
+     - slow_cold
+     - met
+     - schematic
+     - hold
+   * - ``offset_residual``
+     - at most 1.5 mV
+     - 0.7945 mV
+     - typical sample 17
+     - met
+     - schematic
+     - trim
+   * - ``offset_residual_stretch``
+     - at most 0.5 mV
+     - 0.4165 mV
+     - typical sample 17
+     - met (stretch)
+     - schematic
+     - trim
+   * - ``offset_untrimmed_sigma``
+     - none, reported
+     - 5.3719 mV
+     - typical, sigma of 20 samples
+     - measured (stretch)
+     - schematic
+     - trim
+   * - ``trim_range``
+     - at least -0.75, at most 0.75
+     - -0.60594 (mean - 3 sigma; mean + 3 sigma is 0.57739)
+     - typical, 20 samples
+     - met
+     - schematic
+     - trim
+   * - ``trim_procedure``
+     - at most 1 LSB
+     - 0 LSB
+     - typical sample 1
+     - met
+     - schematic
+     - procedure
+   * - ``noise``
+     - at most 200 uV
+     - 176.82 uV
+     - fast_hot temp=85
+     - met
+     - schematic
+     - noise
+   * - ``startup``
+     - at most 5 us
+     - 0.1835 us
+     - slow_cold
+     - met
+     - schematic
+     - startup
+   * - ``model_thd``
+     - at most 3 dB
+     - none
+     - none
+     - pending (no model yet)
+     - none
+     - none yet
+   * - ``model_trim_procedure``
+     - at most 1 LSB
+     - none
+     - none
+     - pending (no model yet)
+     - none
+     - none yet
+   * - ``replica_feedforward``
+     - at least 3
+     - 6.1914
+     - fast_hot
+     - met
+     - schematic
+     - track
+   * - ``held_through_input_step``
+     - at most 0.4 mV
+     - 0.0037906 mV
+     - slow_cold
+     - met
+     - schematic
+     - settle
 
 Curves
 ------
@@ -124,6 +282,6 @@ What was not run
 - The real-number model and its comparison with the transistor channel do not exist yet.
 - Crossed corners (slow and cold at high supply, fast and hot at low supply, passives against transistors) were not run. The locked corners pair resistors and capacitors with the process.
 - Mismatch runs only at typical.
-- The noise figure is an estimate: ngspice's .noise in track mode plus 2kT/C_H at unit gain, since ngspice has no periodic noise analysis. In that run 32 logic nfets (clock gates, enable inverters and trim bit drivers) are fully on with no drain-source voltage, and the kit gives them an undefined noise density, which ngspice leaves out of the total. They sit off the signal path, at static logic levels.
+- The noise figure is an estimate: ngspice's .noise in track mode plus 2kT/C_H at unit gain, since ngspice has no periodic noise analysis. In that run 6 to 21 logic nfets, by corner (clock gates, enable inverters and trim bit drivers), are fully on with no drain-source voltage, and the kit gives them an undefined noise density, which ngspice leaves out of the total. They sit off the signal path, at static logic levels.
 - Supply rejection, ESD, clock duty-cycle variation and short enable pulses are not simulated.
 - The 24 pF decoupling of ``clock_high`` in the bias cell is large (about 12,300 um2 of MIM) and has not been traded against a faster rail driver.

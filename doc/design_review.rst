@@ -24,7 +24,7 @@ Findings
      - Constant-gm scaling makes the overdrives 1.35 times larger at fast_hot, so the hold trough falls under what the tail stack needs and the track device leaves saturation on the low half-wave.
      - serious
      - Levels re-planned. ``clock_high`` comes from a replica stack in the bias cell, which holds the tail drain about 0.15 V above the tail's Vdsat.
-     - Rows ``thd`` and ``function`` at fast_hot. The channel bench prints the tail's V_DS margin over Vdsat (``stack_margin_v``).
+     - Rows ``thd`` and ``function`` at fast_hot. The channel bench prints the V_DS margins over Vdsat of a tail unit and of the track-side device, with the p input at its trough (``stack_margin_v``, the smaller). In R1 they are 0.158 V at typical and 0.162 V at slow_cold, but only 0.016 V at fast_hot, where the track-side device is the tight one: ``clock_high`` rises to about 1.62 V with the low resistor corner. THD there is still -69.5 dBc. This margin is not mended yet.
    * - 3
      - The noise budget left out the current sources at the hold node, and an n = 4 injection mirror multiplied the replica branch's noise by 16, about 240 to 290 uV against 200 uV.
      - serious
@@ -80,3 +80,8 @@ Findings
      - serious
      - The top cell connects ``pin_p`` to ``inp`` and ``pin_n`` to ``inn``. Only the sampler core crosses them.
      - Row ``replica_feedforward``, the project's own: the track bench cuts the replica capacitors to 1 aF in a second analysis, and the follower's gate-source ripple at 4.9 MHz must be at least three times larger without them.
+
+Runs
+----
+
+R1 is ``signoff run signoff/hortrack.toml`` on 2026-12-20, on the circuits of commit 8ca00ee, all on the schematic. Its THD runs took 11.3 to 11.8 CPU seconds per simulated microsecond (figure ``thd.cpu_seconds_per_us``), so the 13.8 us THD transient costs about 160 CPU seconds, and the specification part of R1 took 575 s of wall time on 7 cores.

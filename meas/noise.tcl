@@ -163,7 +163,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             dict incr fully_on $block
         }
     }
-    puts "fully_on_nfets = [tcl::mathfunc::sum 0 {*}[dict values $fully_on]]"
+    puts [format "fully_on_nfets = %d" [expr {int([tcl::mathfunc::sum 0 {*}[dict values $fully_on]])}]]
     foreach {block count} $fully_on {
         puts "fully_on_${block} = $count"
     }

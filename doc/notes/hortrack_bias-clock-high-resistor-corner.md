@@ -1,0 +1,13 @@
+# Track-side margin at fast_hot with low resistors
+
+## What failed
+
+In the sign-off run R1 the channel bench printed a V_DS margin over Vdsat of only 16 mV for the track-side steering device at fast_hot (ff, 3.6 V, 85 C, resistors low), with the p input at its 0.7 V trough. The tail units keep 0.15 V there. Every row still passes, and THD at fast_hot is -69.5 dBc, but the device is at the edge of saturation.
+
+## Cause
+
+`clock_high` is an I R drop on a res_high_po, and with the constant-gm current (itself about 1/R squared) the drop goes as 1/R. The bias cell's own benches used the PDK's tt, ss and ff sections, which keep the resistors nominal, and gave 1.42 to 1.53 V. The sign-off corners move the resistors with the process, and `clock_high` then reaches about 1.30 V at slow_cold and 1.62 V at fast_hot. At fast_hot the higher tail drain eats the track device's headroom.
+
+## Fix
+
+Not mended yet. A level set by device replicas alone (a steering replica over a tail replica held at a fixed fraction of its Vdsat) would not depend on the resistor corner. It must be checked at the crossed corners as well.
