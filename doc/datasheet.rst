@@ -86,7 +86,7 @@ The SAR DAC samples at the buffer's output common mode, so it is stated here. It
    * - fast_hot
      - 1.82 V
 
-Channel gain is 0.877 at typical, 0.888 at slow_cold and 0.867 at fast_hot (bench channel).
+Channel gain is 0.877 at typical, 0.888 at slow_cold and 0.867 at fast_hot (bench channel in run R1, schematic).
 
 Offset trim
 -----------

@@ -483,14 +483,14 @@ C {lab_pin.sym} 1120 1660 0 0 {name=l101 lab=vss}
 T {replica of the track-side steering device (W=48 L=0.5 at 250 uA) scaled by 1/32} 1150 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 1660 0 0 {name=RCH
 W=1
-L=84.5
+L=70
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1800 1630 0 0 {name=l102 lab=tail_ref}
 C {lab_pin.sym} 1800 1690 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 1780 1660 0 0 {name=l104 lab=vss}
-T {tail drain level. The replica current gives about the tail Vdsat, the trim current adds about 0.15 V} 1850 1600 0 0 0.2 0.2 {}
+T {tail drain level, about 0.1 V over the tail Vdsat at every corner. 70 um, not 84.5, so the track-side device keeps 0.09 V at fast_hot with low resistors} 1850 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2500 1660 0 0 {name=MCH8
 W=1
 L=4

@@ -21,3 +21,5 @@ Both outputs are now driven from one lightly loaded node through their own pre-d
 The hold edge is taken where `hold` crosses half of `clock_high`, and the mute nets where they cross half of vdd.
 
 The clock cell was later rebuilt for a faster sampling edge (see the note on the slow sampling edge), and its mute now comes from a NAND of the track request and a delayed hold request. The table above belongs to the first cell.
+
+The figures in this note come from the block's own testbench on the schematic, run by hand in ngspice with the PDK's tt, ss and ff sections (nominal resistors and capacitors), not from the sign-off benches.

@@ -13,3 +13,5 @@ The climb is a slew. The gate node carries about 0.34 pF while the input pfet is
 The current source is now 20 pbias units (W=100 L=2, 200 uA at typical). The gate node then settles within 10 mV in 3.7 ns at typical, 4.8 ns at slow_cold and 3.1 ns at fast_hot. The cost is 100 uA more per half from the supply, and a gate node about 60 mV higher (2.01 V at typical), which is still under the planned 2.05 V because the input pfet is short and wide.
 
 If the steering block pulls the gate node all the way to vss in hold, the same cell needs 4.9 ns at typical, 6.4 ns at slow_cold and 4.1 ns at fast_hot to come within 10 mV. A hold level near 0.5 V, as planned, keeps slow_cold under 5 ns, because the time scales with the distance the node falls in hold.
+
+The figures in this note come from the block's own testbench on the schematic, run by hand in ngspice with the PDK's tt, ss and ff sections (nominal resistors and capacitors), not from the sign-off benches.

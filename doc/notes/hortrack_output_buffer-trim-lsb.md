@@ -13,3 +13,5 @@ The output follower is W=120 L=0.5, the shortest and widest pfet that fits the 6
 Not fixed in this cut, because the headroom at slow_cold comes first. Two options keep the headroom. A trim unit about 15% larger (0.72 uA at typical, set by the resistor of the trim reference) restores the LSB and the range. Alternatively the range of +/-17 mV covers 4.3 sigma of the planned 4 mV untrimmed offset, which can be checked against the mismatch runs before anything changes.
 
 Later fixed in the bias cell: the DAC unit is now about 0.9 uA at 27 C, 1.44 times the first one, which gives about 0.85 mV per code input-referred and a half range near 27 mV (see the note on the trim unit drift).
+
+The figures in this note come from the block's own testbench on the schematic, run by hand in ngspice with the PDK's tt, ss and ff sections (nominal resistors and capacitors), not from the sign-off benches.

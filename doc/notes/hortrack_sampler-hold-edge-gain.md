@@ -11,3 +11,5 @@ After the hold edge the gate node falls from about 2 V to vss. The follower's ga
 ## Fix
 
 A large nfet clamp from vdd, gate on the hold node and source on the gate node, was tried in the testbench to stop the gate at a fixed distance under the held value. It made HD3 worse (-64 dBc) and raised the hold current, so it was dropped. The first cut keeps the gate pulled to vss. The THD bench must confirm the -60 dBc row, and the channel gain is taken from the held value, not from the track-mode gain.
+
+The figures in this note come from the block's own testbench on the schematic, run by hand in ngspice with the PDK's tt, ss and ff sections (nominal resistors and capacitors), not from the sign-off benches.

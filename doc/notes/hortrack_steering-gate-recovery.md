@@ -11,3 +11,5 @@ In hold the tail and the pull-down take the gate node to vss. The gate then has 
 ## Fix
 
 None is applied in the first cut, because the settling row still closes with a wide margin. The held value 25 ns after the hold edge is within 1 uV of its long-track value after a full-scale step at every corner. A gate level tied to the held value does not shorten the climb, because the gate must still end about 1 V under the held value. With the input buffer cell in place (200 uA as drawn) the follower V_GS is within 20 mV of its track value 5.5 to 6.9 ns after the track edge at typical.
+
+The figures in this note come from the block's own testbench on the schematic, run by hand in ngspice with the PDK's tt, ss and ff sections (nominal resistors and capacitors), not from the sign-off benches.
