@@ -86,12 +86,14 @@ The SAR DAC samples at the buffer's output common mode, so it is stated here. It
    * - fast_hot
      - 1.82 V
 
-Channel gain is 0.877 at typical, 0.888 at slow_cold and 0.867 at fast_hot (bench channel in run R1, schematic).
+These are from the channel bench in run R2, on the schematic.
+
+Channel gain is 0.876 at typical, 0.888 at slow_cold and 0.865 at fast_hot (bench channel in run R2, schematic).
 
 Offset trim
 -----------
 
-The trim DAC steers 63 equal pmos units into the output followers' sources. Each unit mixes a V_SG/R current with about a third of constant-gm current, so the correction per code stays within 1.3% from -40 to 85 C at typical and within 4% at the fast corner (operating points of the bias, trim and output cells). One code moves the input-referred offset by 0.83 to 0.91 mV over the 20 mismatch samples of R1 (bench trim), and the range covers about +/-27 mV. Mid-scale lies between codes 31 and 32.
+The trim DAC steers 63 equal pmos units into the output followers' sources. Each unit mixes a V_SG/R current with about a third of constant-gm current, so the correction per code stays within 1.3% from -40 to 85 C at typical and within 4% at the fast corner (operating points of the bias, trim and output cells). One code moves the input-referred offset by 0.83 to 0.91 mV over the 20 mismatch samples of R2 (bench trim), and the range covers about +/-27 mV. Mid-scale lies between codes 31 and 32.
 
 The production procedure (``trim/procedure.tcl``) runs on the tester with the inputs shorted at 0.9 V:
 
@@ -104,7 +106,7 @@ The measurement is a callback, so the tester, the transistor bench (``bench/offs
 Characteristics
 ---------------
 
-All figures are from the schematic, in the sign-off run R1 (``signoff run signoff/hortrack.toml`` on 2026-12-20, circuits of commit 8ca00ee). The bench that made each one is named.
+All figures are from the schematic, in the sign-off run R2 (``signoff run signoff/hortrack.toml`` on 2026-12-20, circuits of commit 30b19e8). The bench that made each one is named.
 
 .. list-table::
    :header-rows: 1
@@ -115,101 +117,101 @@ All figures are from the schematic, in the sign-off run R1 (``signoff run signof
      - Where
      - Status
      - Netlist
-     - Bench in run R1
+     - Bench in run R2
    * - ``function_typical``
      - at most 1 mV
-     - 0.093751 mV
+     - 0.092377 mV
      - typical
      - met
      - schematic
      - channel
    * - ``function``
      - at most 1 mV
-     - 0.12651 mV
-     - fast_hot
+     - 0.092377 mV
+     - typical
      - met
      - schematic
      - channel
    * - ``output_common_mode``
      - at least 1.5, at most 2.5 V
-     - 1.8184 V
-     - fast_hot
+     - 2.1812 V
+     - slow_cold
      - met
      - schematic
      - channel
    * - ``supply_current``
      - at most 3.3 mA
-     - 1.3875 mA
+     - 1.3827 mA
      - typical
      - met
      - schematic
      - channel
    * - ``thd``
      - at most -60 dBc
-     - -69.496 dBc
-     - fast_hot
+     - -72.095 dBc
+     - typical
      - met
      - schematic
      - thd
    * - ``thd_mismatch``
      - at most -60 dBc
-     - -71.172 dBc
+     - -71.888 dBc
      - typical sample 4
      - met
      - schematic
      - thd
    * - ``thd_stretch``
      - at most -66 dBc
-     - -71.691 dBc
+     - -72.095 dBc
      - typical
      - met (stretch)
      - schematic
      - thd
    * - ``bandwidth``
      - at least 60 MHz
-     - 99.395 MHz
+     - 98.3 MHz
      - slow_cold
      - met
      - schematic
      - track
    * - ``settling``
      - at most 0.4 mV
-     - 0.0037906 mV
+     - 0.0040779 mV
      - slow_cold
      - met
      - schematic
      - settle
    * - ``feedthrough``
      - at most -54 dB
-     - -82.192 dB
+     - -81.974 dB
      - slow_cold
      - met
      - schematic
      - hold
    * - ``offset_residual``
      - at most 1.5 mV
-     - 0.7945 mV
+     - 0.7342 mV
      - typical sample 17
      - met
      - schematic
      - trim
    * - ``offset_residual_stretch``
      - at most 0.5 mV
-     - 0.4165 mV
-     - typical sample 17
+     - 0.4029 mV
+     - typical sample 14
      - met (stretch)
      - schematic
      - trim
    * - ``offset_untrimmed_sigma``
      - none, reported
-     - 5.3719 mV
+     - 5.3544 mV
      - typical, sigma of 20 samples
      - measured (stretch)
      - schematic
      - trim
    * - ``trim_range``
      - at least -0.75, at most 0.75
-     - -0.60594 (mean - 3 sigma; mean + 3 sigma is 0.57739)
+     - -0.60346 (mean - 3 sigma; mean + 3 sigma is 0.57524)
      - typical, 20 samples
      - met
      - schematic
@@ -223,14 +225,14 @@ All figures are from the schematic, in the sign-off run R1 (``signoff run signof
      - procedure
    * - ``noise``
      - at most 200 uV
-     - 176.82 uV
+     - 173.93 uV
      - fast_hot temp=85
      - met
      - schematic
      - noise
    * - ``startup``
      - at most 5 us
-     - 0.1835 us
+     - 0.1834 us
      - slow_cold
      - met
      - schematic
@@ -251,14 +253,14 @@ All figures are from the schematic, in the sign-off run R1 (``signoff run signof
      - none yet
    * - ``replica_feedforward``
      - at least 3
-     - 6.1914
+     - 4.7525
      - fast_hot
      - met
      - schematic
      - track
    * - ``held_through_input_step``
      - at most 0.4 mV
-     - 0.0037906 mV
+     - 0.0040779 mV
      - slow_cold
      - met
      - schematic

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut, by reading and hand calculation. The first review broke the plan on headroom, budgets and sequences (findings 1 to 11). A second reading of the revised plan added two cases about the sampler's hold edge and its replica branch (findings 12 and 13). Each finding is listed with the failing case, how serious it is, what was done, and the test or run in this project that covers it now. Figures quoted here are from the schematic, in the sign-off run named in the last section.
+The plan was reviewed twice before and during the first cut, by reading and hand calculation. The first review broke the plan on headroom, budgets and sequences (findings 1 to 11). A second reading of the revised plan added two cases about the sampler's hold edge and its replica branch (findings 12 and 13). Each finding is listed with the failing case, how serious it is, what was done, and the test or run in this project that covers it now. Figures quoted here are from the schematic, in the sign-off run R2 named in the last section.
 
 Findings
 --------
@@ -24,7 +24,7 @@ Findings
      - Constant-gm scaling makes the overdrives 1.35 times larger at fast_hot, so the hold trough falls under what the tail stack needs and the track device leaves saturation on the low half-wave.
      - serious
      - Levels re-planned. ``clock_high`` comes from a replica stack in the bias cell, which holds the tail drain about 0.15 V above the tail's Vdsat.
-     - Rows ``thd`` and ``function`` at fast_hot. The channel bench prints the V_DS margins over Vdsat of a tail unit and of the track-side device, with the p input at its trough (``stack_margin_v``, the smaller). In R1 they are 0.158 V at typical and 0.162 V at slow_cold, but only 0.016 V at fast_hot, where the track-side device is the tight one: ``clock_high`` rises to about 1.62 V with the low resistor corner. THD there is still -69.5 dBc. This margin is not mended yet.
+     - Rows ``thd`` and ``function`` at fast_hot. The channel bench prints the V_DS margins over Vdsat of a tail unit and of the track-side device, with the p input at its trough (``stack_margin_v``, the smaller). In the first full run the track-side device kept only 0.016 V at fast_hot, because ``clock_high`` rises with the low resistor corner. The tail drain was then lowered to about 0.1 V over the tail's Vdsat, and in R2 both margins at fast_hot are 0.09 V (tail 0.089 V, track-side 0.092 V), with THD -75.0 dBc there.
    * - 3
      - The noise budget left out the current sources at the hold node, and an n = 4 injection mirror multiplied the replica branch's noise by 16, about 240 to 290 uV against 200 uV.
      - serious
@@ -84,4 +84,4 @@ Findings
 Runs
 ----
 
-R1 is ``signoff run signoff/hortrack.toml`` on 2026-12-20, on the circuits of commit 8ca00ee, all on the schematic. Its THD runs took 11.3 to 11.8 CPU seconds per simulated microsecond (figure ``thd.cpu_seconds_per_us``), so the 13.8 us THD transient costs about 160 CPU seconds, and the specification part of R1 took 575 s of wall time on 7 cores.
+R2 is ``signoff run signoff/hortrack.toml`` on 2026-12-20, on the circuits of commit 30b19e8, all on the schematic. Its THD runs took 11.2 to 12.3 CPU seconds per simulated microsecond (figure ``thd.cpu_seconds_per_us``), so the 13.8 us THD transient costs about 160 CPU seconds. The specification part of R2 took 492 s and the three faults 371 s of wall time on 8 cores.

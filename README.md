@@ -18,39 +18,39 @@ Each half is a chain of three source followers in g5v0d10v5 devices. A pfet foll
 
 ## Results
 
-Every figure below comes from one run, called R1 here: `signoff run signoff/hortrack.toml` on 2026-12-20, on the circuits of commit 8ca00ee. All of them are from the schematic netlists, because no block is drawn yet (so nothing is extracted) and no model exists. Each row names the bench that made it. The corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and fast_hot (ff, 3.6 V, 85 C, low), and the mismatch rows use fixed seeds at typical. R1 ended in SIGNOFF OPEN. The two model rows, the layout, the model and the layout fault stay in `signoff/pending`. The last two rows are the project's own, from the second review of the plan.
+Every figure below comes from one run, called R2 here: `signoff run signoff/hortrack.toml` on 2026-12-20, on the circuits of commit 30b19e8. All of them are from the schematic netlists, because no block is drawn yet (so nothing is extracted) and no model exists. Each row names the bench that made it. The corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and fast_hot (ff, 3.6 V, 85 C, low), and the mismatch rows use fixed seeds at typical. R2 ended in SIGNOFF OPEN. The two model rows, the layout, the model and the layout fault stay in `signoff/pending`. The last two rows are the project's own, from the second review of the plan.
 
-| Row | Limit | Worst | Where | Status | Netlist | Bench in run R1 |
+| Row | Limit | Worst | Where | Status | Netlist | Bench in run R2 |
 |---|---|---|---|---|---|---|
-| `function_typical` | at most 1 mV | 0.093751 mV | typical | met | schematic | channel |
-| `function` | at most 1 mV | 0.12651 mV | fast_hot | met | schematic | channel |
-| `output_common_mode` | at least 1.5, at most 2.5 V | 1.8184 V | fast_hot | met | schematic | channel |
-| `supply_current` | at most 3.3 mA | 1.3875 mA | typical | met | schematic | channel |
-| `thd` | at most -60 dBc | -69.496 dBc | fast_hot | met | schematic | thd |
-| `thd_mismatch` | at most -60 dBc | -71.172 dBc | typical sample 4 | met | schematic | thd |
-| `thd_stretch` | at most -66 dBc | -71.691 dBc | typical | met (stretch) | schematic | thd |
-| `bandwidth` | at least 60 MHz | 99.395 MHz | slow_cold | met | schematic | track |
-| `settling` | at most 0.4 mV | 0.0037906 mV | slow_cold | met | schematic | settle |
-| `feedthrough` | at most -54 dB | -82.192 dB | slow_cold | met | schematic | hold |
-| `offset_residual` | at most 1.5 mV | 0.7945 mV | typical sample 17 | met | schematic | trim |
-| `offset_residual_stretch` | at most 0.5 mV | 0.4165 mV | typical sample 17 | met (stretch) | schematic | trim |
-| `offset_untrimmed_sigma` | none, reported | 5.3719 mV | typical, sigma of 20 samples | measured (stretch) | schematic | trim |
-| `trim_range` | at least -0.75, at most 0.75 | -0.60594 (mean - 3 sigma; mean + 3 sigma is 0.57739) | typical, 20 samples | met | schematic | trim |
+| `function_typical` | at most 1 mV | 0.092377 mV | typical | met | schematic | channel |
+| `function` | at most 1 mV | 0.092377 mV | typical | met | schematic | channel |
+| `output_common_mode` | at least 1.5, at most 2.5 V | 2.1812 V | slow_cold | met | schematic | channel |
+| `supply_current` | at most 3.3 mA | 1.3827 mA | typical | met | schematic | channel |
+| `thd` | at most -60 dBc | -72.095 dBc | typical | met | schematic | thd |
+| `thd_mismatch` | at most -60 dBc | -71.888 dBc | typical sample 4 | met | schematic | thd |
+| `thd_stretch` | at most -66 dBc | -72.095 dBc | typical | met (stretch) | schematic | thd |
+| `bandwidth` | at least 60 MHz | 98.3 MHz | slow_cold | met | schematic | track |
+| `settling` | at most 0.4 mV | 0.0040779 mV | slow_cold | met | schematic | settle |
+| `feedthrough` | at most -54 dB | -81.974 dB | slow_cold | met | schematic | hold |
+| `offset_residual` | at most 1.5 mV | 0.7342 mV | typical sample 17 | met | schematic | trim |
+| `offset_residual_stretch` | at most 0.5 mV | 0.4029 mV | typical sample 14 | met (stretch) | schematic | trim |
+| `offset_untrimmed_sigma` | none, reported | 5.3544 mV | typical, sigma of 20 samples | measured (stretch) | schematic | trim |
+| `trim_range` | at least -0.75, at most 0.75 | -0.60346 (mean - 3 sigma; mean + 3 sigma is 0.57524) | typical, 20 samples | met | schematic | trim |
 | `trim_procedure` | at most 1 LSB | 0 LSB | typical sample 1 | met | schematic | procedure |
-| `noise` | at most 200 uV | 176.82 uV | fast_hot temp=85 | met | schematic | noise |
-| `startup` | at most 5 us | 0.1835 us | slow_cold | met | schematic | startup |
+| `noise` | at most 200 uV | 173.93 uV | fast_hot temp=85 | met | schematic | noise |
+| `startup` | at most 5 us | 0.1834 us | slow_cold | met | schematic | startup |
 | `model_thd` | at most 3 dB | none | none | pending (no model yet) | none | none yet |
 | `model_trim_procedure` | at most 1 LSB | none | none | pending (no model yet) | none | none yet |
-| `replica_feedforward` | at least 3 | 6.1914 | fast_hot | met | schematic | track |
-| `held_through_input_step` | at most 0.4 mV | 0.0037906 mV | slow_cold | met | schematic | settle |
+| `replica_feedforward` | at least 3 | 4.7525 | fast_hot | met | schematic | track |
+| `held_through_input_step` | at most 0.4 mV | 0.0040779 mV | slow_cold | met | schematic | settle |
 
-Each planted fault is a patch under `tests/faults/` that `signoff run` applies to a copy of the project. In R1 each one failed its row:
+Each planted fault is a patch under `tests/faults/` that `signoff run` applies to a copy of the project. In R2 each one failed its row:
 
 | Fault | Patch | Row | Figure in the copy |
 |---|---|---|---|
 | `track` and `hold` exchanged at the clock driver's outputs | `clock_swap.patch` | `function_typical` | 312.6 mV |
 | bias start-up device's gate tied to vss | `startup_gate_tied.patch` | `startup` | 14 us (never started in the window) |
-| trim DAC's most significant bit with 16 of its 32 units | `trim_msb_halved.patch` | `offset_residual` | 6.53 mV |
+| trim DAC's most significant bit with 16 of its 32 units | `trim_msb_halved.patch` | `offset_residual` | 6.46 mV |
 
 The layout fault waits for the sampler layout, and the trim fault must also move the model's offset per code once the model exists. There is no synthesized logic in the macro (the clock and trim-bit gates are transistors in their cells), so no logic fault or OpenROAD flow applies.
 

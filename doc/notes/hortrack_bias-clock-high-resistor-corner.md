@@ -10,4 +10,12 @@ In the sign-off run R1 the channel bench printed a V_DS margin over Vdsat of onl
 
 ## Fix
 
-Not mended yet. A level set by device replicas alone (a steering replica over a tail replica held at a fixed fraction of its Vdsat) would not depend on the resistor corner. It must be checked at the crossed corners as well.
+The tail drain was set about 0.15 V over the tail's Vdsat everywhere, which left the track-side device the whole squeeze at fast_hot. The clock_high resistor (RCH) was shortened from 84.5 to 70 um, so the tail drain sits about 0.1 V over Vdsat and the two devices share the trough's headroom. Channel bench on the schematic, p input at its trough:
+
+| Corner | Tail margin | Track-side margin |
+|---|---|---|
+| typical | 0.103 V | 0.341 V |
+| slow_cold | 0.117 V | 0.534 V |
+| fast_hot | 0.089 V | 0.092 V |
+
+THD at fast_hot went from -69.5 to -75.0 dBc. A level set by device replicas alone, free of the resistor corner, would still be better, and the crossed corners are yet to be run.

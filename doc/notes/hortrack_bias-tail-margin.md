@@ -21,3 +21,5 @@ The fix that worked adds a second current to the resistor. A pfet copy of `trim_
 | fast_hot | 0.276 V | 0.455 V | 0.442 V | 0.166 V | 0.159 V |
 
 The tail here is a bench copy of four nfets W=31 L=2 fed 62.5 uA per unit from `pbias`, with a steering nfet W=48 L=0.5 on top, its gate on `clock_high` and its drain at 1.05 V. Vdsat is the model's own value for the tail.
+
+The resistor was later shortened to 70 um, which puts the margin near 0.1 V at every corner and leaves more for the track-side device at fast_hot (see the note on the track-side margin with low resistors).
