@@ -10,6 +10,45 @@ vclock clock_drive 0 {vdd}
 vsource_p source_p 0 dc 0.9 ac 0.5
 vsource_n source_n 0 dc 0.9 ac 0.5 180
 
+* Probes across the nfets that can sit fully on in track. The kit gives such a
+* device negative or undefined thermal noise and ngspice drops it from the total,
+* so we bound it from 4kT gds and the transfer of a unit current across it.
+* Each probe stays silent (ac 0) except in its own ac run.
+ixbias.xmenn      xdut.xbias.en_b 0 dc 0 ac 0
+ixbias.xmsu5      xdut.xbias.kick 0 dc 0 ac 0
+ixclock.xmenn     xdut.xclock.en_b 0 dc 0 ac 0
+ixclock.xmrqn     xdut.xclock.hold_drive 0 dc 0 ac 0
+ixclock.xmhd      xdut.hold 0 dc 0 ac 0
+ixclock.xmtc      xdut.clock_high xdut.xclock.track_mid dc 0 ac 0
+ixclock.xmtu      xdut.xclock.track_mid xdut.track dc 0 ac 0
+ixclock.xmkba     xdut.xclock.track_b xdut.xclock.track_b_mid dc 0 ac 0
+ixclock.xmkbb     xdut.xclock.track_b_mid 0 dc 0 ac 0
+ixclock.xmdla     xdut.xclock.late xdut.xclock.late_mid dc 0 ac 0
+ixclock.xmdlb     xdut.xclock.late_mid 0 dc 0 ac 0
+ixclock.xmmdn     xdut.mute 0 dc 0 ac 0
+ixclock.xmmcn     xdut.xclock.mute_b_mid 0 dc 0 ac 0
+ixsteering.xmenn  xdut.xsteering.en_b 0 dc 0 ac 0
+ixsteering.xmqmp  xdut.xsteering.pull_p 0 dc 0 ac 0
+ixsteering.xmqmn  xdut.xsteering.pull_n 0 dc 0 ac 0
+ixoutput_p.xm4    xdut.pbias xdut.xoutput_p.source_gate dc 0 ac 0
+ixoutput_p.xm8    xdut.xoutput_p.en_b 0 dc 0 ac 0
+ixoutput_n.xm4    xdut.pbias xdut.xoutput_n.source_gate dc 0 ac 0
+ixoutput_n.xm8    xdut.xoutput_n.en_b 0 dc 0 ac 0
+ixtrim.xme2       xdut.xtrim.en_b 0 dc 0 ac 0
+ixtrim.xme4       xdut.trim_ref xdut.xtrim.unit_gate dc 0 ac 0
+ixtrim.xmd0b      xdut.xtrim.bit0_b 0 dc 0 ac 0
+ixtrim.xmd0d      xdut.xtrim.bit0 0 dc 0 ac 0
+ixtrim.xmd1b      xdut.xtrim.bit1_b 0 dc 0 ac 0
+ixtrim.xmd1d      xdut.xtrim.bit1 0 dc 0 ac 0
+ixtrim.xmd2b      xdut.xtrim.bit2_b 0 dc 0 ac 0
+ixtrim.xmd2d      xdut.xtrim.bit2 0 dc 0 ac 0
+ixtrim.xmd3b      xdut.xtrim.bit3_b 0 dc 0 ac 0
+ixtrim.xmd3d      xdut.xtrim.bit3 0 dc 0 ac 0
+ixtrim.xmd4b      xdut.xtrim.bit4_b 0 dc 0 ac 0
+ixtrim.xmd4d      xdut.xtrim.bit4 0 dc 0 ac 0
+ixtrim.xmd5b      xdut.xtrim.bit5_b 0 dc 0 ac 0
+ixtrim.xmd5d      xdut.xtrim.bit5 0 dc 0 ac 0
+
 .control
 * the sources and the bench's drivers are not part of the macro
 alter rsource_p noisy=0
@@ -30,5 +69,76 @@ print all
 echo noise_run single_ended
 noise v(outp) vsource_p dec 20 1k 10g 1
 print all
+
+* Fully on candidates, each with the voltage across its probe. They are every
+* nfet outside the sampler whose gate can be high while its channel carries no
+* dc current in track, at any corner and trim code: enable inverters, the
+* clock's pull-downs and track pass pair, the transmission gates, the idle hold
+* pull-down mirrors and both pull-downs of every trim bit. Devices whose gate is
+* low in track (enable pull-downs, hold-side drivers) are left out. The sampler
+* is left out too, because its extracted netlist will have no instance names.
+* The post script fails the run if the summary leaves out a device not listed here.
+set candidates = ( xbias.xmenn "v(xdut.xbias.en_b)"
++ xbias.xmsu5 "v(xdut.xbias.kick)"
++ xclock.xmenn "v(xdut.xclock.en_b)"
++ xclock.xmrqn "v(xdut.xclock.hold_drive)"
++ xclock.xmhd "v(xdut.hold)"
++ xclock.xmtc "v(xdut.clock_high,xdut.xclock.track_mid)"
++ xclock.xmtu "v(xdut.xclock.track_mid,xdut.track)"
++ xclock.xmkba "v(xdut.xclock.track_b,xdut.xclock.track_b_mid)"
++ xclock.xmkbb "v(xdut.xclock.track_b_mid)"
++ xclock.xmdla "v(xdut.xclock.late,xdut.xclock.late_mid)"
++ xclock.xmdlb "v(xdut.xclock.late_mid)"
++ xclock.xmmdn "v(xdut.mute)"
++ xclock.xmmcn "v(xdut.xclock.mute_b_mid)"
++ xsteering.xmenn "v(xdut.xsteering.en_b)"
++ xsteering.xmqmp "v(xdut.xsteering.pull_p)"
++ xsteering.xmqmn "v(xdut.xsteering.pull_n)"
++ xoutput_p.xm4 "v(xdut.pbias,xdut.xoutput_p.source_gate)"
++ xoutput_p.xm8 "v(xdut.xoutput_p.en_b)"
++ xoutput_n.xm4 "v(xdut.pbias,xdut.xoutput_n.source_gate)"
++ xoutput_n.xm8 "v(xdut.xoutput_n.en_b)"
++ xtrim.xme2 "v(xdut.xtrim.en_b)"
++ xtrim.xme4 "v(xdut.trim_ref,xdut.xtrim.unit_gate)"
++ xtrim.xmd0b "v(xdut.xtrim.bit0_b)"
++ xtrim.xmd0d "v(xdut.xtrim.bit0)"
++ xtrim.xmd1b "v(xdut.xtrim.bit1_b)"
++ xtrim.xmd1d "v(xdut.xtrim.bit1)"
++ xtrim.xmd2b "v(xdut.xtrim.bit2_b)"
++ xtrim.xmd2d "v(xdut.xtrim.bit2)"
++ xtrim.xmd3b "v(xdut.xtrim.bit3_b)"
++ xtrim.xmd3d "v(xdut.xtrim.bit3)"
++ xtrim.xmd4b "v(xdut.xtrim.bit4_b)"
++ xtrim.xmd4d "v(xdut.xtrim.bit4)"
++ xtrim.xmd5b "v(xdut.xtrim.bit5_b)"
++ xtrim.xmd5d "v(xdut.xtrim.bit5)" )
+
+* on-conductance from the operating point, transfer from one ac run per probe
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+alter vsource_p acmag=0
+alter vsource_n acmag=0
+op
+set home = $curplot
+let count = $#candidates / 2
+let pair = 0
+repeat $&count
+  setplot $home
+  let pair = pair + 1
+  let first = 2 * pair - 1
+  let second = 2 * pair
+  set device = $candidates[$&first]
+  set across = $candidates[$&second]
+  let conductance = @m.xdut.{$device}.msky130_fd_pr__nfet_g5v0d10v5[gds]
+  echo fully_on_candidate $device $&conductance
+  alter i$device acmag=1
+  ac dec 20 1k 10g
+  let transfer = mag(v(outp,outn))^2
+  let across = mag($across)
+  wrdata fully_on_{$device}.txt transfer across
+  alter i$device acmag=0
+  destroy
+end
 .endc
 .end

@@ -3,12 +3,43 @@
 .include ../spice/hortrack.spice
 .include fixture.spice
 
+* The sampler's own configuration lists only the sampler, so the deck brings the
+* other leaves' netlists itself. Where every leaf is listed these copies are dropped.
+.include ../build/hortrack_bias.spice
+.include ../build/hortrack_clock.spice
+.include ../build/hortrack_input_buffer.spice
+.include ../build/hortrack_steering.spice
+.include ../build/hortrack_output_buffer.spice
+.include ../build/hortrack_trim.spice
+
 vsupply vdd 0 {vdd}
 venable enable_drive 0 {vdd}
 vclock clock_drive 0 {vdd}
 
 vsource_p source_p 0 dc 0.9 ac 0.5
 vsource_n source_n 0 dc 0.9 ac 0.5 180
+
+* The same channel with its replica capacitors' pin plates on a quiet 0.9 V node.
+* C_R then still loads the diodes but feeds nothing forward. It is built from
+* top-level nets because the extracted sampler has no instance names to alter.
+.subckt hortrack_no_replica vdd vss inp inn outp outn clk en trim5 trim4 trim3 trim2 trim1 trim0 quiet
+xbias vdd vss en pbias nbias clock_high trim_ref hortrack_bias
+xclock vdd vss clk en clock_high track hold mute mute_b hortrack_clock
+xinput_p vdd vss inp gate_p pbias mute mute_b hortrack_input_buffer
+xinput_n vdd vss inn gate_n pbias mute mute_b hortrack_input_buffer
+xsampler vdd vss gate_p gate_n hold_p hold_n quiet quiet diode_p diode_n hortrack_sampler
+xsteering vdd vss pbias track hold en gate_p gate_n hold_p hold_n diode_p diode_n hortrack_steering
+xoutput_p vdd vss hold_p outp pbias en hortrack_output_buffer
+xoutput_n vdd vss hold_n outn pbias en hortrack_output_buffer
+xtrim vdd vss trim5 trim4 trim3 trim2 trim1 trim0 en trim_ref outp outn hortrack_trim
+.ends hortrack_no_replica
+
+xcut vdd 0 cut_inp cut_inn cut_outp cut_outn clk en trim5 trim4 trim3 trim2 trim1 trim0 quiet hortrack_no_replica
+vquiet quiet 0 0.9
+rcut_p source_p cut_inp 1k
+rcut_n source_n cut_inn 1k
+xcut_load_p cut_outp 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1 m=1
+xcut_load_n cut_outn 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1 m=1
 
 .control
 ac dec 40 100k 3g
@@ -25,18 +56,12 @@ set wr_vecnames
 option numdgt=10
 wrdata track.txt gain
 
-* follower gate-source ripple at 4.9 MHz, then again with the replica capacitors
-* cut to 1 aF, which leaves C_H's charging current to the follower
+* follower gate-source ripple at 4.9 MHz, with and without the feedforward
 let ripple = mag(v(xdut.gate_p) - v(xdut.hold_p))
+let ripple_cut = mag(v(xcut.gate_p) - v(xcut.hold_p))
 meas ac ripple_with find ripple at=4.9meg
-set with = $&ripple_with
-alter c.xdut.xsampler.xcrp1.c1 1e-18
-alter c.xdut.xsampler.xcrp2.c1 1e-18
-alter c.xdut.xsampler.xcrn1.c1 1e-18
-alter c.xdut.xsampler.xcrn2.c1 1e-18
-ac lin 1 4.9meg 4.9meg
-let ripple_cut = mag(v(xdut.gate_p) - v(xdut.hold_p))
-let replica_ratio = ripple_cut / $with
+meas ac ripple_without find ripple_cut at=4.9meg
+let replica_ratio = ripple_without / ripple_with
 print replica_ratio
 
 * tail stack margins with the p input at its trough, in track

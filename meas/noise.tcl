@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Output noise from ngspice's noise summary, with each block's share and 2kT/C_H
+# Output noise from ngspice's noise summary, with each block's share, 2kT/C_H and
+# a bound on the fully on nfets that the summary leaves out
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here wave.tcl]
@@ -9,6 +10,9 @@ namespace eval noise {
 
     # cap_mim_m3_1 per corner: F/um2 and the edge growth in um, from the PDK
     variable mim {typ {2.0e-15 0.15} high {2.23e-15 0.245} low {1.78e-15 0.055}}
+
+    # the bench's noise band in Hz
+    variable band {1e3 10e9}
 }
 
 # Capacitance of count square MIM units of side um at a passive corner
@@ -83,6 +87,130 @@ proc noise::undefined {contributions} {
     dict filter [leaves $contributions] script {name value} {string match -nocase *nan* $value}
 }
 
+# Devices whose channel noise the summary leaves undefined, as paths under
+# xdut (xclock.xmhd). Any other undefined leaf fails, since no bound covers it.
+proc noise::fully_on {contributions} {
+    set devices {}
+    foreach name [dict keys [undefined $contributions]] {
+        if {![regexp {^onoise_total\.m\.xdut\.(\S+)\.msky130_fd_pr__nfet_g5v0d10v5(\.id)?$} $name -> device]} {
+            error "noise: $name is undefined and is no nfet's channel noise"
+        }
+        lappend devices $device
+    }
+    return [lsort -unique $devices]
+}
+
+# {device -> on-conductance in S} from the deck's "fully_on_candidate DEVICE GDS" lines
+proc noise::candidates {text} {
+    set candidates {}
+    foreach line [split $text \n] {
+        if {![string match fully_on_candidate* $line]} continue
+        if {![regexp {^fully_on_candidate (\S+) (\S+)\s*$} $line -> device conductance]
+                || ![string is double -strict $conductance] || [string match -nocase *nan* $conductance]
+                || $conductance <= 0} {
+            error "noise: unreadable candidate line: $line"
+        }
+        dict set candidates $device $conductance
+    }
+    return $candidates
+}
+
+# Integral of a density over frequency, exact for a power law between points
+proc noise::integrate {frequencies values} {
+    if {[llength $frequencies] < 2 || [llength $frequencies] != [llength $values]} {
+        error "noise: a density needs two or more points, one value per frequency"
+    }
+    set total 0.0
+    foreach f0 [lrange $frequencies 0 end-1] f1 [lrange $frequencies 1 end] \
+            s0 [lrange $values 0 end-1] s1 [lrange $values 1 end] {
+        if {$f0 <= 0 || $f1 <= $f0 || $s0 < 0 || $s1 < 0} {
+            error "noise: frequencies must rise from above zero and densities must not be negative"
+        }
+        if {$s0 == 0 || $s1 == 0} {
+            set total [expr {$total + 0.5 * ($s0 + $s1) * ($f1 - $f0)}]
+            continue
+        }
+        set ratio [expr {log($f1 / $f0)}]
+        set exponent [expr {log($s1 / $s0) / $ratio + 1}]
+        if {abs($exponent) < 1e-9} {
+            set total [expr {$total + $s0 * $f0 * $ratio}]
+        } else {
+            set total [expr {$total + $s0 * $f0 * (exp($exponent * $ratio) - 1) / $exponent}]
+        }
+    }
+    return $total
+}
+
+# Output noise power of one device from its probe table (frequency, transfer
+# in V2/A2, across in Ohm): 4kT gds times the transfer, over the band
+proc noise::bound {table conductance kelvin} {
+    variable boltzmann
+    variable band
+    set frequencies [wave::column $table frequency]
+    lassign $band low high
+    if {[lindex $frequencies 0] > $low * 1.001 || [lindex $frequencies end] < $high * 0.999} {
+        error "noise: the probe table covers [lindex $frequencies 0] to [lindex $frequencies end] Hz, not the noise band"
+    }
+    set transfer [wave::column $table transfer]
+    return [expr {4 * $boltzmann * $kelvin * $conductance * [integrate $frequencies $transfer]}]
+}
+
+# Impedance across the probe at the lowest frequency, times gds
+proc noise::across {table conductance} {
+    return [expr {[lindex [wave::column $table across] 0] * $conductance}]
+}
+
+# The kit's channel noise of a device in a summary, in V; nan where undefined
+proc noise::channel {contributions device} {
+    set name onoise_total.m.xdut.$device.msky130_fd_pr__nfet_g5v0d10v5.id
+    if {![dict exists $contributions $name]} {
+        error "noise: the summary has no channel noise for $device"
+    }
+    return [dict get $contributions $name]
+}
+
+# Bound on the noise of the fully on devices, from probes {device -> {gds table}}.
+# Returns the squared bound in V2 and the devices it covers.
+#
+# A device counts as fully on where the summary leaves its channel noise
+# undefined, or where the kit's figure is under a quarter of 4kT gds in power.
+# At slow_cold the kit gives the logic pull-downs about 1% of 4kT gds instead of
+# nan, so the undefined ones alone would miss them. Their small figure stays in
+# the total as well, which only makes the bound larger.
+#
+# The probe must sit across the device. An on device then shows about 1/gds
+# across it (gds from the operating point reads up to 15% above the terminal
+# conductance, so the bound errs high) or less where a transmission gate's pfet
+# is in parallel. Off devices show far less than 1/gds and are skipped.
+proc noise::fully_on_bound {contributions probes kelvin} {
+    set undefined [fully_on $contributions]
+    foreach device $undefined {
+        if {![dict exists $probes $device]} {
+            error "noise: $device is fully on and no probe covers it"
+        }
+    }
+
+    set power 0.0
+    set covered {}
+    dict for {device probe} $probes {
+        lassign $probe conductance table
+        set product [across $table $conductance]
+        if {$product > 1.5} {
+            error "noise: the probe of $device sees [format %.3g $product] times 1/gds across it"
+        }
+        set estimate [bound $table $conductance $kelvin]
+        if {$device ni $undefined} {
+            set kit [channel $contributions $device]
+            if {$product < 0.05 || $kit * $kit >= 0.25 * $estimate} continue
+        } elseif {$product < 0.05} {
+            error "noise: the probe of $device sees [format %.3g $product] times 1/gds across a device that is fully on"
+        }
+        set power [expr {$power + $estimate}]
+        lappend covered $device
+    }
+    return [list $power $covered]
+}
+
 # Check one summary and return its total. A negative contribution fails,
 # since it would make the total read low.
 proc noise::total {contributions} {
@@ -122,8 +250,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {[catch {
         set capacitance [noise::capacitance $units $side $env(SIGNOFF_CAP)]
         set channel [open [file join $folder run.log] r]
-        set runs [noise::runs [read $channel]]
+        set log [read $channel]
         close $channel
+        set runs [noise::runs $log]
         foreach run {differential single_ended} {
             if {![dict exists $runs $run]} {
                 error "noise: the log has no $run summary"
@@ -134,8 +263,29 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         noise::total [dict get $runs single_ended]
 
         # sampled noise of both hold capacitors, taken at unit gain to the output
-        set sampled [expr {2 * $noise::boltzmann * ($temperature + 273.15) / $capacitance}]
-        set output [expr {sqrt($track * $track + $sampled)}]
+        set kelvin [expr {$temperature + 273.15}]
+        set sampled [expr {2 * $noise::boltzmann * $kelvin / $capacitance}]
+
+        # fully on nfets, from the deck's probes
+        set candidates [noise::candidates $log]
+        if {[dict size $candidates] == 0} {
+            error "noise: the log lists no fully on candidates"
+        }
+        set probes [dict map {device conductance} $candidates {
+            list $conductance [wave::read [file join $folder fully_on_$device.txt]]
+        }]
+        foreach run {differential single_ended} {
+            foreach device [noise::fully_on [dict get $runs $run]] {
+                if {![dict exists $candidates $device]} {
+                    error "noise: $device is fully on and no probe covers it"
+                }
+            }
+        }
+        lassign [noise::fully_on_bound $differential $probes $kelvin] bound covered
+
+        # The bound comes to 1.2 to 1.3% of the total at every corner, more than
+        # the 1% that could be left out, so it is added here.
+        set output [expr {sqrt($track * $track + $sampled + $bound)}]
 
         set resistor 0.0
         foreach {name value} [noise::leaves [dict get $runs single_ended]] {
@@ -153,6 +303,9 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     puts [format "output_uvrms = %.3f" [expr {$output * 1e6}]]
     puts [format "track_uvrms = %.3f" [expr {$track * 1e6}]]
     puts [format "sampled_uvrms = %.3f" [expr {sqrt($sampled) * 1e6}]]
+    puts [format "fully_on_bound_uvrms = %.3f" [expr {sqrt($bound) * 1e6}]]
+    puts [format "fully_on_bound_percent = %.3f" [expr {100 * sqrt($bound) / $output}]]
+    puts "fully_on_bound_devices = [llength $covered]"
     foreach {block value} [noise::shares [noise::leaves $differential]] {
         puts [format "share_%s_uvrms = %.3f" [string range $block 1 end] [expr {$value * 1e6}]]
     }

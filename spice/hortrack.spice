@@ -21,15 +21,13 @@ xoutput_p vdd vss hold_p outp pbias en hortrack_output_buffer
 xoutput_n vdd vss hold_n outn pbias en hortrack_output_buffer
 xtrim vdd vss trim5 trim4 trim3 trim2 trim1 trim0 en trim_ref outp outn hortrack_trim
 
-* estimated wire loads, until the blocks are placed
+* estimated wire loads between blocks, until the blocks are placed. The hold
+* and diode nets run mostly over the sampler's capacitor array, which its
+* extraction now carries, so they have no estimate here.
 cwire_inp inp vss 30f
 cwire_inn inn vss 30f
 cwire_gate_p gate_p vss 40f
 cwire_gate_n gate_n vss 40f
-cwire_hold_p hold_p vss 30f
-cwire_hold_n hold_n vss 30f
-cwire_diode_p diode_p vss 20f
-cwire_diode_n diode_n vss 20f
 cwire_track track vss 60f
 cwire_hold hold vss 60f
 cwire_mute mute vss 40f

@@ -270,4 +270,115 @@ test noise-6 {hold capacitance of 8 units at the three passive corners} -body {
     lmap corner {typ high low} {format %.4g [noise::capacitance 8 11.2 $corner]}
 } -result {2.061e-12 2.337e-12 1.804e-12}
 
+test noise-7 {power-law integration: flat, 1/f and 1/f2 densities} -body {
+    list [format %.6g [noise::integrate {1e3 1e4} {2 2}]] \
+        [format %.6g [noise::integrate {1 10 100} {1 0.1 0.01}]] \
+        [format %.6g [noise::integrate {1 10} {1 0.01}]]
+} -result {18000 4.60517 0.9}
+
+test noise-8 {integration rejects falling frequencies and negative densities} -body {
+    list [catch {noise::integrate {1e4 1e3} {1 1}}] [catch {noise::integrate {1e3 1e4} {1 -1}}] \
+        [catch {noise::integrate {1e3} {1}}]
+} -result {1 1 1}
+
+# The probe table is flat at 1e6 V2/A2 to 1 MHz and falls as 1/f2 above, so
+# its integral over 1 kHz to 10 GHz is 9.99e11 + 9.999e11 = 1.9989e12 V2/Hz/A2.
+test noise-9 {a device's output noise from its probe table, 4kT gds over the band} -body {
+    set table [wave::read [file join $cases noise_probe.txt]]
+    list [format %.5g [noise::bound $table 1e-3 300]] [format %.3g [noise::across $table 1e-3]]
+} -result {3.3117e-11 1}
+
+test noise-10 {a probe table short of the noise band fails} -body {
+    noise::bound [wave::read [file join $cases noise_probe_short.txt]] 1e-3 300
+} -returnCodes error -match glob -result {noise: the probe table covers 1.0000000000e+03 to 1.0000000000e+09 Hz, not the noise band}
+
+test noise-11 {a garbled probe table fails} -body {
+    wave::read [file join $cases noise_probe_garbled.txt]
+} -returnCodes error -match glob -result {wave: * line 6 has a field that is no number: 1.0000O00000e+04}
+
+test noise-12 {candidate lines give each device's gds; a garbled one fails} -body {
+    set text "noise_run differential\nfully_on_candidate xclock.xmhd 0.00333801\nfully_on_candidate xtrim.xmd5d 2.57197E-11\n"
+    list [noise::candidates $text] [catch {noise::candidates "fully_on_candidate xclock.xmhd\n"}] \
+        [catch {noise::candidates "fully_on_candidate xclock.xmhd 3.3e-3S\n"}] \
+        [catch {noise::candidates "fully_on_candidate xclock.xmhd -nan\n"}]
+} -result {{xclock.xmhd 0.00333801 xtrim.xmd5d 2.57197E-11} 1 1 1}
+
+test noise-13 {undefined channel noise names the device; any other undefined leaf fails} -body {
+    set contributions [dict create onoise_total 1e-5 \
+        onoise_total.m.xdut.xclock.xmhd.msky130_fd_pr__nfet_g5v0d10v5.id -nan \
+        onoise_total.m.xdut.xclock.xmhd.msky130_fd_pr__nfet_g5v0d10v5.1overf 1e-12 \
+        onoise_total.m.xdut.xtrim.xme2.msky130_fd_pr__nfet_g5v0d10v5.id nan]
+    list [noise::fully_on $contributions] \
+        [catch {noise::fully_on [dict create onoise_total_r.xdut.xbias.xr1.rbody -nan]}]
+} -result {{xclock.xmhd xtrim.xme2} 1}
+
+# Four candidates on one probe table: undefined (counted), the kit's figure far
+# below 4kT gds (counted), the kit's figure near it (left to the kit), and off.
+test noise-14 {the bound takes undefined and undercounted devices, in power} -body {
+    set table [wave::read [file join $cases noise_probe.txt]]
+    set estimate [noise::bound $table 1e-3 300]
+    set probes [dict create xtrim.xmd5b [list 1e-3 $table] xtrim.xmd4d [list 1e-3 $table] \
+        xoutput_p.xm4 [list 1e-3 $table] xtrim.xmd5d [list 2.5e-11 $table]]
+    set name {onoise_total.m.xdut.%s.msky130_fd_pr__nfet_g5v0d10v5.id}
+    set contributions [dict create \
+        [format $name xtrim.xmd5b] -nan \
+        [format $name xtrim.xmd4d] [expr {0.1 * sqrt($estimate)}] \
+        [format $name xoutput_p.xm4] [expr {0.8 * sqrt($estimate)}] \
+        [format $name xtrim.xmd5d] 1e-9]
+    lassign [noise::fully_on_bound $contributions $probes 300] power covered
+    list [format %.5g [expr {$power / $estimate}]] $covered
+} -result {2 {xtrim.xmd5b xtrim.xmd4d}}
+
+test noise-15 {an undefined device without a probe fails} -body {
+    noise::fully_on_bound [dict create onoise_total.m.xdut.xclock.xmfoo.msky130_fd_pr__nfet_g5v0d10v5.id -nan] \
+        [dict create xclock.xmhd [list 1e-3 [wave::read [file join $cases noise_probe.txt]]]] 300
+} -returnCodes error -result {noise: xclock.xmfoo is fully on and no probe covers it}
+
+test noise-16 {a probe that does not sit across its device fails} -body {
+    set table [wave::read [file join $cases noise_probe.txt]]
+    set undefined [dict create onoise_total.m.xdut.xclock.xmhd.msky130_fd_pr__nfet_g5v0d10v5.id -nan]
+    list [catch {noise::fully_on_bound $undefined [dict create xclock.xmhd [list 1e-6 $table]] 300} low] $low \
+        [catch {noise::fully_on_bound $undefined [dict create xclock.xmhd [list 2e-3 $table]] 300} high] $high
+} -result {1 {noise: the probe of xclock.xmhd sees 0.001 times 1/gds across a device that is fully on} 1 {noise: the probe of xclock.xmhd sees 2 times 1/gds across it}}
+
+# The whole script on a made-up run folder, as signoff calls it
+proc noise_run {folder} {
+    set status [catch {
+        exec env SIGNOFF_TEMP=85 SIGNOFF_CAP=typ SIGNOFF_DIR=$folder \
+            tclsh [file join $::root meas noise.tcl] 8 11.2 2>@1
+    } output]
+    return [list $status $output]
+}
+
+proc noise_folder {name log probes} {
+    set folder [makeDirectory $name]
+    file copy -force [file join $::cases $log] [file join $folder run.log]
+    foreach device $probes {
+        file copy -force [file join $::cases noise_probe.txt] [file join $folder fully_on_$device.txt]
+    }
+    return $folder
+}
+
+test noise-17 {the script adds the bound to the output noise} -body {
+    lassign [noise_run [noise_folder noise_whole noise_run.log {xtrim.xmd5b xtrim.xmd5d}]] status output
+    set figures [dict create {*}[regsub -all {\s*=\s*} $output " "]]
+    list $status [dict get $figures fully_on_bound_uvrms] [dict get $figures output_uvrms] \
+        [dict get $figures fully_on_bound_devices] [dict get $figures fully_on_nfets]
+} -result {0 6.288 85.660 1 1}
+
+test noise-18 {a missing probe table fails the script} -body {
+    noise_run [noise_folder noise_missing noise_run.log {xtrim.xmd5d}]
+} -match glob -result {1 {Error: wave: no table at */fully_on_xtrim.xmd5b.txt*}}
+
+test noise-19 {a fully on device that no candidate line covers fails the script} -body {
+    set folder [noise_folder noise_uncovered noise_run.log {xtrim.xmd5b xtrim.xmd5d}]
+    set channel [open [file join $folder run.log] r]
+    set text [read $channel]
+    close $channel
+    set channel [open [file join $folder run.log] w]
+    puts -nonewline $channel [regsub {fully_on_candidate xtrim.xmd5b [^\n]*\n} $text {}]
+    close $channel
+    noise_run $folder
+} -match glob -result {1 {Error: noise: xtrim.xmd5b is fully on and no probe covers it*}}
+
 cleanupTests
