@@ -425,14 +425,14 @@ C {lab_pin.sym} 1820 1370 0 0 {name=l88 lab=vdd}
 C {lab_pin.sym} 1820 1400 0 0 {name=l89 lab=vdd}
 T {pulls pbias to vdd while disabled} 1850 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2500 1400 0 0 {name=MCH1
-W=3.9
+W=7.8
 L=2
 nf=1
 mult=1
-ad=1.131
-pd=8.38
-as=1.131
-ps=8.38
+ad=2.262
+pd=16.18
+as=2.262
+ps=16.18
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -442,10 +442,29 @@ C {lab_pin.sym} 2520 1430 0 0 {name=l90 lab=follow_gate}
 C {lab_pin.sym} 2480 1400 0 0 {name=l91 lab=pbias}
 C {lab_pin.sym} 2520 1370 0 0 {name=l92 lab=vdd}
 C {lab_pin.sym} 2520 1400 0 0 {name=l93 lab=vdd}
-T {replica current 7.8 uA, the steering current over 32} 2550 1340 0 0 0.2 0.2 {}
+T {replica current 15.6 uA, a quarter of the tail unit feed} 2550 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1660 0 0 {name=MCH2
-W=8
+W=16
 L=0.5
+nf=1
+mult=1
+ad=4.64
+pd=32.58
+as=4.64
+ps=32.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 420 1630 0 0 {name=l94 lab=follow_gate}
+C {lab_pin.sym} 380 1660 0 0 {name=l95 lab=follow_gate}
+C {lab_pin.sym} 420 1690 0 0 {name=l96 lab=high_ref}
+C {lab_pin.sym} 420 1660 0 0 {name=l97 lab=vss}
+T {follower replica, a quarter of MCH4 at a quarter of its current. Body on vss, unlike MCH4, so clock_high sits a body-effect step of about 0.23 V over the diode, the part of the tail margin that does not shrink with the overdrive} 450 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 1660 0 0 {name=MCH3
+W=8
+L=1.5
 nf=1
 mult=1
 ad=2.32
@@ -457,68 +476,20 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 420 1630 0 0 {name=l94 lab=follow_gate}
-C {lab_pin.sym} 380 1660 0 0 {name=l95 lab=follow_gate}
-C {lab_pin.sym} 420 1690 0 0 {name=l96 lab=high_ref}
-C {lab_pin.sym} 420 1660 0 0 {name=l97 lab=high_ref}
-T {follower replica, a quarter of MCH4 at a quarter of its current, body on source in its own p-well} 450 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 1660 0 0 {name=MCH3
-W=1.5
-L=0.5
-nf=1
-mult=1
-ad=0.435
-pd=3.58
-as=0.435
-ps=3.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
 C {lab_pin.sym} 1120 1630 0 0 {name=l98 lab=high_ref}
 C {lab_pin.sym} 1080 1660 0 0 {name=l99 lab=high_ref}
-C {lab_pin.sym} 1120 1690 0 0 {name=l100 lab=tail_ref}
+C {lab_pin.sym} 1120 1690 0 0 {name=l100 lab=vss}
 C {lab_pin.sym} 1120 1660 0 0 {name=l101 lab=vss}
-T {replica of the track-side steering device (W=48 L=0.5 at 250 uA) scaled by 1/32} 1150 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 1660 0 0 {name=RCH
-W=1
-L=70
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1800 1630 0 0 {name=l102 lab=tail_ref}
-C {lab_pin.sym} 1800 1690 0 0 {name=l103 lab=vss}
-C {lab_pin.sym} 1780 1660 0 0 {name=l104 lab=vss}
-T {tail drain level, about 0.1 V over the tail Vdsat at every corner. 70 um, not 84.5, so the track-side device keeps 0.09 V at fast_hot with low resistors} 1850 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2500 1660 0 0 {name=MCH8
-W=1
-L=4
-nf=1
-mult=8
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 2520 1690 0 0 {name=l105 lab=tail_ref}
-C {lab_pin.sym} 2480 1660 0 0 {name=l106 lab=clock_ref}
-C {lab_pin.sym} 2520 1630 0 0 {name=l107 lab=vdd}
-C {lab_pin.sym} 2520 1660 0 0 {name=l108 lab=vdd}
-T {adds 5 uA of V_SG/R current from its own diode, a margin that grows at cold and slow corners where the overdrive shrinks} 2550 1600 0 0 0.2 0.2 {}
+T {tail replica diode, L as the tail unit at 3.1 times its current density, so the tail drain sits an overdrive-scaled margin over Vdsat once the track-side device hangs under clock_high} 1150 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1920 0 0 {name=MCH4
-W=16
+W=32
 L=0.5
 nf=1
 mult=2
-ad=4.64
-pd=32.58
-as=4.64
-ps=32.58
+ad=9.28
+pd=64.58
+as=9.28
+ps=64.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -530,14 +501,14 @@ C {lab_pin.sym} 420 1950 0 0 {name=l111 lab=clock_high}
 C {lab_pin.sym} 420 1920 0 0 {name=l112 lab=clock_high}
 T {clock_high follower, supplies the drivers charge, body on source} 450 1860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 1920 0 0 {name=MCH5
-W=7.8125
+W=15.625
 L=2
 nf=1
 mult=1
-ad=2.2656
-pd=16.205
-as=2.2656
-ps=16.205
+ad=4.53125
+pd=31.83
+as=4.53125
+ps=31.83
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -547,11 +518,11 @@ C {lab_pin.sym} 1120 1890 0 0 {name=l113 lab=clock_high}
 C {lab_pin.sym} 1080 1920 0 0 {name=l114 lab=nbias}
 C {lab_pin.sym} 1120 1950 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 1120 1920 0 0 {name=l116 lab=vss}
-T {follower bias 31 uA, four times the replica current} 1150 1860 0 0 0.2 0.2 {}
+T {follower bias 62.5 uA, four times the replica current, so the rail recovers from each driver edge within the track phase} 1150 1860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1920 0 0 {name=CCH model=cap_mim_m3_1 W=32 L=32 MF=12 spiceprefix=X}
 C {lab_pin.sym} 1800 1890 0 0 {name=l117 lab=clock_high}
 C {lab_pin.sym} 1800 1950 0 0 {name=l118 lab=vss}
-T {clock_high decoupling, 24 pF, because each driver edge draws about 0.4 pC} 1850 1860 0 0 0.2 0.2 {}
+T {clock_high decoupling, 24 pF, because each driver edge draws about 0.5 pC from it} 1850 1860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 1920 0 0 {name=MCH6
 W=1
 L=0.5
@@ -794,60 +765,3 @@ C {lab_pin.sym} 380 2960 0 0 {name=l169 lab=nbias}
 C {lab_pin.sym} 420 2990 0 0 {name=l170 lab=vss}
 C {lab_pin.sym} 420 2960 0 0 {name=l171 lab=vss}
 T {constant-gm share of trim_ref, about 2.4 uA from nbias. It rises with temperature, and with 2 parts in 3 of V_SG/R the step per code at the output stays within 1.5% from -40 to 85 C} 450 2900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 2960 0 0 {name=MTR11
-W=2.5
-L=4
-nf=1
-mult=1
-ad=0.725
-pd=5.58
-as=0.725
-ps=5.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1120 2930 0 0 {name=l172 lab=clock_ref}
-C {lab_pin.sym} 1080 2960 0 0 {name=l173 lab=trim_mirror}
-C {lab_pin.sym} 1120 2990 0 0 {name=l174 lab=vss}
-C {lab_pin.sym} 1120 2960 0 0 {name=l175 lab=vss}
-T {copies the RTR current, 5 uA, to the clock_high diode} 1150 2900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 2960 0 0 {name=MTR12
-W=1
-L=4
-nf=1
-mult=8
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1820 2990 0 0 {name=l176 lab=clock_ref}
-C {lab_pin.sym} 1780 2960 0 0 {name=l177 lab=clock_ref}
-C {lab_pin.sym} 1820 2930 0 0 {name=l178 lab=vdd}
-C {lab_pin.sym} 1820 2960 0 0 {name=l179 lab=vdd}
-T {V_SG/R diode of the clock_high replica, 8 trim units at 0.625 uA} 1850 2900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2500 2960 0 0 {name=MTR13
-W=1
-L=0.5
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 2520 2990 0 0 {name=l180 lab=clock_ref}
-C {lab_pin.sym} 2480 2960 0 0 {name=l181 lab=en}
-C {lab_pin.sym} 2520 2930 0 0 {name=l182 lab=vdd}
-C {lab_pin.sym} 2520 2960 0 0 {name=l183 lab=vdd}
-T {pulls clock_ref to vdd while disabled} 2550 2900 0 0 0.2 0.2 {}

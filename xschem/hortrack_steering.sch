@@ -75,14 +75,14 @@ C {lab_pin.sym} 320 970 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 320 1000 0 1 {name=l12 lab=vdd}
 T {diode feed, 6.25 pbias units (62.5 uA)} 390 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1160 0 0 {name=MDP
-W=25
+W=100
 L=1.5
 nf=1
 mult=1
-ad=7.25
-pd=50.58
-as=7.25
-ps=50.58
+ad=29
+pd=200.58
+as=29
+ps=200.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -92,16 +92,16 @@ C {lab_pin.sym} 320 1130 0 1 {name=l13 lab=diode_p}
 C {lab_pin.sym} 280 1160 0 0 {name=l14 lab=diode_p}
 C {lab_pin.sym} 320 1190 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 320 1160 0 1 {name=l16 lab=vss}
-T {tail diode, one tail unit at 62.5 uA, Vov 0.25 V} 390 1140 0 0 0.2 0.2 {}
+T {tail diode, one tail unit at 62.5 uA, Vov 0.10 V, wide for a low Vdsat (0.17 V at fs_hot)} 390 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1160 0 0 {name=MTP1
-W=25
+W=100
 L=1.5
 nf=1
 mult=1
-ad=7.25
-pd=50.58
-as=7.25
-ps=50.58
+ad=29
+pd=200.58
+as=29
+ps=200.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -111,16 +111,16 @@ C {lab_pin.sym} 920 1130 0 1 {name=l17 lab=tail_p}
 C {lab_pin.sym} 880 1160 0 0 {name=l18 lab=diode_p}
 C {lab_pin.sym} 920 1190 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 920 1160 0 1 {name=l20 lab=vss}
-T {tail, k = 4 separate copies of the diode so each draws its own mismatch, 150 um2 in all} 990 1140 0 0 0.2 0.2 {}
+T {tail, k = 4 separate copies of the diode so each draws its own mismatch, 600 um2 in all} 990 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1460 1160 0 0 {name=MTP2
-W=25
+W=100
 L=1.5
 nf=1
 mult=1
-ad=7.25
-pd=50.58
-as=7.25
-ps=50.58
+ad=29
+pd=200.58
+as=29
+ps=200.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -132,14 +132,14 @@ C {lab_pin.sym} 1480 1190 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1480 1160 0 1 {name=l24 lab=vss}
 T {tail unit} 1550 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 1160 0 0 {name=MTP3
-W=25
+W=100
 L=1.5
 nf=1
 mult=1
-ad=7.25
-pd=50.58
-as=7.25
-ps=50.58
+ad=29
+pd=200.58
+as=29
+ps=200.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -151,14 +151,14 @@ C {lab_pin.sym} 2040 1190 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 2040 1160 0 1 {name=l28 lab=vss}
 T {tail unit} 2110 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2580 1160 0 0 {name=MTP4
-W=25
+W=100
 L=1.5
 nf=1
 mult=1
-ad=7.25
-pd=50.58
-as=7.25
-ps=50.58
+ad=29
+pd=200.58
+as=29
+ps=200.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -170,14 +170,14 @@ C {lab_pin.sym} 2600 1190 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 2600 1160 0 1 {name=l32 lab=vss}
 T {tail unit} 2670 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1000 0 0 {name=MSTP
-W=48
+W=64
 L=0.5
 nf=1
 mult=1
-ad=13.92
-pd=96.58
-as=13.92
-ps=96.58
+ad=18.56
+pd=128.58
+as=18.56
+ps=128.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -187,16 +187,16 @@ C {lab_pin.sym} 920 970 0 1 {name=l33 lab=hold_p}
 C {lab_pin.sym} 880 1000 0 0 {name=l34 lab=track}
 C {lab_pin.sym} 920 1030 0 1 {name=l35 lab=tail_p}
 C {lab_pin.sym} 920 1000 0 1 {name=l36 lab=vss}
-T {track side, saturated with its gate at clock_high, Vgs 1.07 V at 240 uA, Vdsat 0.14 V} 990 980 0 0 0.2 0.2 {}
+T {track side, saturated with its gate at clock_high, Vgs 1.0 V at 240 uA, Vdsat 0.12 V (0.20 V at fs_hot). Not wider, because HD3 at fs_hot grows with its width} 990 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1460 1000 0 0 {name=MSHP
-W=48
+W=64
 L=0.5
 nf=1
 mult=1
-ad=13.92
-pd=96.58
-as=13.92
-ps=96.58
+ad=18.56
+pd=128.58
+as=18.56
+ps=128.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -206,7 +206,7 @@ C {lab_pin.sym} 1480 970 0 1 {name=l37 lab=gate_p}
 C {lab_pin.sym} 1440 1000 0 0 {name=l38 lab=hold}
 C {lab_pin.sym} 1480 1030 0 1 {name=l39 lab=tail_p}
 C {lab_pin.sym} 1480 1000 0 1 {name=l40 lab=vss}
-T {hold side, turns the tail onto the gate node in hold} 1550 980 0 0 0.2 0.2 {}
+T {hold side, turns the tail onto the gate node in hold, as wide as the track side so the tail splits evenly while both are on} 1550 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1400 0 0 {name=MQBP
 W=12.5
 L=2
@@ -360,14 +360,14 @@ C {lab_pin.sym} 320 1870 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 320 1900 0 1 {name=l72 lab=vdd}
 T {diode feed, 6.25 pbias units (62.5 uA)} 390 1880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 2060 0 0 {name=MDN
-W=25
+W=100
 L=1.5
 nf=1
 mult=1
-ad=7.25
-pd=50.58
-as=7.25
-ps=50.58
+ad=29
+pd=200.58
+as=29
+ps=200.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -377,16 +377,16 @@ C {lab_pin.sym} 320 2030 0 1 {name=l73 lab=diode_n}
 C {lab_pin.sym} 280 2060 0 0 {name=l74 lab=diode_n}
 C {lab_pin.sym} 320 2090 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 320 2060 0 1 {name=l76 lab=vss}
-T {tail diode, one tail unit at 62.5 uA, Vov 0.25 V} 390 2040 0 0 0.2 0.2 {}
+T {tail diode, one tail unit at 62.5 uA, Vov 0.10 V, wide for a low Vdsat (0.17 V at fs_hot)} 390 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 2060 0 0 {name=MTN1
-W=25
+W=100
 L=1.5
 nf=1
 mult=1
-ad=7.25
-pd=50.58
-as=7.25
-ps=50.58
+ad=29
+pd=200.58
+as=29
+ps=200.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -396,16 +396,16 @@ C {lab_pin.sym} 920 2030 0 1 {name=l77 lab=tail_n}
 C {lab_pin.sym} 880 2060 0 0 {name=l78 lab=diode_n}
 C {lab_pin.sym} 920 2090 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 920 2060 0 1 {name=l80 lab=vss}
-T {tail, k = 4 separate copies of the diode so each draws its own mismatch, 150 um2 in all} 990 2040 0 0 0.2 0.2 {}
+T {tail, k = 4 separate copies of the diode so each draws its own mismatch, 600 um2 in all} 990 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1460 2060 0 0 {name=MTN2
-W=25
+W=100
 L=1.5
 nf=1
 mult=1
-ad=7.25
-pd=50.58
-as=7.25
-ps=50.58
+ad=29
+pd=200.58
+as=29
+ps=200.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -417,14 +417,14 @@ C {lab_pin.sym} 1480 2090 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 1480 2060 0 1 {name=l84 lab=vss}
 T {tail unit} 1550 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 2060 0 0 {name=MTN3
-W=25
+W=100
 L=1.5
 nf=1
 mult=1
-ad=7.25
-pd=50.58
-as=7.25
-ps=50.58
+ad=29
+pd=200.58
+as=29
+ps=200.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -436,14 +436,14 @@ C {lab_pin.sym} 2040 2090 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 2040 2060 0 1 {name=l88 lab=vss}
 T {tail unit} 2110 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2580 2060 0 0 {name=MTN4
-W=25
+W=100
 L=1.5
 nf=1
 mult=1
-ad=7.25
-pd=50.58
-as=7.25
-ps=50.58
+ad=29
+pd=200.58
+as=29
+ps=200.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -455,14 +455,14 @@ C {lab_pin.sym} 2600 2090 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 2600 2060 0 1 {name=l92 lab=vss}
 T {tail unit} 2670 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1900 0 0 {name=MSTN
-W=48
+W=64
 L=0.5
 nf=1
 mult=1
-ad=13.92
-pd=96.58
-as=13.92
-ps=96.58
+ad=18.56
+pd=128.58
+as=18.56
+ps=128.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -472,16 +472,16 @@ C {lab_pin.sym} 920 1870 0 1 {name=l93 lab=hold_n}
 C {lab_pin.sym} 880 1900 0 0 {name=l94 lab=track}
 C {lab_pin.sym} 920 1930 0 1 {name=l95 lab=tail_n}
 C {lab_pin.sym} 920 1900 0 1 {name=l96 lab=vss}
-T {track side, saturated with its gate at clock_high, Vgs 1.07 V at 240 uA, Vdsat 0.14 V} 990 1880 0 0 0.2 0.2 {}
+T {track side, saturated with its gate at clock_high, Vgs 1.0 V at 240 uA, Vdsat 0.12 V (0.20 V at fs_hot). Not wider, because HD3 at fs_hot grows with its width} 990 1880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1460 1900 0 0 {name=MSHN
-W=48
+W=64
 L=0.5
 nf=1
 mult=1
-ad=13.92
-pd=96.58
-as=13.92
-ps=96.58
+ad=18.56
+pd=128.58
+as=18.56
+ps=128.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -491,7 +491,7 @@ C {lab_pin.sym} 1480 1870 0 1 {name=l97 lab=gate_n}
 C {lab_pin.sym} 1440 1900 0 0 {name=l98 lab=hold}
 C {lab_pin.sym} 1480 1930 0 1 {name=l99 lab=tail_n}
 C {lab_pin.sym} 1480 1900 0 1 {name=l100 lab=vss}
-T {hold side, turns the tail onto the gate node in hold} 1550 1880 0 0 0.2 0.2 {}
+T {hold side, turns the tail onto the gate node in hold, as wide as the track side so the tail splits evenly while both are on} 1550 1880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 2300 0 0 {name=MQBN
 W=12.5
 L=2

@@ -19,3 +19,5 @@ The tail drain was set about 0.15 V over the tail's Vdsat everywhere, which left
 | fast_hot | 0.089 V | 0.092 V |
 
 THD at fast_hot went from -69.5 to -75.0 dBc. A level set by device replicas alone, free of the resistor corner, would still be better, and the crossed corners are yet to be run.
+
+The crossed corners were run later. At fs_hot (fs, 3.6 V, 85 C, resistors low) this level put `clock_high` at 1.61 V, and the track-side device was in triode (-0.051 V). The resistor has since left the level, which now comes from a tail-type diode and a follower replica with its body on vss, and the tail and steering devices were widened. The note on the tail stack window at fs_hot has the figures.

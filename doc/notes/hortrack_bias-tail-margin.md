@@ -23,3 +23,5 @@ The fix that worked adds a second current to the resistor. A pfet copy of `trim_
 The tail here is a bench copy of four nfets W=31 L=2 fed 62.5 uA per unit from `pbias`, with a steering nfet W=48 L=0.5 on top, its gate on `clock_high` and its drain at 1.05 V. Vdsat is the model's own value for the tail.
 
 The resistor was later shortened to 70 um, which puts the margin near 0.1 V at every corner and leaves more for the track-side device at fast_hot (see the note on the track-side margin with low resistors).
+
+The I R level was later replaced by device replicas alone (a tail-type diode under a follower replica with its body on vss), after the crossed corner fs_hot left the tail stack no window. The note on the tail stack window at fs_hot gives the new level and its margins.
