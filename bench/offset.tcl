@@ -89,7 +89,12 @@ proc offset::deck {codes temperature} {
 
 # Figures of an ngspice log: name -> value, and an error on any failure
 proc offset::parse {text count} {
+    # A failed gmin stepping is only a warning, because ngspice goes on to
+    # source stepping. If that fails too, its own line fails the run.
     foreach line [split $text \n] {
+        if {[regexp {gmin stepping failed\s*$} $line]} {
+            continue
+        }
         if {[regexp {^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|failed!?\s*$} $line]} {
             error "offset: ngspice: [string trim $line]"
         }

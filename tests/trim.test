@@ -105,4 +105,12 @@ test parse-3 {a failed measure fails} -body {
     offset::parse "held_plus = 1.0e-01\nheld_minus = -9.0e-02\nheld_0 = failed\n" 1
 } -returnCodes error -match glob -result {offset: ngspice*}
 
+test parse-4 {failed gmin stepping followed by source stepping passes} -body {
+    offset::parse "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nWarning: True gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\nheld_plus = 1.0e-01\nheld_minus = -9.0e-02\nheld_0 = 2.0e-03\n" 1
+} -result {held_plus 1.0e-01 held_minus -9.0e-02 held_0 2.0e-03}
+
+test parse-5 {failed source stepping fails} -body {
+    offset::parse "Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\nWarning: Source stepping failed\nheld_plus = 1.0e-01\nheld_minus = -9.0e-02\nheld_0 = 2.0e-03\n" 1
+} -returnCodes error -result {offset: ngspice: Warning: Source stepping failed}
+
 cleanupTests
