@@ -3,12 +3,14 @@ hortrack datasheet
 
 hortrack is a differential track-and-hold for the 10-bit, 10 MS/s SAR ADC of a microcontroller, on SKY130 with g5v0d10v5 devices only. It buffers a multiplexed input pin, samples on the falling edge of ``clk``, and holds the sample on the ADC's capacitor DAC. A 6-bit offset trim is set once on the tester.
 
-Every figure on this page comes from ngspice on the schematic netlists (xschem leaf cells under the hand-written top cell, with estimated wire loads). No block is drawn yet, so no figure comes from an extracted layout, and no figure comes from a model. The run that made each figure is named in the tables.
+Every transistor figure on this page comes from ngspice with the sampler core as its drawn layout, extracted with capacitance only, and the other blocks as their xschem schematics under the hand-written top cell, with estimated wire loads between blocks. Figures that come from the schematic alone say so. No figure comes from a model, because the model is not built yet. Each figure names the run that made it. R3 is ``signoff run signoff/hortrack.toml`` and R3s is ``signoff run signoff/hortrack_sampler.toml``, both on 2026-12-21 on the circuits of commit 5c50ea8.
 
 Operation
 ---------
 
-While ``clk`` is high the channel tracks. Each half is a pfet source follower on the pin, a switched nfet source follower in deep n-well onto a 2.06 pF MIM hold capacitor (C_H), and a pfet source follower that drives the 2 pF load. The sampler's tail carries 250 uA through a steering pair whose track-side device stays saturated with its gate on ``clock_high``, about 1.4 V. A replica capacitor C_R (0.52 pF, a quarter of C_H) runs from the opposite pin into the tail's diode, so the tail gives up exactly the current that C_H takes and the follower's gate-source voltage stays constant.
+While ``clk`` is high the channel tracks. Each half is a pfet source follower on the pin, a switched nfet source follower in deep n-well onto a 2.06 pF MIM hold capacitor (C_H), and a pfet source follower that drives the 2 pF load. The sampler's tail carries 250 uA through a steering pair whose track-side device stays saturated with its gate on ``clock_high``. A replica capacitor C_R (0.52 pF, a quarter of C_H) runs from the opposite pin into the tail's diode, so the tail gives up exactly the current that C_H takes and the follower's gate-source voltage stays constant.
+
+``clock_high`` (about 1.25 V at typical and 1.40 V at fs_hot) is set by device replicas in the bias cell: a diode-connected tail-type nfet at about three times the tail's current density, lifted by the body-effect step of a follower replica whose body is on ``vss``. The tail's drain therefore sits at its Vdsat plus a margin that follows the overdrive and the process, not the resistor corner. The tail units are W=100 L=1.5 and the steering devices W=64 L=0.5, so both devices of the tail stack stay saturated at the input's trough at every corner, fs_hot included.
 
 On the falling edge of ``clk`` the tail is steered onto the follower's gate node, together with a separate 250 uA pull-down that the replica branch cannot reach, and the follower turns off. About 1 ns later ``mute`` steers the input follower's current to ground, so nothing lifts the gate while the input moves. The sample is ready for the ADC 25 ns after the edge. ``en`` low turns every branch off.
 
@@ -66,34 +68,77 @@ Operating conditions
      - 3.6 V
      - 85 C
      - low
+   * - fs_hot (the project's own)
+     - fs
+     - 3.6 V
+     - 85 C
+     - low
 
-Mismatch rows run at typical with fixed seeds (10 samples for THD, 20 for the trim, 3 for the trim procedure).
+The first three corners are the specification's. fs_hot is a crossing of the project's own, kept as a fourth corner because it left the first cut's tail stack no window. Mismatch rows run at typical with fixed seeds (10 samples for THD, 20 for the trim, 3 for the trim procedure).
 
 Output common mode
 ------------------
 
-The SAR DAC samples at the buffer's output common mode, so it is stated here. It must lie between 1.5 and 2.5 V.
+The SAR DAC samples at the buffer's output common mode, so it is stated here. It must lie between 1.5 and 2.5 V. It is 1.989 V at typical, 2.178 V at slow_cold, 1.823 V at fast_hot and 1.656 V at fs_hot (channel bench, run R3).
+
+Figures per corner
+------------------
+
+From run R3, sampler extracted. The margins are V_DS over Vdsat of a tail unit and of the track-side steering device with the p input at its 0.7 V trough in track.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Output common mode
-   * - typical
-     - 1.99 V
-   * - slow_cold
-     - 2.18 V
-   * - fast_hot
-     - 1.82 V
-
-These are from the channel bench in run R2, on the schematic.
-
-Channel gain is 0.876 at typical, 0.888 at slow_cold and 0.865 at fast_hot (bench channel in run R2, schematic).
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+     - fs_hot
+   * - Output common mode
+     - 1.989 V
+     - 2.178 V
+     - 1.823 V
+     - 1.656 V
+   * - Channel gain, held
+     - 0.877
+     - 0.888
+     - 0.866
+     - 0.870
+   * - THD at 4.9 MHz
+     - -72.8 dBc
+     - -96.3 dBc
+     - -82.6 dBc
+     - -75.9 dBc
+   * - Track-mode bandwidth
+     - 115.9 MHz
+     - 91.0 MHz
+     - 148.3 MHz
+     - 144.4 MHz
+   * - Noise at 85 C
+     - 176.1 uV
+     - 165.4 uV
+     - 187.5 uV
+     - 183.1 uV
+   * - Tail margin over Vdsat
+     - 0.136 V
+     - 0.128 V
+     - 0.140 V
+     - 0.080 V
+   * - Track-side margin over Vdsat
+     - 0.414 V
+     - 0.587 V
+     - 0.208 V
+     - 0.098 V
+   * - Replica ratio (without C_R over with it)
+     - 6.76
+     - 6.21
+     - 5.17
+     - 3.52
 
 Offset trim
 -----------
 
-The trim DAC steers 63 equal pmos units into the output followers' sources. Each unit mixes a V_SG/R current with about a third of constant-gm current, so the correction per code stays within 1.3% from -40 to 85 C at typical and within 4% at the fast corner (operating points of the bias, trim and output cells). One code moves the input-referred offset by 0.83 to 0.91 mV over the 20 mismatch samples of R2 (bench trim), and the range covers about +/-27 mV. Mid-scale lies between codes 31 and 32.
+The trim DAC steers 63 equal pmos units into the output followers' sources. Each unit mixes a V_SG/R current with about a third of constant-gm current, so the correction per code stays within 1.3% from -40 to 85 C at typical and within 4% at the fast corner (operating points of the bias, trim and output cells, schematic). One code moves the input-referred offset by 0.83 to 0.94 mV over the 20 mismatch samples of R3 (bench trim), and the range covers about +/-27 mV. The untrimmed offset has a sigma of 3.63 mV over those samples. Mid-scale lies between codes 31 and 32.
 
 The production procedure (``trim/procedure.tcl``) runs on the tester with the inputs shorted at 0.9 V:
 
@@ -106,7 +151,7 @@ The measurement is a callback, so the tester, the transistor bench (``bench/offs
 Characteristics
 ---------------
 
-All figures are from the schematic, in the sign-off run R2 (``signoff run signoff/hortrack.toml`` on 2026-12-20, circuits of commit 30b19e8). The bench that made each one is named.
+From the sign-off run R3. The bench that made each figure is named. The last three rows are the project's own.
 
 .. list-table::
    :header-rows: 1
@@ -117,125 +162,125 @@ All figures are from the schematic, in the sign-off run R2 (``signoff run signof
      - Where
      - Status
      - Netlist
-     - Bench in run R2
+     - Bench in run R3
    * - ``function_typical``
      - at most 1 mV
-     - 0.092377 mV
+     - 0.08634 mV
      - typical
      - met
-     - schematic
+     - sampler extracted
      - channel
    * - ``function``
      - at most 1 mV
-     - 0.092377 mV
+     - 0.08634 mV
      - typical
      - met
-     - schematic
+     - sampler extracted
      - channel
    * - ``output_common_mode``
      - at least 1.5, at most 2.5 V
-     - 2.1812 V
-     - slow_cold
+     - 1.6556 V (2.1775 V at slow_cold)
+     - fs_hot
      - met
-     - schematic
+     - sampler extracted
      - channel
    * - ``supply_current``
      - at most 3.3 mA
-     - 1.3827 mA
+     - 1.4255 mA
      - typical
      - met
-     - schematic
+     - sampler extracted
      - channel
    * - ``thd``
      - at most -60 dBc
-     - -72.095 dBc
+     - -72.763 dBc
      - typical
      - met
-     - schematic
+     - sampler extracted
      - thd
    * - ``thd_mismatch``
      - at most -60 dBc
-     - -71.888 dBc
-     - typical sample 4
+     - -72.685 dBc
+     - typical sample 1
      - met
-     - schematic
+     - sampler extracted
      - thd
    * - ``thd_stretch``
      - at most -66 dBc
-     - -72.095 dBc
+     - -72.763 dBc
      - typical
      - met (stretch)
-     - schematic
+     - sampler extracted
      - thd
    * - ``bandwidth``
      - at least 60 MHz
-     - 98.3 MHz
+     - 91.022 MHz
      - slow_cold
      - met
-     - schematic
+     - sampler extracted
      - track
    * - ``settling``
      - at most 0.4 mV
-     - 0.0040779 mV
-     - slow_cold
+     - 0.057906 mV
+     - fs_hot
      - met
-     - schematic
+     - sampler extracted
      - settle
    * - ``feedthrough``
      - at most -54 dB
-     - -81.974 dB
-     - slow_cold
+     - -81.506 dB
+     - fast_hot
      - met
-     - schematic
+     - sampler extracted
      - hold
    * - ``offset_residual``
      - at most 1.5 mV
-     - 0.7342 mV
+     - 0.7201 mV
      - typical sample 17
      - met
-     - schematic
+     - sampler extracted
      - trim
    * - ``offset_residual_stretch``
      - at most 0.5 mV
-     - 0.4029 mV
-     - typical sample 14
+     - 0.3944 mV
+     - typical sample 18
      - met (stretch)
-     - schematic
+     - sampler extracted
      - trim
    * - ``offset_untrimmed_sigma``
      - none, reported
-     - 5.3544 mV
+     - 3.6347 mV
      - typical, sigma of 20 samples
      - measured (stretch)
-     - schematic
+     - sampler extracted
      - trim
    * - ``trim_range``
      - at least -0.75, at most 0.75
-     - -0.60346 (mean - 3 sigma; mean + 3 sigma is 0.57524)
+     - 0.41532 (mean + 3 sigma; mean - 3 sigma is -0.38508)
      - typical, 20 samples
      - met
-     - schematic
+     - sampler extracted
      - trim
    * - ``trim_procedure``
      - at most 1 LSB
      - 0 LSB
-     - typical sample 1
+     - typical, 3 samples
      - met
-     - schematic
+     - sampler extracted
      - procedure
    * - ``noise``
      - at most 200 uV
-     - 173.93 uV
+     - 187.47 uV
      - fast_hot temp=85
      - met
-     - schematic
+     - sampler extracted
      - noise
    * - ``startup``
      - at most 5 us
-     - 0.1834 us
+     - 0.1943 us
      - slow_cold
      - met
-     - schematic
+     - sampler extracted
      - startup
    * - ``model_thd``
      - at most 3 dB
@@ -253,18 +298,122 @@ All figures are from the schematic, in the sign-off run R2 (``signoff run signof
      - none yet
    * - ``replica_feedforward``
      - at least 3
-     - 4.7525
-     - fast_hot
+     - 3.5206
+     - fs_hot
      - met
-     - schematic
+     - sampler extracted
      - track
+   * - ``stack_margin``
+     - at least 0.05 V
+     - 0.07977 V
+     - fs_hot
+     - met
+     - sampler extracted
+     - channel
    * - ``held_through_input_step``
      - at most 0.4 mV
-     - 0.0040779 mV
-     - slow_cold
+     - 0.057906 mV
+     - fs_hot
      - met
-     - schematic
+     - sampler extracted
      - settle
+
+Crossed corners
+---------------
+
+Beyond the four corners above, the short benches were run once at six crossings of the specification's ranges, outside CI, with ``signoff sim`` on 2026-12-21 on the schematic netlists (sampler schematic too) of the final tail stack. Every row was met at every crossing. The lowest stack margin among them is 0.098 V (ss_lowv_hot), against the row's 0.05 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process, supply, temperature, passives
+     - Stack margin
+     - Bandwidth
+     - Replica ratio
+     - Settling error
+     - Feedthrough
+     - Start-up
+   * - ss_lowv_hot
+     - ss, 3.0 V, 85 C, nominal
+     - 0.098 V
+     - 120.9 MHz
+     - 6.35
+     - 0.0017 mV
+     - -84.3 dB
+     - 0.18 us
+   * - ff_lowv_hot
+     - ff, 3.0 V, 85 C, nominal
+     - 0.132 V
+     - 120.0 MHz
+     - 8.42
+     - 0.0036 mV
+     - -84.8 dB
+     - 0.16 us
+   * - ff_highv_cold
+     - ff, 3.6 V, -40 C, nominal
+     - 0.167 V
+     - 122.8 MHz
+     - 9.60
+     - 0.0030 mV
+     - -84.0 dB
+     - 0.07 us
+   * - sf_lowv_cold
+     - sf, 3.0 V, -40 C, nominal
+     - 0.180 V
+     - 117.6 MHz
+     - 10.46
+     - 0.0054 mV
+     - -83.6 dB
+     - 0.21 us
+   * - ss_cold_rclow
+     - ss, 3.0 V, -40 C, low
+     - 0.124 V
+     - 151.0 MHz
+     - 7.46
+     - 0.0008 mV
+     - -84.1 dB
+     - 0.19 us
+   * - ff_hot_rchigh
+     - ff, 3.6 V, 85 C, high
+     - 0.148 V
+     - 101.5 MHz
+     - 8.90
+     - 0.0053 mV
+     - -85.0 dB
+     - 0.10 us
+
+THD was not run at the crossings. The design note on crossed corners has every figure, and the runs of the first cut, where only fs_hot failed (track-side device 0.051 V into triode).
+
+Layout
+------
+
+.. image:: sampler_layout.png
+
+Only the sampler core is drawn (``layout/hortrack_sampler.tcl``, Magic with the kit's device generators). The four followers sit in four p-well islands in one deep n-well on ``vdd``, in the order A B B A so that the halves share a centroid, each island tapped to its own source. Below them C_H (8 units a side) and C_R (2 units a side) are 259 fF MIM units in a common-centroid array of 7 by 6 with a ring of dummies. A substrate tap ring on ``vss`` surrounds the wells and the array. The cell is 126.4 by 116.6 um (14,733 um2). In run R3s it is clean in Magic's full DRC and in the kit's KLayout deck, matches its schematic in LVS, and extracts to 601 fF of wiring capacitance. Its bandwidth row on the extracted core is 91.0 MHz at slow_cold, 115.9 MHz at typical and 148.3 MHz at fast_hot.
+
+Magic reads each island's junction to the deep n-well as a linear 120 aF/um2 on the hold node, about a third of the kit's pw2dn junction at the hold node's reverse bias. The THD bench was repeated with the islands' depletion charge from the kit's pw2dn parameters in place of that linear term (``make junction``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Extracted, linear junction term
+     - With the pw2dn junction
+   * - typical
+     - -72.76 dBc
+     - -72.85 dBc
+   * - slow_cold
+     - -96.26 dBc
+     - -98.02 dBc
+   * - fast_hot
+     - -82.56 dBc
+     - -82.50 dBc
+   * - fs_hot
+     - -75.93 dBc
+     - -75.98 dBc
+
+At typical, fast_hot and fs_hot the junction moves THD by less than 0.1 dB. At slow_cold the figure is a cancellation between blocks near -96 dBc, where a control run describing the same circuit already moved by 5.7 dB, so the 1.8 dB there is not resolved. The top cell carries no junction model.
 
 Curves
 ------
@@ -275,15 +424,16 @@ Curves
 
 .. image:: settle_step.png
 
-The curves come from ``make plots``, which runs the track, thd and settle benches on the schematic at the typical corner and draws them with ``doc/plots.gp``.
+The curves come from ``make plots``, which runs the track, thd and settle benches at the typical corner with the sampler extracted, on commit 5c50ea8, and draws them with ``doc/plots.gp``.
 
 What was not run
 ----------------
 
-- No block is drawn, so DRC, LVS and the extracted netlist of the sampler core are not run. Every row is on the schematic.
+- Only the sampler core is drawn. The other blocks, and the wires between blocks, are schematic with estimated wire loads.
 - The real-number model and its comparison with the transistor channel do not exist yet.
-- Crossed corners (slow and cold at high supply, fast and hot at low supply, passives against transistors) were not run. The locked corners pair resistors and capacitors with the process.
-- Mismatch runs only at typical.
-- The noise figure is an estimate: ngspice's .noise in track mode plus 2kT/C_H at unit gain, since ngspice has no periodic noise analysis. In that run 6 to 21 logic nfets, by corner (clock gates, enable inverters and trim bit drivers), are fully on with no drain-source voltage, and the kit gives them an undefined noise density, which ngspice leaves out of the total. They sit off the signal path, at static logic levels.
+- Mismatch runs only at typical. THD, trim and the trim procedure were not run at the six crossings.
+- The noise figure is an estimate: ngspice's .noise in track mode plus 2kT/C_H at unit gain, since ngspice has no periodic noise analysis. The kit gives the 21 logic nfets that are fully on in track (clock gates, enable inverters, trim bit drivers) an undefined or far too small thermal noise. The noise bench bounds them from 4kT g_on and their transfer to the output, 2.1 to 2.4 uV (1.2 to 1.3% of the total, run R3), and adds the bound to the total.
+- The kit's pw2dn diode can't be used in a transient in ngspice, which gives it about 18 times its charge. The junction comparison uses its parameters in a charge model of the bench instead.
+- Magic counts the metal4 top plate of every MIM unit again over metal3, about 4.5% more hold capacitance than the layout has. The extracted rows carry that extra capacitance.
 - Supply rejection, ESD, clock duty-cycle variation and short enable pulses are not simulated.
 - The 24 pF decoupling of ``clock_high`` in the bias cell is large (about 12,300 um2 of MIM) and has not been traded against a faster rail driver.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut, by reading and hand calculation. The first review broke the plan on headroom, budgets and sequences (findings 1 to 11). A second reading of the revised plan added two cases about the sampler's hold edge and its replica branch (findings 12 and 13). Each finding is listed with the failing case, how serious it is, what was done, and the test or run in this project that covers it now. Figures quoted here are from the schematic, in the sign-off run R2 named in the last section.
+The plan was reviewed twice before and during the first cut, by reading and hand calculation. The first review broke the plan on headroom, budgets and sequences (findings 1 to 11). A second reading of the revised plan added two cases about the sampler's hold edge and its replica branch (findings 12 and 13). The landed first cut and the plan for the drawn core were then reviewed again, with the first cut's short benches run at crossed corners (findings 14 to 19). Two more rows record checks that the drawn core asked for (20 and 21). Each finding is listed with the failing case, how serious it is, what was done, and the test or run in this project that covers it now. Figures quoted for findings 1 to 13 are from the schematic in run R2. Later figures are from run R3, with the sampler core extracted, unless they say otherwise. Both runs are named in the last section.
 
 Findings
 --------
@@ -23,7 +23,7 @@ Findings
    * - 2
      - Constant-gm scaling makes the overdrives 1.35 times larger at fast_hot, so the hold trough falls under what the tail stack needs and the track device leaves saturation on the low half-wave.
      - serious
-     - Levels re-planned. ``clock_high`` comes from a replica stack in the bias cell, which holds the tail drain about 0.15 V above the tail's Vdsat.
+     - Levels re-planned. ``clock_high`` comes from device replicas in the bias cell (see findings 14 and 15), which hold the tail drain at its Vdsat plus a margin that follows the overdrive.
      - Rows ``thd`` and ``function`` at fast_hot. The channel bench prints the V_DS margins over Vdsat of a tail unit and of the track-side device, with the p input at its trough (``stack_margin_v``, the smaller). In the first full run the track-side device kept only 0.016 V at fast_hot, because ``clock_high`` rises with the low resistor corner. The tail drain was then lowered to about 0.1 V over the tail's Vdsat, and in R2 both margins at fast_hot are 0.09 V (tail 0.089 V, track-side 0.092 V), with THD -75.0 dBc there.
    * - 3
      - The noise budget left out the current sources at the hold node, and an n = 4 injection mirror multiplied the replica branch's noise by 16, about 240 to 290 uV against 200 uV.
@@ -80,8 +80,50 @@ Findings
      - serious
      - The top cell connects ``pin_p`` to ``inp`` and ``pin_n`` to ``inn``. Only the sampler core crosses them.
      - Row ``replica_feedforward``, the project's own: the track bench cuts the replica capacitors to 1 aF in a second analysis, and the follower's gate-source ripple at 4.9 MHz must be at least three times larger without them.
+   * - 14
+     - At fs (3.6 V, 85 C, low resistors and capacitors) the first cut's track-side steering device was 0.051 V into triode at the p input's trough and the tail kept 0.043 V. The two margins add up to the hold trough less both Vdsats, which no ``clock_high`` level can change, and that sum was below zero there.
+     - serious
+     - Both Vdsats lowered: tail units and their diode from W=25 to W=100 (L=1.5, k = 4), steering devices from W=48 to W=64 (L=0.5). Wider steering devices open the window further but raise HD3 at fs_hot (W=144 gave -66.2 dBc against -74.9 dBc at W=64, schematic), so W=64 was kept. The noise row rose with the lower tail Vdsat, to 187.5 uV at fast_hot.
+     - Row ``stack_margin``, the project's own (at least 0.05 V): 0.080 V worst at fs_hot in R3. fs_hot is a fourth corner of the project's own, so every row holds there too.
+   * - 15
+     - A replica of a tail unit and a track-side device at their own current density fixes no voltage, because a saturated unit passes its current at any drain voltage, so the rail floats. A diode-connected unit puts the rail far above the window.
+     - serious
+     - ``clock_high`` from a diode-connected tail-type nfet (W=8 L=1.5) at about three times the tail's current density, under a follower replica whose body is on ``vss``. The diode gives a margin that scales with the overdrive, and the replica's body-effect step (0.22 to 0.26 V) gives the part that holds at the cold corners. The resistor has left the level.
+     - The channel bench's printed margins at every corner (tail 0.080 to 0.140 V, track side 0.098 to 0.587 V in R3), and the six crossings run outside CI (stack margin 0.098 V or more, schematic).
+   * - 16
+     - The track bench cut the replica capacitors by altering the sampler's schematic instances. The extracted sampler is flat and renumbered, so every track run, and with it ``bandwidth`` in both configurations, would have been void.
+     - serious
+     - ``bandwidth_mhz`` comes from a deck that alters no inner device. The case without C_R is a bench copy of the top cell whose sampler pin ports sit on a quiet 0.9 V node, so C_R still loads the diodes but feeds nothing forward. The deck brings the other leaves' netlists itself for the sampler's own configuration.
+     - Rows ``bandwidth`` (91.0 MHz worst in R3 and R3s) and ``replica_feedforward`` (3.52 worst, at fs_hot) on the extracted sampler.
+   * - 17
+     - A model built from track-mode terms reads the channel's THD 20 dB low, and one built from magnitudes misses the cancellation at slow_cold.
+     - serious
+     - Waits for the model: the sampler's signed terms from held values, the other blocks' at their channel levels and loads.
+     - None yet. ``model_thd`` and ``model_trim_procedure`` stay in ``signoff/pending``.
+   * - 18
+     - A layout fault without a build step is planted in a copy whose layout is not drawn again, so LVS passes and the fault escapes.
+     - risk
+     - The fault entry has ``build = "make layout"``.
+     - Fault ``sampler_island_tap_vss`` (MFP1's island tap on ``vss``) fails ``lvs`` of the sampler in R3s.
+   * - 19
+     - A core whose only p-taps are the islands', on the hold nodes, leaves the substrate a floating node of the extraction.
+     - risk
+     - A substrate tap ring on ``vss`` around the deep n-well and the capacitor array.
+     - ``lvs`` and ``pex`` of the sampler in R3s.
+   * - 20
+     - The noise row left out the logic nfets that are fully on in track, which the kit gives undefined or far too small thermal noise. At slow_cold ngspice reported only 6 of the 21 as undefined.
+     - risk
+     - The noise bench probes each candidate with a unit ac current, bounds it by 4kT g_on and its transfer to the output, and fails if a device with undefined noise has no probe. The bound is 1.2 to 1.3% of the total, so it is added to ``output_uvrms``.
+     - Row ``noise``: 2.13 to 2.40 uV of bound within 165.4 to 187.5 uV in R3.
+   * - 21
+     - Magic extracts each follower island's junction to the deep n-well as a linear term, about a third of the kit's non-linear pw2dn junction at the hold node's bias.
+     - risk
+     - THD repeated with the islands' depletion charge from the kit's pw2dn parameters in place of the linear term. It moved by less than 0.1 dB at typical, fast_hot and fs_hot. At slow_cold (-96 dBc) a control run of the same circuit already moved by 5.7 dB, so the 1.8 dB there is not resolved. No junction model in the top cell. The kit's diode itself carries about 18 times its charge in an ngspice transient, so the comparison uses a charge model in the bench.
+     - ``make junction`` (outside CI), recorded in the datasheet.
 
 Runs
 ----
+
+R3 is ``signoff run signoff/hortrack.toml`` on 2026-12-21, on the circuits of commit 5c50ea8, with the sampler core extracted and every other block on its schematic, at four corners. It ended in SIGNOFF OPEN with only the two model rows open, and all three planted circuit faults caught. R3s is ``signoff run signoff/hortrack_sampler.toml`` on the same commit, which ended in SIGNOFF PASS. R3's THD runs took 10.6 to 12.2 CPU seconds per simulated microsecond. The specification part of R3 took 518 s and its faults 295 s of wall time on 8 cores.
 
 R2 is ``signoff run signoff/hortrack.toml`` on 2026-12-20, on the circuits of commit 30b19e8, all on the schematic. Its THD runs took 11.2 to 12.3 CPU seconds per simulated microsecond (figure ``thd.cpu_seconds_per_us``), so the 13.8 us THD transient costs about 160 CPU seconds. The specification part of R2 took 492 s and the three faults 371 s of wall time on 8 cores.

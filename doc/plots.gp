@@ -6,7 +6,7 @@ set grid
 set key off
 
 set output "doc/track_response.png"
-set title "Track-mode response, schematic, typical corner (bench track)"
+set title "Track-mode response, sampler extracted, typical corner (bench track)"
 set logscale x
 set format x "10^{%L}"
 set xlabel "Frequency (Hz)"
@@ -16,7 +16,7 @@ unset logscale x
 set format x "%g"
 
 set output "doc/thd_spectrum.png"
-set title "Held samples at 4.92 MHz, 128 samples, schematic, typical corner (bench thd)"
+set title "Held samples at 4.92 MHz, 128 samples, sampler extracted, typical corner (bench thd)"
 set xlabel "Frequency (MHz)"
 set ylabel "Magnitude (dBc)"
 set yrange [-160:5]
@@ -27,7 +27,7 @@ set autoscale y
 set autoscale x
 
 set output "doc/settle_step.png"
-set title "Full-scale step 1 ns after a hold edge, schematic, typical corner (bench settle)"
+set title "Full-scale step 1 ns after a hold edge, sampler extracted, typical corner (bench settle)"
 set xrange [1.35:1.85]
 set xlabel "Time (us)"
 set ylabel "Voltage (V)"

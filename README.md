@@ -18,41 +18,45 @@ Each half is a chain of three source followers in g5v0d10v5 devices. A pfet foll
 
 ## Results
 
-Every figure below comes from one run, called R2 here: `signoff run signoff/hortrack.toml` on 2026-12-20, on the circuits of commit 30b19e8. All of them are from the schematic netlists, because no block is drawn yet (so nothing is extracted) and no model exists. Each row names the bench that made it. The corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and fast_hot (ff, 3.6 V, 85 C, low), and the mismatch rows use fixed seeds at typical. R2 ended in SIGNOFF OPEN. The two model rows, the layout, the model and the layout fault stay in `signoff/pending`. The last two rows are the project's own, from the second review of the plan.
+Every figure below comes from one run, called R3 here: `signoff run signoff/hortrack.toml` on 2026-12-21, on the circuits of commit 5c50ea8. In every row the sampler core is its drawn layout, extracted with capacitance only, and the other blocks are their schematic netlists. signoff prints such rows as "on the schematic", because not every block is extracted. No model exists yet, so no figure comes from one. Each row names the bench that made it. The corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, resistors and capacitors high), fast_hot (ff, 3.6 V, 85 C, low) and the project's own crossing fs_hot (fs, 3.6 V, 85 C, low). The mismatch rows use fixed seeds at typical. R3 ended in SIGNOFF OPEN, with only the two model rows open. The last three rows are the project's own.
 
-| Row | Limit | Worst | Where | Status | Netlist | Bench in run R2 |
+| Row | Limit | Worst | Where | Status | Netlist | Bench in run R3 |
 |---|---|---|---|---|---|---|
-| `function_typical` | at most 1 mV | 0.092377 mV | typical | met | schematic | channel |
-| `function` | at most 1 mV | 0.092377 mV | typical | met | schematic | channel |
-| `output_common_mode` | at least 1.5, at most 2.5 V | 2.1812 V | slow_cold | met | schematic | channel |
-| `supply_current` | at most 3.3 mA | 1.3827 mA | typical | met | schematic | channel |
-| `thd` | at most -60 dBc | -72.095 dBc | typical | met | schematic | thd |
-| `thd_mismatch` | at most -60 dBc | -71.888 dBc | typical sample 4 | met | schematic | thd |
-| `thd_stretch` | at most -66 dBc | -72.095 dBc | typical | met (stretch) | schematic | thd |
-| `bandwidth` | at least 60 MHz | 98.3 MHz | slow_cold | met | schematic | track |
-| `settling` | at most 0.4 mV | 0.0040779 mV | slow_cold | met | schematic | settle |
-| `feedthrough` | at most -54 dB | -81.974 dB | slow_cold | met | schematic | hold |
-| `offset_residual` | at most 1.5 mV | 0.7342 mV | typical sample 17 | met | schematic | trim |
-| `offset_residual_stretch` | at most 0.5 mV | 0.4029 mV | typical sample 14 | met (stretch) | schematic | trim |
-| `offset_untrimmed_sigma` | none, reported | 5.3544 mV | typical, sigma of 20 samples | measured (stretch) | schematic | trim |
-| `trim_range` | at least -0.75, at most 0.75 | -0.60346 (mean - 3 sigma; mean + 3 sigma is 0.57524) | typical, 20 samples | met | schematic | trim |
-| `trim_procedure` | at most 1 LSB | 0 LSB | typical sample 1 | met | schematic | procedure |
-| `noise` | at most 200 uV | 173.93 uV | fast_hot temp=85 | met | schematic | noise |
-| `startup` | at most 5 us | 0.1834 us | slow_cold | met | schematic | startup |
+| `function_typical` | at most 1 mV | 0.08634 mV | typical | met | sampler extracted | channel |
+| `function` | at most 1 mV | 0.08634 mV | typical | met | sampler extracted | channel |
+| `output_common_mode` | at least 1.5, at most 2.5 V | 1.6556 V (2.1775 V at slow_cold) | fs_hot | met | sampler extracted | channel |
+| `supply_current` | at most 3.3 mA | 1.4255 mA | typical | met | sampler extracted | channel |
+| `thd` | at most -60 dBc | -72.763 dBc | typical | met | sampler extracted | thd |
+| `thd_mismatch` | at most -60 dBc | -72.685 dBc | typical sample 1 | met | sampler extracted | thd |
+| `thd_stretch` | at most -66 dBc | -72.763 dBc | typical | met (stretch) | sampler extracted | thd |
+| `bandwidth` | at least 60 MHz | 91.022 MHz | slow_cold | met | sampler extracted | track |
+| `settling` | at most 0.4 mV | 0.057906 mV | fs_hot | met | sampler extracted | settle |
+| `feedthrough` | at most -54 dB | -81.506 dB | fast_hot | met | sampler extracted | hold |
+| `offset_residual` | at most 1.5 mV | 0.7201 mV | typical sample 17 | met | sampler extracted | trim |
+| `offset_residual_stretch` | at most 0.5 mV | 0.3944 mV | typical sample 18 | met (stretch) | sampler extracted | trim |
+| `offset_untrimmed_sigma` | none, reported | 3.6347 mV | typical, sigma of 20 samples | measured (stretch) | sampler extracted | trim |
+| `trim_range` | at least -0.75, at most 0.75 | 0.41532 (mean + 3 sigma; mean - 3 sigma is -0.38508) | typical, 20 samples | met | sampler extracted | trim |
+| `trim_procedure` | at most 1 LSB | 0 LSB | typical, 3 samples | met | sampler extracted | procedure |
+| `noise` | at most 200 uV | 187.47 uV | fast_hot temp=85 | met | sampler extracted | noise |
+| `startup` | at most 5 us | 0.1943 us | slow_cold | met | sampler extracted | startup |
 | `model_thd` | at most 3 dB | none | none | pending (no model yet) | none | none yet |
 | `model_trim_procedure` | at most 1 LSB | none | none | pending (no model yet) | none | none yet |
-| `replica_feedforward` | at least 3 | 4.7525 | fast_hot | met | schematic | track |
-| `held_through_input_step` | at most 0.4 mV | 0.0040779 mV | slow_cold | met | schematic | settle |
+| `replica_feedforward` | at least 3 | 3.5206 | fs_hot | met | sampler extracted | track |
+| `stack_margin` | at least 0.05 V | 0.07977 V | fs_hot | met | sampler extracted | channel |
+| `held_through_input_step` | at most 0.4 mV | 0.057906 mV | fs_hot | met | sampler extracted | settle |
 
-Each planted fault is a patch under `tests/faults/` that `signoff run` applies to a copy of the project. In R2 each one failed its row:
+The drawn sampler core has a configuration of its own, `signoff/hortrack_sampler.toml`. Its run on the same commit (`signoff run signoff/hortrack_sampler.toml`, called R3s) ended in SIGNOFF PASS: DRC clean in Magic's full rules and in the kit's KLayout deck, LVS matched, 601 fF of extracted wiring capacitance, 126.4 by 116.6 um (14,733 um2), and a track-mode bandwidth on the extracted core of 91.0 MHz worst (slow_cold; 115.9 MHz at typical, 148.3 MHz at fast_hot).
 
-| Fault | Patch | Row | Figure in the copy |
+Each planted fault is a patch under `tests/faults/` that `signoff run` applies to a copy of the project. In R3 and R3s each one failed its check:
+
+| Fault | Patch | Check | Figure in the copy |
 |---|---|---|---|
 | `track` and `hold` exchanged at the clock driver's outputs | `clock_swap.patch` | `function_typical` | 312.6 mV |
 | bias start-up device's gate tied to vss | `startup_gate_tied.patch` | `startup` | 14 us (never started in the window) |
-| trim DAC's most significant bit with 16 of its 32 units | `trim_msb_halved.patch` | `offset_residual` | 6.46 mV |
+| trim DAC's most significant bit with 16 of its 32 units | `trim_msb_halved.patch` | `offset_residual` | 7.08 mV |
+| follower MFP1's p-well tap tied to vss in the layout script | `sampler_island_tap_vss.patch` | `lvs` of the sampler | MFP1's body on vss, a third unmatched follower |
 
-The layout fault waits for the sampler layout, and the trim fault must also move the model's offset per code once the model exists. There is no synthesized logic in the macro (the clock and trim-bit gates are transistors in their cells), so no logic fault or OpenROAD flow applies.
+The trim fault must also move the model's offset per code once the model exists. There is no synthesized logic in the macro (the clock and trim-bit gates are transistors in their cells, because the kit has no 3.3 V standard cells), so no logic fault or OpenROAD flow applies.
 
 ## Running it
 
@@ -61,9 +65,9 @@ make run
 make test
 ```
 
-`make run` netlists the xschem leaf cells into `build/` and runs the main job, the whole channel at the typical corner (bench `channel`), printing its figures. `make test` runs the tcltest cases of the measurement scripts and the trim procedure, then `signoff run` on every configuration in `signoff/`, then prints the open items in `signoff/pending`. `make plots` redraws the datasheet curves. `.ci/run` installs what it needs, builds from source, calls `make test`, prints how long each stage took and ends with a count of what passed and failed.
+`make run` netlists the xschem leaf cells into `build/`, draws the sampler core with Magic, and runs the main job, the whole channel at the typical corner (bench `channel`), printing its figures. `make test` runs the tcltest cases of the measurement scripts and the trim procedure, then `signoff run` on every configuration in `signoff/`, then prints the open items in `signoff/pending`. `make layout` draws the sampler core into `build/layout/`, `make layout_plot` redraws its picture, `make plots` redraws the datasheet curves, and `make junction` repeats THD at every corner with the follower islands' junctions modelled from the kit's pw2dn parameters (see the datasheet). `.ci/run` installs what it needs, builds from source, calls `make test`, prints how long each stage took and ends with a count of what passed and failed.
 
-The tools are ngspice, xschem, Tcl 8.6 with tcltest, the SKY130 PDK under `PDK_ROOT` (sky130A), gnuplot for `make plots`, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification over the corners and mismatch samples, checks the locked limits and plants the faults. Only a run whose last line is SIGNOFF PASS is signed off. While any row, cell or fault stays in `signoff/pending`, the verdict is SIGNOFF OPEN.
+The tools are ngspice, xschem, Magic, Tcl 8.6 with tcltest, the SKY130 PDK under `PDK_ROOT` (sky130A), gnuplot for `make plots`, KLayout's Python module (`$PYTHON_EXE`) for `make layout_plot`, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification over the corners and mismatch samples, checks the locked limits and plants the faults. Only a run whose last line is SIGNOFF PASS is signed off. While any row, cell or fault stays in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
 ## Pins
 
@@ -81,7 +85,8 @@ The tools are ngspice, xschem, Tcl 8.6 with tcltest, the SKY130 PDK under `PDK_R
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells: bias, clock, input buffer, sampler, steering, output buffer, trim DAC |
-| `spice/hortrack.spice` | top cell with estimated wire loads |
+| `spice/hortrack.spice` | top cell with estimated wire loads between blocks |
+| `layout/` | Magic script of the drawn sampler core, and the script that draws its picture |
 | `bench/` | ngspice decks, the offset measurement and the trim and procedure command benches |
 | `meas/` | Tcl measurement scripts around ngspice's fft and .meas |
 | `trim/procedure.tcl` | production trim procedure |

@@ -43,3 +43,5 @@ The trim bench at typical then gave the figures below (schematic, 20 samples).
 | lsb_mv | about 0.62 mV | 0.827 to 0.907 mV |
 
 Note that at code 63 the bit 5 switch now drops up to 70 mV at fast_hot (37 mV at slow_cold), more than the 40 mV its sizing aimed at. The units stay in saturation at slow_cold, where the headroom is smallest, with 0.69 V across a bit 5 unit against a Vdsat of 0.35 V.
+
+The clock_ref path (MTR11 to MTR13) was later removed with the resistor of the clock_high level, when that level moved to device replicas alone (see the note on the tail stack window at fs_hot). The trim_ref path itself is unchanged.
