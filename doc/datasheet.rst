@@ -390,7 +390,7 @@ Layout
 
 .. image:: sampler_layout.png
 
-Only the sampler core is drawn (``layout/hortrack_sampler.tcl``, Magic with the kit's device generators). The four followers sit in four p-well islands in one deep n-well on ``vdd``, in the order A B B A so that the halves share a centroid, each island tapped to its own source. Below them C_H (8 units a side) and C_R (2 units a side) are 259 fF MIM units in a common-centroid array of 7 by 6 with a ring of dummies. A substrate tap ring on ``vss`` surrounds the wells and the array. The cell is 126.4 by 116.6 um (14,733 um2). In run R3s it is clean in Magic's full DRC and in the kit's KLayout deck, matches its schematic in LVS, and extracts to 601 fF of wiring capacitance. Its bandwidth row on the extracted core is 91.0 MHz at slow_cold, 115.9 MHz at typical and 148.3 MHz at fast_hot.
+Only the sampler core is drawn (``layout/hortrack_sampler.tcl``, Magic with the kit's device generators). The picture above is drawn from its GDS by ``layout/plot.py`` (``make layout_plot``). The four followers sit in four p-well islands in one deep n-well on ``vdd``, in the order A B B A so that the halves share a centroid, each island tapped to its own source. Below them C_H (8 units a side) and C_R (2 units a side) are 259 fF MIM units in a common-centroid array of 7 by 6 with a ring of dummies. A substrate tap ring on ``vss`` surrounds the wells and the array. The cell is 126.4 by 116.6 um (14,733 um2). In run R3s it is clean in Magic's full DRC and in the kit's KLayout deck, matches its schematic in LVS, and extracts to 601 fF of wiring capacitance. Its bandwidth row on the extracted core is 91.0 MHz at slow_cold, 115.9 MHz at typical and 148.3 MHz at fast_hot.
 
 Magic reads each island's junction to the deep n-well as a linear 120 aF/um2 on the hold node, about a third of the kit's pw2dn junction at the hold node's reverse bias. The THD bench was repeated with the islands' depletion charge from the kit's pw2dn parameters in place of that linear term (``make junction``):
 
