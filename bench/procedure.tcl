@@ -11,7 +11,16 @@ if {[catch {
     for {set index 0} {$index < 64} {incr index} {
         lappend all $index
     }
-    set best [trim::best [offset::offsets 27 $all]]
+    set transfer [offset::offsets 27 $all]
+    set best [trim::best $transfer]
+
+    # the whole transfer, for the datasheet's record of one sample
+    set channel [open [file join [offset::environment SIGNOFF_DIR] transfer.txt] w]
+    puts $channel "code offset_mv"
+    foreach index $all value $transfer {
+        puts $channel [format "%d %.5f" $index [expr {$value * 1e3}]]
+    }
+    close $channel
 } message]} {
     puts stderr "Error: $message"
     exit 1

@@ -1,0 +1,199 @@
+// Self-checking testbench of the hortrack model
+
+`timescale 1ps/1fs
+
+module hortrack_tb;
+
+  `include "hortrack_params.svh"
+
+  localparam real CM = 0.9;
+
+  // Settled values must agree within 1 uV, far below the 10-bit LSB. Every
+  // read comes 25 ns or more after the last change that should move the
+  // output, in which a pole of 100 MHz or faster (checked first) takes a 1 V
+  // step down to 0.15 uV.
+  localparam real TOLERANCE = 1e-6;
+  localparam real SLOWEST_POLE = 100e6;
+
+  real vdd, vss, inp, inn, outp, outn;
+  logic clk, en;
+  logic [5:0] trim;
+
+  int checks, missed;
+  int live_steps, live_misses, off_steps, off_misses;
+
+  hortrack dut (
+    .vdd, .vss, .inp, .inn, .outp, .outn, .clk, .en,
+    .trim5(trim[5]), .trim4(trim[4]), .trim3(trim[3]),
+    .trim2(trim[2]), .trim1(trim[1]), .trim0(trim[0])
+  );
+
+  // Expected values, in Horner form to stay apart from the model's own
+  function automatic real block(int b, real u);
+    real d;
+    d = u - x0[b];
+    return y0[b] + d * (a1[b] + d * (a2[b] + d * a3[b]));
+  endfunction
+
+  function automatic real held_chain(real in);
+    return block(OUTPUT, block(HELD, block(INPUT, in)));
+  endfunction
+
+  function automatic real track_chain(real in);
+    return block(OUTPUT, block(TRACK, block(INPUT, in)));
+  endfunction
+
+  // Differential output held from differential input v at trim code 0
+  function automatic real expected_held(real v);
+    return held_chain(CM + v / 2.0) - held_chain(CM - v / 2.0) + trim_offset;
+  endfunction
+
+  function automatic bit finite(real x);
+    return x == x && x - x == 0.0;
+  endfunction
+
+  task automatic check(input bit pass, input string what);
+    checks++;
+    if (!pass) begin
+      missed++;
+      $display("MISS %s", what);
+    end
+  endtask
+
+  task automatic check_close(input real got, input real want, input real tolerance, input string what);
+    check($abs(got - want) <= tolerance,
+        $sformatf("%s: %.9f V, expected %.9f V", what, got, want));
+  endtask
+
+  task automatic apply(input real v);
+    inp = CM + v / 2.0;
+    inn = CM - v / 2.0;
+  endtask
+
+  // One clock period, with v_track from the rising edge and v_hold from
+  // 1 ns after the falling edge. The output is read 25 ns after the edge.
+  task automatic cycle(input real v_track, input real v_hold, output real held);
+    clk = 1;
+    apply(v_track);
+    #50ns clk = 0;
+    #1ns apply(v_hold);
+    #24ns held = outp - outn;
+    #25ns;
+  endtask
+
+  // A track phase that ramps the input from start to stop between 5 and 25 ns
+  task automatic ramp_cycle(input real start, input real stop, output real held);
+    clk = 1;
+    apply(start);
+    #5ns;
+    for (int i = 1; i <= 200; i++) begin
+      #100ps apply(start + (stop - start) * i / 200.0);
+    end
+    #25ns clk = 0;
+    #25ns held = outp - outn;
+    #25ns;
+  endtask
+
+  // Output watch, half a step away from the model's updates
+  task automatic watch;
+    #(step_s / 2.0 * 1s);
+    forever begin
+      if (en === 1'b1) begin
+        live_steps++;
+        if (!finite(outp) || !finite(outn)) begin
+          if (live_misses == 0)
+            $display("MISS outputs not finite at %.3f ns: %g, %g", $realtime / 1e3, outp, outn);
+          live_misses++;
+        end
+      end else begin
+        off_steps++;
+        if (outp != 0.0 || outn != 0.0) begin
+          if (off_misses == 0)
+            $display("MISS outputs not 0 V with en low at %.3f ns: %g, %g", $realtime / 1e3, outp, outn);
+          off_misses++;
+        end
+      end
+      #(step_s * 1s);
+    end
+  endtask
+
+  initial begin
+    real held, base, stepped, v;
+
+    read_params();
+    vdd = 3.3;
+    vss = 0.0;
+    en = 0;
+    trim = 6'b101101;
+    apply(0.3);
+    clk = 1;
+    fork
+      watch();
+    join_none
+
+    foreach (pole_hz[b])
+      if (b != HELD)
+        check(pole_hz[b] >= SLOWEST_POLE,
+            $sformatf("pole %g Hz is too slow for the settling windows", pole_hz[b]));
+
+    // powered down
+    repeat (2) cycle(0.3, -0.3, held);
+    en = 1;
+    trim = 0;
+    repeat (2) cycle(0.0, 0.0, held);
+
+    // held value at DC inputs
+    for (int k = -4; k <= 4; k++) begin
+      v = 0.1 * k;
+      cycle(v, v, held);
+      check_close(held, expected_held(v), TOLERANCE, $sformatf("held at %+.1f V", v));
+    end
+
+    // input moving in hold
+    cycle(0.4, -0.4, held);
+    check_close(held, expected_held(0.4), TOLERANCE, "held at +0.4 V, input to -0.4 V in hold");
+    cycle(-0.35, 0.4, held);
+    check_close(held, expected_held(-0.35), TOLERANCE, "held at -0.35 V, input to +0.4 V in hold");
+
+    // input ramping in track
+    ramp_cycle(-0.4, 0.4, held);
+    check_close(held, expected_held(0.4), TOLERANCE, "held after a ramp from -0.4 to +0.4 V");
+    ramp_cycle(0.4, -0.25, held);
+    check_close(held, expected_held(-0.25), TOLERANCE, "held after a ramp from +0.4 to -0.25 V");
+
+    // trim DAC, input shorted
+    cycle(0.0, 0.0, base);
+    check_close(base, expected_held(0.0), TOLERANCE, "code 0");
+    // Each bit must step by its weight to 1e-9 relative. The 1 pV floor is
+    // for a zero weight, against rounding of the 2 V outputs.
+    foreach (trim_weight[i]) begin
+      trim = 6'b1 << i;
+      cycle(0.0, 0.0, stepped);
+      check($abs(stepped - base - trim_weight[i]) <= 1e-9 * $abs(trim_weight[i]) + 1e-12,
+          $sformatf("trim bit %0d step %.12f V, expected %.12f V", i, stepped - base, trim_weight[i]));
+      trim = 0;
+    end
+
+    // long track
+    clk = 1;
+    apply(0.25);
+    #1us;
+    check_close(outp, track_chain(CM + 0.125) + trim_offset / 2.0, TOLERANCE, "outp in track at +0.25 V");
+    check_close(outn, track_chain(CM - 0.125) - trim_offset / 2.0, TOLERANCE, "outn in track at +0.25 V");
+
+    // powered down again
+    en = 0;
+    repeat (2) cycle(-0.2, 0.2, held);
+
+    check(live_steps > 0 && live_misses == 0,
+        $sformatf("outputs not finite at %0d of %0d steps with en high", live_misses, live_steps));
+    check(off_steps > 0 && off_misses == 0,
+        $sformatf("outputs not 0 V at %0d of %0d steps with en low", off_misses, off_steps));
+
+    $display("model testbench: %0d checks, %0d missed", checks, missed);
+    if (missed > 0)
+      $fatal(1, "hortrack model testbench failed");
+    $finish(0);
+  end
+
+endmodule

@@ -1,0 +1,85 @@
+// THD stimulus bench of the hortrack model
+
+`timescale 1ps/1fs
+
+module thd_bench;
+
+  `include "hortrack_params.svh"
+
+  localparam real PI = 3.14159265358979323846;
+  localparam real PERIOD = 100e-9;
+
+  real vdd, vss, inp, inn, outp, outn;
+  logic clk, en;
+  logic [5:0] trim;
+
+  real frequency, amplitude, cm, first, code, count;
+  string out;
+  int file;
+
+  hortrack dut (
+    .vdd, .vss, .inp, .inn, .outp, .outn, .clk, .en,
+    .trim5(trim[5]), .trim4(trim[4]), .trim3(trim[3]),
+    .trim2(trim[2]), .trim1(trim[1]), .trim0(trim[0])
+  );
+
+  // track in the first half of each period
+  task automatic clock;
+    forever begin
+      clk = 1;
+      #(PERIOD / 2.0 * 1s) clk = 0;
+      #(PERIOD / 2.0 * 1s);
+    end
+  endtask
+
+  // sine input at every model step
+  task automatic drive;
+    real half_swing;
+    forever begin
+      half_swing = amplitude / 2.0 * $sin(2.0 * PI * frequency * $realtime / 1s);
+      inp = cm + half_swing;
+      inn = cm - half_swing;
+      #(step_s * 1s);
+    end
+  endtask
+
+  initial begin
+    read_params();
+    if (!$test$plusargs("frequency="))
+      $fatal(1, "thd bench: +frequency=HZ is missing");
+    if (!$value$plusargs("out=%s", out) || out == "")
+      $fatal(1, "thd bench: +out=PATH is missing");
+    frequency = plusarg_number("frequency", 0.0);
+    amplitude = plusarg_number("amplitude", 0.4);
+    cm = plusarg_number("cm", 0.9);
+    first = plusarg_number("first", 1.0751e-6);
+    code = plusarg_number("code", 32);
+    count = plusarg_number("count", 128);
+    if (code != $rtoi(code) || code < 0 || code > 63)
+      $fatal(1, "thd bench: trim code %g is not 0 to 63", code);
+    if (count != $rtoi(count) || count < 1)
+      $fatal(1, "thd bench: sample count %g is not a positive integer", count);
+    file = $fopen(out, "w");
+    if (file == 0)
+      $fatal(1, "thd bench: can't write %s", out);
+
+    vdd = 3.3;
+    vss = 0.0;
+    en = 1;
+    trim = $rtoi(code);
+    fork
+      clock();
+      drive();
+    join_none
+
+    // held samples
+    #(first * 1s);
+    repeat ($rtoi(count)) begin
+      $fwrite(file, "%.12e %.12e\n", $realtime / 1s, outp - outn);
+      #(PERIOD * 1s);
+    end
+    $fclose(file);
+    $finish(0);
+  end
+
+endmodule

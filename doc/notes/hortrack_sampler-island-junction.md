@@ -30,3 +30,7 @@ At slow_cold the channel's third harmonic is a cancellation between blocks, and 
 ## What we do
 
 The top cell carries no junction model. The PDK's diode would misstate every transient, and the working stand-in is made of controlled sources, which have no place in the macro's netlist. The comparison stays in the THD bench, off by default, so it can be run again whenever the islands change.
+
+## Later finding
+
+The spread at slow_cold is not a resolution limit. The plain deck reads -90.55 dBc when ngspice runs it without signoff's `ngbehavior=hsa` and exactly R3's -96.26 dBc with it, and the control's -90.57 dBc matches the first. Both junction figures went through signoff, so the 1.76 dB move at slow_cold is real, and it lowers the distortion. The design note on ngspice's compatibility mode has the runs.
