@@ -3,7 +3,7 @@ hortrack datasheet
 
 hortrack is a differential track-and-hold for the 10-bit, 10 MS/s SAR ADC of a microcontroller, on SKY130 with g5v0d10v5 devices only. It buffers a multiplexed input pin, samples on the falling edge of ``clk``, and holds the sample on the ADC's capacitor DAC. A 6-bit offset trim is set once on the tester.
 
-Every transistor figure on this page comes from ngspice with the sampler core as its drawn layout, extracted with capacitance only, and the other blocks as their xschem schematics under the hand-written top cell, with estimated wire loads between blocks. Figures that come from the schematic alone say so. No figure comes from a model, because the model is not built yet. Each figure names the run that made it. R3 is ``signoff run signoff/hortrack.toml`` and R3s is ``signoff run signoff/hortrack_sampler.toml``, both on 2026-12-21 on the circuits of commit 5c50ea8.
+Every transistor figure on this page comes from ngspice with the sampler core as its drawn layout, extracted with capacitance only, and the other blocks as their xschem schematics under the hand-written top cell, with estimated wire loads between blocks. Figures that come from the schematic alone say so, and figures of the real-number model say that they come from the model. Each figure names the run that made it. R3 is ``signoff run signoff/hortrack.toml`` and R3s is ``signoff run signoff/hortrack_sampler.toml``, both on 2026-12-21 on the circuits of commit 5c50ea8. The circuits have not changed since. M1 is ``make records_transfer`` on 2026-12-21 on commit 5697bb6, which runs the model bench at every corner (``signoff sim signoff/hortrack.toml model --samples 0``), the model's sweeps, and the procedure bench at typical.
 
 Operation
 ---------
@@ -13,6 +13,8 @@ While ``clk`` is high the channel tracks. Each half is a pfet source follower on
 ``clock_high`` (1.25 V at typical and 1.40 V at fs_hot, operating point of the channel bench's circuit on the schematic, run by hand in ngspice) is set by device replicas in the bias cell: a diode-connected tail-type nfet at about three times the tail's current density, lifted by the body-effect step of a follower replica whose body is on ``vss``. The tail's drain therefore sits at its Vdsat plus a margin that follows the overdrive and the process, not the resistor corner. The tail units are W=100 L=1.5 and the steering devices W=64 L=0.5, so both devices of the tail stack stay saturated at the input's trough at every corner, fs_hot included.
 
 On the falling edge of ``clk`` the tail is steered onto the follower's gate node, together with a separate 250 uA pull-down that the replica branch cannot reach, and the follower turns off. About 1 ns later ``mute`` steers the input follower's current to ground, so nothing lifts the gate while the input moves. The sample is ready for the ADC 25 ns after the edge. ``en`` low turns every branch off.
+
+There is no synthesized logic in the macro. Its few 3.3 V gates (the clock phases, the enable inverters and the trim bit drivers) are transistors inside the clock, steering, output buffer and trim cells, because the kit has no 3.3 V standard cells. No OpenROAD flow, logic testbench or logic fault applies to it.
 
 Pins
 ----
@@ -146,12 +148,130 @@ The production procedure (``trim/procedure.tcl``) runs on the tester with the in
 2. Interpolate to zero and take the nearest code.
 3. Measure that code and its neighbour toward the interpolated zero, and keep the one with the smaller offset.
 
-The measurement is a callback, so the tester, the transistor bench (``bench/offset.tcl``) and a model can each provide it.
+The measurement is a callback, so the tester, the transistor bench (``bench/offset.tcl``) and the model (``bench/icarus.tcl``) each provide it.
+
+Real-number model
+-----------------
+
+``model/hortrack.sv`` is a real-number SystemVerilog model of the macro for the chip's own simulations. It has the macro's pins, with ``real`` for ``vdd``, ``vss``, ``inp``, ``inn``, ``outp`` and ``outn`` and logic for ``clk``, ``en`` and the trim bits. Each half is a chain of blocks, and each block is a cubic around its own operating point followed by a single pole:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - From, to
+     - Behaviour
+   * - input follower
+     - pin to gate node
+     - gain, pole, signed second- and third-order terms
+   * - sampler, track
+     - gate node to hold node
+     - while ``clk`` is high, the same four terms
+   * - sampler, held
+     - gate node at the falling edge of ``clk`` to hold node
+     - gain and signed terms, applied at once at the edge; the hold node then stays until ``clk`` rises
+   * - output follower
+     - hold node to pin
+     - gain, pole and signed terms, into 2 pF
+   * - trim DAC
+     - code to both outputs
+     - one weight per bit plus the DAC's own differential offset at code 0
+
+``en`` low drives both outputs to 0 V. ``vdd`` and ``vss`` keep the pin list and are not used, since a parameter file describes one corner. The poles are integrated at a fixed 0.1 ns step. Every number comes from a parameter file that the model reads at time 0 (``+params=FILE``). The model bench writes one at each corner, and ``make model`` copies the typical corner's into ``model/hortrack_typical.params`` for the chip team. The model carries no mismatch, no noise and no start-up time.
+
+The model bench takes every term from the blocks' own runs at the corner, each block fed by its real source and loaded by its next stage, at the DC levels, trim code (32) and loads that it sees in the channel. The input followers are driven from 1 kOhm at 24 levels on Chebyshev nodes over 0.2 V a side around 0.9 V, with ``clk`` held high and the sampler and its tails as load, as operating points at reltol 1e-6. The same run gives the sampler's track terms (hold node against gate node) and, by .ac, both poles. The held terms come from the same levels as a staircase through the input followers, clocked at 10 MS/s, with the output followers, the trim DAC and the 2 pF loads behind the hold nodes, at reltol 1e-5. The gate node is read 1 ns before each hold edge and the hold node 25 ns after it. The output followers are driven at the held level with the held swing, with the trim DAC at code 32 and the 2 pF loads, and the trim DAC's output is read at code 0 and at each single bit. A least-squares cubic on Chebyshev nodes is the Chebyshev projection, so each third-order term gives the block's own HD3 at full scale exactly. The p and n halves are fitted apart and averaged.
+
+The sampler's terms must come from held values. At typical the channel's THD is the hold-edge term: the held value's third-order term is near -72 dBc, against about -95 dBc for the hold node in track, because the falling gate couples onto C_H through the follower's gate capacitance. A sampler described by its track terms would read the channel's THD about 20 dB low. The signs matter too: at slow_cold the input and output followers' third-order terms together cancel most of the sampler's.
+
+Parameters at typical, from ``model/hortrack_typical.params`` (M1). Each term is per half, in volts around the block's operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Operating point in, out
+     - Gain
+     - Second order (1/V)
+     - Third order (1/V2)
+     - Pole
+   * - input follower
+     - 0.900 V, 2.011 V
+     - 0.9732
+     - 6.59e-4
+     - -9.60e-4
+     - 293 MHz
+   * - sampler, track
+     - 2.011 V, 0.981 V
+     - 0.9959
+     - 5.56e-5
+     - -8.27e-4
+     - 188 MHz
+   * - sampler, held
+     - 2.011 V, 0.903 V
+     - 0.9244
+     - -1.31e-2
+     - 2.42e-2
+     - none
+   * - output follower
+     - 0.903 V, 1.988 V
+     - 0.9742
+     - 1.25e-3
+     - -1.12e-3
+     - 164 MHz
+
+The trim DAC's weights at typical are 0.776, 1.550, 3.098, 6.190, 12.357 and 24.655 mV at the output for bits 0 to 5, and its offset at code 0 is -24.27 mV. The input-referred LSB of the model is 0.881 mV.
+
+The model bench compares the model with the transistor channel at every corner (M1). The model runs the THD bench's stimulus and read instants in Icarus (4.921875 MHz, 0.8 Vpp, 128 held samples from 1.0751 us), and its held samples go through the same ngspice fft and spectrum script as the transistors'. The transistor THD is run again inside the bench, since benches share no results. Then the production trim procedure runs with the model as its measurement, at input offsets from -25 to +25 mV in 5 mV steps, against the model's best of all 64 codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+     - fs_hot
+   * - THD, model
+     - -72.85 dBc
+     - -97.22 dBc
+     - -83.31 dBc
+     - -77.99 dBc
+   * - THD, transistors
+     - -72.76 dBc
+     - -96.26 dBc
+     - -82.56 dBc
+     - -75.93 dBc
+   * - Model error (``model_thd``, at most 3 dB)
+     - 0.08 dB
+     - 0.96 dB
+     - 0.75 dB
+     - 2.07 dB
+   * - Held channel gain, model
+     - 0.876
+     - 0.888
+     - 0.865
+     - 0.869
+   * - Input-referred LSB, model
+     - 0.881 mV
+     - 0.880 mV
+     - 0.969 mV
+     - 0.910 mV
+   * - Procedure against best code (``model_trim_procedure``, at most 1 LSB)
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
+
+HD3 is the whole THD on both. The model's HD2 cancels between its symmetric halves (below -220 dBc), and the transistors' is -114 to -125 dBc. At fs_hot the model reads 2.07 dB low. The held terms come from a static staircase, and with a moving input the sampling instant shifts with the level, which adds to the held value's third harmonic there. The design note on the held term of a moving input has the hand runs. For the same reason the model's THD does not grow with input frequency, while the channel's may, a little, toward Nyquist.
+
+With the trim DAC's most significant bit at half its units (the planted fault), the DAC's run hands the model the halved weight, and the procedure lands 7 codes from the model's best at typical (``signoff sim signoff/hortrack.toml model --corner typical`` on a copy with the fault's patch applied, on the circuits of commit 5697bb6).
+
+The model's own testbench (``model/hortrack_tb.sv``, run by ``make test`` through ``tests/model.test``) checks the held value against the input at the edge, a held value that an input moving during hold does not disturb, the output step of every trim bit, 0 V on both outputs with ``en`` low, and finite outputs at every step once ``en`` is high. It passes on a hand-written file with known answers, on a realistic hand-written file and on the typical corner's generated file.
 
 Characteristics
 ---------------
 
-From the sign-off run R3. The bench that made each figure is named. The last three rows are the project's own.
+From the sign-off run R3, except the two model rows, which come from M1. The bench that made each figure is named. The last three rows are the project's own.
 
 .. list-table::
    :header-rows: 1
@@ -162,7 +282,7 @@ From the sign-off run R3. The bench that made each figure is named. The last thr
      - Where
      - Status
      - Netlist
-     - Bench in run R3
+     - Bench
    * - ``function_typical``
      - at most 1 mV
      - 0.08634 mV
@@ -284,18 +404,18 @@ From the sign-off run R3. The bench that made each figure is named. The last thr
      - startup
    * - ``model_thd``
      - at most 3 dB
-     - none
-     - none
-     - pending (no model yet)
-     - none
-     - none yet
+     - 2.0664 dB (0.0847 dB at typical)
+     - fs_hot
+     - met
+     - model against sampler extracted
+     - model (M1)
    * - ``model_trim_procedure``
      - at most 1 LSB
-     - none
-     - none
-     - pending (no model yet)
-     - none
-     - none yet
+     - 0 LSB
+     - every corner
+     - met
+     - model
+     - model (M1)
    * - ``replica_feedforward``
      - at least 3
      - 3.5206
@@ -413,7 +533,7 @@ Magic reads each island's junction to the deep n-well as a linear 120 aF/um2 on 
      - -75.93 dBc
      - -75.98 dBc
 
-At typical, fast_hot and fs_hot the junction moves THD by less than 0.1 dB. At slow_cold the figure is a cancellation between blocks near -96 dBc, where a control run describing the same circuit already moved by 5.7 dB, so the 1.8 dB there is not resolved. The top cell carries no junction model.
+At typical, fast_hot and fs_hot the junction moves THD by less than 0.1 dB. At slow_cold the figure is a cancellation between blocks near -96 dBc, and the junction deepens it by 1.8 dB. An earlier control run there had read 5.7 dB away, but that spread was ngspice's compatibility mode and not the solver: the THD deck reads -90.55 dBc when run outside signoff without ``ngbehavior=hsa``, which the kit's own ngspice init file sets, and exactly R3's -96.26 dBc with it. The top cell carries no junction model.
 
 Curves
 ------
@@ -424,13 +544,22 @@ Curves
 
 .. image:: settle_step.png
 
-The curves come from ``make plots``, which runs the track, thd and settle benches at the typical corner with the sampler extracted, on commit 5c50ea8, and draws them with ``doc/plots.gp``.
+The three curves above come from ``make plots``, which runs the track, thd and settle benches at the typical corner with the sampler extracted, on commit 5c50ea8, and draws them with ``doc/plots.gp``.
+
+.. image:: model_thd_frequency.png
+
+The model's THD at full scale against input frequency, from 78 kHz to 4.92 MHz at every corner (M1, model). It is flat to within 0.01 dB, since the model's terms are static. Against amplitude at 4.92 MHz it falls by 2 dB per dB, from the figures above at 0 dBFS to -112.8 dBc (typical), -137.2 dBc (slow_cold), -123.3 dBc (fast_hot) and -118.0 dBc (fs_hot) at -20 dBFS. Both sweeps are in ``build/records/`` after the run. No transistor sweep over frequency or amplitude was run.
+
+.. image:: trim_transfer.png
+
+The trim transfer at typical with the input shorted, over all 64 codes, on the model (no injected offset) and on the transistors for mismatch sample 1 of the procedure bench (M1). The model's step is 0.881 mV and its best code 31. The sample's step is 0.852 mV, its offset -22.5 mV at code 0 and +31.2 mV at code 63, and its best code 26, which the procedure also chose. ``make records_plots`` draws both curves with ``doc/records.gp``.
 
 What was not run
 ----------------
 
 - Only the sampler core is drawn. The other blocks, and the wires between blocks, are schematic with estimated wire loads.
-- The real-number model and its comparison with the transistor channel do not exist yet.
+- The real-number model takes static terms. It is held to the transistors on THD at 4.9 MHz and full scale only, and on the trim procedure. Its THD sweeps over frequency and amplitude were not repeated on transistors.
+- The model carries no mismatch, noise, supply dependence or start-up time. Its outputs return at once when ``en`` rises.
 - Mismatch runs only at typical. THD, trim and the trim procedure were not run at the six crossings.
 - The noise figure is an estimate: ngspice's .noise in track mode plus 2kT/C_H at unit gain, since ngspice has no periodic noise analysis. The kit gives the 21 logic nfets that are fully on in track (clock gates, enable inverters, trim bit drivers) an undefined or far too small thermal noise. The noise bench bounds them from 4kT g_on and their transfer to the output, 2.1 to 2.4 uV (1.2 to 1.3% of the total, run R3), and adds the bound to the total.
 - The kit's pw2dn diode can't be used in a transient in ngspice, which gives it about 18 times its charge. The junction comparison uses its parameters in a charge model of the bench instead.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut, by reading and hand calculation. The first review broke the plan on headroom, budgets and sequences (findings 1 to 11). A second reading of the revised plan added two cases about the sampler's hold edge and its replica branch (findings 12 and 13). The landed first cut and the plan for the drawn core were then reviewed again, with the first cut's short benches run at crossed corners (findings 14 to 19). Two more rows record checks that the drawn core asked for (20 and 21). Each finding is listed with the failing case, how serious it is, what was done, and the test or run in this project that covers it now. Figures quoted for findings 1 to 13 are from the schematic in run R2. Later figures are from run R3, with the sampler core extracted, unless they say otherwise. Both runs are named in the last section.
+The plan was reviewed twice before and during the first cut, by reading and hand calculation. The first review broke the plan on headroom, budgets and sequences (findings 1 to 11). A second reading of the revised plan added two cases about the sampler's hold edge and its replica branch (findings 12 and 13). The landed first cut and the plan for the drawn core were then reviewed again, with the first cut's short benches run at crossed corners (findings 14 to 19). Two more rows record checks that the drawn core asked for (20 and 21). Finding 17 is now covered by the model bench of run M1. Each finding is listed with the failing case, how serious it is, what was done, and the test or run in this project that covers it now. Figures quoted for findings 1 to 13 are from the schematic in run R2. Later figures are from run R3, with the sampler core extracted, unless they say otherwise. The runs are named in the last section.
 
 Findings
 --------
@@ -98,8 +98,8 @@ Findings
    * - 17
      - A model built from track-mode terms reads the channel's THD 20 dB low, and one built from magnitudes misses the cancellation at slow_cold.
      - serious
-     - Waits for the model: the sampler's signed terms from held values, the other blocks' at their channel levels and loads.
-     - None yet. ``model_thd`` and ``model_trim_procedure`` stay in ``signoff/pending``.
+     - The model bench takes the sampler's gain and signed terms from a static staircase of held levels through the real input followers, clock and steering, with the output followers as load, and the other blocks' terms from their own runs at the channel's DC levels, trim code and loads, on Chebyshev nodes at full scale with reltol 1e-6 (1e-5 for the staircase). Its third-order terms keep their signs (at typical held +2.42e-2, input -9.6e-4, output -1.12e-3 per V2).
+     - Row ``model_thd`` at every corner in M1: the model reads -72.85, -97.22, -83.31 and -77.99 dBc against the transistors' -72.76, -96.26, -82.56 and -75.93 dBc at typical, slow_cold, fast_hot and fs_hot, errors 0.08, 0.96, 0.75 and 2.07 dB. The cancellation at slow_cold is kept. The largest error, at fs_hot, is the held term of a moving input, which a static staircase can't see (design note). Row ``model_trim_procedure``: 0 LSB at every corner.
    * - 18
      - A layout fault without a build step is planted in a copy whose layout is not drawn again, so LVS passes and the fault escapes.
      - risk
@@ -118,12 +118,14 @@ Findings
    * - 21
      - Magic extracts each follower island's junction to the deep n-well as a linear term, about a third of the kit's non-linear pw2dn junction at the hold node's bias.
      - risk
-     - THD repeated with the islands' depletion charge from the kit's pw2dn parameters in place of the linear term. It moved by less than 0.1 dB at typical, fast_hot and fs_hot. At slow_cold (-96 dBc) a control run of the same circuit already moved by 5.7 dB, so the 1.8 dB there is not resolved. No junction model in the top cell. The kit's diode itself carries about 18 times its charge in an ngspice transient, so the comparison uses a charge model in the bench.
+     - THD repeated with the islands' depletion charge from the kit's pw2dn parameters in place of the linear term. It moved by less than 0.1 dB at typical, fast_hot and fs_hot. At slow_cold (-96 dBc) it moved by 1.8 dB. A control run there had read 5.7 dB away, but that run was outside signoff without the kit's ``ngbehavior=hsa``, under which the THD deck reads -90.55 dBc (design note on ngspice's compatibility mode), so the 1.8 dB is a real move. No junction model in the top cell. The kit's diode itself carries about 18 times its charge in an ngspice transient, so the comparison uses a charge model in the bench.
      - ``make junction`` (outside CI), recorded in the datasheet.
 
 Runs
 ----
 
 R3 is ``signoff run signoff/hortrack.toml`` on 2026-12-21, on the circuits of commit 5c50ea8, with the sampler core extracted and every other block on its schematic, at four corners. It ended in SIGNOFF OPEN with only the two model rows open, and all three planted circuit faults caught. R3s is ``signoff run signoff/hortrack_sampler.toml`` on the same commit, which ended in SIGNOFF PASS. R3's THD runs took 10.6 to 12.2 CPU seconds per simulated microsecond. The specification part of R3 took 518 s and its faults 295 s of wall time on 8 cores.
+
+M1 is ``make records_transfer`` on 2026-12-21 on commit 5697bb6. It runs the model bench at every corner (``signoff sim signoff/hortrack.toml model --samples 0``), the model's THD sweeps over frequency and amplitude, and the procedure bench at typical for the trim transfer of one mismatch sample. The circuits are those of R3. A model bench run at one corner took 196 to 217 s of wall time on one core, of which the transistor THD transient took 132 to 148 s.
 
 R2 is ``signoff run signoff/hortrack.toml`` on 2026-12-20, on the circuits of commit 30b19e8, all on the schematic. Its THD runs took 11.2 to 12.3 CPU seconds per simulated microsecond (figure ``thd.cpu_seconds_per_us``), so the 13.8 us THD transient costs about 160 CPU seconds. The specification part of R2 took 492 s and the three faults 371 s of wall time on 8 cores.

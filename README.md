@@ -18,9 +18,9 @@ Each half is a chain of three source followers in g5v0d10v5 devices. A pfet foll
 
 ## Results
 
-Every figure below comes from one run, called R3 here: `signoff run signoff/hortrack.toml` on 2026-12-21, on the circuits of commit 5c50ea8. In every row the sampler core is its drawn layout, extracted with capacitance only, and the other blocks are their schematic netlists. signoff prints such rows as "on the schematic", because not every block is extracted. No model exists yet, so no figure comes from one. Each row names the bench that made it. The corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, resistors and capacitors high), fast_hot (ff, 3.6 V, 85 C, low) and the project's own crossing fs_hot (fs, 3.6 V, 85 C, low). The mismatch rows use fixed seeds at typical. R3 ended in SIGNOFF OPEN, with only the two model rows open. The last three rows are the project's own.
+The transistor figures below come from one run, called R3 here: `signoff run signoff/hortrack.toml` on 2026-12-21, on the circuits of commit 5c50ea8, which have not changed since. In every row the sampler core is its drawn layout, extracted with capacitance only, and the other blocks are their schematic netlists. signoff prints such rows as "on the schematic", because not every block is extracted. The two model rows come from run M1, `make records_transfer` on commit 5697bb6, which runs the model bench at every corner (`signoff sim signoff/hortrack.toml model --samples 0`). Each row names the bench that made it. The corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, resistors and capacitors high), fast_hot (ff, 3.6 V, 85 C, low) and the project's own crossing fs_hot (fs, 3.6 V, 85 C, low). The mismatch rows use fixed seeds at typical. R3 ended in SIGNOFF OPEN, with only the two model rows open. Both are met in M1, so nothing is left in `signoff/pending`. The last three rows are the project's own.
 
-| Row | Limit | Worst | Where | Status | Netlist | Bench in run R3 |
+| Row | Limit | Worst | Where | Status | Netlist | Bench (run R3 unless named) |
 |---|---|---|---|---|---|---|
 | `function_typical` | at most 1 mV | 0.08634 mV | typical | met | sampler extracted | channel |
 | `function` | at most 1 mV | 0.08634 mV | typical | met | sampler extracted | channel |
@@ -39,15 +39,15 @@ Every figure below comes from one run, called R3 here: `signoff run signoff/hort
 | `trim_procedure` | at most 1 LSB | 0 LSB | typical, 3 samples | met | sampler extracted | procedure |
 | `noise` | at most 200 uV | 187.47 uV | fast_hot temp=85 | met | sampler extracted | noise |
 | `startup` | at most 5 us | 0.1943 us | slow_cold | met | sampler extracted | startup |
-| `model_thd` | at most 3 dB | none | none | pending (no model yet) | none | none yet |
-| `model_trim_procedure` | at most 1 LSB | none | none | pending (no model yet) | none | none yet |
+| `model_thd` | at most 3 dB | 2.0664 dB (0.0847 dB at typical) | fs_hot | met | model against sampler extracted | model, run M1 |
+| `model_trim_procedure` | at most 1 LSB | 0 LSB | every corner | met | model | model, run M1 |
 | `replica_feedforward` | at least 3 | 3.5206 | fs_hot | met | sampler extracted | track |
 | `stack_margin` | at least 0.05 V | 0.07977 V | fs_hot | met | sampler extracted | channel |
 | `held_through_input_step` | at most 0.4 mV | 0.057906 mV | fs_hot | met | sampler extracted | settle |
 
 The drawn sampler core has a configuration of its own, `signoff/hortrack_sampler.toml`. Its run on the same commit (`signoff run signoff/hortrack_sampler.toml`, called R3s) ended in SIGNOFF PASS: DRC clean in Magic's full rules and in the kit's KLayout deck, LVS matched, 601 fF of extracted wiring capacitance, 126.4 by 116.6 um (14,733 um2), and a track-mode bandwidth on the extracted core of 91.0 MHz worst (slow_cold; 115.9 MHz at typical, 148.3 MHz at fast_hot).
 
-Each planted fault is a patch under `tests/faults/` that `signoff run` applies to a copy of the project. In R3 and R3s each one failed its check:
+Each planted fault is a patch under `tests/faults/` that `signoff run` applies to a copy of the project. In R3 and R3s each of the first four failed its check. The fifth entry came with the model and was run by hand on a patched copy:
 
 | Fault | Patch | Check | Figure in the copy |
 |---|---|---|---|
@@ -55,8 +55,9 @@ Each planted fault is a patch under `tests/faults/` that `signoff run` applies t
 | bias start-up device's gate tied to vss | `startup_gate_tied.patch` | `startup` | 14 us (never started in the window) |
 | trim DAC's most significant bit with 16 of its 32 units | `trim_msb_halved.patch` | `offset_residual` | 7.08 mV |
 | follower MFP1's p-well tap tied to vss in the layout script | `sampler_island_tap_vss.patch` | `lvs` of the sampler | MFP1's body on vss, a third unmatched follower |
+| the same halved trim MSB, seen through the model | `trim_msb_halved.patch` | `model_trim_procedure` | 7 LSB at typical (a patched copy, `signoff sim ... model --corner typical`, not R3) |
 
-The trim fault must also move the model's offset per code once the model exists. There is no synthesized logic in the macro (the clock and trim-bit gates are transistors in their cells, because the kit has no 3.3 V standard cells), so no logic fault or OpenROAD flow applies.
+The model takes its bit weights from the trim DAC's own run, so the halved MSB reaches it too. There is no synthesized logic in the macro (the clock and trim-bit gates are transistors in their cells, because the kit has no 3.3 V standard cells), so no logic fault or OpenROAD flow applies.
 
 ## Running it
 
@@ -65,9 +66,9 @@ make run
 make test
 ```
 
-`make run` netlists the xschem leaf cells into `build/`, draws the sampler core with Magic, and runs the main job, the whole channel at the typical corner (bench `channel`), printing its figures. `make test` runs the tcltest cases of the measurement scripts and the trim procedure, then `signoff run` on every configuration in `signoff/`, then prints the open items in `signoff/pending`. `make layout` draws the sampler core into `build/layout/`, `make layout_plot` redraws its picture, `make plots` redraws the datasheet curves, and `make junction` repeats THD at every corner with the follower islands' junctions modelled from the kit's pw2dn parameters (see the datasheet). `.ci/run` installs what it needs, builds from source, calls `make test`, prints how long each stage took and ends with a count of what passed and failed.
+`make run` netlists the xschem leaf cells into `build/`, draws the sampler core with Magic, and runs the main job, the whole channel at the typical corner (bench `channel`), printing its figures. `make test` runs the tcltest cases of the measurement scripts, the trim procedure and the model (the model's cases run its own Icarus testbench), then `signoff run` on every configuration in `signoff/`, then prints the open items in `signoff/pending`. `make layout` draws the sampler core into `build/layout/`, `make layout_plot` redraws its picture, `make plots` redraws the datasheet curves, `make model` runs the model bench at typical and writes its parameter file into `model/hortrack_typical.params`, `make records_thd` and `make records_transfer` record the model's THD over frequency and amplitude at every corner and the trim transfer of the model and of one mismatch sample (`make records_plots` draws them), and `make junction` repeats THD at every corner with the follower islands' junctions modelled from the kit's pw2dn parameters (see the datasheet). `.ci/run` installs what it needs, builds from source, calls `make test`, prints how long each stage took and ends with a count of what passed and failed.
 
-The tools are ngspice, xschem, Magic, Tcl 8.6 with tcltest, the SKY130 PDK under `PDK_ROOT` (sky130A), gnuplot for `make plots`, KLayout's Python module (`$PYTHON_EXE`) for `make layout_plot`, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification over the corners and mismatch samples, checks the locked limits and plants the faults. Only a run whose last line is SIGNOFF PASS is signed off. While any row, cell or fault stays in `signoff/pending`, the verdict is SIGNOFF OPEN.
+The tools are ngspice, xschem, Magic, Icarus Verilog (`iverilog -g2012`, `vvp`), Tcl 8.6 with tcltest, the SKY130 PDK under `PDK_ROOT` (sky130A), gnuplot for `make plots` and `make records_plots`, KLayout's Python module (`$PYTHON_EXE`) for `make layout_plot`, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification over the corners and mismatch samples, checks the locked limits and plants the faults. Only a run whose last line is SIGNOFF PASS is signed off. While any row, cell or fault stays in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
 ## Pins
 
@@ -87,9 +88,10 @@ The tools are ngspice, xschem, Magic, Tcl 8.6 with tcltest, the SKY130 PDK under
 | `xschem/` | leaf cells: bias, clock, input buffer, sampler, steering, output buffer, trim DAC |
 | `spice/hortrack.spice` | top cell with estimated wire loads between blocks |
 | `layout/` | Magic script of the drawn sampler core, and the script that draws its picture |
-| `bench/` | ngspice decks, the offset measurement and the trim and procedure command benches |
+| `bench/` | ngspice decks, the offset measurement, the trim, procedure and model command benches, the model's block runs and its Icarus runs |
 | `meas/` | Tcl measurement scripts around ngspice's fft and .meas |
 | `trim/procedure.tcl` | production trim procedure |
+| `model/` | real-number SystemVerilog model, its testbench, its two stimulus benches and the typical corner's parameter file (generated by `make model`) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | tcltest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design notes and curves |
