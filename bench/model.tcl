@@ -69,7 +69,7 @@ if {[catch {
         set code [dict get [trim::procedure [list icarus::offsets $image $file $offset]] code]
         set best [trim::best [icarus::offsets $image $file $offset $all]]
         set worst [expr {max($worst, abs($code - $best))}]
-        puts [format "code_at_%s_mv = %d" [string map {- minus . p} [format %g [expr {$offset * 1e3}]]] $code]
+        puts [format "trim_code_offset_%s = %d" [string map {- minus . p} [format %g [expr {$offset * 1e3}]]] $code]
     }
     lassign [icarus::offsets $image $file 0 {0 63}] low high
     set lsb [expr {abs($high - $low) / 63.0}]
