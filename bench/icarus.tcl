@@ -100,6 +100,9 @@ proc icarus::spectrum {samples folder} {
     if {[catch {exec sh -c {cd "$1" && ngspice -b "$2"} sh [file dirname $base] [file tail $base].sp >$base.log 2>@1} message]} {
         error "icarus: ngspice fft of $samples failed: $message"
     }
+    set channel [open $base.log r]
+    blocks::check "icarus: fft of $samples" [read $channel]
+    close $channel
     if {![file exists $base.spectrum]} {
         error "icarus: ngspice wrote no spectrum for $samples"
     }

@@ -34,6 +34,11 @@ proc transistor_thd {folder} {
     close $channel
     set log [file join $folder transistor thd.log]
     set status [catch {exec sh -c {cd "$1" && ngspice -b thd.sp} sh [file dirname $deck] >$log 2>@1} message]
+
+    # a transient that stops early would still reach the fft, on part of the record
+    set channel [open $log r]
+    blocks::check "model: transistor THD" [read $channel]
+    close $channel
     set spectrum [file join $folder transistor spectrum.txt]
     if {![file exists $spectrum]} {
         error "model: the transistor THD run wrote no spectrum: $message"

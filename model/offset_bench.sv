@@ -5,33 +5,14 @@
 module offset_bench;
 
   `include "hortrack_params.svh"
+  `include "hortrack_stimulus.svh"
 
-  localparam real PERIOD = 100e-9;
   localparam real READ = 75.1e-9;
   localparam int WARM = 4;
   localparam int FIRST = WARM + 2;
 
-  real vdd, vss, inp, inn, outp, outn;
-  logic clk, en;
-  logic [5:0] trim;
-
   real swing, offset, cm;
   int codes[$];
-
-  hortrack dut (
-    .vdd, .vss, .inp, .inn, .outp, .outn, .clk, .en,
-    .trim5(trim[5]), .trim4(trim[4]), .trim3(trim[3]),
-    .trim2(trim[2]), .trim1(trim[1]), .trim0(trim[0])
-  );
-
-  // track in the first half of each period
-  task automatic clock;
-    forever begin
-      clk = 1;
-      #(PERIOD / 2.0 * 1s) clk = 0;
-      #(PERIOD / 2.0 * 1s);
-    end
-  endtask
 
   task automatic apply(input real v);
     inp = cm + (offset + v) / 2.0;

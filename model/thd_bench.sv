@@ -5,32 +5,13 @@
 module thd_bench;
 
   `include "hortrack_params.svh"
+  `include "hortrack_stimulus.svh"
 
   localparam real PI = 3.14159265358979323846;
-  localparam real PERIOD = 100e-9;
-
-  real vdd, vss, inp, inn, outp, outn;
-  logic clk, en;
-  logic [5:0] trim;
 
   real frequency, amplitude, cm, first, code, count;
   string out;
   int file;
-
-  hortrack dut (
-    .vdd, .vss, .inp, .inn, .outp, .outn, .clk, .en,
-    .trim5(trim[5]), .trim4(trim[4]), .trim3(trim[3]),
-    .trim2(trim[2]), .trim1(trim[1]), .trim0(trim[0])
-  );
-
-  // track in the first half of each period
-  task automatic clock;
-    forever begin
-      clk = 1;
-      #(PERIOD / 2.0 * 1s) clk = 0;
-      #(PERIOD / 2.0 * 1s);
-    end
-  endtask
 
   // sine input at every model step
   task automatic drive;

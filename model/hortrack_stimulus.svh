@@ -1,0 +1,22 @@
+// hortrack model instance and the 10 MS/s clock, for a stimulus bench's module body
+
+localparam real PERIOD = 100e-9;
+
+real vdd, vss, inp, inn, outp, outn;
+logic clk, en;
+logic [5:0] trim;
+
+hortrack dut (
+  .vdd, .vss, .inp, .inn, .outp, .outn, .clk, .en,
+  .trim5(trim[5]), .trim4(trim[4]), .trim3(trim[3]),
+  .trim2(trim[2]), .trim1(trim[1]), .trim0(trim[0])
+);
+
+// track in the first half of each period
+task automatic clock;
+  forever begin
+    clk = 1;
+    #(PERIOD / 2.0 * 1s) clk = 0;
+    #(PERIOD / 2.0 * 1s);
+  end
+endtask
