@@ -264,7 +264,7 @@ The model bench compares the model with the transistor channel at every corner (
 
 HD3 is the whole THD on both. The model's HD2 cancels between its symmetric halves (below -220 dBc), and the transistors' is -114 to -125 dBc. At fs_hot the model reads 2.07 dB low. The held terms come from a static staircase, and with a moving input the sampling instant shifts with the level, which adds to the held value's third harmonic there. The design note on the held term of a moving input has the hand runs. For the same reason the model's THD does not grow with input frequency, while the channel's may, a little, toward Nyquist.
 
-With the trim DAC's most significant bit at half its units (the planted fault), the DAC's run hands the model the halved weight, and the procedure lands 7 codes from the model's best at typical (``signoff sim signoff/hortrack.toml model --corner typical`` on a copy with the fault's patch applied, on the circuits of commit 5697bb6).
+With the trim DAC's most significant bit at half its units (the planted fault), the DAC's run hands the model the halved weight, and the procedure lands 7 codes from the model's best at typical and up to 14 at the other corners (fault ``trim_msb_halved_model`` in R4, the clean-clone ``.ci/run`` of commit badd211 on 2026-12-21, whose figures for every row equal those of R3 and M1).
 
 The model's own testbench (``model/hortrack_tb.sv``, run by ``make test`` through ``tests/model.test``) checks the held value against the input at the edge, a held value that an input moving during hold does not disturb, the output step of every trim bit, 0 V on both outputs with ``en`` low, and finite outputs at every step once ``en`` is high. It passes on a hand-written file with known answers, on a realistic hand-written file and on the typical corner's generated file.
 

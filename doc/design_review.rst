@@ -128,4 +128,6 @@ R3 is ``signoff run signoff/hortrack.toml`` on 2026-12-21, on the circuits of co
 
 M1 is ``make records_transfer`` on 2026-12-21 on commit 5697bb6. It runs the model bench at every corner (``signoff sim signoff/hortrack.toml model --samples 0``), the model's THD sweeps over frequency and amplitude, and the procedure bench at typical for the trim transfer of one mismatch sample. The circuits are those of R3. A model bench run at one corner took 196 to 217 s of wall time on one core, of which the transistor THD transient took 132 to 148 s.
 
+R4 is the clean-clone ``.ci/run`` of commit badd211 on 2026-12-21. Every row's figures equal those of R3 and M1, both configurations ended in SIGNOFF PASS with nothing pending, and all four planted circuit faults were caught (the model's trim fault at 7 to 14 LSB). It took 1005 s of wall time on 8 cores, 628 s for the specification and 358 s for the faults.
+
 R2 is ``signoff run signoff/hortrack.toml`` on 2026-12-20, on the circuits of commit 30b19e8, all on the schematic. Its THD runs took 11.2 to 12.3 CPU seconds per simulated microsecond (figure ``thd.cpu_seconds_per_us``), so the 13.8 us THD transient costs about 160 CPU seconds. The specification part of R2 took 492 s and the three faults 371 s of wall time on 8 cores.

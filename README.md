@@ -47,7 +47,7 @@ The transistor figures below come from one run, called R3 here: `signoff run sig
 
 The drawn sampler core has a configuration of its own, `signoff/hortrack_sampler.toml`. Its run on the same commit (`signoff run signoff/hortrack_sampler.toml`, called R3s) ended in SIGNOFF PASS: DRC clean in Magic's full rules and in the kit's KLayout deck, LVS matched, 601 fF of extracted wiring capacitance, 126.4 by 116.6 um (14,733 um2), and a track-mode bandwidth on the extracted core of 91.0 MHz worst (slow_cold; 115.9 MHz at typical, 148.3 MHz at fast_hot).
 
-Each planted fault is a patch under `tests/faults/` that `signoff run` applies to a copy of the project. In R3 and R3s each of the first four failed its check. The fifth entry came with the model and was run by hand on a patched copy:
+Each planted fault is a patch under `tests/faults/` that `signoff run` applies to a copy of the project. In R3 and R3s each of the first four failed its check. The fifth came with the model, and it failed its check in R4, the clean-clone `.ci/run` of commit badd211 on 2026-12-21, whose figures for every row equal those of R3 and M1:
 
 | Fault | Patch | Check | Figure in the copy |
 |---|---|---|---|
@@ -55,7 +55,7 @@ Each planted fault is a patch under `tests/faults/` that `signoff run` applies t
 | bias start-up device's gate tied to vss | `startup_gate_tied.patch` | `startup` | 14 us (never started in the window) |
 | trim DAC's most significant bit with 16 of its 32 units | `trim_msb_halved.patch` | `offset_residual` | 7.08 mV |
 | follower MFP1's p-well tap tied to vss in the layout script | `sampler_island_tap_vss.patch` | `lvs` of the sampler | MFP1's body on vss, a third unmatched follower |
-| the same halved trim MSB, seen through the model | `trim_msb_halved.patch` | `model_trim_procedure` | 7 LSB at typical (a patched copy, `signoff sim ... model --corner typical`, not R3) |
+| the same halved trim MSB, seen through the model | `trim_msb_halved.patch` | `model_trim_procedure` | 7 LSB at typical, 7 to 14 LSB over the corners (R4) |
 
 The model takes its bit weights from the trim DAC's own run, so the halved MSB reaches it too. There is no synthesized logic in the macro (the clock and trim-bit gates are transistors in their cells, because the kit has no 3.3 V standard cells), so no logic fault or OpenROAD flow applies.
 
