@@ -109,24 +109,11 @@ proc blocks::simulate {name text} {
         append log [read $channel] \n
         close $channel
     }
-    check "blocks: $name" $log
+    offset::check "blocks: $name" $log
     if {$status && ![regexp {ngspice-\S+ done} $log]} {
         error "blocks: $name: ngspice stopped: $message"
     }
     return $log
-}
-
-# Error on any failure that an ngspice log reports. A failed gmin stepping
-# is only a warning, because ngspice goes on to source stepping.
-proc blocks::check {name log} {
-    foreach line [split $log \n] {
-        if {[regexp {gmin stepping failed\s*$} $line]} {
-            continue
-        }
-        if {[regexp {^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|failed!?\s*$} $line]} {
-            error "$name: ngspice: [string trim $line]"
-        }
-    }
 }
 
 # Printed value NAME from a log

@@ -101,7 +101,7 @@ proc icarus::spectrum {samples folder} {
         error "icarus: ngspice fft of $samples failed: $message"
     }
     set channel [open $base.log r]
-    blocks::check "icarus: fft of $samples" [read $channel]
+    offset::check "icarus: fft of $samples" [read $channel]
     close $channel
     if {![file exists $base.spectrum]} {
         error "icarus: ngspice wrote no spectrum for $samples"

@@ -37,7 +37,7 @@ proc transistor_thd {folder} {
 
     # a transient that stops early would still reach the fft, on part of the record
     set channel [open $log r]
-    blocks::check "model: transistor THD" [read $channel]
+    offset::check "model: transistor THD" [read $channel]
     close $channel
     set spectrum [file join $folder transistor spectrum.txt]
     if {![file exists $spectrum]} {

@@ -87,18 +87,23 @@ proc offset::deck {codes temperature} {
     return [join $lines \n]
 }
 
-# Figures of an ngspice log: name -> value, and an error on any failure
-proc offset::parse {text count} {
-    # A failed gmin stepping is only a warning, because ngspice goes on to
-    # source stepping. If that fails too, its own line fails the run.
+# Error on any failure that an ngspice log reports. A failed gmin stepping
+# is only a warning, because ngspice goes on to source stepping. If that
+# fails too, its own line fails the run.
+proc offset::check {name text} {
     foreach line [split $text \n] {
         if {[regexp {gmin stepping failed\s*$} $line]} {
             continue
         }
         if {[regexp {^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|failed!?\s*$} $line]} {
-            error "offset: ngspice: [string trim $line]"
+            error "$name: ngspice: [string trim $line]"
         }
     }
+}
+
+# Figures of an ngspice log: name -> value, and an error on any failure
+proc offset::parse {text count} {
+    check offset $text
     set values {}
     foreach name [concat held_plus held_minus [lmap k [lsearch -all [lrepeat $count x] x] {set k held_$k}]] {
         if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {

@@ -92,11 +92,11 @@ test corner-2 {a response that never falls fails} -body {
 } -returnCodes error -match glob -result {*never falls 3 dB*}
 
 test check-1 {a transient that stops early fails its log} -body {
-    blocks::check run "Initial Transient Solution\ndoAnalyses: TRAN:  Timestep too small; time = 2.1e-07\nrun simulation(s) aborted"
+    offset::check run "Initial Transient Solution\ndoAnalyses: TRAN:  Timestep too small; time = 2.1e-07\nrun simulation(s) aborted"
 } -returnCodes error -result {run: ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.1e-07}
 
 test check-2 {a failed gmin stepping that source stepping recovers passes} -body {
-    blocks::check run "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\nNote: Transient op finished successfully"
+    offset::check run "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\nNote: Transient op finished successfully"
 } -result {}
 
 # Parameter file
