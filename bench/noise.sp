@@ -61,6 +61,12 @@ alter rtrim2 noisy=0
 alter rtrim3 noisy=0
 alter rtrim4 noisy=0
 alter rtrim5 noisy=0
+alter rgain0 noisy=0
+alter rgain1 noisy=0
+alter rgain2 noisy=0
+alter rgain3 noisy=0
+alter rgain4 noisy=0
+alter rgain5 noisy=0
 
 * differential output, then outp alone, where the common-mode bias noise shows
 echo noise_run differential

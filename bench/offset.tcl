@@ -7,6 +7,7 @@ namespace eval offset {
     variable warm 4
     variable swing 0.2
     variable runs 0
+    variable gain_code 32
 }
 
 proc offset::environment {name} {
@@ -44,7 +45,7 @@ proc offset::deck {codes temperature} {
     set lines [list "* hortrack offset at trim codes [join $codes {, }]"]
     lappend lines ".include \"[environment SIGNOFF_HEADER]\"" ".include \"[environment SIGNOFF_NETLIST]\""
     lappend lines ".include \"$root/spice/hortrack.spice\"" ".temp $temperature" ""
-    lappend lines "xdut vdd 0 inp inn outp outn clk en trim5 trim4 trim3 trim2 trim1 trim0 hortrack"
+    lappend lines "xdut vdd 0 inp inn outp outn clk en trim5 trim4 trim3 trim2 trim1 trim0 gain5 gain4 gain3 gain2 gain1 gain0 hortrack"
     lappend lines "vsupply vdd 0 $vdd" "venable enable_drive 0 $vdd" "renable enable_drive en 50"
     lappend lines "vclock clock_drive 0 pulse(0 $vdd 0 0.2n 0.2n 49.8n 100n)" "rclock clock_drive clk 50"
     lappend lines "rsource_p source_p inp 1k" "rsource_n source_n inn 1k"
@@ -73,6 +74,12 @@ proc offset::deck {codes temperature} {
             incr index
         }
         lappend lines [steps vtrim$bit trim${bit}_drive $levels] "rtrim$bit trim${bit}_drive trim$bit 1k"
+    }
+
+    # gain bits at one code for the whole run
+    variable gain_code
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
+        lappend lines "vgain$bit gain${bit}_drive 0 [expr {(($gain_code >> $bit) & 1) * $vdd}]" "rgain$bit gain${bit}_drive gain$bit 1k"
     }
 
     lappend lines "bheld held 0 v=v(outp)-v(outn)" "" ".tran 0.1n [format %.6g $stop] 0 0.5n"

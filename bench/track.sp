@@ -22,7 +22,8 @@ vsource_n source_n 0 dc 0.9 ac 0.5 180
 * The same channel with its replica capacitors' pin plates on a quiet 0.9 V node.
 * C_R then still loads the diodes but feeds nothing forward. It is built from
 * top-level nets because the extracted sampler has no instance names to alter.
-.subckt hortrack_no_replica vdd vss inp inn outp outn clk en trim5 trim4 trim3 trim2 trim1 trim0 quiet
+.subckt hortrack_no_replica vdd vss inp inn outp outn clk en trim5 trim4 trim3 trim2 trim1 trim0
++ gain5 gain4 gain3 gain2 gain1 gain0 quiet
 xbias vdd vss en pbias nbias clock_high trim_ref hortrack_bias
 xclock vdd vss clk en clock_high track hold mute mute_b hortrack_clock
 xinput_p vdd vss inp gate_p pbias mute mute_b hortrack_input_buffer
@@ -34,7 +35,8 @@ xoutput_n vdd vss hold_n outn pbias en hortrack_output_buffer
 xtrim vdd vss trim5 trim4 trim3 trim2 trim1 trim0 en trim_ref outp outn hortrack_trim
 .ends hortrack_no_replica
 
-xcut vdd 0 cut_inp cut_inn cut_outp cut_outn clk en trim5 trim4 trim3 trim2 trim1 trim0 quiet hortrack_no_replica
+xcut vdd 0 cut_inp cut_inn cut_outp cut_outn clk en trim5 trim4 trim3 trim2 trim1 trim0
++ gain5 gain4 gain3 gain2 gain1 gain0 quiet hortrack_no_replica
 vquiet quiet 0 0.9
 rcut_p source_p cut_inp 1k
 rcut_n source_n cut_inn 1k

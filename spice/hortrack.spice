@@ -1,6 +1,7 @@
 * hortrack top cell: differential track-and-hold for the 10-bit SAR ADC
 
 .subckt hortrack vdd vss inp inn outp outn clk en trim5 trim4 trim3 trim2 trim1 trim0
++ gain5 gain4 gain3 gain2 gain1 gain0
 
 * bias, clock
 xbias vdd vss en pbias nbias clock_high trim_ref hortrack_bias
