@@ -225,25 +225,6 @@ C {lab_pin.sym} 1180 3400 0 0 {name=l42 lab=bit0}
 C {lab_pin.sym} 1220 3370 2 0 {name=l43 lab=tail0}
 C {lab_pin.sym} 1220 3400 2 0 {name=l44 lab=vdd}
 T {bit 0 to out_n when clear} 1260 3350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 3200 0 0 {name=MU0_0
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1620 3230 2 0 {name=l45 lab=tail0}
-C {lab_pin.sym} 1580 3200 0 0 {name=l46 lab=unit_gate}
-C {lab_pin.sym} 1620 3170 2 0 {name=l47 lab=vdd}
-C {lab_pin.sym} 1620 3200 2 0 {name=l48 lab=vdd}
-T {bit 0, unit 1 of 1. Separate W=1 L=4 units keep the binary ratio exact and draw their own mismatch} 1660 3150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 2700 0 0 {name=MD1A
 W=2
 L=0.5
@@ -358,44 +339,6 @@ C {lab_pin.sym} 1180 2900 0 0 {name=l70 lab=bit1}
 C {lab_pin.sym} 1220 2870 2 0 {name=l71 lab=tail1}
 C {lab_pin.sym} 1220 2900 2 0 {name=l72 lab=vdd}
 T {bit 1 to out_n when clear} 1260 2850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 2700 0 0 {name=MU1_0
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1620 2730 2 0 {name=l73 lab=tail1}
-C {lab_pin.sym} 1580 2700 0 0 {name=l74 lab=unit_gate}
-C {lab_pin.sym} 1620 2670 2 0 {name=l75 lab=vdd}
-C {lab_pin.sym} 1620 2700 2 0 {name=l76 lab=vdd}
-T {bit 1, unit 1 of 2. Separate W=1 L=4 units keep the binary ratio exact and draw their own mismatch} 1660 2650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 2700 0 0 {name=MU1_1
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1920 2730 2 0 {name=l77 lab=tail1}
-C {lab_pin.sym} 1880 2700 0 0 {name=l78 lab=unit_gate}
-C {lab_pin.sym} 1920 2670 2 0 {name=l79 lab=vdd}
-C {lab_pin.sym} 1920 2700 2 0 {name=l80 lab=vdd}
-T {bit 1, unit 2 of 2} 1960 2650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 2200 0 0 {name=MD2A
 W=2
 L=0.5
@@ -510,82 +453,6 @@ C {lab_pin.sym} 1180 2400 0 0 {name=l102 lab=bit2}
 C {lab_pin.sym} 1220 2370 2 0 {name=l103 lab=tail2}
 C {lab_pin.sym} 1220 2400 2 0 {name=l104 lab=vdd}
 T {bit 2 to out_n when clear} 1260 2350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 2200 0 0 {name=MU2_0
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1620 2230 2 0 {name=l105 lab=tail2}
-C {lab_pin.sym} 1580 2200 0 0 {name=l106 lab=unit_gate}
-C {lab_pin.sym} 1620 2170 2 0 {name=l107 lab=vdd}
-C {lab_pin.sym} 1620 2200 2 0 {name=l108 lab=vdd}
-T {bit 2, unit 1 of 4. Separate W=1 L=4 units keep the binary ratio exact and draw their own mismatch} 1660 2150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 2200 0 0 {name=MU2_1
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1920 2230 2 0 {name=l109 lab=tail2}
-C {lab_pin.sym} 1880 2200 0 0 {name=l110 lab=unit_gate}
-C {lab_pin.sym} 1920 2170 2 0 {name=l111 lab=vdd}
-C {lab_pin.sym} 1920 2200 2 0 {name=l112 lab=vdd}
-T {bit 2, unit 2 of 4} 1960 2150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 2200 0 0 {name=MU2_2
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 2220 2230 2 0 {name=l113 lab=tail2}
-C {lab_pin.sym} 2180 2200 0 0 {name=l114 lab=unit_gate}
-C {lab_pin.sym} 2220 2170 2 0 {name=l115 lab=vdd}
-C {lab_pin.sym} 2220 2200 2 0 {name=l116 lab=vdd}
-T {bit 2, unit 3 of 4} 2260 2150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2500 2200 0 0 {name=MU2_3
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 2520 2230 2 0 {name=l117 lab=tail2}
-C {lab_pin.sym} 2480 2200 0 0 {name=l118 lab=unit_gate}
-C {lab_pin.sym} 2520 2170 2 0 {name=l119 lab=vdd}
-C {lab_pin.sym} 2520 2200 2 0 {name=l120 lab=vdd}
-T {bit 2, unit 4 of 4} 2560 2150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 1700 0 0 {name=MD3A
 W=2
 L=0.5
@@ -700,158 +567,6 @@ C {lab_pin.sym} 1180 1900 0 0 {name=l142 lab=bit3}
 C {lab_pin.sym} 1220 1870 2 0 {name=l143 lab=tail3}
 C {lab_pin.sym} 1220 1900 2 0 {name=l144 lab=vdd}
 T {bit 3 to out_n when clear} 1260 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 1700 0 0 {name=MU3_0
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1620 1730 2 0 {name=l145 lab=tail3}
-C {lab_pin.sym} 1580 1700 0 0 {name=l146 lab=unit_gate}
-C {lab_pin.sym} 1620 1670 2 0 {name=l147 lab=vdd}
-C {lab_pin.sym} 1620 1700 2 0 {name=l148 lab=vdd}
-T {bit 3, unit 1 of 8. Separate W=1 L=4 units keep the binary ratio exact and draw their own mismatch} 1660 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 1700 0 0 {name=MU3_1
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1920 1730 2 0 {name=l149 lab=tail3}
-C {lab_pin.sym} 1880 1700 0 0 {name=l150 lab=unit_gate}
-C {lab_pin.sym} 1920 1670 2 0 {name=l151 lab=vdd}
-C {lab_pin.sym} 1920 1700 2 0 {name=l152 lab=vdd}
-T {bit 3, unit 2 of 8} 1960 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 1700 0 0 {name=MU3_2
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 2220 1730 2 0 {name=l153 lab=tail3}
-C {lab_pin.sym} 2180 1700 0 0 {name=l154 lab=unit_gate}
-C {lab_pin.sym} 2220 1670 2 0 {name=l155 lab=vdd}
-C {lab_pin.sym} 2220 1700 2 0 {name=l156 lab=vdd}
-T {bit 3, unit 3 of 8} 2260 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2500 1700 0 0 {name=MU3_3
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 2520 1730 2 0 {name=l157 lab=tail3}
-C {lab_pin.sym} 2480 1700 0 0 {name=l158 lab=unit_gate}
-C {lab_pin.sym} 2520 1670 2 0 {name=l159 lab=vdd}
-C {lab_pin.sym} 2520 1700 2 0 {name=l160 lab=vdd}
-T {bit 3, unit 4 of 8} 2560 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 1700 0 0 {name=MU3_4
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 2820 1730 2 0 {name=l161 lab=tail3}
-C {lab_pin.sym} 2780 1700 0 0 {name=l162 lab=unit_gate}
-C {lab_pin.sym} 2820 1670 2 0 {name=l163 lab=vdd}
-C {lab_pin.sym} 2820 1700 2 0 {name=l164 lab=vdd}
-T {bit 3, unit 5 of 8} 2860 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3100 1700 0 0 {name=MU3_5
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 3120 1730 2 0 {name=l165 lab=tail3}
-C {lab_pin.sym} 3080 1700 0 0 {name=l166 lab=unit_gate}
-C {lab_pin.sym} 3120 1670 2 0 {name=l167 lab=vdd}
-C {lab_pin.sym} 3120 1700 2 0 {name=l168 lab=vdd}
-T {bit 3, unit 6 of 8} 3160 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3400 1700 0 0 {name=MU3_6
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 3420 1730 2 0 {name=l169 lab=tail3}
-C {lab_pin.sym} 3380 1700 0 0 {name=l170 lab=unit_gate}
-C {lab_pin.sym} 3420 1670 2 0 {name=l171 lab=vdd}
-C {lab_pin.sym} 3420 1700 2 0 {name=l172 lab=vdd}
-T {bit 3, unit 7 of 8} 3460 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3700 1700 0 0 {name=MU3_7
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 3720 1730 2 0 {name=l173 lab=tail3}
-C {lab_pin.sym} 3680 1700 0 0 {name=l174 lab=unit_gate}
-C {lab_pin.sym} 3720 1670 2 0 {name=l175 lab=vdd}
-C {lab_pin.sym} 3720 1700 2 0 {name=l176 lab=vdd}
-T {bit 3, unit 8 of 8} 3760 1650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 1200 0 0 {name=MD4A
 W=2
 L=0.5
@@ -966,310 +681,6 @@ C {lab_pin.sym} 1180 1400 0 0 {name=l198 lab=bit4}
 C {lab_pin.sym} 1220 1370 2 0 {name=l199 lab=tail4}
 C {lab_pin.sym} 1220 1400 2 0 {name=l200 lab=vdd}
 T {bit 4 to out_n when clear} 1260 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 1200 0 0 {name=MU4_0
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1620 1230 2 0 {name=l201 lab=tail4}
-C {lab_pin.sym} 1580 1200 0 0 {name=l202 lab=unit_gate}
-C {lab_pin.sym} 1620 1170 2 0 {name=l203 lab=vdd}
-C {lab_pin.sym} 1620 1200 2 0 {name=l204 lab=vdd}
-T {bit 4, unit 1 of 16. Separate W=1 L=4 units keep the binary ratio exact and draw their own mismatch} 1660 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 1200 0 0 {name=MU4_1
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1920 1230 2 0 {name=l205 lab=tail4}
-C {lab_pin.sym} 1880 1200 0 0 {name=l206 lab=unit_gate}
-C {lab_pin.sym} 1920 1170 2 0 {name=l207 lab=vdd}
-C {lab_pin.sym} 1920 1200 2 0 {name=l208 lab=vdd}
-T {bit 4, unit 2 of 16} 1960 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 1200 0 0 {name=MU4_2
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 2220 1230 2 0 {name=l209 lab=tail4}
-C {lab_pin.sym} 2180 1200 0 0 {name=l210 lab=unit_gate}
-C {lab_pin.sym} 2220 1170 2 0 {name=l211 lab=vdd}
-C {lab_pin.sym} 2220 1200 2 0 {name=l212 lab=vdd}
-T {bit 4, unit 3 of 16} 2260 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2500 1200 0 0 {name=MU4_3
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 2520 1230 2 0 {name=l213 lab=tail4}
-C {lab_pin.sym} 2480 1200 0 0 {name=l214 lab=unit_gate}
-C {lab_pin.sym} 2520 1170 2 0 {name=l215 lab=vdd}
-C {lab_pin.sym} 2520 1200 2 0 {name=l216 lab=vdd}
-T {bit 4, unit 4 of 16} 2560 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 1200 0 0 {name=MU4_4
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 2820 1230 2 0 {name=l217 lab=tail4}
-C {lab_pin.sym} 2780 1200 0 0 {name=l218 lab=unit_gate}
-C {lab_pin.sym} 2820 1170 2 0 {name=l219 lab=vdd}
-C {lab_pin.sym} 2820 1200 2 0 {name=l220 lab=vdd}
-T {bit 4, unit 5 of 16} 2860 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3100 1200 0 0 {name=MU4_5
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 3120 1230 2 0 {name=l221 lab=tail4}
-C {lab_pin.sym} 3080 1200 0 0 {name=l222 lab=unit_gate}
-C {lab_pin.sym} 3120 1170 2 0 {name=l223 lab=vdd}
-C {lab_pin.sym} 3120 1200 2 0 {name=l224 lab=vdd}
-T {bit 4, unit 6 of 16} 3160 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3400 1200 0 0 {name=MU4_6
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 3420 1230 2 0 {name=l225 lab=tail4}
-C {lab_pin.sym} 3380 1200 0 0 {name=l226 lab=unit_gate}
-C {lab_pin.sym} 3420 1170 2 0 {name=l227 lab=vdd}
-C {lab_pin.sym} 3420 1200 2 0 {name=l228 lab=vdd}
-T {bit 4, unit 7 of 16} 3460 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3700 1200 0 0 {name=MU4_7
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 3720 1230 2 0 {name=l229 lab=tail4}
-C {lab_pin.sym} 3680 1200 0 0 {name=l230 lab=unit_gate}
-C {lab_pin.sym} 3720 1170 2 0 {name=l231 lab=vdd}
-C {lab_pin.sym} 3720 1200 2 0 {name=l232 lab=vdd}
-T {bit 4, unit 8 of 16} 3760 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4000 1200 0 0 {name=MU4_8
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 4020 1230 2 0 {name=l233 lab=tail4}
-C {lab_pin.sym} 3980 1200 0 0 {name=l234 lab=unit_gate}
-C {lab_pin.sym} 4020 1170 2 0 {name=l235 lab=vdd}
-C {lab_pin.sym} 4020 1200 2 0 {name=l236 lab=vdd}
-T {bit 4, unit 9 of 16} 4060 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4300 1200 0 0 {name=MU4_9
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 4320 1230 2 0 {name=l237 lab=tail4}
-C {lab_pin.sym} 4280 1200 0 0 {name=l238 lab=unit_gate}
-C {lab_pin.sym} 4320 1170 2 0 {name=l239 lab=vdd}
-C {lab_pin.sym} 4320 1200 2 0 {name=l240 lab=vdd}
-T {bit 4, unit 10 of 16} 4360 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4600 1200 0 0 {name=MU4_10
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 4620 1230 2 0 {name=l241 lab=tail4}
-C {lab_pin.sym} 4580 1200 0 0 {name=l242 lab=unit_gate}
-C {lab_pin.sym} 4620 1170 2 0 {name=l243 lab=vdd}
-C {lab_pin.sym} 4620 1200 2 0 {name=l244 lab=vdd}
-T {bit 4, unit 11 of 16} 4660 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4900 1200 0 0 {name=MU4_11
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 4920 1230 2 0 {name=l245 lab=tail4}
-C {lab_pin.sym} 4880 1200 0 0 {name=l246 lab=unit_gate}
-C {lab_pin.sym} 4920 1170 2 0 {name=l247 lab=vdd}
-C {lab_pin.sym} 4920 1200 2 0 {name=l248 lab=vdd}
-T {bit 4, unit 12 of 16} 4960 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5200 1200 0 0 {name=MU4_12
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 5220 1230 2 0 {name=l249 lab=tail4}
-C {lab_pin.sym} 5180 1200 0 0 {name=l250 lab=unit_gate}
-C {lab_pin.sym} 5220 1170 2 0 {name=l251 lab=vdd}
-C {lab_pin.sym} 5220 1200 2 0 {name=l252 lab=vdd}
-T {bit 4, unit 13 of 16} 5260 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5500 1200 0 0 {name=MU4_13
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 5520 1230 2 0 {name=l253 lab=tail4}
-C {lab_pin.sym} 5480 1200 0 0 {name=l254 lab=unit_gate}
-C {lab_pin.sym} 5520 1170 2 0 {name=l255 lab=vdd}
-C {lab_pin.sym} 5520 1200 2 0 {name=l256 lab=vdd}
-T {bit 4, unit 14 of 16} 5560 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5800 1200 0 0 {name=MU4_14
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 5820 1230 2 0 {name=l257 lab=tail4}
-C {lab_pin.sym} 5780 1200 0 0 {name=l258 lab=unit_gate}
-C {lab_pin.sym} 5820 1170 2 0 {name=l259 lab=vdd}
-C {lab_pin.sym} 5820 1200 2 0 {name=l260 lab=vdd}
-T {bit 4, unit 15 of 16} 5860 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 6100 1200 0 0 {name=MU4_15
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 6120 1230 2 0 {name=l261 lab=tail4}
-C {lab_pin.sym} 6080 1200 0 0 {name=l262 lab=unit_gate}
-C {lab_pin.sym} 6120 1170 2 0 {name=l263 lab=vdd}
-C {lab_pin.sym} 6120 1200 2 0 {name=l264 lab=vdd}
-T {bit 4, unit 16 of 16} 6160 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 700 0 0 {name=MD5A
 W=2
 L=0.5
@@ -1384,7 +795,102 @@ C {lab_pin.sym} 1180 900 0 0 {name=l286 lab=bit5}
 C {lab_pin.sym} 1220 870 2 0 {name=l287 lab=tail5}
 C {lab_pin.sym} 1220 900 2 0 {name=l288 lab=vdd}
 T {bit 5 to out_n when clear} 1260 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 700 0 0 {name=MU5_0
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 3200 0 0 {name=MU0
+W=1
+L=4
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 3230 2 0 {name=l45 lab=tail0}
+C {lab_pin.sym} 1580 3200 0 0 {name=l46 lab=unit_gate}
+C {lab_pin.sym} 1620 3170 2 0 {name=l47 lab=vdd}
+C {lab_pin.sym} 1620 3200 2 0 {name=l48 lab=vdd}
+T {bit 0, 1 unit} 1660 3150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 2700 0 0 {name=MU1[1:0]
+W=1
+L=4
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 2730 2 0 {name=l73 lab=tail1}
+C {lab_pin.sym} 1580 2700 0 0 {name=l74 lab=unit_gate}
+C {lab_pin.sym} 1620 2670 2 0 {name=l75 lab=vdd}
+C {lab_pin.sym} 1620 2700 2 0 {name=l76 lab=vdd}
+T {bit 1, 2 units} 1660 2650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 2200 0 0 {name=MU2[3:0]
+W=1
+L=4
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 2230 2 0 {name=l105 lab=tail2}
+C {lab_pin.sym} 1580 2200 0 0 {name=l106 lab=unit_gate}
+C {lab_pin.sym} 1620 2170 2 0 {name=l107 lab=vdd}
+C {lab_pin.sym} 1620 2200 2 0 {name=l108 lab=vdd}
+T {bit 2, 4 units} 1660 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 1700 0 0 {name=MU3[7:0]
+W=1
+L=4
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 1730 2 0 {name=l145 lab=tail3}
+C {lab_pin.sym} 1580 1700 0 0 {name=l146 lab=unit_gate}
+C {lab_pin.sym} 1620 1670 2 0 {name=l147 lab=vdd}
+C {lab_pin.sym} 1620 1700 2 0 {name=l148 lab=vdd}
+T {bit 3, 8 units} 1660 1650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 1200 0 0 {name=MU4[15:0]
+W=1
+L=4
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 1230 2 0 {name=l201 lab=tail4}
+C {lab_pin.sym} 1580 1200 0 0 {name=l202 lab=unit_gate}
+C {lab_pin.sym} 1620 1170 2 0 {name=l203 lab=vdd}
+C {lab_pin.sym} 1620 1200 2 0 {name=l204 lab=vdd}
+T {bit 4, 16 units} 1660 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 700 0 0 {name=MU5[31:0]
 W=1
 L=4
 nf=1
@@ -1402,593 +908,4 @@ C {lab_pin.sym} 1620 730 2 0 {name=l289 lab=tail5}
 C {lab_pin.sym} 1580 700 0 0 {name=l290 lab=unit_gate}
 C {lab_pin.sym} 1620 670 2 0 {name=l291 lab=vdd}
 C {lab_pin.sym} 1620 700 2 0 {name=l292 lab=vdd}
-T {bit 5, unit 1 of 32. Separate W=1 L=4 units keep the binary ratio exact and draw their own mismatch} 1660 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 700 0 0 {name=MU5_1
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1920 730 2 0 {name=l293 lab=tail5}
-C {lab_pin.sym} 1880 700 0 0 {name=l294 lab=unit_gate}
-C {lab_pin.sym} 1920 670 2 0 {name=l295 lab=vdd}
-C {lab_pin.sym} 1920 700 2 0 {name=l296 lab=vdd}
-T {bit 5, unit 2 of 32} 1960 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 700 0 0 {name=MU5_2
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 2220 730 2 0 {name=l297 lab=tail5}
-C {lab_pin.sym} 2180 700 0 0 {name=l298 lab=unit_gate}
-C {lab_pin.sym} 2220 670 2 0 {name=l299 lab=vdd}
-C {lab_pin.sym} 2220 700 2 0 {name=l300 lab=vdd}
-T {bit 5, unit 3 of 32} 2260 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2500 700 0 0 {name=MU5_3
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 2520 730 2 0 {name=l301 lab=tail5}
-C {lab_pin.sym} 2480 700 0 0 {name=l302 lab=unit_gate}
-C {lab_pin.sym} 2520 670 2 0 {name=l303 lab=vdd}
-C {lab_pin.sym} 2520 700 2 0 {name=l304 lab=vdd}
-T {bit 5, unit 4 of 32} 2560 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 700 0 0 {name=MU5_4
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 2820 730 2 0 {name=l305 lab=tail5}
-C {lab_pin.sym} 2780 700 0 0 {name=l306 lab=unit_gate}
-C {lab_pin.sym} 2820 670 2 0 {name=l307 lab=vdd}
-C {lab_pin.sym} 2820 700 2 0 {name=l308 lab=vdd}
-T {bit 5, unit 5 of 32} 2860 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3100 700 0 0 {name=MU5_5
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 3120 730 2 0 {name=l309 lab=tail5}
-C {lab_pin.sym} 3080 700 0 0 {name=l310 lab=unit_gate}
-C {lab_pin.sym} 3120 670 2 0 {name=l311 lab=vdd}
-C {lab_pin.sym} 3120 700 2 0 {name=l312 lab=vdd}
-T {bit 5, unit 6 of 32} 3160 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3400 700 0 0 {name=MU5_6
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 3420 730 2 0 {name=l313 lab=tail5}
-C {lab_pin.sym} 3380 700 0 0 {name=l314 lab=unit_gate}
-C {lab_pin.sym} 3420 670 2 0 {name=l315 lab=vdd}
-C {lab_pin.sym} 3420 700 2 0 {name=l316 lab=vdd}
-T {bit 5, unit 7 of 32} 3460 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3700 700 0 0 {name=MU5_7
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 3720 730 2 0 {name=l317 lab=tail5}
-C {lab_pin.sym} 3680 700 0 0 {name=l318 lab=unit_gate}
-C {lab_pin.sym} 3720 670 2 0 {name=l319 lab=vdd}
-C {lab_pin.sym} 3720 700 2 0 {name=l320 lab=vdd}
-T {bit 5, unit 8 of 32} 3760 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4000 700 0 0 {name=MU5_8
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 4020 730 2 0 {name=l321 lab=tail5}
-C {lab_pin.sym} 3980 700 0 0 {name=l322 lab=unit_gate}
-C {lab_pin.sym} 4020 670 2 0 {name=l323 lab=vdd}
-C {lab_pin.sym} 4020 700 2 0 {name=l324 lab=vdd}
-T {bit 5, unit 9 of 32} 4060 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4300 700 0 0 {name=MU5_9
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 4320 730 2 0 {name=l325 lab=tail5}
-C {lab_pin.sym} 4280 700 0 0 {name=l326 lab=unit_gate}
-C {lab_pin.sym} 4320 670 2 0 {name=l327 lab=vdd}
-C {lab_pin.sym} 4320 700 2 0 {name=l328 lab=vdd}
-T {bit 5, unit 10 of 32} 4360 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4600 700 0 0 {name=MU5_10
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 4620 730 2 0 {name=l329 lab=tail5}
-C {lab_pin.sym} 4580 700 0 0 {name=l330 lab=unit_gate}
-C {lab_pin.sym} 4620 670 2 0 {name=l331 lab=vdd}
-C {lab_pin.sym} 4620 700 2 0 {name=l332 lab=vdd}
-T {bit 5, unit 11 of 32} 4660 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4900 700 0 0 {name=MU5_11
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 4920 730 2 0 {name=l333 lab=tail5}
-C {lab_pin.sym} 4880 700 0 0 {name=l334 lab=unit_gate}
-C {lab_pin.sym} 4920 670 2 0 {name=l335 lab=vdd}
-C {lab_pin.sym} 4920 700 2 0 {name=l336 lab=vdd}
-T {bit 5, unit 12 of 32} 4960 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5200 700 0 0 {name=MU5_12
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 5220 730 2 0 {name=l337 lab=tail5}
-C {lab_pin.sym} 5180 700 0 0 {name=l338 lab=unit_gate}
-C {lab_pin.sym} 5220 670 2 0 {name=l339 lab=vdd}
-C {lab_pin.sym} 5220 700 2 0 {name=l340 lab=vdd}
-T {bit 5, unit 13 of 32} 5260 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5500 700 0 0 {name=MU5_13
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 5520 730 2 0 {name=l341 lab=tail5}
-C {lab_pin.sym} 5480 700 0 0 {name=l342 lab=unit_gate}
-C {lab_pin.sym} 5520 670 2 0 {name=l343 lab=vdd}
-C {lab_pin.sym} 5520 700 2 0 {name=l344 lab=vdd}
-T {bit 5, unit 14 of 32} 5560 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5800 700 0 0 {name=MU5_14
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 5820 730 2 0 {name=l345 lab=tail5}
-C {lab_pin.sym} 5780 700 0 0 {name=l346 lab=unit_gate}
-C {lab_pin.sym} 5820 670 2 0 {name=l347 lab=vdd}
-C {lab_pin.sym} 5820 700 2 0 {name=l348 lab=vdd}
-T {bit 5, unit 15 of 32} 5860 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 6100 700 0 0 {name=MU5_15
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 6120 730 2 0 {name=l349 lab=tail5}
-C {lab_pin.sym} 6080 700 0 0 {name=l350 lab=unit_gate}
-C {lab_pin.sym} 6120 670 2 0 {name=l351 lab=vdd}
-C {lab_pin.sym} 6120 700 2 0 {name=l352 lab=vdd}
-T {bit 5, unit 16 of 32} 6160 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 6400 700 0 0 {name=MU5_16
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 6420 730 2 0 {name=l353 lab=tail5}
-C {lab_pin.sym} 6380 700 0 0 {name=l354 lab=unit_gate}
-C {lab_pin.sym} 6420 670 2 0 {name=l355 lab=vdd}
-C {lab_pin.sym} 6420 700 2 0 {name=l356 lab=vdd}
-T {bit 5, unit 17 of 32} 6460 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 6700 700 0 0 {name=MU5_17
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 6720 730 2 0 {name=l357 lab=tail5}
-C {lab_pin.sym} 6680 700 0 0 {name=l358 lab=unit_gate}
-C {lab_pin.sym} 6720 670 2 0 {name=l359 lab=vdd}
-C {lab_pin.sym} 6720 700 2 0 {name=l360 lab=vdd}
-T {bit 5, unit 18 of 32} 6760 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 7000 700 0 0 {name=MU5_18
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 7020 730 2 0 {name=l361 lab=tail5}
-C {lab_pin.sym} 6980 700 0 0 {name=l362 lab=unit_gate}
-C {lab_pin.sym} 7020 670 2 0 {name=l363 lab=vdd}
-C {lab_pin.sym} 7020 700 2 0 {name=l364 lab=vdd}
-T {bit 5, unit 19 of 32} 7060 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 7300 700 0 0 {name=MU5_19
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 7320 730 2 0 {name=l365 lab=tail5}
-C {lab_pin.sym} 7280 700 0 0 {name=l366 lab=unit_gate}
-C {lab_pin.sym} 7320 670 2 0 {name=l367 lab=vdd}
-C {lab_pin.sym} 7320 700 2 0 {name=l368 lab=vdd}
-T {bit 5, unit 20 of 32} 7360 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 7600 700 0 0 {name=MU5_20
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 7620 730 2 0 {name=l369 lab=tail5}
-C {lab_pin.sym} 7580 700 0 0 {name=l370 lab=unit_gate}
-C {lab_pin.sym} 7620 670 2 0 {name=l371 lab=vdd}
-C {lab_pin.sym} 7620 700 2 0 {name=l372 lab=vdd}
-T {bit 5, unit 21 of 32} 7660 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 7900 700 0 0 {name=MU5_21
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 7920 730 2 0 {name=l373 lab=tail5}
-C {lab_pin.sym} 7880 700 0 0 {name=l374 lab=unit_gate}
-C {lab_pin.sym} 7920 670 2 0 {name=l375 lab=vdd}
-C {lab_pin.sym} 7920 700 2 0 {name=l376 lab=vdd}
-T {bit 5, unit 22 of 32} 7960 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 8200 700 0 0 {name=MU5_22
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 8220 730 2 0 {name=l377 lab=tail5}
-C {lab_pin.sym} 8180 700 0 0 {name=l378 lab=unit_gate}
-C {lab_pin.sym} 8220 670 2 0 {name=l379 lab=vdd}
-C {lab_pin.sym} 8220 700 2 0 {name=l380 lab=vdd}
-T {bit 5, unit 23 of 32} 8260 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 8500 700 0 0 {name=MU5_23
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 8520 730 2 0 {name=l381 lab=tail5}
-C {lab_pin.sym} 8480 700 0 0 {name=l382 lab=unit_gate}
-C {lab_pin.sym} 8520 670 2 0 {name=l383 lab=vdd}
-C {lab_pin.sym} 8520 700 2 0 {name=l384 lab=vdd}
-T {bit 5, unit 24 of 32} 8560 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 8800 700 0 0 {name=MU5_24
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 8820 730 2 0 {name=l385 lab=tail5}
-C {lab_pin.sym} 8780 700 0 0 {name=l386 lab=unit_gate}
-C {lab_pin.sym} 8820 670 2 0 {name=l387 lab=vdd}
-C {lab_pin.sym} 8820 700 2 0 {name=l388 lab=vdd}
-T {bit 5, unit 25 of 32} 8860 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 9100 700 0 0 {name=MU5_25
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 9120 730 2 0 {name=l389 lab=tail5}
-C {lab_pin.sym} 9080 700 0 0 {name=l390 lab=unit_gate}
-C {lab_pin.sym} 9120 670 2 0 {name=l391 lab=vdd}
-C {lab_pin.sym} 9120 700 2 0 {name=l392 lab=vdd}
-T {bit 5, unit 26 of 32} 9160 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 9400 700 0 0 {name=MU5_26
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 9420 730 2 0 {name=l393 lab=tail5}
-C {lab_pin.sym} 9380 700 0 0 {name=l394 lab=unit_gate}
-C {lab_pin.sym} 9420 670 2 0 {name=l395 lab=vdd}
-C {lab_pin.sym} 9420 700 2 0 {name=l396 lab=vdd}
-T {bit 5, unit 27 of 32} 9460 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 9700 700 0 0 {name=MU5_27
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 9720 730 2 0 {name=l397 lab=tail5}
-C {lab_pin.sym} 9680 700 0 0 {name=l398 lab=unit_gate}
-C {lab_pin.sym} 9720 670 2 0 {name=l399 lab=vdd}
-C {lab_pin.sym} 9720 700 2 0 {name=l400 lab=vdd}
-T {bit 5, unit 28 of 32} 9760 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 10000 700 0 0 {name=MU5_28
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 10020 730 2 0 {name=l401 lab=tail5}
-C {lab_pin.sym} 9980 700 0 0 {name=l402 lab=unit_gate}
-C {lab_pin.sym} 10020 670 2 0 {name=l403 lab=vdd}
-C {lab_pin.sym} 10020 700 2 0 {name=l404 lab=vdd}
-T {bit 5, unit 29 of 32} 10060 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 10300 700 0 0 {name=MU5_29
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 10320 730 2 0 {name=l405 lab=tail5}
-C {lab_pin.sym} 10280 700 0 0 {name=l406 lab=unit_gate}
-C {lab_pin.sym} 10320 670 2 0 {name=l407 lab=vdd}
-C {lab_pin.sym} 10320 700 2 0 {name=l408 lab=vdd}
-T {bit 5, unit 30 of 32} 10360 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 10600 700 0 0 {name=MU5_30
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 10620 730 2 0 {name=l409 lab=tail5}
-C {lab_pin.sym} 10580 700 0 0 {name=l410 lab=unit_gate}
-C {lab_pin.sym} 10620 670 2 0 {name=l411 lab=vdd}
-C {lab_pin.sym} 10620 700 2 0 {name=l412 lab=vdd}
-T {bit 5, unit 31 of 32} 10660 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 10900 700 0 0 {name=MU5_31
-W=1
-L=4
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 10920 730 2 0 {name=l413 lab=tail5}
-C {lab_pin.sym} 10880 700 0 0 {name=l414 lab=unit_gate}
-C {lab_pin.sym} 10920 670 2 0 {name=l415 lab=vdd}
-C {lab_pin.sym} 10920 700 2 0 {name=l416 lab=vdd}
-T {bit 5, unit 32 of 32} 10960 650 0 0 0.2 0.2 {}
+T {bit 5, 32 units. W=1 L=4 units, one device each, so the binary ratio is exact and every unit draws its own mismatch} 1660 650 0 0 0.2 0.2 {}
