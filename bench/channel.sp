@@ -37,6 +37,10 @@ if track_margin_v < tail_margin_v
   let stack_margin_v = track_margin_v
 end
 print tail_margin_v track_margin_v stack_margin_v
+
+* the steering pair's track-side gate level, for the datasheet
+let clock_high_v = v(xdut.clock_high)
+print clock_high_v
 * batch mode would run the netlist's analysis again after this block
 quit
 .endc

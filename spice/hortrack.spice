@@ -22,9 +22,7 @@ xoutput_p vdd vss hold_p outp pbias en hortrack_output_buffer
 xoutput_n vdd vss hold_n outn pbias en hortrack_output_buffer
 xtrim vdd vss trim5 trim4 trim3 trim2 trim1 trim0 en trim_ref outp outn hortrack_trim
 
-* estimated wire loads between blocks, until the blocks are placed. The hold
-* and diode nets run mostly over the sampler's capacitor array, which its
-* extraction now carries, so they have no estimate here.
+* estimated wire loads between blocks, until the blocks are placed
 cwire_inp inp vss 30f
 cwire_inn inn vss 30f
 cwire_gate_p gate_p vss 40f
@@ -38,5 +36,17 @@ cwire_clock_high clock_high vss 30f
 cwire_trim_ref trim_ref vdd 20f
 cwire_outp outp vss 40f
 cwire_outn outn vss 40f
+
+* Hold and diode routes outside the drawn core, from the floorplan: steering
+* cell under the core, each output follower beside its own hold port. hold_p
+* leaves the core's top left corner and runs about 150 um down its left side
+* to the steering cell, hold_n leaves the bottom right corner about 35 um from
+* it, and each reaches its follower in about 15 um. The diode nets leave the
+* core's bottom edge on metal5 about 25 um from the tail row. Metal3 at
+* minimum width over field is about 0.1 fF/um in the kit's extraction rules.
+cwire_hold_p hold_p vss 16.5f
+cwire_hold_n hold_n vss 5f
+cwire_diode_p diode_p vss 2.5f
+cwire_diode_n diode_n vss 2.5f
 
 .ends hortrack
