@@ -2,7 +2,7 @@
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := hortrack_bias hortrack_clock hortrack_input_buffer hortrack_sampler \
-         hortrack_steering hortrack_output_buffer hortrack_trim
+         hortrack_steering hortrack_output_buffer hortrack_trim hortrack_gain_trim
 NETLISTS := $(CELLS:%=build/%.spice)
 
 .PHONY: all netlists run test plots clean
@@ -95,3 +95,20 @@ records_transfer: records_thd
 # gnuplot is not installed by CI, as for plots
 records_plots:
 	gnuplot -e "records='$(RECORDS)'" doc/records.gp
+
+# Trim bench on 100 mismatch samples at typical, not run by CI: signoff's rows
+# for the residuals and the spread, then the samples that printed no residual
+STATISTICS := build/statistics
+.PHONY: trim_statistics
+trim_statistics: netlists layout
+	@mkdir -p build
+	@signoff sim --out $(STATISTICS) signoff/hortrack.toml trim --corner typical --samples 100 \
+	    > build/trim_statistics.log 2>&1; status=$$?; \
+	grep -E '^row (offset_residual|offset_residual_stretch|offset_untrimmed_sigma|trim_range|gain_trim_residual|gain_drift)[ ,]' \
+	    build/trim_statistics.log; \
+	failed=$$(for run in $(STATISTICS)/spec/trim/typical_sample_*; do \
+	    grep -q '^residual_mv = ' $$run/command.log 2>/dev/null || echo $${run##*_}; \
+	done | sort -n | tr '\n' ' '); \
+	echo "Samples with no residual: $${failed:-none}"; \
+	echo "Whole output: build/trim_statistics.log"; \
+	exit $$status

@@ -48,6 +48,20 @@ ixtrim.xmd4b      xdut.xtrim.bit4_b 0 dc 0 ac 0
 ixtrim.xmd4d      xdut.xtrim.bit4 0 dc 0 ac 0
 ixtrim.xmd5b      xdut.xtrim.bit5_b 0 dc 0 ac 0
 ixtrim.xmd5d      xdut.xtrim.bit5 0 dc 0 ac 0
+ixgain_trim.xme2  xdut.xgain_trim.en_b 0 dc 0 ac 0
+ixgain_trim.xme4  xdut.pbias xdut.xgain_trim.tail_gate dc 0 ac 0
+ixgain_trim.xmd0b xdut.xgain_trim.bit0_b 0 dc 0 ac 0
+ixgain_trim.xmd0d xdut.xgain_trim.bit0 0 dc 0 ac 0
+ixgain_trim.xmd1b xdut.xgain_trim.bit1_b 0 dc 0 ac 0
+ixgain_trim.xmd1d xdut.xgain_trim.bit1 0 dc 0 ac 0
+ixgain_trim.xmd2b xdut.xgain_trim.bit2_b 0 dc 0 ac 0
+ixgain_trim.xmd2d xdut.xgain_trim.bit2 0 dc 0 ac 0
+ixgain_trim.xmd3b xdut.xgain_trim.bit3_b 0 dc 0 ac 0
+ixgain_trim.xmd3d xdut.xgain_trim.bit3 0 dc 0 ac 0
+ixgain_trim.xmd4b xdut.xgain_trim.bit4_b 0 dc 0 ac 0
+ixgain_trim.xmd4d xdut.xgain_trim.bit4 0 dc 0 ac 0
+ixgain_trim.xmd5b xdut.xgain_trim.bit5_b 0 dc 0 ac 0
+ixgain_trim.xmd5d xdut.xgain_trim.bit5 0 dc 0 ac 0
 
 .control
 * the sources and the bench's drivers are not part of the macro
@@ -80,9 +94,10 @@ print all
 * nfet outside the sampler whose gate can be high while its channel carries no
 * dc current in track, at any corner and trim code: enable inverters, the
 * clock's pull-downs and track pass pair, the transmission gates, the idle hold
-* pull-down mirrors and both pull-downs of every trim bit. Devices whose gate is
-* low in track (enable pull-downs, hold-side drivers) are left out. The sampler
-* is left out too, because its extracted netlist will have no instance names.
+* pull-down mirrors and both pull-downs of every trim and gain bit. Devices
+* whose gate is low in track (enable pull-downs, hold-side drivers) are left
+* out. The sampler is left out too, because its extracted netlist will have no
+* instance names.
 * The post script fails the run if the summary leaves out a device not listed here.
 set candidates = ( xbias.xmenn "v(xdut.xbias.en_b)"
 + xbias.xmsu5 "v(xdut.xbias.kick)"
@@ -117,7 +132,21 @@ set candidates = ( xbias.xmenn "v(xdut.xbias.en_b)"
 + xtrim.xmd4b "v(xdut.xtrim.bit4_b)"
 + xtrim.xmd4d "v(xdut.xtrim.bit4)"
 + xtrim.xmd5b "v(xdut.xtrim.bit5_b)"
-+ xtrim.xmd5d "v(xdut.xtrim.bit5)" )
++ xtrim.xmd5d "v(xdut.xtrim.bit5)"
++ xgain_trim.xme2 "v(xdut.xgain_trim.en_b)"
++ xgain_trim.xme4 "v(xdut.pbias,xdut.xgain_trim.tail_gate)"
++ xgain_trim.xmd0b "v(xdut.xgain_trim.bit0_b)"
++ xgain_trim.xmd0d "v(xdut.xgain_trim.bit0)"
++ xgain_trim.xmd1b "v(xdut.xgain_trim.bit1_b)"
++ xgain_trim.xmd1d "v(xdut.xgain_trim.bit1)"
++ xgain_trim.xmd2b "v(xdut.xgain_trim.bit2_b)"
++ xgain_trim.xmd2d "v(xdut.xgain_trim.bit2)"
++ xgain_trim.xmd3b "v(xdut.xgain_trim.bit3_b)"
++ xgain_trim.xmd3d "v(xdut.xgain_trim.bit3)"
++ xgain_trim.xmd4b "v(xdut.xgain_trim.bit4_b)"
++ xgain_trim.xmd4d "v(xdut.xgain_trim.bit4)"
++ xgain_trim.xmd5b "v(xdut.xgain_trim.bit5_b)"
++ xgain_trim.xmd5d "v(xdut.xgain_trim.bit5)" )
 
 * on-conductance from the operating point, transfer from one ac run per probe
 set wr_singlescale

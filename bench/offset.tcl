@@ -1,5 +1,5 @@
-# Input-referred offset of the transistor channel at a list of trim codes,
-# all in one transient, for the trim procedure and the trim benches
+# Input-referred offset and held gain of the transistor channel at lists of
+# trim or gain codes, each list in one transient, for the trim benches
 
 namespace eval offset {
     variable period 100e-9
@@ -8,6 +8,9 @@ namespace eval offset {
     variable swing 0.2
     variable runs 0
     variable gain_code 32
+    variable trim_code 32
+    variable gain_swing 0.3
+    variable gain_reltol 1e-4
 }
 
 proc offset::environment {name} {
@@ -28,59 +31,83 @@ proc offset::steps {name node levels} {
     return "$name $node 0 pwl($points)"
 }
 
+proc offset::check_code {kind code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 63} {
+        error "offset: $kind code $code is not 0 to 63"
+    }
+}
+
+# Macro, supply, clock, sources and loads. The clock starts high, so the
+# operating point is solved in track: in hold the hold nodes are left on
+# leakage alone, and a few mismatch samples then defeat every stepping method.
+proc offset::fixture {title temperature} {
+    set vdd [environment SIGNOFF_VDD]
+    set lines [list "* $title"]
+    lappend lines ".include \"[environment SIGNOFF_HEADER]\"" ".include \"[environment SIGNOFF_NETLIST]\""
+    lappend lines ".include \"[pwd]/spice/hortrack.spice\"" ".temp $temperature" ""
+    lappend lines "xdut vdd 0 inp inn outp outn clk en trim5 trim4 trim3 trim2 trim1 trim0 gain5 gain4 gain3 gain2 gain1 gain0 hortrack"
+    lappend lines "vsupply vdd 0 $vdd" "venable enable_drive 0 $vdd" "renable enable_drive en 50"
+    lappend lines "vclock clock_drive 0 pulse($vdd 0 50n 0.2n 0.2n 49.8n 100n)" "rclock clock_drive clk 50"
+    lappend lines "rsource_p source_p inp 1k" "rsource_n source_n inn 1k"
+    lappend lines "xload_p outp 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1 m=1"
+    lappend lines "xload_n outn 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1 m=1"
+    return $lines
+}
+
+# Bit drivers of a pin group (trim or gain) from {time code} steps
+proc offset::bits {group steps} {
+    set vdd [environment SIGNOFF_VDD]
+    set lines {}
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
+        set levels [lmap step $steps {
+            lassign $step time code
+            list $time [expr {(($code >> $bit) & 1) * $vdd}]
+        }]
+        lappend lines [steps v$group$bit $group${bit}_drive $levels] "r$group$bit $group${bit}_drive $group$bit 1k"
+    }
+    return $lines
+}
+
+# Differential input on both sources from {time volts} steps around 0.9 V
+proc offset::input {steps} {
+    set lines {}
+    foreach {node sign} {source_p 1 source_n -1} {
+        set levels [lmap step $steps {
+            lassign $step time value
+            list $time [expr {0.9 + $sign * $value / 2.0}]
+        }]
+        lappend lines [steps v$node $node $levels]
+    }
+    return $lines
+}
+
 # Deck text: a gain pair (+swing, -swing) at the first code, then each code
-# with the input shorted, one clock period each. The operating point starts
-# the run settled, and a full-scale step settles within one track phase.
+# with the input shorted, one clock period each, at the gain code set in
+# gain_code. A full-scale step settles within one track phase.
 proc offset::deck {codes temperature} {
     variable period
     variable read
     variable warm
     variable swing
+    variable gain_code
 
-    set root [pwd]
-    set vdd [environment SIGNOFF_VDD]
+    check_code gain $gain_code
     set first [expr {$warm + 2}]
     set stop [expr {($first + [llength $codes]) * $period}]
+    set lines [fixture "hortrack offset at trim codes [join $codes {, }]" $temperature]
 
-    set lines [list "* hortrack offset at trim codes [join $codes {, }]"]
-    lappend lines ".include \"[environment SIGNOFF_HEADER]\"" ".include \"[environment SIGNOFF_NETLIST]\""
-    lappend lines ".include \"$root/spice/hortrack.spice\"" ".temp $temperature" ""
-    lappend lines "xdut vdd 0 inp inn outp outn clk en trim5 trim4 trim3 trim2 trim1 trim0 gain5 gain4 gain3 gain2 gain1 gain0 hortrack"
-    lappend lines "vsupply vdd 0 $vdd" "venable enable_drive 0 $vdd" "renable enable_drive en 50"
-    lappend lines "vclock clock_drive 0 pulse(0 $vdd 0 0.2n 0.2n 49.8n 100n)" "rclock clock_drive clk 50"
-    lappend lines "rsource_p source_p inp 1k" "rsource_n source_n inn 1k"
-    lappend lines "xload_p outp 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1 m=1"
-    lappend lines "xload_n outn 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1 m=1"
-
-    # input: +swing, -swing, then shorted at 0.9 V
-    set half [expr {$swing / 2.0}]
-    foreach {node sign} {source_p 1 source_n -1} {
-        set levels [list [list 0 [expr {0.9 + $sign * $half}]] \
-            [list [expr {($warm + 1) * $period + 1e-9}] [expr {0.9 - $sign * $half}]] \
-            [list [expr {($warm + 2) * $period + 1e-9}] 0.9]]
-        lappend lines [steps v$node $node $levels]
-    }
+    lappend lines {*}[input [list [list 0 $swing] [list [expr {($warm + 1) * $period + 1e-9}] -$swing] \
+        [list [expr {$first * $period + 1e-9}] 0]]]
 
     # trim bits, changed 10 ns into each track phase
-    for {set bit 5} {$bit >= 0} {incr bit -1} {
-        set levels {}
-        set index 0
-        foreach code $codes {
-            if {![string is integer -strict $code] || $code < 0 || $code > 63} {
-                error "offset: trim code $code is not 0 to 63"
-            }
-            set time [expr {$index == 0 ? 0 : ($first + $index) * $period + 10e-9}]
-            lappend levels [list $time [expr {(($code >> $bit) & 1) * $vdd}]]
-            incr index
-        }
-        lappend lines [steps vtrim$bit trim${bit}_drive $levels] "rtrim$bit trim${bit}_drive trim$bit 1k"
+    set steps {}
+    set index 0
+    foreach code $codes {
+        check_code trim $code
+        lappend steps [list [expr {$index == 0 ? 0 : ($first + $index) * $period + 10e-9}] $code]
+        incr index
     }
-
-    # gain bits at one code for the whole run
-    variable gain_code
-    for {set bit 5} {$bit >= 0} {incr bit -1} {
-        lappend lines "vgain$bit gain${bit}_drive 0 [expr {(($gain_code >> $bit) & 1) * $vdd}]" "rgain$bit gain${bit}_drive gain$bit 1k"
-    }
+    lappend lines {*}[bits trim $steps] {*}[bits gain [list [list 0 $gain_code]]]
 
     lappend lines "bheld held 0 v=v(outp)-v(outn)" "" ".tran 0.1n [format %.6g $stop] 0 0.5n"
     lappend lines ".meas tran held_plus find v(held) at=[format %.6g [expr {$warm * $period + $read}]]"
@@ -88,6 +115,52 @@ proc offset::deck {codes temperature} {
     set index 0
     foreach code $codes {
         lappend lines ".meas tran held_$index find v(held) at=[format %.6g [expr {($first + $index) * $period + $read}]]"
+        incr index
+    }
+    lappend lines ".end"
+    return [join $lines \n]
+}
+
+# Deck text for the held gain at each gain code: warm-up at -gain_swing,
+# then two periods a code, at +gain_swing and at -gain_swing differential,
+# at the trim code set in trim_code. The gain bits change 10 ns into the
+# first track phase of their code.
+proc offset::gain_deck {codes temperature} {
+    variable period
+    variable read
+    variable warm
+    variable gain_swing
+    variable gain_reltol
+    variable trim_code
+
+    check_code trim $trim_code
+    set stop [expr {($warm + 2 * [llength $codes]) * $period}]
+    set lines [fixture "hortrack held gain at gain codes [join $codes {, }]" $temperature]
+
+    # A gain step of 0.08 % is about 0.4 mV on outputs near 2.2 V. At reltol
+    # 1e-4, with KLU and steps of up to 2 ns, each step comes out within
+    # 0.0003 % of the gain (under half a percent of a step) of its value at
+    # 1e-6, in about a third of the time, so the run sets 1e-4 itself.
+    lappend lines ".option reltol=[format %g $gain_reltol] klu"
+
+    set levels [list [list 0 -$gain_swing]]
+    set steps {}
+    set index 0
+    foreach code $codes {
+        check_code gain $code
+        set start [expr {($warm + 2 * $index) * $period}]
+        lappend levels [list [expr {$start + 1e-9}] $gain_swing] [list [expr {$start + $period + 1e-9}] -$gain_swing]
+        lappend steps [list [expr {$index == 0 ? 0 : $start + 10e-9}] $code]
+        incr index
+    }
+    lappend lines {*}[input $levels] {*}[bits gain $steps] {*}[bits trim [list [list 0 $trim_code]]]
+
+    lappend lines "bheld held 0 v=v(outp)-v(outn)" "" ".tran 0.1n [format %.6g $stop] 0 2n"
+    set index 0
+    foreach code $codes {
+        set start [expr {($warm + 2 * $index) * $period}]
+        lappend lines ".meas tran plus_$index find v(held) at=[format %.6g [expr {$start + $read}]]"
+        lappend lines ".meas tran minus_$index find v(held) at=[format %.6g [expr {$start + $period + $read}]]"
         incr index
     }
     lappend lines ".end"
@@ -108,17 +181,26 @@ proc offset::check {name text} {
     }
 }
 
-# Figures of an ngspice log: name -> value, and an error on any failure
-proc offset::parse {text count} {
+# Named figures of an ngspice log: name -> value, and an error on any failure
+proc offset::values {text names} {
     check offset $text
     set values {}
-    foreach name [concat held_plus held_minus [lmap k [lsearch -all [lrepeat $count x] x] {set k held_$k}]] {
+    foreach name $names {
         if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]} {
             error "offset: ngspice printed no $name"
         }
         dict set values $name $value
     }
     return $values
+}
+
+# Figures of an offset run's log
+proc offset::parse {text count} {
+    set names {held_plus held_minus}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend names held_$index
+    }
+    return [values $text $names]
 }
 
 # Channel gain from the held pair: the input steps from +swing to -swing
@@ -128,18 +210,12 @@ proc offset::gain {values} {
     return [expr {([dict get $values held_plus] - [dict get $values held_minus]) / (2.0 * $swing)}]
 }
 
-# Input-referred offsets (V) at codes, and the gain, at a temperature
-proc offset::measure {codes {temperature {}}} {
+# Run one deck in the run folder and return its log
+proc offset::simulate {text} {
     variable runs
-    variable swing
-    if {$temperature eq {}} {
-        set temperature [environment SIGNOFF_TEMP]
-    }
-    set folder [environment SIGNOFF_DIR]
-    set name [file join $folder offset[incr runs]]
-
+    set name [file join [environment SIGNOFF_DIR] offset[incr runs]]
     set channel [open $name.sp w]
-    puts $channel [deck $codes $temperature]
+    puts $channel $text
     close $channel
     if {[catch {exec ngspice -b $name.sp >$name.log 2>@1} message]} {
         if {![file exists $name.log]} {
@@ -147,10 +223,17 @@ proc offset::measure {codes {temperature {}}} {
         }
     }
     set channel [open $name.log r]
-    set text [read $channel]
+    set log [read $channel]
     close $channel
+    return $log
+}
 
-    set values [parse $text [llength $codes]]
+# Input-referred offsets (V) at codes, and the gain, at a temperature
+proc offset::measure {codes {temperature {}}} {
+    if {$temperature eq {}} {
+        set temperature [environment SIGNOFF_TEMP]
+    }
+    set values [parse [simulate [deck $codes $temperature]] [llength $codes]]
     set gain [gain $values]
     if {$gain < 0.2} {
         error "offset: channel gain $gain at $temperature C is no working channel"
@@ -165,4 +248,30 @@ proc offset::measure {codes {temperature {}}} {
 # The callback form that the trim procedure takes
 proc offset::offsets {temperature codes} {
     return [dict get [measure $codes $temperature] offsets]
+}
+
+# Held gains from a gain run's log, one for each of count codes
+proc offset::held_gains {text count} {
+    variable gain_swing
+    set names {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend names plus_$index minus_$index
+    }
+    set values [values $text $names]
+    set gains {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend gains [expr {([dict get $values plus_$index] - [dict get $values minus_$index]) / (2.0 * $gain_swing)}]
+    }
+    return $gains
+}
+
+# Held gain at each gain code at a temperature, the gain procedure's callback
+proc offset::gains {temperature codes} {
+    set gains [held_gains [simulate [gain_deck $codes $temperature]] [llength $codes]]
+    foreach gain $gains {
+        if {$gain < 0.2} {
+            error "offset: held gain $gain at $temperature C is no working channel"
+        }
+    }
+    return $gains
 }

@@ -1,11 +1,14 @@
 #!/usr/bin/env tclsh
-# The trim procedure's code against the best of all 64 codes, on one mismatch sample
+# The trim procedure's code against the best of all 64 codes, on one mismatch
+# sample, with the gain trimmed first
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root trim procedure.tcl]
 source [file join $root bench offset.tcl]
 
 if {[catch {
+    set offset::gain_code [dict get [trim::gain_procedure {offset::gains 27}] code]
+
     set code [dict get [trim::procedure {offset::offsets 27}] code]
     set all {}
     for {set index 0} {$index < 64} {incr index} {
@@ -26,6 +29,7 @@ if {[catch {
     exit 1
 }
 
+puts "gain_code = $offset::gain_code"
 puts "code = $code"
 puts "best_code = $best"
 puts "code_error_lsb = [expr {abs($code - $best)}]"

@@ -1,11 +1,16 @@
 #!/usr/bin/env tclsh
-# Production trim on one mismatch sample at 27 C, then the chosen code at -40, 27 and 85 C
+# Production trim on one mismatch sample at 27 C, gain first and offset at the
+# chosen gain code, then both codes at -40, 27 and 85 C
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root trim procedure.tcl]
 source [file join $root bench offset.tcl]
 
 if {[catch {
+    set gained [trim::gain_procedure {offset::gains 27}]
+    set gain_code [dict get $gained code]
+    set offset::gain_code $gain_code
+
     set trimmed [trim::procedure {offset::offsets 27}]
     set code [dict get $trimmed code]
     set room [dict get $trimmed offset]
@@ -20,6 +25,17 @@ if {[catch {
     # codes 16 and 47 sit either side of the DAC's mid-scale, 31.5
     set untrimmed [dict get $trimmed untrimmed]
     set half_range [expr {abs([dict get $trimmed slope]) * 31.5}]
+
+    # gain of the trimmed part, both codes set
+    set offset::trim_code $code
+    set target [dict get $gained target]
+    set gain_error [expr {100.0 * abs([offset::gains 27 [list $gain_code]] - $target) / $target}]
+    set drift 0.0
+    foreach temperature {-40 85} {
+        set error [expr {100.0 * ([offset::gains $temperature [list $gain_code]] - $target) / $target}]
+        set drift [expr {max($drift, abs($error))}]
+        puts [format "gain_%s_pct = %.5f" [string map {- minus} $temperature] $error]
+    }
 } message]} {
     puts stderr "Error: $message"
     exit 1
@@ -31,3 +47,7 @@ puts [format "residual_room_mv = %.4f" [expr {abs($room) * 1e3}]]
 puts [format "untrimmed_mv = %.4f" [expr {$untrimmed * 1e3}]]
 puts [format "range_ratio = %.4f" [expr {$untrimmed / $half_range}]]
 puts [format "lsb_mv = %.4f" [expr {abs([dict get $trimmed slope]) * 1e3}]]
+puts "gain_code = $gain_code"
+puts "gain_clamped = [dict get $gained clamped]"
+puts [format "gain_error_pct = %.5f" $gain_error]
+puts [format "gain_drift_pct = %.5f" $drift]

@@ -22,6 +22,10 @@ xoutput_p vdd vss hold_p outp pbias en hortrack_output_buffer
 xoutput_n vdd vss hold_n outn pbias en hortrack_output_buffer
 xtrim vdd vss trim5 trim4 trim3 trim2 trim1 trim0 en trim_ref outp outn hortrack_trim
 
+* gain trim, sensing the hold nodes and steering onto the output followers' sources
+xgain_trim vdd vss gain5 gain4 gain3 gain2 gain1 gain0 en hold_p hold_n pbias outp outn
++ hortrack_gain_trim
+
 * estimated wire loads between blocks, until the blocks are placed
 cwire_inp inp vss 30f
 cwire_inn inn vss 30f
@@ -36,6 +40,16 @@ cwire_clock_high clock_high vss 30f
 cwire_trim_ref trim_ref vdd 20f
 cwire_outp outp vss 40f
 cwire_outn outn vss 40f
+
+* Gain trim hold routes. The sense pair sits midway between the core's hold
+* ports, so each route is about 60 um of minimum metal3 (about 0.1 fF/um). Each
+* runs beside its own input pin's route for at most 5 um (about 0.1 fF/um),
+* because a longer run moves the held sample past 0.4 mV on a full-scale input
+* step in hold (1.5 fF read 0.41 to 0.43 mV).
+cwire_gain_hold_p hold_p vss 6f
+cwire_gain_hold_n hold_n vss 6f
+ccouple_gain_hold_p inp hold_p 0.5f
+ccouple_gain_hold_n inn hold_n 0.5f
 
 * Hold and diode routes outside the drawn core, from the floorplan: steering
 * cell under the core, each output follower beside its own hold port. hold_p

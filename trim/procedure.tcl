@@ -1,9 +1,10 @@
-# Production offset trim: two codes, interpolate, verify the pick
+# Production trim of gain and offset: two codes, interpolate, verify the pick
 
 namespace eval trim {
     variable low 16
     variable high 47
     variable codes 64
+    variable target_gain 0.877
 }
 
 # measure is a command prefix. It takes a list of codes and returns the
@@ -61,6 +62,82 @@ proc trim::best {offsets} {
     set index 0
     foreach value $offsets {
         if {abs($value) < abs([lindex $offsets $best])} {
+            set best $index
+        }
+        incr index
+    }
+    return $best
+}
+
+proc trim::numbers {what values count} {
+    if {[llength $values] != $count} {
+        error "trim: the measurement gave [llength $values] ${what}s for $count codes"
+    }
+    foreach value $values {
+        if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+            error "trim: the measurement gave a $what that is no number: $value"
+        }
+    }
+}
+
+# measure takes a list of gain codes and returns the held gain at each; target defaults to target_gain
+proc trim::gain_procedure {measure {target {}}} {
+    variable low
+    variable high
+    variable codes
+    variable target_gain
+    if {$target eq {}} {
+        set target $target_gain
+    }
+
+    set gains [{*}$measure [list $low $high]]
+    numbers gain $gains 2
+    lassign $gains at_low at_high
+    set slope [expr {double($at_high - $at_low) / ($high - $low)}]
+    if {$slope == 0} {
+        error "trim: the gain does not move between codes $low and $high, so the gain DAC does not reach the channel"
+    }
+
+    # interpolated code, clamped to the DAC, then its neighbour toward the target
+    set interpolated [expr {$low + ($target - $at_low) / $slope}]
+    set code [expr {min(max(round($interpolated), 0), $codes - 1)}]
+    set clamped [expr {$interpolated < -0.5 || $interpolated > $codes - 0.5}]
+    if {$clamped} {
+        puts stderr [format "trim: gain %.5f lies at code %.1f by interpolation, outside 0 to %d, so code %d is taken" \
+            $target $interpolated [expr {$codes - 1}] $code]
+    }
+    set neighbour [expr {$interpolated > $code ? $code + 1 : $code - 1}]
+    set neighbour [expr {min(max($neighbour, 0), $codes - 1)}]
+    set check [lsort -unique -integer [list $code $neighbour]]
+
+    set verified [{*}$measure $check]
+    numbers gain $verified [llength $check]
+    set measured [dict create $low $at_low $high $at_high]
+    set best {}
+    foreach candidate $check value $verified {
+        dict set measured $candidate $value
+        if {$best eq {} || abs($value - $target) < abs([dict get $measured $best] - $target)} {
+            set best $candidate
+        }
+    }
+    return [dict create code $best gain [dict get $measured $best] measured $measured \
+        slope $slope interpolated $interpolated clamped $clamped target $target]
+}
+
+# The code whose gain lies nearest the target, from a full list of gains
+proc trim::best_gain {gains {target {}}} {
+    variable target_gain
+    if {$target eq {}} {
+        set target $target_gain
+    }
+    if {[llength $gains] == 0} {
+        error "trim: no gains to choose from"
+    }
+    numbers gain $gains [llength $gains]
+    set best 0
+    set index 0
+    foreach value $gains {
+        if {abs($value - $target) < abs([lindex $gains $best] - $target)} {
             set best $index
         }
         incr index
