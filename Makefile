@@ -79,7 +79,7 @@ junction: netlists layout
 # Datasheet records, not run by CI: the model's THD sweeps at every corner,
 # and the trim transfer of the model against one transistor mismatch sample
 RECORDS := build/records
-.PHONY: records_thd records_transfer records_plots
+.PHONY: records_thd records_transfer records_level records_gain records_plots
 
 # model parameters at every corner, then THD over frequency and amplitude
 records_thd: netlists layout
@@ -91,6 +91,15 @@ records_transfer: records_thd
 	signoff sim --out $(RECORDS)/procedure signoff/hortrack.toml procedure --corner typical
 	tclsh bench/records.tcl transfer $(RECORDS)/model/spec/model/typical/hortrack.params \
 	    $(RECORDS)/procedure/spec/procedure/typical_sample_1/transfer.txt $(RECORDS)
+
+# model bench at typical, then the model's and the transistors' THD over level
+records_level: netlists layout
+	signoff sim --out $(RECORDS)/level signoff/hortrack.toml model --corner typical --samples 0
+	tclsh bench/records.tcl level $(RECORDS)/level $(RECORDS)
+
+# the typical model's held gain at all 64 gain codes
+records_gain: records_level
+	tclsh bench/records.tcl gain $(RECORDS)/level/spec/model/typical/hortrack.params $(RECORDS)
 
 # gnuplot is not installed by CI, as for plots
 records_plots:

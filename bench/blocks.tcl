@@ -10,10 +10,22 @@ namespace eval blocks {
     variable common 0.9
     variable amplitude 0.2
     variable levels 24
+    variable held_levels 16
+    variable order 5
     variable code 32
+    variable gain_code 32
     variable period 100e-9
     variable warm 4
     variable runs 0
+    variable top [file join $::root spice hortrack.spice]
+
+    # ramps through the hold edge at the slopes of a full-scale sine at
+    # this frequency, from lead before the edge to follow after it, at
+    # every ramp_every-th still level
+    variable frequency 4.921875e6
+    variable lead 12e-9
+    variable follow 5e-9
+    variable ramp_every 2
 }
 
 # Header, cells, supply, enable and bias, shared by every block run. The
@@ -39,8 +51,10 @@ proc blocks::front {} {
         "rsource_p source_p inp 1k" "rsource_n source_n inn 1k"]
 }
 
-# The output followers, the trim DAC at a code and the 2 pF loads
+# The output followers, the trim DAC at a code, the gain trim at mid-scale
+# where the top cell holds it, and the 2 pF loads
 proc blocks::back {code} {
+    variable gain_code
     set lines [list \
         "xoutput_p vdd 0 hold_p outp pbias en hortrack_output_buffer" \
         "xoutput_n vdd 0 hold_n outn pbias en hortrack_output_buffer" \
@@ -50,20 +64,95 @@ proc blocks::back {code} {
     for {set bit 5} {$bit >= 0} {incr bit -1} {
         lappend lines "vtrim$bit trim${bit}_drive 0 [bit $code $bit]" "rtrim$bit trim${bit}_drive trim$bit 1k"
     }
+    if {[channel_gain_trim]} {
+        lappend lines {*}[gain_lines $gain_code]
+    }
     return $lines
 }
 
-# The top cell's wire estimates on the nets that a run holds
+# The top cell's wire estimates and couplings among the nets that a run
+# holds, the supplies included
 proc blocks::wires {nets} {
-    set estimates {inp 30f inn 30f gate_p 40f gate_n 40f track 60f hold 60f mute 40f
-        mute_b 40f clock_high 30f outp 40f outn 40f}
     set lines {}
-    foreach net $nets {
-        if {$net eq "pbias"} {
-            lappend lines "cwire_pbias pbias vdd 60f"
-        } else {
-            lappend lines "cwire_$net $net 0 [dict get $estimates $net]"
+    set found {}
+    foreach line [split [top_text] \n] {
+        if {![regexp {^(c\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> name one two value]} {
+            continue
         }
+        set ends [lmap node [list $one $two] {expr {$node eq "vss" ? 0 : $node}}]
+        set inside 1
+        foreach node $ends {
+            if {$node ni $nets && $node ni {0 vdd}} {
+                set inside 0
+            }
+        }
+        if {$inside} {
+            lappend lines "$name [join $ends] $value"
+            lappend found {*}$ends
+        }
+    }
+    foreach net $nets {
+        if {$net ni $found} {
+            error "blocks: the top cell has no wire estimate on $net"
+        }
+    }
+    return $lines
+}
+
+# Text of the top cell, continuation lines joined
+proc blocks::top_text {} {
+    variable top
+    set channel [open $top r]
+    set text [read $channel]
+    close $channel
+    return [regsub -all {\n\+} $text " "]
+}
+
+# Instance line of the gain trim: as the top cell joins it, or by its own
+# port names from the run's netlist while the top cell holds none
+proc blocks::gain_trim {} {
+    set channel [open [offset::environment SIGNOFF_NETLIST] r]
+    set netlist [regsub -all {\n\+} [read $channel] " "]
+    close $channel
+    if {![regexp -nocase -line {^\.subckt\s+hortrack_gain_trim\s+(.*)$} $netlist -> ports]} {
+        error "blocks: the run's netlist holds no hortrack_gain_trim, so the model has no gain weights"
+    }
+    if {[regexp -line {^x\S*\s+(.*?)\s+hortrack_gain_trim\s*$} [top_text] -> nodes]} {
+        set nodes [lmap node $nodes {expr {$node eq "vss" ? 0 : $node}}]
+        if {[llength $nodes] != [llength $ports]} {
+            error "blocks: the top cell joins [llength $nodes] nets to the gain trim's [llength $ports] ports"
+        }
+        return "xgain_trim $nodes hortrack_gain_trim"
+    }
+    return "xgain_trim [nets $ports] hortrack_gain_trim"
+}
+
+# The block runs' net on each of the gain trim's ports, by port name
+proc blocks::nets {ports} {
+    set known {vdd vdd vss 0 en en hold_p hold_p hold_n hold_n out_p outp out_n outn
+        pbias pbias nbias nbias trim_ref trim_ref}
+    set nodes {}
+    foreach port $ports {
+        if {[regexp {^gain[0-5]$} $port]} {
+            lappend nodes $port
+        } elseif {[dict exists $known $port]} {
+            lappend nodes [dict get $known $port]
+        } else {
+            error "blocks: the gain trim's port $port has no net in the block runs"
+        }
+    }
+    return $nodes
+}
+
+proc blocks::channel_gain_trim {} {
+    return [regexp -line {^x\S*\s+.*\s+hortrack_gain_trim\s*$} [top_text]]
+}
+
+# Gain trim at a code, with its bit drivers
+proc blocks::gain_lines {code} {
+    set lines [list [gain_trim]]
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
+        lappend lines "vgain$bit gain${bit}_drive 0 [bit $code $bit]" "rgain$bit gain${bit}_drive gain$bit 1k"
     }
     return $lines
 }
@@ -146,29 +235,66 @@ proc blocks::corner {file} {
     error "blocks: $file never falls 3 dB inside its sweep"
 }
 
-# Cubic terms of the p and n halves, fitted apart and averaged, so the two
-# mirrored halves give one symmetric block
-proc blocks::cubic {xs_p ys_p xs_n ys_n x0} {
-    set p [poly::fit $xs_p $ys_p 3 $x0]
-    set n [poly::fit $xs_n $ys_n 3 $x0]
-    return [lmap one $p two $n {expr {($one + $two) / 2.0}}]
+# Values printed as level_K_NODE for every node, a list a node
+proc blocks::table {log nodes count {prefix level}} {
+    set result {}
+    foreach node $nodes {
+        set values {}
+        for {set index 0} {$index < $count} {incr index} {
+            lappend values [value $log ${prefix}_${index}_$node]
+        }
+        dict set result $node $values
+    }
+    return $result
 }
 
 proc blocks::store {name x0 terms} {
-    lassign $terms y0 a1 a2 a3
-    return [dict create ${name}_x0 $x0 ${name}_y0 $y0 ${name}_a1 $a1 ${name}_a2 $a2 ${name}_a3 $a3]
+    set result [dict create ${name}_x0 $x0 ${name}_y0 [lindex $terms 0]]
+    for {set power 1} {$power < [llength $terms]} {incr power} {
+        dict set result ${name}_a$power [lindex $terms $power]
+    }
+    return $result
 }
 
-# Input followers into the sampler in track (clk held high): input terms,
-# the sampler's track terms, and both poles
+# Terms c0 .. cN of a stored block
+proc blocks::terms {parameters name} {
+    variable order
+    set terms [list [dict get $parameters ${name}_y0]]
+    for {set power 1} {$power <= $order} {incr power} {
+        lappend terms [dict get $parameters ${name}_a$power]
+    }
+    return $terms
+}
+
+# Each half's terms, fitted apart, around each half's own level
+proc blocks::halves {name table inputs outputs centres} {
+    variable order
+    set result {}
+    foreach half {p n} input $inputs output $outputs x0 $centres {
+        set terms [poly::fit [dict get $table $input] [dict get $table $output] $order $x0]
+        set result [dict merge $result [store ${name}_$half $x0 $terms]]
+    }
+    return $result
+}
+
+proc blocks::mean {parameters block term} {
+    expr {([dict get $parameters ${block}_p_$term] + [dict get $parameters ${block}_n_$term]) / 2.0}
+}
+
+# Input followers into the sampler in track (clk held high), loaded by the
+# output stage as in the channel: input terms, the sampler's track terms,
+# and both poles
 proc blocks::front_run {} {
     variable common
     variable amplitude
     variable levels
+    variable code
 
-    set lines [preamble "input followers and sampler in track"]
+    set lines [preamble "input followers and sampler in track, with the output stage"]
     lappend lines "vclock clock_drive 0 {vdd}" "rclock clock_drive clk 50"
-    lappend lines {*}[front] {*}[wires {inp inn gate_p gate_n track hold mute mute_b clock_high pbias}]
+    lappend lines {*}[front] {*}[back $code]
+    lappend lines {*}[wires {inp inn gate_p gate_n track hold mute mute_b pbias clock_high trim_ref
+        outp outn hold_p hold_n diode_p diode_n}]
     lappend lines "vsource_p source_p 0 dc $common ac 0.5" "vsource_n source_n 0 dc $common ac 0.5 180"
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=10"
     set offsets [poly::nodes 0 $amplitude $levels]
@@ -180,50 +306,92 @@ proc blocks::front_run {} {
     lappend lines "quit" ".endc" ".end"
 
     set log [simulate front [join $lines \n]]
-    foreach node {inp inn gate_p gate_n hold_p hold_n} {
-        set $node {}
-        for {set index 0} {$index < $levels} {incr index} {
-            lappend $node [value $log level_${index}_$node]
-        }
-    }
-    set input [cubic $inp $gate_p $inn $gate_n $common]
-    set gate_level [lindex $input 0]
-    set track [cubic $gate_p $hold_p $gate_n $hold_n $gate_level]
+    set table [table $log {inp inn gate_p gate_n hold_p hold_n} $levels]
+    set result [halves input $table {inp inn} {gate_p gate_n} [list $common $common]]
+    set gates [list [dict get $result input_p_y0] [dict get $result input_n_y0]]
+    set result [dict merge $result [halves track $table {gate_p gate_n} {hold_p hold_n} $gates]]
 
     set folder [offset::environment SIGNOFF_DIR]
-    set result [dict merge [store input $common $input] [store track $gate_level $track]]
     dict set result input_pole_hz [corner [file join $folder input_ac.txt]]
     dict set result track_pole_hz [corner [file join $folder track_ac.txt]]
     return $result
 }
 
-# Held levels: a staircase on the nodes through the input followers, clocked,
-# with the output followers as load. The gate is read 1 ns before each hold
-# edge and the hold node 25 ns after it.
-proc blocks::held_run {gate_level} {
+# Held levels through the input followers, clocked, with the output stage
+# as load: a still staircase down and up, and at every other level a ramp
+# through the hold edge at the slope of a full-scale sine at that level. The
+# gate is read 2 and 1 ns before the hold edge and the hold node 25 ns after
+# it. The still levels give each half's held transfer, and the ramps its
+# sampling instant.
+proc blocks::held_run {gates} {
     variable common
     variable amplitude
-    variable levels
+    variable held_levels
     variable period
     variable warm
     variable code
+    variable frequency
+    variable lead
+    variable follow
+    variable order
+    variable ramp_every
 
-    set lines [preamble "sampler held levels"]
+    set lines [preamble "sampler held levels, still and through ramps"]
     lappend lines "vclock clock_drive 0 pulse(0 {vdd} 0 0.2n 0.2n 49.8n 100n)" "rclock clock_drive clk 50"
     lappend lines {*}[front] {*}[back $code]
-    lappend lines {*}[wires {inp inn gate_p gate_n track hold mute mute_b clock_high pbias outp outn}]
-    set offsets [poly::nodes 0 $amplitude $levels]
-    foreach {node sign} {source_p 1 source_n -1} {
-        set steps [list [list 0 [expr {$common + $sign * [lindex $offsets 0]}]]]
-        for {set index 1} {$index < $levels} {incr index} {
-            lappend steps [list [expr {($warm + $index) * $period + 1e-9}] [expr {$common + $sign * [lindex $offsets $index]}]]
+    lappend lines {*}[wires {inp inn gate_p gate_n track hold mute mute_b pbias clock_high trim_ref
+        outp outn hold_p hold_n diode_p diode_n}]
+
+    # Level, slope (V/s on source_p) and use of each period after the
+    # warm-up. The held value remembers the input's step into the period by
+    # some 10 uV, and in a staircase one half always steps up while the
+    # other steps down, which reads as an even-order term. So the still
+    # levels run down and then up again, and each half's transfer is fitted
+    # to both. A ramp follows the still period at its own level, rising on
+    # the way down and falling on the way up, and returns to that level
+    # after the edge, so the next step is as in the staircase.
+    set offsets [poly::nodes 0 $amplitude $held_levels]
+    set periods {}
+    foreach sweep [list [lsort -real -decreasing $offsets] [lsort -real $offsets]] sign {1 -1} {
+        set index 0
+        foreach level $sweep {
+            lappend periods [list $level 0 still]
+            if {$index % $ramp_every == 0} {
+                set slope [expr {2 * acos(-1) * $frequency * sqrt(max($amplitude ** 2 - $level ** 2, 0))}]
+                lappend periods [list $level [expr {$sign * $slope}] ramp]
+            }
+            incr index
         }
-        lappend lines [offset::steps v$node $node $steps]
     }
-    lappend lines ".option reltol=1e-5" ".tran 0.1n [format %.6g [expr {($warm + $levels) * $period}]] 0 0.5n"
-    for {set index 0} {$index < $levels} {incr index} {
+    foreach {node sign} {source_p 1 source_n -1} {
+        set first [expr {$common + $sign * [lindex $periods 0 0]}]
+        set points [list 0 $first]
+        set last $first
+        set index $warm
+        foreach pair $periods {
+            lassign $pair level slope
+            set start [expr {$index * $period}]
+            set edge [expr {$start + $period / 2}]
+            set at_edge [expr {$common + $sign * $level}]
+            set begin [expr {$at_edge - $sign * $slope * $lead}]
+            lappend points [expr {$start + 1e-9}] $last [expr {$start + 1.5e-9}] $begin
+            set last $begin
+            if {$slope != 0} {
+                lappend points [expr {$edge - $lead}] $begin [expr {$edge + $follow}] \
+                    [expr {$at_edge + $sign * $slope * $follow}] [expr {$edge + $follow + 0.5e-9}] $at_edge
+                set last $at_edge
+            }
+            incr index
+        }
+        lappend lines "v$node $node 0 pwl([join [lmap value $points {format %.9g $value}] { }])"
+    }
+
+    set count [llength $periods]
+    lappend lines ".option reltol=1e-5" ".tran 0.1n [format %.6g [expr {($warm + $count) * $period}]] 0 0.5n"
+    for {set index 0} {$index < $count} {incr index} {
         set start [expr {($warm + $index) * $period}]
         foreach node {gate_p gate_n} {
+            lappend lines ".meas tran early_${index}_$node find v($node) at=[format %.6g [expr {$start + 48e-9}]]"
             lappend lines ".meas tran level_${index}_$node find v($node) at=[format %.6g [expr {$start + 49e-9}]]"
         }
         foreach node {hold_p hold_n} {
@@ -233,30 +401,78 @@ proc blocks::held_run {gate_level} {
     lappend lines ".end"
 
     set log [simulate held [join $lines \n]]
-    foreach node {gate_p gate_n hold_p hold_n} {
-        set $node {}
-        for {set index 0} {$index < $levels} {incr index} {
-            lappend $node [value $log level_${index}_$node]
+    set table [table $log {gate_p gate_n hold_p hold_n} $count]
+    set early [table $log {gate_p gate_n} $count early]
+
+    # The gate still drifts by a few tens of microvolts a nanosecond at the
+    # end of the track phase with the input still. So every gate is
+    # extrapolated to the edge, and each ramp's slope is taken less the
+    # drift of the still period before it, at the same level.
+    set result {}
+    foreach half {p n} x0 $gates {
+        set still {}
+        set ramps {}
+        set index 0
+        foreach pair $periods {
+            set gate [lindex [dict get $table gate_$half] $index]
+            set before [lindex [dict get $early gate_$half] $index]
+            set held [lindex [dict get $table hold_$half] $index]
+            switch -- [lindex $pair 2] {
+                still {
+                    set drift [expr {$gate - $before}]
+                    dict lappend still gate [expr {$gate + $drift}]
+                    dict lappend still held $held
+                }
+                ramp {
+                    lappend ramps [list [expr {$gate + ($gate - $before)}] [expr {($gate - $before - $drift) / 1e-9}] $held]
+                }
+            }
+            incr index
+        }
+        set terms [poly::fit [dict get $still gate] [dict get $still held] $order $x0]
+        set result [dict merge $result [store held_$half $x0 $terms]]
+        set delays [instant $terms $x0 $ramps]
+        for {set power 0} {$power < 3} {incr power} {
+            dict set result held_${half}_delay$power [lindex $delays $power]
         }
     }
-    return [store held $gate_level [cubic $gate_p $hold_p $gate_n $hold_n $gate_level]]
+    return $result
 }
 
-# Output followers driven at the held level, with the trim DAC at the
+# Sampling instant against the level d of the gate, delay0 + delay1 d +
+# delay2 d^2 seconds after the edge, from ramps through the hold edge, each
+# its gate at the edge, its slope and the held value. The held value taken
+# back through the still transfer (terms around x0) gives the gate value
+# kept, whose distance from the gate at the edge is the slope times the
+# instant.
+proc blocks::instant {terms x0 ramps} {
+    set rows {}
+    set shifts {}
+    foreach ramp $ramps {
+        lassign $ramp at_edge slope held
+        set d [expr {$at_edge - $x0}]
+        lappend rows [list $slope [expr {$slope * $d}] [expr {$slope * $d * $d}]]
+        lappend shifts [expr {[poly::invert $terms $x0 $held $at_edge] - $at_edge}]
+    }
+    return [poly::least_squares $rows $shifts]
+}
+
+# Output followers driven at the held levels, with the trim DAC at the
 # channel's code and the 2 pF loads: output terms and pole, then the trim
 # DAC's differential output at code 0 and at each single bit
-proc blocks::back_run {hold_level swing} {
+proc blocks::back_run {holds swing} {
     variable levels
     variable code
 
+    lassign $holds hold_p hold_n
     set lines [preamble "output followers and trim DAC"]
-    lappend lines {*}[back $code] {*}[wires {outp outn pbias}]
-    lappend lines "vhold_p hold_p 0 dc $hold_level ac 0.5" "vhold_n hold_n 0 dc $hold_level ac 0.5 180"
+    lappend lines {*}[back $code] {*}[wires {outp outn pbias trim_ref}]
+    lappend lines "vhold_p hold_p 0 dc $hold_p ac 0.5" "vhold_n hold_n 0 dc $hold_n ac 0.5 180"
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=10"
     set offsets [poly::nodes 0 $swing $levels]
-    set pairs [lmap level $offsets {list [expr {$hold_level + $level}] [expr {$hold_level - $level}]}]
+    set pairs [lmap level $offsets {list [expr {$hold_p + $level}] [expr {$hold_n - $level}]}]
     lappend lines {*}[points $pairs {vhold_p vhold_n} {hold_p hold_n outp outn}]
-    lappend lines "alter vhold_p dc = $hold_level" "alter vhold_n dc = $hold_level" "ac dec 40 1meg 20g"
+    lappend lines "alter vhold_p dc = $hold_p" "alter vhold_n dc = $hold_n" "ac dec 40 1meg 20g"
     lappend lines "wrdata output_ac.txt mag(v(outp)-v(outn)) mag(v(hold_p)-v(hold_n))"
 
     # trim DAC: every bit low, then one bit at a time
@@ -272,13 +488,8 @@ proc blocks::back_run {hold_level swing} {
     lappend lines "quit" ".endc" ".end"
 
     set log [simulate back [join $lines \n]]
-    foreach node {hold_p hold_n outp outn} {
-        set $node {}
-        for {set index 0} {$index < $levels} {incr index} {
-            lappend $node [value $log level_${index}_$node]
-        }
-    }
-    set result [store output $hold_level [cubic $hold_p $outp $hold_n $outn $hold_level]]
+    set table [table $log {hold_p hold_n outp outn} $levels]
+    set result [halves output $table {hold_p hold_n} {outp outn} $holds]
     dict set result output_pole_hz [corner [file join [offset::environment SIGNOFF_DIR] output_ac.txt]]
 
     set zero [value $log trim_0]
@@ -289,12 +500,118 @@ proc blocks::back_run {hold_level swing} {
     return $result
 }
 
+# The gain trim on held levels, with the output followers, the trim DAC at
+# the channel's code and the 2 pF loads. At each gain code the slope of the
+# differential output against the differential hold voltage is taken from
+# two points, at +swing and -swing. The weights are each bit's step from
+# code 0, and gain_mid takes the model from code 0 to mid-scale, where the
+# output terms were fitted.
+proc blocks::gain_run {holds swing} {
+    variable code
+    variable gain_code
+
+    lassign $holds hold_p hold_n
+    set lines [preamble "gain trim"]
+    lappend lines {*}[back $code] {*}[wires {outp outn pbias trim_ref}]
+    if {![channel_gain_trim]} {
+        lappend lines {*}[gain_lines $gain_code]
+    }
+    lappend lines "vhold_p hold_p 0 dc $hold_p" "vhold_n hold_n 0 dc $hold_n"
+    lappend lines ".control" "set numdgt=10"
+    set codes [list $gain_code 0 1 2 4 8 16 32]
+    set index 0
+    foreach gain $codes {
+        for {set bit 5} {$bit >= 0} {incr bit -1} {
+            lappend lines "alter vgain$bit dc = [bit $gain $bit]"
+        }
+        foreach {name sign} {plus 1 minus -1} {
+            lappend lines "alter vhold_p dc = [format %.9g [expr {$hold_p + $sign * $swing}]]"
+            lappend lines "alter vhold_n dc = [format %.9g [expr {$hold_n - $sign * $swing}]]"
+            lappend lines "op" "let gain_${name}_$index = v(outp) - v(outn)" "print gain_${name}_$index"
+        }
+        incr index
+    }
+    lappend lines "quit" ".endc" ".end"
+
+    set log [simulate gain [join $lines \n]]
+    set slopes {}
+    for {set index 0} {$index < [llength $codes]} {incr index} {
+        lappend slopes [expr {([value $log gain_plus_$index] - [value $log gain_minus_$index]) / (4 * $swing)}]
+    }
+    set result [dict create gain_mid [expr {[lindex $slopes 1] - [lindex $slopes 0]}]]
+    for {set bit 0} {$bit < 6} {incr bit} {
+        dict set result gain_weight$bit [expr {[lindex $slopes [expr {$bit + 2}]] - [lindex $slopes 1]}]
+    }
+    return $result
+}
+
+# THD run of the transistor channel in folder/name; returns its spectrum file
+proc blocks::transistor_thd {folder name amplitude bin {count 128}} {
+    set work [file join $folder $name]
+    file mkdir $work
+    set deck [file join $work thd.sp]
+    set channel [open $deck w]
+    puts $channel [thd_deck $amplitude $bin $count]
+    close $channel
+    set log [file join $work thd.log]
+    set status [catch {exec sh -c {cd "$1" && ngspice -b thd.sp} sh $work >$log 2>@1} message]
+
+    # a transient that stops early would still reach the fft, on part of the record
+    set channel [open $log r]
+    offset::check "blocks: transistor THD" [read $channel]
+    close $channel
+    set spectrum [file join $work spectrum.txt]
+    if {![file exists $spectrum]} {
+        error "blocks: the transistor THD run wrote no spectrum: $message"
+    }
+    return $spectrum
+}
+
+# The THD deck of the transistor channel, with this run's header and cells,
+# at a tone of amplitude (V a side) in a coherent bin of a record of count
+# held samples
+proc blocks::thd_deck {amplitude bin count} {
+    set channel [open [file join $::root bench thd.sp] r]
+    set body [lrange [split [read $channel] \n] 1 end]
+    close $channel
+    set lines [list "* hortrack THD, transistor channel, for the model bench"]
+    lappend lines ".include \"[offset::environment SIGNOFF_HEADER]\"" ".include \"[offset::environment SIGNOFF_NETLIST]\""
+    lappend lines ".include \"$::root/spice/hortrack.spice\"" ".include \"$::root/bench/fixture.spice\""
+    set changed 0
+    foreach line $body {
+        if {[string match .include* $line]} {
+            continue
+        }
+        if {[regexp {^\.param frequency=} $line]} {
+            set line [format ".param frequency=%.9g" [expr {$bin * 10e6 / $count}]]
+            incr changed
+        }
+        if {[regexp {^\.tran 100n 13\.7751u 1\.0751u (\S+)$} $line -> step]} {
+            set line [format ".tran 100n %.6gu 1.0751u %s" [expr {1.0751 + 0.1 * ($count - 1)}] $step]
+            incr changed
+        }
+        if {[regsub {sin\(0\.9 (-?)0\.2 } $line "sin(0.9 \\1[format %.9g $amplitude] " line]} {
+            incr changed
+        }
+        lappend lines $line
+    }
+    if {$changed != 4} {
+        error "blocks: the THD deck has no frequency parameter, two 0.2 V sines and a 128-sample transient to change"
+    }
+    return [join $lines \n]
+}
+
 # Every block's parameters at the run's corner
 proc blocks::parameters {} {
     variable amplitude
     set result [front_run]
-    set gate_level [dict get $result input_y0]
-    set result [dict merge $result [held_run $gate_level]]
-    set swing [expr {$amplitude * [dict get $result input_a1] * [dict get $result held_a1]}]
-    return [dict merge $result [back_run [dict get $result held_y0] $swing]]
+    set gates [list [dict get $result input_p_y0] [dict get $result input_n_y0]]
+    set result [dict merge $result [held_run $gates]]
+    set holds [list [dict get $result held_p_y0] [dict get $result held_n_y0]]
+    set gain [expr {[mean $result input a1] * [mean $result held a1]}]
+    set result [dict merge $result [back_run $holds [expr {$amplitude * $gain}]]]
+
+    # the gain measurement's differential inputs, at each hold node
+    set swing [expr {$offset::gain_swing / 2 * $gain}]
+    return [dict merge $result [gain_run $holds $swing]]
 }

@@ -5,22 +5,40 @@ source [file join $root meas spectrum.tcl]
 
 namespace eval icarus {
     variable root $::root
-    variable order {
-        step_s
-        input_x0 input_y0 input_a1 input_a2 input_a3 input_pole_hz
-        track_x0 track_y0 track_a1 track_a2 track_a3 track_pole_hz
-        held_x0 held_y0 held_a1 held_a2 held_a3
-        output_x0 output_y0 output_a1 output_a2 output_a3 output_pole_hz
-        trim_offset trim_weight0 trim_weight1 trim_weight2 trim_weight3 trim_weight4 trim_weight5
-    }
     variable runs 0
+}
+
+# Every name of the parameter file, in its order
+proc icarus::names {} {
+    set names step_s
+    foreach block {input track held output} {
+        foreach half {p n} {
+            lappend names ${block}_${half}_x0 ${block}_${half}_y0
+            for {set power 1} {$power <= 5} {incr power} {
+                lappend names ${block}_${half}_a$power
+            }
+        }
+        if {$block eq "held"} {
+            foreach half {p n} {
+                lappend names held_${half}_delay0 held_${half}_delay1 held_${half}_delay2
+            }
+        } else {
+            lappend names ${block}_pole_hz
+        }
+    }
+    lappend names trim_offset gain_mid
+    foreach group {trim gain} {
+        for {set bit 0} {$bit < 6} {incr bit} {
+            lappend names ${group}_weight$bit
+        }
+    }
+    return $names
 }
 
 # Parameter file text: a first comment line, then one name and value a line
 proc icarus::write_parameters {path title parameters} {
-    variable order
     set lines [list "# $title"]
-    foreach name $order {
+    foreach name [names] {
         if {![dict exists $parameters $name]} {
             error "icarus: the parameters lack $name"
         }
@@ -55,10 +73,10 @@ proc icarus::run {image arguments} {
 
 # Held differential samples of a sine through the model, into a file of
 # time value lines. Returns the file's path.
-proc icarus::thd_samples {image parameters folder frequency {amplitude 0.4}} {
+proc icarus::thd_samples {image parameters folder frequency {amplitude 0.4} {count 128}} {
     variable runs
     set path [file join $folder model_held_[incr runs].txt]
-    run $image [list +params=$parameters +frequency=$frequency +amplitude=$amplitude +out=$path]
+    run $image [list +params=$parameters +frequency=$frequency +amplitude=$amplitude +count=$count +out=$path]
     if {![file exists $path] || [file size $path] == 0} {
         error "icarus: the THD bench wrote no samples"
     }
@@ -130,4 +148,48 @@ proc icarus::offsets {image parameters injected codes} {
         lappend result [expr {[dict get $values held_$index] / $gain}]
     }
     return $result
+}
+
+# Held differential gain of the model at gain codes, from +/-swing
+# differential DC inputs, as the gain procedure's measurement callback
+proc icarus::gains {image parameters swing codes} {
+    set output [run $image [list +params=$parameters +swing=$swing +codes=[join $codes ,]]]
+    set gains {}
+    for {set index 0} {$index < [llength $codes]} {incr index} {
+        foreach name {plus minus} {
+            if {![regexp -line "^${name}_$index = (\\S+)$" $output -> $name] || ![string is double -strict [set $name]]} {
+                error "icarus: the gain bench printed no ${name}_$index"
+            }
+        }
+        set gain [expr {($plus - $minus) / (2 * $swing)}]
+        if {$gain < 0.2} {
+            error "icarus: model gain $gain is no working channel"
+        }
+        lappend gains $gain
+    }
+    return $gains
+}
+
+# A parameter file whose held gain is scaled by 1 + error, both halves,
+# around each half's held level
+proc icarus::scale_held {source path error} {
+    set channel [open $source r]
+    set lines [split [string trimright [read $channel]] \n]
+    close $channel
+    set result {}
+    set scaled 0
+    foreach line $lines {
+        if {[regexp {^(held_[pn]_a[1-5])\s+(\S+)$} $line -> name value]} {
+            set line [format "%s %.10e" $name [expr {$value * (1 + $error)}]]
+            incr scaled
+        }
+        lappend result $line
+    }
+    if {$scaled != 10} {
+        error "icarus: $source holds $scaled held terms, not 10"
+    }
+    set channel [open $path w]
+    puts $channel [join $result \n]
+    close $channel
+    return $path
 }

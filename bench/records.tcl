@@ -15,6 +15,8 @@ set full_scale 0.4
 proc usage {} {
     puts stderr "usage: tclsh bench/records.tcl thd MODEL_RUNS OUT_FOLDER"
     puts stderr "       tclsh bench/records.tcl transfer MODEL_PARAMS PROCEDURE_RUN OUT_FOLDER"
+    puts stderr "       tclsh bench/records.tcl level MODEL_RUN OUT_FOLDER"
+    puts stderr "       tclsh bench/records.tcl gain MODEL_PARAMS OUT_FOLDER"
     exit 2
 }
 
@@ -145,6 +147,72 @@ proc transfer {parameters run out} {
     }
 }
 
+# THD of the model and of the transistor channel over level at one tone, at
+# the typical corner of a model bench run, whose header, cells and ngspice
+# settings serve the transistor runs
+proc level {run out} {
+    set folder [file join $run spec model typical]
+    foreach name {hortrack.params header.spice cells.spice} {
+        if {![file exists [file join $folder $name]] || [file size [file join $folder $name]] == 0} {
+            error "the model run at $folder has no $name"
+        }
+    }
+    if {![file exists [file join $run spice .spiceinit]]} {
+        error "the model run $run has no spice/.spiceinit"
+    }
+    set ::env(SIGNOFF_HEADER) [file normalize [file join $folder header.spice]]
+    set ::env(SIGNOFF_NETLIST) [file normalize [file join $folder cells.spice]]
+    set ::env(SPICE_USERINIT_DIR) [file normalize [file join $run spice]]
+
+    set work [file normalize [file join $out model_level]]
+    file delete -force $work
+    file mkdir $work
+    set image [icarus::compile thd_bench $work]
+    set parameters [file join $folder hortrack.params]
+    set bin 37
+    set rows {}
+    puts [format "THD at %.4f MHz, typical (dBc)" [expr {$bin * $::bin_hz / 1e6}]]
+    puts [format "%-8s%11s%11s%11s%11s%11s%11s" dBFS model transistor "model HD2" "trans. HD2" "model HD3" "trans. HD3"]
+    foreach level {0 -3 -6 -9 -12} {
+        set amplitude [expr {0.2 * pow(10, $level / 20.0)}]
+        set samples [icarus::thd_samples $image $parameters $work [expr {$bin * $::bin_hz}] [expr {2 * $amplitude}]]
+        set model [icarus::distortion [icarus::spectrum $samples $work] $bin]
+        set spectrum [blocks::transistor_thd $work transistor_[string map {- minus} $level] $amplitude $bin]
+        set transistor [icarus::distortion $spectrum $bin]
+        set figures {}
+        foreach key {thd hd2 hd3} {
+            lappend figures [format %.3f [dict get $model $key]] [format %.3f [dict get $transistor $key]]
+        }
+        lappend rows "$level [join $figures]"
+        puts [format "%-8s%11.2f%11.2f%11.2f%11.2f%11.2f%11.2f" $level {*}$figures]
+    }
+    write_table [file join $out model_thd_level.txt] \
+        "amplitude_dbfs model_thd_dbc transistor_thd_dbc model_hd2_dbc transistor_hd2_dbc model_hd3_dbc transistor_hd3_dbc" $rows
+}
+
+# The model's held gain at every gain code
+proc gain {parameters out} {
+    if {![file exists $parameters] || [file size $parameters] == 0} {
+        error "no model parameters at $parameters"
+    }
+    set work [file join $out model_gain]
+    file delete -force $work
+    file mkdir $work
+    set codes {}
+    for {set code 0} {$code < 64} {incr code} {
+        lappend codes $code
+    }
+    set image [icarus::compile gain_bench $work]
+    set gains [icarus::gains $image $parameters $offset::gain_swing $codes]
+    set rows [lmap code $codes value $gains {format "%d %.6f" $code $value}]
+    write_table [file join $out model_gain_transfer.txt] "code held_gain" $rows
+
+    set steps [lmap one [lrange $gains 0 end-1] two [lrange $gains 1 end] {expr {100 * ($two / $one - 1)}}]
+    puts [format "held gain %.5f at code 0, %.5f at 63, best code for %.3f: %d" [lindex $gains 0] [lindex $gains end] \
+        $trim::target_gain [trim::best_gain $gains $trim::target_gain]]
+    puts [format "steps %.4f %% to %.4f %%" [tcl::mathfunc::min {*}$steps] [tcl::mathfunc::max {*}$steps]]
+}
+
 if {[catch {
     switch -- [lindex $argv 0] {
         thd {
@@ -154,6 +222,14 @@ if {[catch {
         transfer {
             if {[llength $argv] != 4} usage
             transfer {*}[lrange $argv 1 end]
+        }
+        level {
+            if {[llength $argv] != 3} usage
+            level {*}[lrange $argv 1 end]
+        }
+        gain {
+            if {[llength $argv] != 3} usage
+            gain {*}[lrange $argv 1 end]
         }
         default usage
     }

@@ -101,6 +101,73 @@ proc poly::fit {xs ys order x0} {
     return $result
 }
 
+# Least-squares weights of basis columns: values ~ sum_k w_k rows(k). Each
+# row lists one point's basis values. The columns are scaled by their
+# largest magnitude before the normal equations are solved.
+proc poly::least_squares {rows values} {
+    if {[llength $rows] != [llength $values] || [llength $rows] == 0} {
+        error "poly: [llength $rows] rows for [llength $values] values"
+    }
+    set size [llength [lindex $rows 0]]
+    if {[llength $rows] < $size} {
+        error "poly: $size terms need at least $size points, got [llength $rows]"
+    }
+    set scales [lrepeat $size 0.0]
+    foreach row $rows value $values {
+        if {[llength $row] != $size} {
+            error "poly: a row of [llength $row] terms among rows of $size"
+        }
+        foreach item [concat $row [list $value]] {
+            if {![string is double -strict $item]} {
+                error "poly: value $item is no number"
+            }
+        }
+        for {set column 0} {$column < $size} {incr column} {
+            lset scales $column [expr {max([lindex $scales $column], abs([lindex $row $column]))}]
+        }
+    }
+    foreach scale $scales {
+        if {$scale == 0} {
+            error "poly: a term is zero at every point"
+        }
+    }
+    set normal [lrepeat $size [lrepeat $size 0.0]]
+    set right [lrepeat $size 0.0]
+    foreach row $rows value $values {
+        set scaled [lmap item $row scale $scales {expr {double($item) / $scale}}]
+        for {set one 0} {$one < $size} {incr one} {
+            for {set two 0} {$two < $size} {incr two} {
+                lset normal $one $two [expr {[lindex $normal $one $two] + [lindex $scaled $one] * [lindex $scaled $two]}]
+            }
+            lset right $one [expr {[lindex $right $one] + [lindex $scaled $one] * $value}]
+        }
+    }
+    return [lmap weight [solve $normal $right] scale $scales {expr {$weight / $scale}}]
+}
+
+# Input x0 + d at which coefficients c0 .. cN around x0 give y, by Newton's
+# method from x. The transfer must be monotone near the answer.
+proc poly::invert {coefficients x0 y x} {
+    for {set iteration 0} {$iteration < 50} {incr iteration} {
+        set error [expr {[value $coefficients $x0 $x] - $y}]
+        set slope 0.0
+        set power 1
+        foreach value [lrange $coefficients 1 end] {
+            set slope [expr {$slope + $power * $value * ($x - $x0) ** ($power - 1)}]
+            incr power
+        }
+        if {$slope == 0} {
+            error "poly: the transfer is flat at $x, so it can't be inverted"
+        }
+        set move [expr {$error / $slope}]
+        set x [expr {$x - $move}]
+        if {abs($move) < 1e-15} {
+            return $x
+        }
+    }
+    error "poly: no input gives $y within 50 steps"
+}
+
 # Value of coefficients c0 .. cN around x0
 proc poly::value {coefficients x0 x} {
     set sum 0.0

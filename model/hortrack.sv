@@ -1,9 +1,10 @@
 // Real-number model of the hortrack track-and-hold, for mixed-signal runs of the
 // SAR ADC. Each half chains an input buffer, a sampler that tracks onto its hold
 // capacitor while clk is high and holds from the falling edge, and an output
-// buffer, each a cubic around its own operating point with a single pole. A 6-bit
-// trim DAC adds a differential offset at the outputs, and en low drives both
-// outputs to 0 V.
+// buffer, each a fifth-order polynomial of its own half around its operating
+// point with a single pole. The sampler keeps the gate at an instant that moves
+// with its level, 6-bit trim DACs add an offset (trim) and a share of the held
+// differential voltage (gain) at the outputs, and en low drives both outputs to 0 V.
 
 `timescale 1ps/1fs
 
@@ -23,7 +24,13 @@ module hortrack (
   input logic trim3,
   input logic trim2,
   input logic trim1,
-  input logic trim0
+  input logic trim0,
+  input logic gain5,
+  input logic gain4,
+  input logic gain3,
+  input logic gain2,
+  input logic gain1,
+  input logic gain0
 );
 
   `include "hortrack_params.svh"
@@ -31,14 +38,18 @@ module hortrack (
   localparam real PI = 3.14159265358979323846;
 
   real input_gain, track_gain, output_gain;
-  real gate_p, gate_n, hold_p, hold_n, outbuf_p, outbuf_n;
-  real trim_volts;
+  real gate_p, gate_n, slope_p, slope_n, hold_p, hold_n, outbuf_p, outbuf_n;
+  realtime gate_time;
+  real trim_volts, gain_factor;
   bit settled;
 
-  function automatic real poly(int block, real u);
-    real d;
-    d = u - x0[block];
-    return y0[block] + a1[block] * d + a2[block] * d**2 + a3[block] * d**3;
+  function automatic real poly(int block, int half, real u);
+    real d, d2;
+    d = u - x0[block][half];
+    d2 = d * d;
+    return terms[block][half][0] + terms[block][half][1] * d + terms[block][half][2] * d2
+        + terms[block][half][3] * d2 * d + terms[block][half][4] * d2 * d2
+        + terms[block][half][5] * d2 * d2 * d;
   endfunction
 
   // Exact update factor of a single pole over one step
@@ -46,18 +57,59 @@ module hortrack (
     return 1.0 - $exp(-2.0 * PI * pole * step_s);
   endfunction
 
-  task automatic settle(input real in, output real gate, output real hold, output real outbuf);
-    gate = poly(INPUT, in);
-    hold = clk === 1'b0 ? poly(HELD, gate) : poly(TRACK, gate);
-    outbuf = poly(OUTPUT, hold);
+  function automatic real gain_sum;
+    return gain_mid + gain5 * gain_weight[5] + gain4 * gain_weight[4]
+        + gain3 * gain_weight[3] + gain2 * gain_weight[2] + gain1 * gain_weight[1]
+        + gain0 * gain_weight[0];
+  endfunction
+
+  // The output followers, with the gain DAC's share of the held
+  // differential voltage on their sources
+  task automatic drive(input real gain);
+    real share;
+    share = gain_factor * (hold_p - hold_n) / 2.0;
+    outbuf_p = outbuf_p + (poly(OUTPUT, P, hold_p) + share - outbuf_p) * gain;
+    outbuf_n = outbuf_n + (poly(OUTPUT, N, hold_n) - share - outbuf_n) * gain;
   endtask
 
-  task automatic advance(input real in, inout real gate, inout real hold, inout real outbuf);
-    gate = gate + (poly(INPUT, in) - gate) * input_gain;
-    if (clk === 1'b1)
-      hold = hold + (poly(TRACK, gate) - hold) * track_gain;
-    outbuf = outbuf + (poly(OUTPUT, hold) - outbuf) * output_gain;
+  task automatic settle;
+    gain_factor = gain_sum();
+    gate_p = poly(INPUT, P, inp);
+    gate_n = poly(INPUT, N, inn);
+    slope_p = 0.0;
+    slope_n = 0.0;
+    hold_p = clk === 1'b0 ? poly(HELD, P, gate_p) : poly(TRACK, P, gate_p);
+    hold_n = clk === 1'b0 ? poly(HELD, N, gate_n) : poly(TRACK, N, gate_n);
+    gate_time = $realtime;
+    drive(1.0);
   endtask
+
+  task automatic advance;
+    real step_p, step_n;
+    step_p = (poly(INPUT, P, inp) - gate_p) * input_gain;
+    step_n = (poly(INPUT, N, inn) - gate_n) * input_gain;
+    gate_p = gate_p + step_p;
+    gate_n = gate_n + step_n;
+    slope_p = step_p / step_s;
+    slope_n = step_n / step_s;
+    gate_time = $realtime;
+    if (clk === 1'b1) begin
+      hold_p = hold_p + (poly(TRACK, P, gate_p) - hold_p) * track_gain;
+      hold_n = hold_n + (poly(TRACK, N, gate_n) - hold_n) * track_gain;
+    end
+    drive(output_gain);
+  endtask
+
+  // Gate kept by one half at a falling edge now: the gate extrapolated along
+  // its slope to the sampling instant. The extrapolation starts from the
+  // gate's last update, so the result does not depend on whether that update
+  // ran before or after the edge in the same time step.
+  function automatic real kept(int half, real gate, real slope);
+    real d, instant;
+    d = gate - x0[HELD][half];
+    instant = delay[half][0] + delay[half][1] * d + delay[half][2] * d**2;
+    return gate + slope * (instant + ($realtime - gate_time) / 1s);
+  endfunction
 
   initial begin
     read_params();
@@ -70,23 +122,24 @@ module hortrack (
     // Start settled at the first inputs. The #0 lets the bench make its own
     // assignments at time 0 first.
     #0;
-    settle(inp, gate_p, hold_p, outbuf_p);
-    settle(inn, gate_n, hold_n, outbuf_n);
+    settle();
     settled = 1;
 
     forever begin
       #(step_s * 1s);
-      advance(inp, gate_p, hold_p, outbuf_p);
-      advance(inn, gate_n, hold_n, outbuf_n);
+      advance();
     end
   end
 
-  // The held value depends only on the gate at the edge
   always @(negedge clk)
     if (settled) begin
-      hold_p = poly(HELD, gate_p);
-      hold_n = poly(HELD, gate_n);
+      hold_p = poly(HELD, P, kept(P, gate_p, slope_p));
+      hold_n = poly(HELD, N, kept(N, gate_n, slope_n));
     end
+
+  // Gain DAC, whose share reaches the outputs through the output pole
+  always @(gain5, gain4, gain3, gain2, gain1, gain0, settled)
+    gain_factor = gain_sum();
 
   // Trim DAC
   always @(trim5, trim4, trim3, trim2, trim1, trim0, settled)

@@ -4,11 +4,23 @@
 // there is no include guard.
 
 localparam int INPUT = 0, TRACK = 1, HELD = 2, OUTPUT = 3;
+localparam int P = 0, N = 1;
+localparam int ORDER = 5;
 
 real step_s;
-real x0[4], y0[4], a1[4], a2[4], a3[4], pole_hz[4];
-real trim_offset;
-real trim_weight[6];
+
+// terms[block][half][k] is the k-th order term around x0, terms[..][..][0]
+// the level at x0
+real x0[4][2];
+real terms[4][2][ORDER + 1];
+real pole_hz[4];
+
+// sampling instant of each half, delay0 + delay1 d + delay2 d^2 seconds after
+// the clock's falling edge, d the gate's distance from the held x0
+real delay[2][3];
+
+real trim_offset, gain_mid;
+real trim_weight[6], gain_weight[6];
 
 string param_names[$];
 real param_values[$];
@@ -24,8 +36,17 @@ function automatic real param(string name);
   return param_values[param_index(name)];
 endfunction
 
+function automatic string term_name(int block, int half, int power);
+  string blocks[4], halves[2];
+  blocks = '{"input", "track", "held", "output"};
+  halves = '{"p", "n"};
+  if (power == 0)
+    return {blocks[block], "_", halves[half], "_y0"};
+  return $sformatf("%s_%s_a%0d", blocks[block], halves[half], power);
+endfunction
+
 task automatic read_params;
-  string blocks[4], fields[6], required[$];
+  string blocks[4], halves[2], required[$];
   string path, line, name, rest;
   real value;
   int file, number, count;
@@ -33,15 +54,26 @@ task automatic read_params;
 
   // required names
   blocks = '{"input", "track", "held", "output"};
-  fields = '{"x0", "y0", "a1", "a2", "a3", "pole_hz"};
+  halves = '{"p", "n"};
   required.push_back("step_s");
-  foreach (blocks[b])
-    foreach (fields[f])
-      if (b != HELD || fields[f] != "pole_hz")
-        required.push_back({blocks[b], "_", fields[f]});
+  foreach (blocks[b]) begin
+    foreach (halves[h]) begin
+      required.push_back({blocks[b], "_", halves[h], "_x0"});
+      for (int k = 0; k <= ORDER; k++)
+        required.push_back(term_name(b, h, k));
+    end
+    if (b != HELD)
+      required.push_back({blocks[b], "_pole_hz"});
+  end
+  foreach (halves[h])
+    for (int k = 0; k < 3; k++)
+      required.push_back($sformatf("held_%s_delay%0d", halves[h], k));
   required.push_back("trim_offset");
-  for (int i = 0; i < 6; i++)
+  required.push_back("gain_mid");
+  for (int i = 0; i < 6; i++) begin
     required.push_back($sformatf("trim_weight%0d", i));
+    required.push_back($sformatf("gain_weight%0d", i));
+  end
 
   if (!$value$plusargs("params=%s", path))
     $fatal(1, "hortrack parameters: +params=PATH is missing");
@@ -77,16 +109,22 @@ task automatic read_params;
 
   step_s = param("step_s");
   foreach (blocks[b]) begin
-    x0[b] = param({blocks[b], "_x0"});
-    y0[b] = param({blocks[b], "_y0"});
-    a1[b] = param({blocks[b], "_a1"});
-    a2[b] = param({blocks[b], "_a2"});
-    a3[b] = param({blocks[b], "_a3"});
+    foreach (halves[h]) begin
+      x0[b][h] = param({blocks[b], "_", halves[h], "_x0"});
+      for (int k = 0; k <= ORDER; k++)
+        terms[b][h][k] = param(term_name(b, h, k));
+    end
     pole_hz[b] = b == HELD ? 0.0 : param({blocks[b], "_pole_hz"});
   end
+  foreach (halves[h])
+    for (int k = 0; k < 3; k++)
+      delay[h][k] = param($sformatf("held_%s_delay%0d", halves[h], k));
   trim_offset = param("trim_offset");
-  foreach (trim_weight[i])
+  gain_mid = param("gain_mid");
+  for (int i = 0; i < 6; i++) begin
     trim_weight[i] = param($sformatf("trim_weight%0d", i));
+    gain_weight[i] = param($sformatf("gain_weight%0d", i));
+  end
 endtask
 
 // Number from +name=VALUE, or the fallback when it is not given

@@ -4,12 +4,14 @@ localparam real PERIOD = 100e-9;
 
 real vdd, vss, inp, inn, outp, outn;
 logic clk, en;
-logic [5:0] trim;
+logic [5:0] trim, gain;
 
 hortrack dut (
   .vdd, .vss, .inp, .inn, .outp, .outn, .clk, .en,
   .trim5(trim[5]), .trim4(trim[4]), .trim3(trim[3]),
-  .trim2(trim[2]), .trim1(trim[1]), .trim0(trim[0])
+  .trim2(trim[2]), .trim1(trim[1]), .trim0(trim[0]),
+  .gain5(gain[5]), .gain4(gain[4]), .gain3(gain[3]),
+  .gain2(gain[2]), .gain1(gain[1]), .gain0(gain[0])
 );
 
 // track in the first half of each period

@@ -17,7 +17,7 @@ module hortrack_tb;
 
   real vdd, vss, inp, inn, outp, outn;
   logic clk, en;
-  logic [5:0] trim;
+  logic [5:0] trim, gain;
 
   int checks, missed;
   int live_steps, live_misses, off_steps, off_misses;
@@ -25,27 +25,80 @@ module hortrack_tb;
   hortrack dut (
     .vdd, .vss, .inp, .inn, .outp, .outn, .clk, .en,
     .trim5(trim[5]), .trim4(trim[4]), .trim3(trim[3]),
-    .trim2(trim[2]), .trim1(trim[1]), .trim0(trim[0])
+    .trim2(trim[2]), .trim1(trim[1]), .trim0(trim[0]),
+    .gain5(gain[5]), .gain4(gain[4]), .gain3(gain[3]),
+    .gain2(gain[2]), .gain1(gain[1]), .gain0(gain[0])
   );
 
   // Expected values, in Horner form to stay apart from the model's own
-  function automatic real block(int b, real u);
-    real d;
-    d = u - x0[b];
-    return y0[b] + d * (a1[b] + d * (a2[b] + d * a3[b]));
+  function automatic real block(int b, int h, real u);
+    real d, sum;
+    d = u - x0[b][h];
+    sum = 0.0;
+    for (int k = ORDER; k >= 1; k--)
+      sum = (sum + terms[b][h][k]) * d;
+    return sum + terms[b][h][0];
   endfunction
 
-  function automatic real held_chain(real in);
-    return block(OUTPUT, block(HELD, block(INPUT, in)));
+  function automatic real slope_of(int b, int h, real u);
+    real d, sum;
+    d = u - x0[b][h];
+    sum = 0.0;
+    for (int k = ORDER; k >= 1; k--)
+      sum = sum * d + k * terms[b][h][k];
+    return sum;
   endfunction
 
-  function automatic real track_chain(real in);
-    return block(OUTPUT, block(TRACK, block(INPUT, in)));
+  function automatic real gain_of(logic [5:0] code);
+    real sum;
+    sum = gain_mid;
+    for (int i = 0; i < 6; i++)
+      if (code[i])
+        sum += gain_weight[i];
+    return sum;
   endfunction
 
-  // Differential output held from differential input v at trim code 0
-  function automatic real expected_held(real v);
-    return held_chain(CM + v / 2.0) - held_chain(CM - v / 2.0) + trim_offset;
+  // Differential output from the two hold nodes, trim code 0
+  function automatic real outputs(real hold_p, real hold_n, logic [5:0] code);
+    return block(OUTPUT, P, hold_p) - block(OUTPUT, N, hold_n)
+        + gain_of(code) * (hold_p - hold_n) + trim_offset;
+  endfunction
+
+  // Differential output held from differential input v
+  function automatic real expected_held(real v, logic [5:0] code = 6'd0);
+    return outputs(block(HELD, P, block(INPUT, P, CM + v / 2.0)),
+        block(HELD, N, block(INPUT, N, CM - v / 2.0)), code);
+  endfunction
+
+  // Output of one half in a long track at differential input v, trim and gain code 0
+  function automatic real expected_track(int h, real v);
+    real hold_p, hold_n, share;
+    hold_p = block(TRACK, P, block(INPUT, P, CM + v / 2.0));
+    hold_n = block(TRACK, N, block(INPUT, N, CM - v / 2.0));
+    share = gain_mid * (hold_p - hold_n) / 2.0;
+    return h == P ? block(OUTPUT, P, hold_p) + share + trim_offset / 2.0
+        : block(OUTPUT, N, hold_n) - share - trim_offset / 2.0;
+  endfunction
+
+  // Held output after a ramp of rate (V/s, differential) that passes v at
+  // the falling edge. The model sees each input half a step after the bench
+  // sets it, and its single-pole step lags a ramp by a fixed time, so each
+  // gate at the edge is the input block's value that much earlier. The
+  // sampler keeps it at its own instant along the gate's slope.
+  function automatic real expected_ramp(real v, real rate);
+    real factor, lag_s, hold[2];
+    factor = 1.0 - $exp(-2.0 * 3.14159265358979323846 * pole_hz[INPUT] * step_s);
+    lag_s = step_s / 2.0 + step_s * (1.0 - factor) / factor;
+    for (int h = P; h <= N; h++) begin
+      real sign, u, gate, slope, d;
+      sign = h == P ? 1.0 : -1.0;
+      u = CM + sign * (v - rate * lag_s) / 2.0;
+      gate = block(INPUT, h, u);
+      slope = slope_of(INPUT, h, u) * sign * rate / 2.0;
+      d = gate - x0[HELD][h];
+      hold[h] = block(HELD, h, gate + slope * (delay[h][0] + delay[h][1] * d + delay[h][2] * d * d));
+    end
+    return outputs(hold[P], hold[N], 6'd0);
   endfunction
 
   function automatic bit finite(real x);
@@ -94,6 +147,31 @@ module hortrack_tb;
     #25ns;
   endtask
 
+  // A ramp through the falling edge, set half a step away from the model's
+  // updates, from 20 ns before the edge to 5 ns after it
+  task automatic edge_ramp_cycle(input real v, input real rate, output real held);
+    realtime start;
+    int count;
+    start = $realtime;
+    clk = 1;
+    apply(v - rate * 20e-9);
+    count = $rtoi(25e-9 / step_s);
+    #30ns;
+    fork
+      #20ns clk = 0;
+      begin
+        #(step_s / 2.0 * 1s);
+        repeat (count) begin
+          apply(v + rate * (($realtime - start) / 1s - 50e-9));
+          #(step_s * 1s);
+        end
+      end
+    join
+    #(start + 75ns - $realtime);
+    held = outp - outn;
+    #(start + 100ns - $realtime);
+  endtask
+
   // Output watch, half a step away from the model's updates
   task automatic watch;
     #(step_s / 2.0 * 1s);
@@ -118,9 +196,11 @@ module hortrack_tb;
   endtask
 
   initial begin
-    real held, base, stepped, v;
+    real held, base, stepped, v, want;
+    real ramps[4][2];
 
     read_params();
+    ramps = '{'{0.3, 10e6}, '{0.3, -10e6}, '{-0.15, 6e6}, '{0.0, -12e6}};
     vdd = 3.3;
     vss = 0.0;
     en = 0;
@@ -131,6 +211,7 @@ module hortrack_tb;
       watch();
     join_none
 
+    gain = 0;
     foreach (pole_hz[b])
       if (b != HELD)
         check(pole_hz[b] >= SLOWEST_POLE,
@@ -174,12 +255,35 @@ module hortrack_tb;
       trim = 0;
     end
 
+    // gain DAC: each bit's step at +0.3 V, against its weight
+    cycle(0.3, 0.3, base);
+    check_close(base, expected_held(0.3), TOLERANCE, "gain code 0 at +0.3 V");
+    foreach (gain_weight[i]) begin
+      gain = 6'b1 << i;
+      cycle(0.3, 0.3, stepped);
+      want = expected_held(0.3, gain) - expected_held(0.3);
+      check($abs(stepped - base - want) <= 1e-9 * $abs(want) + 1e-12,
+          $sformatf("gain bit %0d step %.12f V, expected %.12f V", i, stepped - base, want));
+      gain = 0;
+    end
+    gain = 6'd45;
+    cycle(-0.2, -0.2, held);
+    check_close(held, expected_held(-0.2, gain), TOLERANCE, "held at -0.2 V, gain code 45");
+    gain = 0;
+
+    // sampling instant of a ramp through the hold edge, both directions
+    foreach (ramps[r]) begin
+      edge_ramp_cycle(ramps[r][0], ramps[r][1], held);
+      check_close(held, expected_ramp(ramps[r][0], ramps[r][1]), TOLERANCE,
+          $sformatf("held at %+.2f V from a ramp of %+.1f mV/ns", ramps[r][0], ramps[r][1] * 1e-6));
+    end
+
     // long track
     clk = 1;
     apply(0.25);
     #1us;
-    check_close(outp, track_chain(CM + 0.125) + trim_offset / 2.0, TOLERANCE, "outp in track at +0.25 V");
-    check_close(outn, track_chain(CM - 0.125) - trim_offset / 2.0, TOLERANCE, "outn in track at +0.25 V");
+    check_close(outp, expected_track(P, 0.25), TOLERANCE, "outp in track at +0.25 V");
+    check_close(outn, expected_track(N, 0.25), TOLERANCE, "outn in track at +0.25 V");
 
     // powered down again
     en = 0;

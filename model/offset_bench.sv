@@ -49,6 +49,7 @@ module offset_bench;
     vdd = 3.3;
     vss = 0.0;
     en = 1;
+    gain = $rtoi(plusarg_number("gain", 32));
     trim = codes[0];
     apply(swing);
     fork

@@ -9,7 +9,7 @@ module thd_bench;
 
   localparam real PI = 3.14159265358979323846;
 
-  real frequency, amplitude, cm, first, code, count;
+  real frequency, amplitude, cm, first, code, gain_code, count;
   string out;
   int file;
 
@@ -35,9 +35,12 @@ module thd_bench;
     cm = plusarg_number("cm", 0.9);
     first = plusarg_number("first", 1.0751e-6);
     code = plusarg_number("code", 32);
+    gain_code = plusarg_number("gain", 32);
     count = plusarg_number("count", 128);
     if (code != $rtoi(code) || code < 0 || code > 63)
       $fatal(1, "thd bench: trim code %g is not 0 to 63", code);
+    if (gain_code != $rtoi(gain_code) || gain_code < 0 || gain_code > 63)
+      $fatal(1, "thd bench: gain code %g is not 0 to 63", gain_code);
     if (count != $rtoi(count) || count < 1)
       $fatal(1, "thd bench: sample count %g is not a positive integer", count);
     file = $fopen(out, "w");
@@ -48,6 +51,7 @@ module thd_bench;
     vss = 0.0;
     en = 1;
     trim = $rtoi(code);
+    gain = $rtoi(gain_code);
     fork
       clock();
       drive();

@@ -62,12 +62,52 @@ test hd3-1 {HD3 of a cubic at an amplitude} -body {
     format %.4f [poly::hd3 {0 1 0 0.01} 1.0]
 } -result [format %.4f [expr {20 * log10(0.0025 / 1.0075)}]]
 
-test cubic-1 {mirrored halves average to one symmetric block} -body {
+test fit-5 {a fifth-order fit keeps every term with its sign} -body {
+    set xs [poly::nodes 1.0 0.2 24]
+    set ys [lmap x $xs {expr {0.9 + 0.92 * ($x - 1.0) - 0.012 * ($x - 1.0) ** 2 + 0.026 * ($x - 1.0) ** 3
+        - 0.02 * ($x - 1.0) ** 4 - 0.11 * ($x - 1.0) ** 5}}]
+    lmap value [poly::fit $xs $ys 5 1.0] {format %.6f $value}
+} -result {0.900000 0.920000 -0.012000 0.026000 -0.020000 -0.110000}
+
+test least-1 {least squares recovers the weights of its columns} -body {
+    set rows {}
+    set values {}
+    foreach x {-2 -1 0 1 2 3} {
+        lappend rows [list 1.0 [expr {$x * 1e-9}] [expr {$x * $x}]]
+        lappend values [expr {0.5 + 3.0 * $x - 0.25 * $x * $x}]
+    }
+    lmap value [poly::least_squares $rows $values] {format %.6g $value}
+} -result {0.5 3e+09 -0.25}
+
+test least-2 {a column that is zero everywhere fails} -body {
+    poly::least_squares {{1 0} {2 0} {3 0}} {1 2 3}
+} -returnCodes error -result {poly: a term is zero at every point}
+
+test invert-1 {a cubic taken back from its value} -body {
+    format %.9f [poly::invert {1.0 0.9 0.0 0.01} 2.0 [poly::value {1.0 0.9 0.0 0.01} 2.0 2.17] 2.0]
+} -result 2.170000000
+
+test halves-1 {the p and n halves keep their own terms} -body {
     set xs [poly::nodes 1.0 0.1 8]
-    set p [lmap x $xs {expr {2.0 + ($x - 1.0) + 0.01 * ($x - 1.0) ** 2}}]
-    set n [lmap x $xs {expr {2.0 + ($x - 1.0) + 0.03 * ($x - 1.0) ** 2}}]
-    lmap value [blocks::cubic $xs $p $xs $n 1.0] {format %.6f $value}
-} -result {2.000000 1.000000 0.020000 0.000000}
+    set table [dict create in_p $xs in_n $xs \
+        out_p [lmap x $xs {expr {2.0 + ($x - 1.0) + 0.01 * ($x - 1.0) ** 2}}] \
+        out_n [lmap x $xs {expr {2.0 + ($x - 1.0) + 0.03 * ($x - 1.0) ** 2}}]]
+    set result [blocks::halves block $table {in_p in_n} {out_p out_n} {1.0 1.0}]
+    lmap name {block_p_a2 block_n_a2 block_p_a5 block_n_a5} {format %.6f [expr {abs([dict get $result $name])}]}
+} -result {0.010000 0.030000 0.000000 0.000000}
+
+test instant-1 {the sampling instant against the level, from ramps through the edge} -body {
+    # held values of ramps whose kept gate lies instant(d) * s past the edge
+    set terms {1.0 0.92 -0.01 0.03 0 0}
+    set ramps {}
+    foreach d {-0.18 -0.1 -0.03 0.04 0.12 0.19} {
+        foreach slope {5e6 -5e6 2e6 -2e6} {
+            set instant [expr {70e-12 + 2e-10 * $d - 4e-10 * $d * $d}]
+            lappend ramps [list [expr {2.0 + $d}] $slope [poly::value $terms 2.0 [expr {2.0 + $d + $instant * $slope}]]]
+        }
+    }
+    lmap value [blocks::instant $terms 2.0 $ramps] {format %.4g $value}
+} -result {7e-11 2e-10 -4e-10}
 
 # Block-run tables
 
@@ -99,11 +139,75 @@ test check-2 {a failed gmin stepping that source stepping recovers passes} -body
     offset::check run "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\nNote: Transient op finished successfully"
 } -result {}
 
+# wire estimates from a top cell excerpt
+proc with_top {body} {
+    global cases
+    set saved $blocks::top
+    set blocks::top [file join $cases model_top.spice]
+    set status [catch {uplevel 1 $body} result]
+    set blocks::top $saved
+    return -code $status $result
+}
+
+test wires-1 {every estimate and coupling among a run's nets comes from the top cell} -body {
+    with_top {blocks::wires {inp hold_p pbias}}
+} -result {{cwire_inp inp 0 30f} {cwire_pbias pbias vdd 60f} {cwire_gain_hold_p hold_p 0 6f} {ccouple_gain_hold_p inp hold_p 1.5f} {cwire_hold_p hold_p 0 16.5f}}
+
+test wires-2 {a coupling to a net outside the run is left out} -body {
+    with_top {blocks::wires {hold_p}}
+} -result {{cwire_gain_hold_p hold_p 0 6f} {cwire_hold_p hold_p 0 16.5f}}
+
+test wires-3 {a net with no estimate in the top cell fails} -body {
+    with_top {blocks::wires {inp nowhere}}
+} -returnCodes error -result {blocks: the top cell has no wire estimate on nowhere}
+
+test top-1 {the gain trim instance is found across a continuation line} -body {
+    with_top {blocks::channel_gain_trim}
+} -result 1
+
+# gain trim's instance from a netlist
+proc with_netlist {text body} {
+    global scratch env
+    set path [file join $scratch netlist.spice]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    set env(SIGNOFF_NETLIST) $path
+    set status [catch {uplevel 1 $body} result]
+    unset env(SIGNOFF_NETLIST)
+    return -code $status $result
+}
+
+test gain-trim-1 {the gain trim's ports map onto the block runs' nets} -body {
+    blocks::nets {vdd vss gain5 gain4 gain3 gain2 gain1 gain0 en hold_p hold_n pbias out_p out_n}
+} -result {vdd 0 gain5 gain4 gain3 gain2 gain1 gain0 en hold_p hold_n pbias outp outn}
+
+test gain-trim-2 {a netlist without the gain trim fails} -body {
+    with_netlist ".subckt hortrack_trim vdd vss\n.ends" {
+        blocks::gain_trim
+    }
+} -returnCodes error -result {blocks: the run's netlist holds no hortrack_gain_trim, so the model has no gain weights}
+
+test gain-trim-3 {a port with no net in the block runs fails} -body {
+    blocks::nets {vdd vss en hold_p mystery}
+} -returnCodes error -result {blocks: the gain trim's port mystery has no net in the block runs}
+
+# The transistor THD deck at another tone
+
+test thd-deck-1 {a tone below full scale in 64 samples} -body {
+    set env(SIGNOFF_HEADER) header.spice
+    set env(SIGNOFF_NETLIST) cells.spice
+    set text [blocks::thd_deck 0.1 19 64]
+    unset env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
+    list [regexp -all -line {^\.param frequency=2968750$} $text] [regexp -all {sin\(0\.9 0\.1 } $text] \
+        [regexp -all {sin\(0\.9 -0\.1 } $text] [regexp -all -line {^\.tran 100n 7\.3751u 1\.0751u 0\.5n$} $text]
+} -result {1 1 1 1}
+
 # Parameter file
 
 test parameters-1 {a missing name fails} -body {
     icarus::write_parameters [file join $scratch short.params] title {step_s 1e-10}
-} -returnCodes error -result {icarus: the parameters lack input_x0}
+} -returnCodes error -result {icarus: the parameters lack input_p_x0}
 
 # Spectrum path: ngspice's fft of held samples
 
@@ -151,7 +255,7 @@ test testbench-4 {the testbench fails on a file that lacks a name} -constraints 
     set text [read $channel]
     close $channel
     set channel [open $path w]
-    puts $channel [regsub -line {^trim_weight5 .*$} $text ""]
+    puts $channel [regsub -line {^gain_weight5 .*$} $text ""]
     close $channel
     lindex [testbench $path] 0
 } -result 0
@@ -163,5 +267,26 @@ test offsets-1 {the model's offset at each code, from the known file} -constrain
     set image [icarus::compile offset_bench $scratch]
     lmap value [icarus::offsets $image [file join $cases model_known.params] 0 {0 32 63}] {format %.5f $value}
 } -result {-0.03665 -0.01833 -0.00057}
+
+# Gains of the model through the gain bench
+
+# held gain (0.97 + g) * 2 * (0.9 * 0.15 + 0.01 * 0.15^3) / 0.3, with
+# g = gain_mid + the weights of the set bits
+test gains-1 {the model's held gain at gain codes, from the known file} -constraints icarus -body {
+    set image [icarus::compile gain_bench $scratch]
+    lmap value [icarus::gains $image [file join $cases model_known.params] 0.3 {0 32 63}] {format %.6f $value}
+} -result [lmap g {-0.0256 0 0.0248} {format %.6f [expr {(0.97 + $g) * 2 * (0.9 * 0.15 + 0.01 * 0.15 ** 3) / 0.3}]}]
+
+test scale-1 {an injected gain error scales every held term of both halves} -constraints icarus -body {
+    set path [icarus::scale_held [file join $cases model_known.params] [file join $scratch scaled.params] 0.02]
+    set image [icarus::compile gain_bench $scratch]
+    set plain [icarus::gains $image [file join $cases model_known.params] 0.3 {32}]
+    set scaled [icarus::gains $image $path 0.3 {32}]
+    format %.6f [expr {$scaled / $plain}]
+} -result 1.020000
+
+test scale-2 {a file without the held terms fails} -body {
+    icarus::scale_held [file join $cases garbled.txt] [file join $scratch scaled.params] 0.02
+} -returnCodes error -result "icarus: [file join $cases garbled.txt] holds 0 held terms, not 10"
 
 cleanupTests
