@@ -97,11 +97,14 @@ records_level: netlists layout
 	signoff sim --out $(RECORDS)/level signoff/hortrack.toml model --corner typical --samples 0
 	tclsh bench/records.tcl level $(RECORDS)/level $(RECORDS)
 
-# the typical model's held gain at all 64 gain codes
+# the typical model's held gain at all 64 gain codes, beside the transistors'
 records_gain: records_level
 	tclsh bench/records.tcl gain $(RECORDS)/level/spec/model/typical/hortrack.params $(RECORDS)
+	signoff sim --out $(RECORDS)/gain signoff/hortrack.toml gain --corner typical --samples 0
+	cp $(RECORDS)/gain/spec/gain/typical_temp_27_vdd_3.3/gain_transfer.txt $(RECORDS)/transistor_gain_transfer.txt
 
-# gnuplot is not installed by CI, as for plots
+# gnuplot is not installed by CI, as for plots; records_thd, records_transfer
+# and records_gain must have run
 records_plots:
 	gnuplot -e "records='$(RECORDS)'" doc/records.gp
 

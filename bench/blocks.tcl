@@ -19,13 +19,12 @@ namespace eval blocks {
     variable runs 0
     variable top [file join $::root spice hortrack.spice]
 
-    # ramps through the hold edge at the slopes of a full-scale sine at
-    # this frequency, from lead before the edge to follow after it, at
-    # every ramp_every-th still level
+    # segments of the full-scale sine at this frequency, each a lead
+    # period and two sampled periods, the sine kept on for follow after
+    # the last edge
     variable frequency 4.921875e6
-    variable lead 12e-9
+    variable segments 6
     variable follow 5e-9
-    variable ramp_every 2
 }
 
 # Header, cells, supply, enable and bias, shared by every block run. The
@@ -318,11 +317,10 @@ proc blocks::front_run {} {
 }
 
 # Held levels through the input followers, clocked, with the output stage
-# as load: a still staircase down and up, and at every other level a ramp
-# through the hold edge at the slope of a full-scale sine at that level. The
-# gate is read 2 and 1 ns before the hold edge and the hold node 25 ns after
-# it. The still levels give each half's held transfer, and the ramps its
-# sampling instant.
+# as load: a still staircase down and up, then segments of a full-scale
+# sine at the THD bench's frequency. The gate is read 3, 2 and 1 ns before
+# the hold edge and the hold node 25 ns after it. The still levels give each
+# half's held transfer, and the sine's samples its sampling instant.
 proc blocks::held_run {gates} {
     variable common
     variable amplitude
@@ -331,66 +329,82 @@ proc blocks::held_run {gates} {
     variable warm
     variable code
     variable frequency
-    variable lead
+    variable segments
     variable follow
     variable order
-    variable ramp_every
 
-    set lines [preamble "sampler held levels, still and through ramps"]
+    set lines [preamble "sampler held levels, still and on a sine"]
     lappend lines "vclock clock_drive 0 pulse(0 {vdd} 0 0.2n 0.2n 49.8n 100n)" "rclock clock_drive clk 50"
     lappend lines {*}[front] {*}[back $code]
     lappend lines {*}[wires {inp inn gate_p gate_n track hold mute mute_b pbias clock_high trim_ref
         outp outn hold_p hold_n diode_p diode_n}]
 
-    # Level, slope (V/s on source_p) and use of each period after the
-    # warm-up. The held value remembers the input's step into the period by
-    # some 10 uV, and in a staircase one half always steps up while the
-    # other steps down, which reads as an even-order term. So the still
-    # levels run down and then up again, and each half's transfer is fitted
-    # to both. A ramp follows the still period at its own level, rising on
-    # the way down and falling on the way up, and returns to that level
-    # after the edge, so the next step is as in the staircase.
+    # Level and use of each period after the warm-up. The held value
+    # remembers the input's step into the period by some 10 uV, and in a
+    # staircase one half always steps up while the other steps down, which
+    # reads as an even-order term. So the still levels run down and then up
+    # again, and each half's transfer is fitted to both.
     set offsets [poly::nodes 0 $amplitude $held_levels]
     set periods {}
-    foreach sweep [list [lsort -real -decreasing $offsets] [lsort -real $offsets]] sign {1 -1} {
-        set index 0
+    foreach sweep [list [lsort -real -decreasing $offsets] [lsort -real $offsets]] {
         foreach level $sweep {
-            lappend periods [list $level 0 still]
-            if {$index % $ramp_every == 0} {
-                set slope [expr {2 * acos(-1) * $frequency * sqrt(max($amplitude ** 2 - $level ** 2, 0))}]
-                lappend periods [list $level [expr {$sign * $slope}] ramp]
-            }
-            incr index
+            lappend periods [list $level still]
         }
     }
-    foreach {node sign} {source_p 1 source_n -1} {
-        set first [expr {$common + $sign * [lindex $periods 0 0]}]
-        set points [list 0 $first]
-        set last $first
+
+    # A ramp from a step is no sine: its held value remembers the step, and
+    # in the THD bench the hold node comes from the last sample, half a
+    # cycle away. So each segment runs the sine through a lead period and
+    # two sampled ones, 177 degrees apart, with the first sample's phase
+    # spread over half a cycle.
+    set pi [expr {acos(-1)}]
+    set omega [expr {2 * $pi * $frequency}]
+    set first [llength $periods]
+    set phases {}
+    for {set segment 0} {$segment < $segments} {incr segment} {
+        set index [expr {$warm + [llength $periods] + 1}]
+        set edge [expr {$index * $period + $period / 2}]
+        set phase [expr {$pi * ($segment + 0.5) / $segments - $omega * $edge}]
+        lappend phases [expr {atan2(sin($phase), cos($phase))}]
+        lappend periods {0 lead} {0 sine} {0 sine}
+    }
+
+    # Still levels on a PWL, the sine added through a window and a phase,
+    # each changed only while the window is shut
+    foreach {node sign} {still_p 1 still_n -1} {
+        set last [expr {$common + $sign * [lindex $periods 0 0]}]
+        set points [list 0 $last]
         set index $warm
         foreach pair $periods {
-            lassign $pair level slope
             set start [expr {$index * $period}]
-            set edge [expr {$start + $period / 2}]
-            set at_edge [expr {$common + $sign * $level}]
-            set begin [expr {$at_edge - $sign * $slope * $lead}]
-            lappend points [expr {$start + 1e-9}] $last [expr {$start + 1.5e-9}] $begin
-            set last $begin
-            if {$slope != 0} {
-                lappend points [expr {$edge - $lead}] $begin [expr {$edge + $follow}] \
-                    [expr {$at_edge + $sign * $slope * $follow}] [expr {$edge + $follow + 0.5e-9}] $at_edge
-                set last $at_edge
-            }
+            set level [expr {$common + $sign * [lindex $pair 0]}]
+            lappend points [expr {$start + 1e-9}] $last [expr {$start + 1.5e-9}] $level
+            set last $level
             incr index
         }
         lappend lines "v$node $node 0 pwl([join [lmap value $points {format %.9g $value}] { }])"
     }
+    set window {0 0}
+    set phase [list 0 [lindex $phases 0]]
+    set index [expr {$warm + $first}]
+    foreach value $phases {
+        set start [expr {$index * $period}]
+        set stop [expr {$start + 2.5 * $period + $follow}]
+        lappend window [expr {$start + 1e-9}] 0 [expr {$start + 1.5e-9}] 1 $stop 1 [expr {$stop + 0.5e-9}] 0
+        lappend phase [expr {$start + 0.4e-9}] [lindex $phase end] [expr {$start + 0.9e-9}] $value
+        incr index 3
+    }
+    lappend lines "vwindow window 0 pwl([join [lmap value $window {format %.9g $value}] { }])"
+    lappend lines "vphase phase 0 pwl([join [lmap value $phase {format %.9g $value}] { }])"
+    set sine [format "v(window) * %.9g * sin(%.9g * time + v(phase))" $amplitude $omega]
+    lappend lines "bsource_p source_p 0 v = v(still_p) + $sine" "bsource_n source_n 0 v = v(still_n) - $sine"
 
     set count [llength $periods]
     lappend lines ".option reltol=1e-5" ".tran 0.1n [format %.6g [expr {($warm + $count) * $period}]] 0 0.5n"
     for {set index 0} {$index < $count} {incr index} {
         set start [expr {($warm + $index) * $period}]
         foreach node {gate_p gate_n} {
+            lappend lines ".meas tran earliest_${index}_$node find v($node) at=[format %.6g [expr {$start + 47e-9}]]"
             lappend lines ".meas tran early_${index}_$node find v($node) at=[format %.6g [expr {$start + 48e-9}]]"
             lappend lines ".meas tran level_${index}_$node find v($node) at=[format %.6g [expr {$start + 49e-9}]]"
         }
@@ -403,35 +417,50 @@ proc blocks::held_run {gates} {
     set log [simulate held [join $lines \n]]
     set table [table $log {gate_p gate_n hold_p hold_n} $count]
     set early [table $log {gate_p gate_n} $count early]
+    set earliest [table $log {gate_p gate_n} $count earliest]
 
     # The gate still drifts by a few tens of microvolts a nanosecond at the
     # end of the track phase with the input still. So every gate is
-    # extrapolated to the edge, and each ramp's slope is taken less the
-    # drift of the still period before it, at the same level.
+    # extrapolated to the edge, and each sample's slope is taken less the
+    # drift that the still levels show at its level.
     set result {}
+    set halves {}
     foreach half {p n} x0 $gates {
         set still {}
-        set ramps {}
+        set samples {}
         set index 0
         foreach pair $periods {
             set gate [lindex [dict get $table gate_$half] $index]
             set before [lindex [dict get $early gate_$half] $index]
             set held [lindex [dict get $table hold_$half] $index]
-            switch -- [lindex $pair 2] {
+            switch -- [lindex $pair 1] {
                 still {
-                    set drift [expr {$gate - $before}]
-                    dict lappend still gate [expr {$gate + $drift}]
+                    dict lappend still gate [expr {2 * $gate - $before}]
+                    dict lappend still drift [expr {($gate - $before) / 1e-9}]
                     dict lappend still held $held
                 }
-                ramp {
-                    lappend ramps [list [expr {$gate + ($gate - $before)}] [expr {($gate - $before - $drift) / 1e-9}] $held]
+                sine {
+                    lassign [edge [lindex [dict get $earliest gate_$half] $index] $before $gate 1e-9] at_edge slope
+                    lappend samples [list $at_edge $slope $held]
                 }
             }
             incr index
         }
         set terms [poly::fit [dict get $still gate] [dict get $still held] $order $x0]
         set result [dict merge $result [store held_$half $x0 $terms]]
-        set delays [instant $terms $x0 $ramps]
+        set drift [poly::fit [dict get $still gate] [dict get $still drift] 2 $x0]
+        set samples [lmap sample $samples {
+            lassign $sample at_edge slope held
+            list $at_edge [expr {$slope - [poly::value $drift $x0 $at_edge]}] $held
+        }]
+        lappend halves [list $terms $x0 $samples]
+    }
+
+    # One instant for both halves. Fitted apart, the halves' linear terms
+    # differ through the held value's memory of the last sample, and the
+    # difference reads as an HD2 that the channel does not show.
+    set delays [instant $halves]
+    foreach half {p n} {
         for {set power 0} {$power < 3} {incr power} {
             dict set result held_${half}_delay$power [lindex $delays $power]
         }
@@ -439,20 +468,31 @@ proc blocks::held_run {gates} {
     return $result
 }
 
+# Value and slope at the edge of a gate read three times, step apart, the
+# last a step before the edge, on the parabola through the three
+proc blocks::edge {first second third step} {
+    set value [expr {3 * $third - 3 * $second + $first}]
+    set slope [expr {(2.5 * $third - 4 * $second + 1.5 * $first) / $step}]
+    return [list $value $slope]
+}
+
 # Sampling instant against the level d of the gate, delay0 + delay1 d +
-# delay2 d^2 seconds after the edge, from ramps through the hold edge, each
+# delay2 d^2 seconds after the edge, fitted to the samples of one or more
+# halves, each half its held terms around x0 and its samples, each sample
 # its gate at the edge, its slope and the held value. The held value taken
-# back through the still transfer (terms around x0) gives the gate value
-# kept, whose distance from the gate at the edge is the slope times the
-# instant.
-proc blocks::instant {terms x0 ramps} {
+# back through the still transfer gives the gate value kept, whose distance
+# from the gate at the edge is the slope times the instant.
+proc blocks::instant {halves} {
     set rows {}
     set shifts {}
-    foreach ramp $ramps {
-        lassign $ramp at_edge slope held
-        set d [expr {$at_edge - $x0}]
-        lappend rows [list $slope [expr {$slope * $d}] [expr {$slope * $d * $d}]]
-        lappend shifts [expr {[poly::invert $terms $x0 $held $at_edge] - $at_edge}]
+    foreach half $halves {
+        lassign $half terms x0 samples
+        foreach sample $samples {
+            lassign $sample at_edge slope held
+            set d [expr {$at_edge - $x0}]
+            lappend rows [list $slope [expr {$slope * $d}] [expr {$slope * $d * $d}]]
+            lappend shifts [expr {[poly::invert $terms $x0 $held $at_edge] - $at_edge}]
+        }
     }
     return [poly::least_squares $rows $shifts]
 }

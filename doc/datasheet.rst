@@ -1,18 +1,44 @@
 hortrack datasheet
 ==================
 
-hortrack is a differential track-and-hold for the 10-bit, 10 MS/s SAR ADC of a microcontroller, on SKY130 with g5v0d10v5 devices only. It buffers a multiplexed input pin, samples on the falling edge of ``clk``, and holds the sample on the ADC's capacitor DAC. A 6-bit offset trim is set once on the tester.
+hortrack is a differential track-and-hold for the 10-bit, 10 MS/s SAR ADC of a microcontroller, on SKY130 with g5v0d10v5 devices only. It buffers a multiplexed input pin, samples on the falling edge of ``clk``, and holds the sample on the ADC's capacitor DAC. A 6-bit offset trim and a 6-bit gain trim are set once on the tester.
 
-Every transistor figure on this page comes from ngspice with the sampler core as its drawn layout, extracted with capacitance only, and the other blocks as their xschem schematics under the hand-written top cell, with estimated wire loads between blocks. Figures that come from the schematic alone say so, and figures of the real-number model say that they come from the model. Each figure names the run that made it. R3 is ``signoff run signoff/hortrack.toml`` and R3s is ``signoff run signoff/hortrack_sampler.toml``, both on 2026-12-21 on the circuits of commit 5c50ea8. The circuits have not changed since. M1 is ``make records_transfer`` on 2026-12-21 on commit 5697bb6, which runs the model bench at every corner (``signoff sim signoff/hortrack.toml model --samples 0``), the model's sweeps, and the procedure bench at typical.
+Every transistor figure on this page comes from ngspice with the sampler core as its drawn layout, extracted with capacitance only, and the other blocks as their xschem schematics under the hand-written top cell, with estimated wire loads between blocks. Figures that come from the schematic alone say so, and figures of the real-number model say that they come from the model. Each figure names the run that made it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What was run
+     - On
+   * - R5
+     - ``signoff run signoff/hortrack.toml`` in a clean clone, 2026-12-21, five corners
+     - commit 5aa187a, whose circuits and transistor benches are those of this release
+   * - R5s
+     - ``signoff run signoff/hortrack_sampler.toml`` in a clean clone, 2026-12-21
+     - commit 4000e13
+   * - M2
+     - ``signoff sim signoff/hortrack.toml model --samples 0``, the model bench at every corner, 2026-12-21
+     - @M2COMMIT@
+   * - L1
+     - ``make records_level records_gain``, the model's and the transistors' THD over level and the gain transfer at typical, 2026-12-21
+     - commit 4000e13
+   * - S1
+     - ``make trim_statistics``, the trim bench on 100 mismatch samples at typical, 2026-12-21
+     - @S1COMMIT@
+
+R5 met every row of the channel. It ended in SIGNOFF FAIL for two reasons of bookkeeping, not of the circuit: seven rows were still listed as open although they were met, and that commit's model bench did not yet print the two new model rows, which M2 gives.
 
 Operation
 ---------
 
-While ``clk`` is high the channel tracks. Each half is a pfet source follower on the pin, a switched nfet source follower in deep n-well onto a 2.06 pF MIM hold capacitor (C_H), and a pfet source follower that drives the 2 pF load. The sampler's tail carries 250 uA through a steering pair whose track-side device stays saturated with its gate on ``clock_high``. A replica capacitor C_R (0.52 pF, a quarter of C_H) runs from the opposite pin into the tail's diode, so the tail gives up exactly the current that C_H takes and the follower's gate-source voltage stays constant.
+While ``clk`` is high the channel tracks. Each half is a pfet source follower on the pin, a switched nfet source follower in deep n-well onto a 2.06 pF MIM hold capacitor (C_H), and a pfet source follower that drives the 2 pF load. The sampler's tail carries 250 uA through a steering pair whose track-side device stays saturated with its gate on ``clock_high``. A replica capacitor C_R (0.52 pF, a quarter of C_H) runs from the opposite pin into the tail's diode, so the tail gives up most of the current that C_H takes and the follower's gate-source voltage stays nearly constant. How much is left shows in the track bench's replica ratio, the follower's gate-source ripple at 4.9 MHz without C_R over that with it. It is 3.6 to 5.1 over the corners (R5), so 20 to 28% of the ripple remains. A 3 pF MIM capacitor on each diode node filters the diode's noise, which the tail mirrors four times.
 
-``clock_high`` (1.25 V at typical and 1.40 V at fs_hot, operating point of the channel bench's circuit on the schematic, run by hand in ngspice) is set by device replicas in the bias cell: a diode-connected tail-type nfet at about three times the tail's current density, lifted by the body-effect step of a follower replica whose body is on ``vss``. The tail's drain therefore sits at its Vdsat plus a margin that follows the overdrive and the process, not the resistor corner. The tail units are W=100 L=1.5 and the steering devices W=64 L=0.5, so both devices of the tail stack stay saturated at the input's trough at every corner, fs_hot included.
+``clock_high`` is set by device replicas in the bias cell: a diode-connected tail-type nfet at about three times the tail's current density, lifted by the body-effect step of a follower replica whose body is on ``vss``. The channel bench prints it from its operating point: 1.251 V at typical, 1.262 V at slow_cold, 1.287 V at fast_hot, 1.402 V at fs_hot and 1.153 V at sf_cold (R5). The tail's drain therefore sits at its Vdsat plus a margin that follows the overdrive and the process, not the resistor corner. The tail units are W=100 L=1.5 and the steering devices W=64 L=0.5, so both devices of the tail stack stay saturated at the input's trough at every corner, fs_hot included.
 
 On the falling edge of ``clk`` the tail is steered onto the follower's gate node, together with a separate 250 uA pull-down that the replica branch cannot reach, and the follower turns off. About 1 ns later ``mute`` steers the input follower's current to ground, so nothing lifts the gate while the input moves. The sample is ready for the ADC 25 ns after the edge. ``en`` low turns every branch off.
+
+The offset trim adds a constant current to each output follower's source, and the gain trim adds a small copy of the held differential signal there. Both are set once and do not switch while the channel runs.
 
 There is no synthesized logic in the macro. Its few 3.3 V gates (the clock phases, the enable inverters and the trim bit drivers) are transistors inside the clock, steering, output buffer and trim cells, because the kit has no 3.3 V standard cells. No OpenROAD flow, logic testbench or logic fault applies to it.
 
@@ -42,7 +68,10 @@ Pins
      - 3.3 V CMOS; low turns every branch off
    * - ``trim5`` to ``trim0``
      - digital in
-     - offset trim code, binary; each bit sends its current to ``outp`` when set and to ``outn`` when clear
+     - offset trim code, binary, mid-scale between 31 and 32; each bit sends its current to ``outp`` when set and to ``outn`` when clear
+   * - ``gain5`` to ``gain0``
+     - digital in
+     - gain trim code, binary, mid-scale between 31 and 32; code 63 gives the highest held gain
 
 Operating conditions
 --------------------
@@ -75,18 +104,23 @@ Operating conditions
      - 3.6 V
      - 85 C
      - low
+   * - sf_cold (the project's own)
+     - sf
+     - 3.0 V
+     - -40 C
+     - high
 
-The first three corners are the specification's. fs_hot is a crossing of the project's own, kept as a fourth corner because it left the first cut's tail stack no window. Mismatch rows run at typical with fixed seeds (10 samples for THD, 20 for the trim, 3 for the trim procedure).
+The first three corners are the specification's. fs_hot is a crossing of the project's own, kept because it left the first cut's tail stack no window. sf_cold is kept because the held gain's spread needs an sf process and because the output common mode comes closest to its limit there. Mismatch rows run at typical with fixed seeds (10 samples for THD and the gain steps, 20 for the trims, 3 for the procedures).
 
 Output common mode
 ------------------
 
-The SAR DAC samples at the buffer's output common mode, so it is stated here. It must lie between 1.5 and 2.5 V. It is 1.989 V at typical, 2.178 V at slow_cold, 1.823 V at fast_hot and 1.656 V at fs_hot (channel bench, run R3).
+The SAR DAC samples at the buffer's output common mode, so it is stated here. It must lie between 1.5 and 2.5 V. It is 1.973 V at typical, 2.168 V at slow_cold, 1.800 V at fast_hot, 1.634 V at fs_hot and 2.342 V at sf_cold (channel bench, R5).
 
 Figures per corner
 ------------------
 
-From run R3, sampler extracted. The margins are V_DS over Vdsat of a tail unit and of the track-side steering device with the p input at its 0.7 V trough in track.
+From R5, sampler extracted, gain and offset codes at mid-scale (32) unless named. The margins are V_DS over Vdsat of a tail unit and of the track-side steering device with the p input at its 0.7 V trough in track.
 
 .. list-table::
    :header-rows: 1
@@ -96,64 +130,151 @@ From run R3, sampler extracted. The margins are V_DS over Vdsat of a tail unit a
      - slow_cold
      - fast_hot
      - fs_hot
+     - sf_cold
    * - Output common mode
-     - 1.989 V
-     - 2.178 V
-     - 1.823 V
-     - 1.656 V
+     - 1.973 V
+     - 2.168 V
+     - 1.800 V
+     - 1.634 V
+     - 2.342 V
    * - Channel gain, held
-     - 0.877
-     - 0.888
-     - 0.866
-     - 0.870
+     - 0.878
+     - 0.889
+     - 0.867
+     - 0.871
+     - 0.886
    * - THD at 4.9 MHz
-     - -72.8 dBc
-     - -96.3 dBc
-     - -82.6 dBc
-     - -75.9 dBc
+     - -72.9 dBc
+     - -97.0 dBc
+     - -83.0 dBc
+     - -77.1 dBc
+     - -97.3 dBc
+   * - THD at gain codes 0 and 63
+     - -72.5, -73.4 dBc
+     - -82.2, -86.3 dBc
+     - -82.3, -83.6 dBc
+     - -75.2, -78.3 dBc
+     - -84.8, -82.4 dBc
    * - Track-mode bandwidth
-     - 115.9 MHz
-     - 91.0 MHz
-     - 148.3 MHz
-     - 144.4 MHz
+     - 95.0 MHz
+     - 74.2 MHz
+     - 123.2 MHz
+     - 121.9 MHz
+     - 71.4 MHz
+   * - Bandwidth at gain codes 0 and 63
+     - 98.6, 91.5 MHz
+     - 77.2, 71.3 MHz
+     - 127.4, 119.1 MHz
+     - 125.9, 118.0 MHz
+     - 74.7, 68.3 MHz
+   * - Settling error 25 ns after the hold edge
+     - 0.114 mV
+     - 0.116 mV
+     - 0.121 mV
+     - 0.120 mV
+     - 0.118 mV
+   * - Hold-mode feedthrough
+     - -76.4 dB
+     - -76.8 dB
+     - -75.9 dB
+     - -76.0 dB
+     - -76.7 dB
    * - Noise at 85 C
-     - 176.1 uV
-     - 165.4 uV
-     - 187.5 uV
-     - 183.1 uV
+     - 164.2 uV
+     - 154.6 uV
+     - 174.8 uV
+     - 172.3 uV
+     - 154.9 uV
+   * - Start-up
+     - 0.161 us
+     - 0.261 us
+     - 0.136 us
+     - 0.129 us
+     - 0.284 us
    * - Tail margin over Vdsat
      - 0.136 V
      - 0.128 V
      - 0.140 V
      - 0.080 V
+     - 0.181 V
    * - Track-side margin over Vdsat
      - 0.414 V
      - 0.587 V
      - 0.208 V
      - 0.098 V
+     - 0.695 V
    * - Replica ratio (without C_R over with it)
-     - 6.76
-     - 6.21
-     - 5.17
-     - 3.52
+     - 4.71
+     - 3.62
+     - 5.10
+     - 3.62
+     - 3.66
+
+Supply current at typical is 1.503 mA, of which the gain trim takes about 76 uA. The hold-route estimates of the top cell put 16.5 fF on ``hold_p`` and 5 fF on ``hold_n`` outside the core, from a floorplan with the steering cell under the core and each output follower beside its own hold port, and 6 fF on each gain-trim route with 0.5 fF of coupling from its input pin. HD2 reads -106.8 dBc at typical with these estimates, against about -119 dBc without them, and THD stays set by HD3.
 
 Offset trim
 -----------
 
-The trim DAC steers 63 equal pmos units into the output followers' sources. Each unit mixes a V_SG/R current with about a third of constant-gm current, so the correction per code stays within 1.3% from -40 to 85 C at typical and within 4% at the fast corner (operating points of the bias, trim and output cells, schematic). One code moves the input-referred offset by 0.83 to 0.94 mV over the 20 mismatch samples of R3 (bench trim), and the range covers about +/-27 mV. The untrimmed offset has a sigma of 3.63 mV over those samples. Mid-scale lies between codes 31 and 32.
+The trim DAC steers 63 equal pmos units into the output followers' sources. Each unit mixes a V_SG/R current with about a third of constant-gm current, so that the correction per code follows the output follower's gm over temperature. No committed bench prints that drift by itself. What is held is the residual offset after a trim at 27 C, read again at -40 and 85 C for every sample (row ``offset_residual``). One code moves the input-referred offset by 0.94 to 1.05 mV over the 20 mismatch samples of R5 (bench trim), and the range covers about +/-31 mV. The untrimmed offset has a sigma of 5.02 mV over those samples, with the gain code at each sample's own trimmed value. Mid-scale lies between codes 31 and 32.
 
-The production procedure (``trim/procedure.tcl``) runs on the tester with the inputs shorted at 0.9 V:
+Gain trim
+---------
 
-1. Measure the held differential offset at codes 16 and 47.
-2. Interpolate to zero and take the nearest code.
-3. Measure that code and its neighbour toward the interpolated zero, and keep the one with the smaller offset.
+The gain trim sets the held gain of each part to one target, G0 = 0.877, so that every part of a wafer gives the SAR ADC the same full scale. One pmos pair with its sources joined through a 29 kOhm res_high_po resistor senses ``hold_p`` and ``hold_n`` (12.6 fF of gate load on each). Its drains fold into nmos diode loads, and two binary-weighted mirror DACs of 63 nmos units each copy the pair's two drain currents. Each bit's two copies go straight (the p copy to ``outp``, the n copy to ``outn``) when the bit is set and crossed when it is clear, through pmos switches whose bodies sit on the output they feed. The output followers' sources therefore sink the same dc current at every code, and only the differential signal term changes, by the pair's transconductance over the output follower's gm. No switch touches a hold node.
 
-The measurement is a callback, so the tester, the transistor bench (``bench/offset.tcl``) and the model (``bench/icarus.tcl``) each provide it.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - Target G0
+     - 0.877 (held differential output over the differential input at the 1 kOhm sources)
+     - chosen from R5's gain transfers
+   * - Held gain at codes 0 and 63, typical
+     - 0.85655 and 0.89963, so +/-2.45% around mid-scale
+     - R5, bench gain, 27 C and 3.3 V
+   * - Step per code, typical
+     - 0.0760 to 0.0800%
+     - R5, bench gain
+   * - Largest and smallest step over 10 mismatch samples
+     - 0.0888% and 0.0685%
+     - R5, rows ``gain_trim_step`` and ``gain_trim_monotone``
+   * - Code nearest G0 at each process, 27 C and 3.3 V
+     - 30 (tt), 17 (ss), 48 (ff), 43 (fs), 20 (sf), so 15 codes or more to spare
+     - R5, row ``gain_trim_spare``
+   * - Code nearest G0 over 10 and 20 mismatch samples at typical
+     - 28 to 32
+     - R5, benches gain and trim
+   * - Gain error after the procedure, 20 samples
+     - 0.0377% worst
+     - R5, row ``gain_trim_residual``
+   * - Supply current of the gain trim
+     - about 76 uA
+     - schematic run of the cell at typical
+
+G0 must be reached by every process corner at 27 C and 3.3 V and by every mismatch sample with at least two codes to spare at either end. The corners' transfers allow any G0 from 0.8667 (code 2 at slow_cold) to 0.8859 (code 61 at fast_hot), and 0.877 lies in the middle.
+
+The held gain drifts with temperature by itself, about +0.21 to +0.31% from 27 to -40 C and -0.06 to -0.15% to 85 C over the 20 samples of R5 at their trimmed codes, so the stretch row ``gain_drift`` (0.1%) is missed. The drift belongs to the channel and was the same before the gain trim was added (design note on the held gain drift). The correction itself drifts by +8% and -6% of its value over -40 to 85 C, because the pair's transconductance follows its resistor while the output follower's gm follows the bias, and at the code ends that adds about 0.2% more (design note on the correction drift).
+
+Trim procedure
+--------------
+
+The production procedure (``trim/procedure.tcl``) trims gain first and offset second, because the gain trim's own offsets move the output offset with the gain code (about 0.1 mV by the architecture's estimate, which no committed bench measures by itself):
+
+1. Gain. With two differential DC inputs of +0.3 V and -0.3 V through the 1 kOhm sources, measure the held gain at gain codes 16 and 47. Interpolate to G0 and take the nearest code, clamped to 0 to 63 (the procedure says so when it clamps). Measure that code and its neighbour toward G0, and keep the one nearer G0.
+2. Offset. With the inputs shorted at 0.9 V and the chosen gain code set, measure the held differential offset at offset codes 16 and 47. Interpolate to zero and take the nearest code. Measure that code and its neighbour toward the interpolated zero, and keep the one with the smaller offset.
+
+Each measurement is a callback, so the tester, the transistor benches (``bench/offset.tcl``) and the model (``bench/icarus.tcl``) each provide it. In R5 the procedure landed on the best of all 64 codes for gain and for offset on all three samples of the procedure and gain benches (rows ``trim_procedure`` and ``gain_procedure``, 0 LSB).
+
+Every offset and gain deck starts in track, so the operating point is solved with the hold nodes driven. Before that change, a deck that started in hold left the hold nodes held only by leakage, and in 2 of 100 samples the DC operating point then failed both gmin and source stepping, so the sample was voided. S1 runs the trim bench on 100 samples:
+
+@S1TABLE@
 
 Real-number model
 -----------------
 
-``model/hortrack.sv`` is a real-number SystemVerilog model of the macro for the chip's own simulations. It has the macro's pins, with ``real`` for ``vdd``, ``vss``, ``inp``, ``inn``, ``outp`` and ``outn`` and logic for ``clk``, ``en`` and the trim bits. Each half is a chain of blocks, and each block is a cubic around its own operating point followed by a single pole:
+``model/hortrack.sv`` is a real-number SystemVerilog model of the macro for the chip's own simulations. It has the macro's pins, with ``real`` for ``vdd``, ``vss``, ``inp``, ``inn``, ``outp`` and ``outn`` and logic for ``clk``, ``en``, the trim bits and the gain bits. Each half is a chain of blocks, and each block is a fifth-order polynomial around its own operating point, fitted for each half apart, followed by a single pole:
 
 .. list-table::
    :header-rows: 1
@@ -163,115 +284,39 @@ Real-number model
      - Behaviour
    * - input follower
      - pin to gate node
-     - gain, pole, signed second- and third-order terms
+     - gain, pole, signed terms to fifth order
    * - sampler, track
      - gate node to hold node
-     - while ``clk`` is high, the same four terms
+     - while ``clk`` is high, the same terms
    * - sampler, held
-     - gate node at the falling edge of ``clk`` to hold node
-     - gain and signed terms, applied at once at the edge; the hold node then stays until ``clk`` rises
+     - gate node at the sampling instant to hold node
+     - signed terms to fifth order, applied at the falling edge of ``clk`` to the gate extrapolated along its slope to a sampling instant that depends on the level; the hold node then stays until ``clk`` rises
    * - output follower
      - hold node to pin
      - gain, pole and signed terms, into 2 pF
    * - trim DAC
      - code to both outputs
      - one weight per bit plus the DAC's own differential offset at code 0
+   * - gain trim
+     - code and hold nodes to both outputs
+     - one weight per bit times the held differential signal, zero at mid-scale
 
 ``en`` low drives both outputs to 0 V. ``vdd`` and ``vss`` keep the pin list and are not used, since a parameter file describes one corner. The poles are integrated at a fixed 0.1 ns step. Every number comes from a parameter file that the model reads at time 0 (``+params=FILE``). The model bench writes one at each corner, and ``make model`` copies the typical corner's into ``model/hortrack_typical.params`` for the chip team. The model carries no mismatch, no noise and no start-up time.
 
-The model bench takes every term from the blocks' own runs at the corner, each block fed by its real source and loaded by its next stage, at the DC levels, trim code (32) and loads that it sees in the channel. The input followers are driven from 1 kOhm at 24 levels on Chebyshev nodes over 0.2 V a side around 0.9 V, with ``clk`` held high and the sampler and its tails as load, as operating points at reltol 1e-6. The same run gives the sampler's track terms (hold node against gate node) and, by .ac, both poles. The held terms come from the same levels as a staircase through the input followers, clocked at 10 MS/s, with the output followers, the trim DAC and the 2 pF loads behind the hold nodes, at reltol 1e-5. The gate node is read 1 ns before each hold edge and the hold node 25 ns after it. The output followers are driven at the held level with the held swing, with the trim DAC at code 32 and the 2 pF loads, and the trim DAC's output is read at code 0 and at each single bit. A least-squares cubic on Chebyshev nodes is the Chebyshev projection, so each third-order term gives the block's own HD3 at full scale exactly. The p and n halves are fitted apart and averaged.
+The model bench (``bench/model.tcl`` with the block runs of ``bench/blocks.tcl``) takes every term from the blocks' own runs at the corner, each block fed by its real source and loaded by its next stage, at the DC levels and codes that it sees in the channel, with the top cell's own wire estimates. The input followers are driven from 1 kOhm at levels on Chebyshev nodes over 0.2 V a side around 0.9 V, with ``clk`` held high and the sampler, the output followers, both trims and the 2 pF loads behind them. The held terms come from a staircase of still levels through the input followers, clocked at 10 MS/s, run down and back up so that the held value's memory of the previous step is the same for both halves. Ramps through the hold edge at the slope that a full-scale 4.9 MHz sine has there give the sampling instant as a function of the level. The output followers are driven at the held level and swing, and the trim DAC's and the gain trim's outputs are read at each single bit. The sampler's terms must come from held values: at typical the channel's THD is the hold-edge term, because the falling gate couples onto C_H through the follower's gate capacitance, and at slow_cold the blocks' third-order terms cancel each other, which the model keeps because every term keeps its sign.
 
-The sampler's terms must come from held values. At typical the channel's THD is the hold-edge term: the held value's third-order term is near -72 dBc, against about -95 dBc for the hold node in track, because the falling gate couples onto C_H through the follower's gate capacitance. A sampler described by its track terms would read the channel's THD about 20 dB low. The signs matter too: at slow_cold the input and output followers' third-order terms together cancel most of the sampler's.
+The model bench compares the model with the transistor channel at every corner (M2). The model runs the THD bench's stimulus and read instants in Icarus (4.921875 MHz, 0.8 Vpp, 128 held samples), and again at -6 dBFS and 2.96875 MHz (19 cycles in 64 held samples), and its held samples go through the same ngspice fft and spectrum script as the transistors'. The transistor runs are made again inside the bench, since benches share no results. The production trim procedure then runs with the model as its measurement, at input offsets from -25 to +25 mV in 5 mV steps, and the gain procedure with gain errors of -2 to +2% injected into the model's held terms, each against the model's best of all 64 codes.
 
-Parameters at typical, from ``model/hortrack_typical.params`` (M1). Each term is per half, in volts around the block's operating point.
+@M2TABLE@
 
-.. list-table::
-   :header-rows: 1
+With the trim DAC's most significant bit at half its units (the planted fault), the DAC's run hands the model the halved weight, and the model's trim procedure misses its best code (fault ``trim_msb_halved_model``, R5).
 
-   * - Block
-     - Operating point in, out
-     - Gain
-     - Second order (1/V)
-     - Third order (1/V2)
-     - Pole
-   * - input follower
-     - 0.900 V, 2.011 V
-     - 0.9732
-     - 6.59e-4
-     - -9.60e-4
-     - 293 MHz
-   * - sampler, track
-     - 2.011 V, 0.981 V
-     - 0.9959
-     - 5.56e-5
-     - -8.27e-4
-     - 188 MHz
-   * - sampler, held
-     - 2.011 V, 0.903 V
-     - 0.9244
-     - -1.31e-2
-     - 2.42e-2
-     - none
-   * - output follower
-     - 0.903 V, 1.988 V
-     - 0.9742
-     - 1.25e-3
-     - -1.12e-3
-     - 164 MHz
-
-The trim DAC's weights at typical are 0.776, 1.550, 3.098, 6.190, 12.357 and 24.655 mV at the output for bits 0 to 5, and its offset at code 0 is -24.27 mV. The input-referred LSB of the model is 0.881 mV.
-
-The model bench compares the model with the transistor channel at every corner (M1). The model runs the THD bench's stimulus and read instants in Icarus (4.921875 MHz, 0.8 Vpp, 128 held samples from 1.0751 us), and its held samples go through the same ngspice fft and spectrum script as the transistors'. The transistor THD is run again inside the bench, since benches share no results. Then the production trim procedure runs with the model as its measurement, at input offsets from -25 to +25 mV in 5 mV steps, against the model's best of all 64 codes.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - typical
-     - slow_cold
-     - fast_hot
-     - fs_hot
-   * - THD, model
-     - -72.85 dBc
-     - -97.22 dBc
-     - -83.31 dBc
-     - -77.99 dBc
-   * - THD, transistors
-     - -72.76 dBc
-     - -96.26 dBc
-     - -82.56 dBc
-     - -75.93 dBc
-   * - Model error (``model_thd``, at most 3 dB)
-     - 0.08 dB
-     - 0.96 dB
-     - 0.75 dB
-     - 2.07 dB
-   * - Held channel gain, model
-     - 0.876
-     - 0.888
-     - 0.865
-     - 0.869
-   * - Input-referred LSB, model
-     - 0.881 mV
-     - 0.880 mV
-     - 0.969 mV
-     - 0.910 mV
-   * - Procedure against best code (``model_trim_procedure``, at most 1 LSB)
-     - 0 LSB
-     - 0 LSB
-     - 0 LSB
-     - 0 LSB
-
-HD3 is the whole THD on both. The model's HD2 cancels between its symmetric halves (below -220 dBc), and the transistors' is -114 to -125 dBc. At fs_hot the model reads 2.07 dB low. The held terms come from a static staircase, and with a moving input the sampling instant shifts with the level, which adds to the held value's third harmonic there. The design note on the held term of a moving input has the hand runs. For the same reason the model's THD does not grow with input frequency, while the channel's may, a little, toward Nyquist.
-
-With the trim DAC's most significant bit at half its units (the planted fault), the DAC's run hands the model the halved weight, and the procedure lands 7 codes from the model's best at typical and up to 14 at the other corners (fault ``trim_msb_halved_model`` in R4, the clean-clone ``.ci/run`` of commit badd211 on 2026-12-21, whose figures for every row equal those of R3 and M1).
-
-The model's own testbench (``model/hortrack_tb.sv``, run by ``make test`` through ``tests/model.test``) checks the held value against the input at the edge, a held value that an input moving during hold does not disturb, the output step of every trim bit, 0 V on both outputs with ``en`` low, and finite outputs at every step once ``en`` is high. It passes on a hand-written file with known answers, on a realistic hand-written file and on the typical corner's generated file.
+The model's own testbench (``model/hortrack_tb.sv``, run by ``make test`` through ``tests/model.test``) checks the held value against the input at the edge, a held value that an input moving during hold does not disturb, ramps through the hold edge, the output step of every trim bit and of every gain bit, a held value at gain code 45, 0 V on both outputs with ``en`` low, and finite outputs at every step once ``en`` is high. It passes on a hand-written file with known answers, on a realistic hand-written file and on the typical corner's generated file.
 
 Characteristics
 ---------------
 
-From the sign-off run R3, except the two model rows, which come from M1. The bench that made each figure is named. The last three rows are the project's own.
+From R5, except the model rows, which come from M2. The bench that made each figure is named. The rows from ``replica_feedforward`` on are the project's own: the first three from the reviews of the plan, the rest from the specification's later revision, which gives the gain trim no figures of its own.
 
 .. list-table::
    :header-rows: 1
@@ -285,98 +330,98 @@ From the sign-off run R3, except the two model rows, which come from M1. The ben
      - Bench
    * - ``function_typical``
      - at most 1 mV
-     - 0.08634 mV
+     - 0.08318 mV
      - typical
      - met
      - sampler extracted
      - channel
    * - ``function``
      - at most 1 mV
-     - 0.08634 mV
+     - 0.08318 mV
      - typical
      - met
      - sampler extracted
      - channel
    * - ``output_common_mode``
      - at least 1.5, at most 2.5 V
-     - 1.6556 V (2.1775 V at slow_cold)
+     - 1.6339 V (2.3418 V at sf_cold)
      - fs_hot
      - met
      - sampler extracted
      - channel
    * - ``supply_current``
      - at most 3.3 mA
-     - 1.4255 mA
+     - 1.5026 mA
      - typical
      - met
      - sampler extracted
      - channel
    * - ``thd``
      - at most -60 dBc
-     - -72.763 dBc
+     - -72.915 dBc
      - typical
      - met
      - sampler extracted
      - thd
    * - ``thd_mismatch``
      - at most -60 dBc
-     - -72.685 dBc
-     - typical sample 1
+     - -72.880 dBc
+     - typical sample 10
      - met
      - sampler extracted
      - thd
    * - ``thd_stretch``
      - at most -66 dBc
-     - -72.763 dBc
+     - -72.915 dBc
      - typical
      - met (stretch)
      - sampler extracted
      - thd
    * - ``bandwidth``
      - at least 60 MHz
-     - 91.022 MHz
-     - slow_cold
+     - 71.446 MHz
+     - sf_cold
      - met
      - sampler extracted
      - track
    * - ``settling``
      - at most 0.4 mV
-     - 0.057906 mV
-     - fs_hot
+     - 0.12126 mV
+     - fast_hot
      - met
      - sampler extracted
      - settle
    * - ``feedthrough``
      - at most -54 dB
-     - -81.506 dB
+     - -75.943 dB
      - fast_hot
      - met
      - sampler extracted
      - hold
    * - ``offset_residual``
      - at most 1.5 mV
-     - 0.7201 mV
-     - typical sample 17
+     - 0.5698 mV
+     - typical sample 20
      - met
      - sampler extracted
      - trim
    * - ``offset_residual_stretch``
      - at most 0.5 mV
-     - 0.3944 mV
-     - typical sample 18
+     - 0.350 mV
+     - typical sample 9
      - met (stretch)
      - sampler extracted
      - trim
    * - ``offset_untrimmed_sigma``
      - none, reported
-     - 3.6347 mV
+     - 5.0167 mV
      - typical, sigma of 20 samples
      - measured (stretch)
      - sampler extracted
      - trim
    * - ``trim_range``
      - at least -0.75, at most 0.75
-     - 0.41532 (mean + 3 sigma; mean - 3 sigma is -0.38508)
+     - 0.5329 (mean + 3 sigma; mean - 3 sigma is -0.4525)
      - typical, 20 samples
      - met
      - sampler extracted
@@ -390,35 +435,35 @@ From the sign-off run R3, except the two model rows, which come from M1. The ben
      - procedure
    * - ``noise``
      - at most 200 uV
-     - 187.47 uV
+     - 174.76 uV
      - fast_hot temp=85
      - met
      - sampler extracted
      - noise
    * - ``startup``
      - at most 5 us
-     - 0.1943 us
-     - slow_cold
+     - 0.2837 us
+     - sf_cold
      - met
      - sampler extracted
      - startup
    * - ``model_thd``
      - at most 3 dB
-     - 2.0664 dB (0.0847 dB at typical)
-     - fs_hot
-     - met
+     - @M2THD@
+     - @M2THDWHERE@
+     - @M2THDSTATUS@
      - model against sampler extracted
-     - model (M1)
+     - model, run M2
    * - ``model_trim_procedure``
      - at most 1 LSB
-     - 0 LSB
+     - @M2TRIM@
      - every corner
-     - met
+     - @M2TRIMSTATUS@
      - model
-     - model (M1)
+     - model, run M2
    * - ``replica_feedforward``
      - at least 3
-     - 3.5206
+     - 3.6157
      - fs_hot
      - met
      - sampler extracted
@@ -432,16 +477,93 @@ From the sign-off run R3, except the two model rows, which come from M1. The ben
      - channel
    * - ``held_through_input_step``
      - at most 0.4 mV
-     - 0.057906 mV
-     - fs_hot
+     - 0.12126 mV
+     - fast_hot
      - met
      - sampler extracted
      - settle
+   * - ``gain_trim_residual``
+     - at most 0.06%
+     - 0.0377%
+     - typical sample 17
+     - met
+     - sampler extracted
+     - trim
+   * - ``gain_trim_step``
+     - at most 0.1%
+     - 0.08877%
+     - typical sample 8
+     - met
+     - sampler extracted
+     - gain
+   * - ``gain_trim_monotone``
+     - above 0
+     - 0.06848%
+     - typical sample 4
+     - met
+     - sampler extracted
+     - gain
+   * - ``gain_trim_spare``
+     - at least 2 codes
+     - 15 codes
+     - fast_hot process, 27 C, 3.3 V
+     - met
+     - sampler extracted
+     - gain
+   * - ``gain_procedure``
+     - at most 1 LSB
+     - 0 LSB
+     - typical, 3 samples
+     - met
+     - sampler extracted
+     - gain
+   * - ``model_gain_procedure``
+     - at most 1 LSB
+     - @M2GAIN@
+     - every corner
+     - @M2GAINSTATUS@
+     - model
+     - model, run M2
+   * - ``model_thd_level``
+     - at most 3 dB
+     - @M2LEVEL@
+     - @M2LEVELWHERE@
+     - @M2LEVELSTATUS@
+     - model against sampler extracted
+     - model, run M2
+   * - ``thd_gain_ends``
+     - at most -60 dBc
+     - -72.467 dBc
+     - typical gain=0
+     - met
+     - sampler extracted
+     - thd
+   * - ``bandwidth_gain_ends``
+     - at least 60 MHz
+     - 68.287 MHz
+     - sf_cold gain=63
+     - met
+     - sampler extracted
+     - track
+   * - ``gain_drift``
+     - at most 0.1%
+     - 0.31403%
+     - typical sample 19
+     - missed (stretch)
+     - sampler extracted
+     - trim
+   * - ``noise_stretch``
+     - at most 180 uV
+     - 174.76 uV
+     - fast_hot temp=85
+     - met (stretch)
+     - sampler extracted
+     - noise
 
 Crossed corners
 ---------------
 
-Beyond the four corners above, the short benches were run once at six crossings of the specification's ranges, outside CI, with ``signoff sim`` on 2026-12-21 on the schematic netlists (sampler schematic too) of the final tail stack. Every row was met at every crossing. The lowest stack margin among them is 0.098 V (ss_lowv_hot), against the row's 0.05 V.
+Beyond the corners above, the short benches were run once at six crossings of the specification's ranges, outside CI, with ``signoff sim`` on 2026-12-21 on the schematic netlists (sampler schematic too) of the tail stack, before the gain trim and the diode filters were added. They have not been repeated on this release. Every row was met at every crossing. The lowest stack margin among them is 0.098 V (ss_lowv_hot), against the row's 0.05 V.
 
 .. list-table::
    :header-rows: 1
@@ -510,9 +632,9 @@ Layout
 
 .. image:: sampler_layout.png
 
-Only the sampler core is drawn (``layout/hortrack_sampler.tcl``, Magic with the kit's device generators). The picture above is drawn from its GDS by ``layout/plot.py`` (``make layout_plot``). The four followers sit in four p-well islands in one deep n-well on ``vdd``, in the order A B B A so that the halves share a centroid, each island tapped to its own source. Below them C_H (8 units a side) and C_R (2 units a side) are 259 fF MIM units in a common-centroid array of 7 by 6 with a ring of dummies. A substrate tap ring on ``vss`` surrounds the wells and the array. The cell is 126.4 by 116.6 um (14,733 um2). In run R3s it is clean in Magic's full DRC and in the kit's KLayout deck, matches its schematic in LVS, and extracts to 601 fF of wiring capacitance. Its bandwidth row on the extracted core is 91.0 MHz at slow_cold, 115.9 MHz at typical and 148.3 MHz at fast_hot.
+Only the sampler core is drawn (``layout/hortrack_sampler.tcl``, Magic with the kit's device generators). The picture above is drawn from its GDS by ``layout/plot.py`` (``make layout_plot``). The four followers sit in four p-well islands in one deep n-well on ``vdd``, in the order A B B A so that the halves share a centroid, each island tapped to its own source. Below them C_H (8 units a side) and C_R (2 units a side) are 259 fF MIM units in a common-centroid array of 7 by 6 with a ring of dummies. A substrate tap ring on ``vss`` surrounds the wells and the array. The cell is 126.4 by 116.6 um (14,733 um2). In run R5s it is clean in Magic's full DRC and in the kit's KLayout deck, matches its schematic in LVS, and extracts to 601 fF of wiring capacitance. Its bandwidth row on the extracted core, with the rest of the channel on its schematics and the gain trim at mid-scale, is 74.2 MHz at slow_cold, 95.0 MHz at typical and 123.2 MHz at fast_hot.
 
-Magic reads each island's junction to the deep n-well as a linear 120 aF/um2 on the hold node, about a third of the kit's pw2dn junction at the hold node's reverse bias. The THD bench was repeated with the islands' depletion charge from the kit's pw2dn parameters in place of that linear term (``make junction``):
+Magic reads each island's junction to the deep n-well as a linear 120 aF/um2 on the hold node, about a third of the kit's pw2dn junction at the hold node's reverse bias. The THD bench was repeated with the islands' depletion charge from the kit's pw2dn parameters in place of that linear term (``make junction``). This comparison was run on the channel of commit 5c50ea8 (run R3 and the junction runs of that commit), before the gain trim, the diode filters and the fifth corner, and it has not been repeated since:
 
 .. list-table::
    :header-rows: 1
@@ -544,24 +666,29 @@ Curves
 
 .. image:: settle_step.png
 
-The three curves above come from ``make plots``, which runs the track, thd and settle benches at the typical corner with the sampler extracted, on commit 5c50ea8, and draws them with ``doc/plots.gp``.
+The three curves above come from ``make plots``, which runs the track, thd and settle benches at the typical corner with the sampler extracted and both trims at mid-scale, @PLOTSRUN@, and draws them with ``doc/plots.gp``.
 
-.. image:: model_thd_frequency.png
+.. image:: gain_transfer.png
 
-The model's THD at full scale against input frequency, from 78 kHz to 4.92 MHz at every corner (M1, model). It is flat to within 0.01 dB, since the model's terms are static. Against amplitude at 4.92 MHz it falls by 2 dB per dB, from the figures above at 0 dBFS to -112.8 dBc (typical), -137.2 dBc (slow_cold), -123.3 dBc (fast_hot) and -118.0 dBc (fs_hot) at -20 dBFS. Both sweeps are in ``build/records/`` after the run. No transistor sweep over frequency or amplitude was run.
+The held gain over all 64 gain codes at typical, on the transistors (bench gain at 27 C and 3.3 V, no mismatch) and on the model (L1). ``make records_plots`` draws it with ``doc/records.gp``.
+
+.. image:: model_thd_level.png
+
+THD over input level at 2.89 MHz at typical, on the model and on the transistors (L1, ``bench/records.tcl level``, on the model of commit 4000e13). @LEVELTEXT@
 
 .. image:: trim_transfer.png
 
-The trim transfer at typical with the input shorted, over all 64 codes, on the model (no injected offset) and on the transistors for mismatch sample 1 of the procedure bench (M1). The model's step is 0.881 mV and its best code 31. The sample's step is 0.852 mV, its offset -22.5 mV at code 0 and +31.2 mV at code 63, and its best code 26, which the procedure also chose. ``make records_plots`` draws both curves with ``doc/records.gp``.
+@TRIMTEXT@
 
 What was not run
 ----------------
 
-- Only the sampler core is drawn. The other blocks, and the wires between blocks, are schematic with estimated wire loads.
-- The real-number model takes static terms. It is held to the transistors on THD at 4.9 MHz and full scale only, and on the trim procedure. Its THD sweeps over frequency and amplitude were not repeated on transistors.
+- Only the sampler core is drawn. The other blocks, and the wires between blocks, are schematic with estimated wire loads from a floorplan.
+- The real-number model is held to the transistors on THD at full scale and 4.9 MHz and at -6 dBFS and 2.97 MHz, and on both trim procedures. Its THD over frequency was not repeated on transistors.
 - The model carries no mismatch, noise, supply dependence or start-up time. Its outputs return at once when ``en`` rises.
-- Mismatch runs only at typical. THD, trim and the trim procedure were not run at the six crossings.
-- The noise figure is an estimate: ngspice's .noise in track mode plus 2kT/C_H at unit gain, since ngspice has no periodic noise analysis. The kit gives the 21 logic nfets that are fully on in track (clock gates, enable inverters, trim bit drivers) an undefined or far too small thermal noise. The noise bench bounds them from 4kT g_on and their transfer to the output, 2.1 to 2.4 uV (1.2 to 1.3% of the total, run R3), and adds the bound to the total.
+- Mismatch runs only at typical. THD, the trims and the procedures were not run at the six crossings, and the crossings were not repeated with the gain trim in place.
+- The held gain drifts by about 0.3% from 27 to -40 C, so a gain trimmed at 27 C misses the stretch row ``gain_drift``. No circuit cancels the channel's own gain drift.
+- The noise figure is an estimate: ngspice's .noise in track mode plus 2kT/C_H at unit gain, since ngspice has no periodic noise analysis. The kit gives the logic nfets that are fully on in track (clock gates, enable inverters, the bit drivers of both trims) an undefined or far too small thermal noise. The noise bench bounds each of them from 4kT g_on and its transfer to the output and adds the bound to the total.
 - The kit's pw2dn diode can't be used in a transient in ngspice, which gives it about 18 times its charge. The junction comparison uses its parameters in a charge model of the bench instead.
 - Magic counts the metal4 top plate of every MIM unit again over metal3, about 4.5% more hold capacitance than the layout has. The extracted rows carry that extra capacitance.
 - Supply rejection, ESD, clock duty-cycle variation and short enable pulses are not simulated.

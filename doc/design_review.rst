@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut, by reading and hand calculation. The first review broke the plan on headroom, budgets and sequences (findings 1 to 11). A second reading of the revised plan added two cases about the sampler's hold edge and its replica branch (findings 12 and 13). The landed first cut and the plan for the drawn core were then reviewed again, with the first cut's short benches run at crossed corners (findings 14 to 19). Two more rows record checks that the drawn core asked for (20 and 21). Finding 17 is now covered by the model bench of run M1. Each finding is listed with the failing case, how serious it is, what was done, and the test or run in this project that covers it now. Figures quoted for findings 1 to 13 are from the schematic in run R2. Later figures are from run R3, with the sampler core extracted, unless they say otherwise. The runs are named in the last section.
+The plan was reviewed twice before and during the first cut, by reading and hand calculation. The first review broke the plan on headroom, budgets and sequences (findings 1 to 11). A second reading of the revised plan added two cases about the sampler's hold edge and its replica branch (findings 12 and 13). The landed first cut and the plan for the drawn core were then reviewed again, with the first cut's short benches run at crossed corners (findings 14 to 19). Two more rows record checks that the drawn core asked for (20 and 21). The landed drawn core and model were then reviewed once more, and the plan for the gain trim and the drawn macro was read by hand calculation, with one statistical run held out (findings 22 to 31). Finding 17 is covered by the model bench, now of run M2. Each finding is listed with the failing case, how serious it is, what was done, and the test or run in this project that covers it now. Figures quoted for findings 1 to 13 are from the schematic in run R2. Figures of findings 14 to 21 are from run R3, and those of findings 22 to 31 from runs R5, R5s, M2 and S1, all with the sampler core extracted, unless they say otherwise. The runs are named in the last section.
 
 Findings
 --------
@@ -120,9 +120,61 @@ Findings
      - risk
      - THD repeated with the islands' depletion charge from the kit's pw2dn parameters in place of the linear term. It moved by less than 0.1 dB at typical, fast_hot and fs_hot. At slow_cold (-96 dBc) it moved by 1.8 dB. A control run there had read 5.7 dB away, but that run was outside signoff without the kit's ``ngbehavior=hsa``, under which the THD deck reads -90.55 dBc (design note on ngspice's compatibility mode), so the 1.8 dB is a real move. No junction model in the top cell. The kit's diode itself carries about 18 times its charge in an ngspice transient, so the comparison uses a charge model in the bench.
      - ``make junction`` (outside CI), recorded in the datasheet.
+   * - 22
+     - The hold and diode nets between the drawn core and the schematic steering and output cells carried no wire estimate, although the core's hold ports sit 118 um apart on opposite edges. 30 fF on ``hold_p`` and ``diode_p`` alone moved HD2 from -119.4 to -99.2 dBc, with THD unchanged.
+     - minor
+     - Per-net estimates in the top cell from a floorplan with the steering cell under the core and each output follower beside its own hold port: 16.5 fF on ``hold_p`` (about 165 um of route), 5 fF on ``hold_n`` (about 50 um) and 2.5 fF on each diode net. The datasheet's sentence on wires between blocks now names the floorplan.
+     - Row ``thd`` with the estimates, HD2 printed by bench thd: -106.8 dBc at typical in R5, THD -72.9 dBc.
+   * - 23
+     - The model's track terms came from a run without the output followers on the hold nodes, and the p and n halves were averaged, so no even-order term or asymmetry reached the model (model HD2 below -220 dBc against -99 to -125 dBc on the transistors).
+     - minor
+     - The front run is loaded by the output followers, both trims and the 2 pF loads, with the top cell's wire estimates, and every block is fitted for each half apart, to fifth order.
+     - Model bench, HD2 of both printed (M2).
+   * - 24
+     - Three datasheet claims had no committed run behind them: that the tail gives up exactly the current that C_H takes (the replica ratio of 3.5 to 6.8 leaves 15 to 28% of the ripple), the trim correction's drift over temperature, and the ``clock_high`` levels.
+     - minor
+     - The first claim now quotes the replica ratio and the ripple left. The second now says that no bench prints the drift by itself and that the residual offset at -40 and 85 C is what is held. The channel bench prints ``clock_high_v`` at every corner.
+     - Benches track (``replica_ratio``) and channel (``clock_high_v``) in R5, row ``offset_residual``.
+   * - 25
+     - A gain-trim pfet with its gate on a hold node and its drain on an output: at full scale a crossed unit has V_D - V_G = 1.44 V against a threshold of about 1 to 1.25 V, so it leaves saturation or conducts backwards, and the correction clips at code 0.
+     - serious
+     - One degenerated pmos pair on the hold nodes, its drains folded into nmos diode loads, and two binary nmos mirror DAC copies steered straight or crossed onto the output followers' sources. Headroom was worked at codes 0 and 63 at the signal peaks at slow_cold, fs_hot and sf_cold. The first pair left its tail 0.004 V into triode at sf_cold and itself 0.086 V into triode at fs_hot, so its body moved to ``vdd`` (margins now 0.090 and 0.058 V). The steering switches' bodies sit on their outputs, because on ``vdd`` the bit 5 copy collapsed at the fs_hot trough (design notes).
+     - Row ``thd_gain_ends`` at every corner: -72.5 dBc worst, at typical and code 0 (R5).
+   * - 26
+     - A 0.08% step is a unit of about 0.9 uS. 63 separately degenerated units would need about 2.2 MOhm each, and the parasitic capacitance at each source puts a zero near 14 MHz, above which the correction grows several times.
+     - serious
+     - One pair of about 56 uS (29 kOhm of res_high_po) and the mirror DAC. The first mirror units (W=1 L=12 at 28 uA a side) gave a correction pole of 8.7 MHz. The units became W=0.6 L=10 at 40 uA a side, and the pole moved to 18.8 MHz (design note).
+     - Row ``bandwidth_gain_ends``: 68.3 MHz worst, sf_cold at code 63 (R5).
+   * - 27
+     - A degenerated transconductance follows its resistor while the output follower's gm falls with temperature, so a 2.5% correction drifts by about 0.17%, past the 0.1% of the stretch row ``gain_drift``.
+     - risk
+     - Not fixed. The correction drifts by +8% and -6% of its value from 27 C to -40 and 85 C, and the channel's own held gain drifts by about +0.28% to -40 C before any trim, which no trim at 27 C can take out (design notes on both).
+     - Stretch row ``gain_drift``: 0.314% worst over 20 samples (R5), missed and printed.
+   * - 28
+     - The first gain rows contradicted each other (a 0.1% step leaves exactly a 0.05% residual), a step row without mismatch tests nothing, no corner had an sf process, and the added runs would cost CI about 15 minutes.
+     - risk
+     - Residual at most 0.06%. Step rows over 10 mismatch samples. Codes to spare at each corner's process at 27 C and 3.3 V. sf_cold (sf, 3.0 V, -40 C, passives high) as a fifth corner of the project's own. Codes stepped in one transient for each sample.
+     - The gain rows at five corners in R5. The stage times of ``.ci/run``, which the closing run records.
+   * - 29
+     - Drawing the leaves apart leaves the routing between them never extracted, and the gain trim's new hold routes had no estimate. 4 fF from ``inp`` to ``hold_p`` reads -54 dB of feedthrough, at the limit. The clock cell's first chosen row would not show a late ``mute``.
+     - serious
+     - The gain trim's hold routes carry 6 fF each and 0.5 fF of coupling from their input pins in the top cell. A first estimate of 1.5 fF kept feedthrough at -65.6 dB but moved the held sample by 0.41 to 0.43 mV on a full-scale step 1 ns into the hold, so the sense pair must be placed with at most 5 um of parallel run (design note). The leaves other than the sampler are not drawn yet, so the clock cell's own configuration does not exist yet.
+     - Rows ``feedthrough`` (-75.9 dB worst) and ``held_through_input_step`` (0.121 mV worst) in R5.
+   * - 30
+     - The trim bench on 100 mismatch samples voided 3 of them, whose DC operating point failed gmin and source stepping, while ngspice's transient operating point then completed.
+     - risk
+     - Every offset and gain deck now starts in track, so the operating point is solved with the hold nodes driven rather than held by leakage. On the circuit before the gain trim, the two samples in 1 to 100 that failed source stepping then completed, and no sample needs source stepping on this release. ``make trim_statistics`` runs the 100 samples.
+     - S1, recorded in the datasheet with its failures.
+   * - 31
+     - The noise row read 187.5 of 200 uV at fast_hot, a 6% margin on an estimate, before the gain trim's own 23 uV.
+     - risk
+     - A 3 pF MIM capacitor on each tail diode node lowers the diode pole, so the diode noise that the tail mirrors four times reaches the output over less bandwidth. Narrower tail units would have cost the stack margin (W=60 read 181.4 uV with 0.040 V of margin at fs_hot), so they were not used (design note).
+     - Rows ``noise`` and ``noise_stretch``: 174.8 uV at fast_hot with the gain trim (R5), ``stack_margin`` still 0.080 V.
 
 Runs
 ----
+
+R5 is ``signoff run signoff/hortrack.toml`` in a clean clone on 2026-12-21, on commit 5aa187a, whose circuits and transistor benches are those of the release, with the sampler core extracted and every other block on its schematic, at five corners. Every row of the channel was met. It ended in SIGNOFF FAIL only because seven rows were still listed as open although they were met and because that commit's model bench did not yet print the two new model rows. Its specification stage took 3126 s of wall time on 8 cores shared with other work. R5s is ``signoff run signoff/hortrack_sampler.toml`` in a clean clone on commit 4000e13, which ended in SIGNOFF PASS. M2 is the model bench at every corner (``signoff sim signoff/hortrack.toml model --samples 0``) on @M2COMMIT@. S1 is ``make trim_statistics`` on @S1COMMIT@.
 
 R3 is ``signoff run signoff/hortrack.toml`` on 2026-12-21, on the circuits of commit 5c50ea8, with the sampler core extracted and every other block on its schematic, at four corners. It ended in SIGNOFF OPEN with only the two model rows open, and all three planted circuit faults caught. R3s is ``signoff run signoff/hortrack_sampler.toml`` on the same commit, which ended in SIGNOFF PASS. R3's THD runs took 10.6 to 12.2 CPU seconds per simulated microsecond. The specification part of R3 took 518 s and its faults 295 s of wall time on 8 cores.
 

@@ -1,4 +1,5 @@
-# Records from `make records_thd records_transfer`: model THD at every corner, trim transfer
+# Records from `make records_thd records_transfer records_gain`: model THD at every corner,
+# trim transfer, THD over level, gain transfer
 # Call with: gnuplot -e "records='build/records'" doc/records.gp
 
 set terminal pngcairo size 640,400 font "sans,10"
@@ -28,3 +29,21 @@ set ylabel "Input-referred offset (mV)"
 set key top left
 plot records."/trim_transfer.txt" using 1:2 skip 1 with lines lw 2 title "real-number model", \
      records."/trim_transfer.txt" using 1:3 skip 1 with linespoints lw 1 pt 7 ps 0.5 title "transistors, mismatch sample 1"
+
+set output "doc/model_thd_level.png"
+set title "THD over level at 2.89 MHz, typical corner (records.tcl level)"
+set xrange [-12.5:0.5]
+set xlabel "Input level (dBFS)"
+set ylabel "THD (dBc)"
+set key top left
+plot records."/model_thd_level.txt" using 1:2 skip 1 with linespoints lw 2 pt 7 ps 0.6 title "real-number model", \
+     records."/model_thd_level.txt" using 1:3 skip 1 with linespoints lw 2 pt 5 ps 0.6 title "transistors"
+
+set output "doc/gain_transfer.png"
+set title "Held gain over the gain code, typical corner (benches gain and model)"
+set xrange [0:63]
+set xlabel "Gain code"
+set ylabel "Held differential gain"
+set key top left
+plot records."/model_gain_transfer.txt" using 1:2 skip 1 with lines lw 2 title "real-number model", \
+     records."/transistor_gain_transfer.txt" using 1:2 skip 1 with linespoints lw 1 pt 7 ps 0.5 title "transistors"

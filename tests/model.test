@@ -106,8 +106,43 @@ test instant-1 {the sampling instant against the level, from ramps through the e
             lappend ramps [list [expr {2.0 + $d}] $slope [poly::value $terms 2.0 [expr {2.0 + $d + $instant * $slope}]]]
         }
     }
-    lmap value [blocks::instant $terms 2.0 $ramps] {format %.4g $value}
+    lmap value [blocks::instant [list [list $terms 2.0 $ramps]]] {format %.4g $value}
 } -result {7e-11 2e-10 -4e-10}
+
+test instant-2 {one instant from two halves, each through its own held terms} -body {
+    # the n half sits lower and bends the other way, and sees the p half's
+    # samples mirrored
+    set instant {d {expr {70e-12 + 2e-10 * $d - 4e-10 * $d * $d}}}
+    set halves {}
+    foreach terms {{1.0 0.92 -0.01 0.03 0 0} {0.98 0.93 0.012 0.028 0 0}} x0 {2.0 1.9} sign {1 -1} {
+        set ramps {}
+        foreach phase {15 45 75 105 135 165} {
+            foreach shift {0 177.1875} {
+                set angle [expr {($phase + $shift) * acos(-1) / 180}]
+                set d [expr {$sign * 0.19 * sin($angle)}]
+                set slope [expr {$sign * 0.19 * 3.09e7 * cos($angle)}]
+                set kept [expr {$x0 + $d + [apply $instant $d] * $slope}]
+                lappend ramps [list [expr {$x0 + $d}] $slope [poly::value $terms $x0 $kept]]
+            }
+        }
+        lappend halves [list $terms $x0 $ramps]
+    }
+    lmap value [blocks::instant $halves] {format %.4g $value}
+} -result {7e-11 2e-10 -4e-10}
+
+test edge-1 {a sine's value and slope at the edge, from three reads a nanosecond apart} -body {
+    # the parabola's errors come from the third derivative, about 6 uV and
+    # 0.2 percent of the peak slope here
+    set omega [expr {2 * acos(-1) * 4.921875e6}]
+    set result {}
+    foreach phase {0.3 1.4 2.9} {
+        set reads [lmap before {3 2 1} {expr {0.19 * sin($phase - $omega * $before * 1e-9)}}]
+        lassign [blocks::edge {*}$reads 1e-9] value slope
+        lappend result [expr {abs($value - 0.19 * sin($phase)) < 8e-6}] \
+            [expr {abs($slope - 0.19 * $omega * cos($phase)) < 0.19 * $omega * 2e-3}]
+    }
+    set result
+} -result {1 1 1 1 1 1}
 
 # Block-run tables
 

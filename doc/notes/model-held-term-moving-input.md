@@ -13,3 +13,7 @@ A hand run of the THD deck at fs_hot, under signoff's settings, read the nodes a
 ## What we do
 
 The model keeps its structure (gain, pole and signed second- and third-order terms a block) and its held terms from the staircase. Its THD is flat with input frequency apart from its poles, while the channel's grows slightly toward Nyquist at fs_hot. The datasheet says so beside the model's THD curve. A slope term in the sampler would close the gap, but it would need a frequency sweep on transistors at every corner, which belongs to a longer record and not to CI.
+
+## Later
+
+The model now carries a sampling instant that depends on the level, fitted from segments of the full-scale sine in the held-level block run, and fifth-order terms for each half. The problems met in that run, and how they were fixed, are in the note on the held-level block run.

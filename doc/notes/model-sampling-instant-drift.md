@@ -19,3 +19,5 @@ The held value also remembers the input step at the start of its own track phase
 Every gate is extrapolated to the edge, for the still levels as for the ramps, and each ramp's slope is taken less the drift of the still period just before it at the same level. The still levels run down and then back up, each half's transfer is fitted to both passes, and every ramp follows the still period at its own level and returns to that level after the edge, so the next step is as in the staircase. The two passes differ by up to 55 uV at slow_cold and 18 uV at typical, so the memory is not small against a -97 dBc third harmonic (about 5 uV), but it is the same for both halves once both directions are in the fit.
 
 A term of the instant in the slope itself was tried as well, fitted from the part of the rising and falling ramps' shifts that is even in the slope. With rising ramps only on the way down and falling ramps only on the way up, that part also holds the two passes' memory, and at slow_cold it moved the model's THD 3.5 dB away from the channel's. The instant is therefore a function of the level alone.
+
+The ramps have since given way to segments of the full-scale sine, and the instant is now one fit to both halves (see the design note on the model's THD at -6 dBFS). The still levels and their two passes are as above, and each sample's slope is taken less the drift that the still levels show at its level.
