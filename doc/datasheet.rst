@@ -303,7 +303,7 @@ Real-number model
 
 ``en`` low drives both outputs to 0 V. ``vdd`` and ``vss`` keep the pin list and are not used, since a parameter file describes one corner. The poles are integrated at a fixed 0.1 ns step. Every number comes from a parameter file that the model reads at time 0 (``+params=FILE``). The model bench writes one at each corner, and ``make model`` copies the typical corner's into ``model/hortrack_typical.params`` for the chip team. The model carries no mismatch, no noise and no start-up time.
 
-The model bench (``bench/model.tcl`` with the block runs of ``bench/blocks.tcl``) takes every term from the blocks' own runs at the corner, each block fed by its real source and loaded by its next stage, at the DC levels and codes that it sees in the channel, with the top cell's own wire estimates. The input followers are driven from 1 kOhm at levels on Chebyshev nodes over 0.2 V a side around 0.9 V, with ``clk`` held high and the sampler, the output followers, both trims and the 2 pF loads behind them. The held terms come from a staircase of still levels through the input followers, clocked at 10 MS/s, run down and back up so that the held value's memory of the previous step is the same for both halves. Ramps through the hold edge at the slope that a full-scale 4.9 MHz sine has there give the sampling instant as a function of the level. The output followers are driven at the held level and swing, and the trim DAC's and the gain trim's outputs are read at each single bit. The sampler's terms must come from held values: at typical the channel's THD is the hold-edge term, because the falling gate couples onto C_H through the follower's gate capacitance, and at slow_cold the blocks' third-order terms cancel each other, which the model keeps because every term keeps its sign.
+The model bench (``bench/model.tcl`` with the block runs of ``bench/blocks.tcl``) takes every term from the blocks' own runs at the corner, each block fed by its real source and loaded by its next stage, at the DC levels and codes that it sees in the channel, with the top cell's own wire estimates. The input followers are driven from 1 kOhm at levels on Chebyshev nodes over 0.2 V a side around 0.9 V, with ``clk`` held high and the sampler, the output followers, both trims and the 2 pF loads behind them. The held terms come from a staircase of still levels through the input followers, clocked at 10 MS/s, run down and back up so that the held value's memory of the previous step is the same for both halves. Segments of a full-scale 4.9 MHz sine, each a lead period and two held samples, give the sampling instant as a function of the level, in one fit for both halves. The output followers are driven at the held level and swing, and the trim DAC's and the gain trim's outputs are read at each single bit. The sampler's terms must come from held values: at typical the channel's THD is the hold-edge term, because the falling gate couples onto C_H through the follower's gate capacitance, and at slow_cold the blocks' third-order terms cancel each other, which the model keeps because every term keeps its sign.
 
 The model bench compares the model with the transistor channel at every corner (M2). The model runs the THD bench's stimulus and read instants in Icarus (4.921875 MHz, 0.8 Vpp, 128 held samples), and again at -6 dBFS and 2.96875 MHz (19 cycles in 64 held samples), and its held samples go through the same ngspice fft and spectrum script as the transistors'. The transistor runs are made again inside the bench, since benches share no results. The production trim procedure then runs with the model as its measurement, at input offsets from -25 to +25 mV in 5 mV steps, and the gain procedure with gain errors of -2 to +2% injected into the model's held terms, each against the model's best of all 64 codes.
 

@@ -11,36 +11,15 @@ module gain_bench;
   localparam int WARM = 4;
 
   real swing, cm;
-  int codes[$];
 
   task automatic apply(input real v);
     inp = cm + v / 2.0;
     inn = cm - v / 2.0;
   endtask
 
-  task automatic wait_until(input int period, input real time_in_period);
-    #((period * PERIOD + time_in_period) * 1s - $realtime);
-  endtask
-
-  task automatic read_codes;
-    string text, field, rest;
-    int start, code;
-    if (!$value$plusargs("codes=%s", text))
-      $fatal(1, "gain bench: +codes=LIST is missing");
-    start = 0;
-    for (int i = 0; i <= text.len(); i++)
-      if (i == text.len() || text.substr(i, i) == ",") begin
-        field = text.substr(start, i - 1);
-        if ($sscanf(field, "%d%s", code, rest) != 1 || code < 0 || code > 63)
-          $fatal(1, "gain bench: gain code '%s' is not 0 to 63", field);
-        codes.push_back(code);
-        start = i + 1;
-      end
-  endtask
-
   initial begin
     read_params();
-    read_codes();
+    read_codes("gain bench", "gain");
     swing = plusarg_number("swing", 0.3);
     cm = plusarg_number("cm", 0.9);
 

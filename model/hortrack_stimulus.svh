@@ -22,3 +22,26 @@ task automatic clock;
     #(PERIOD / 2.0 * 1s);
   end
 endtask
+
+task automatic wait_until(input int period, input real time_in_period);
+  #((period * PERIOD + time_in_period) * 1s - $realtime);
+endtask
+
+// +codes=LIST, comma-separated codes of 0 to 63, into codes
+int codes[$];
+
+task automatic read_codes(input string bench, input string what);
+  string text, field, rest;
+  int start, code;
+  if (!$value$plusargs("codes=%s", text))
+    $fatal(1, "%s: +codes=LIST is missing", bench);
+  start = 0;
+  for (int i = 0; i <= text.len(); i++)
+    if (i == text.len() || text.substr(i, i) == ",") begin
+      field = text.substr(start, i - 1);
+      if ($sscanf(field, "%d%s", code, rest) != 1 || code < 0 || code > 63)
+        $fatal(1, "%s: %s code '%s' is not 0 to 63", bench, what, field);
+      codes.push_back(code);
+      start = i + 1;
+    end
+endtask

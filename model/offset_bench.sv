@@ -12,36 +12,15 @@ module offset_bench;
   localparam int FIRST = WARM + 2;
 
   real swing, offset, cm;
-  int codes[$];
 
   task automatic apply(input real v);
     inp = cm + (offset + v) / 2.0;
     inn = cm - (offset + v) / 2.0;
   endtask
 
-  task automatic wait_until(input int period, input real time_in_period);
-    #((period * PERIOD + time_in_period) * 1s - $realtime);
-  endtask
-
-  task automatic read_codes;
-    string text, field, rest;
-    int start, code;
-    if (!$value$plusargs("codes=%s", text))
-      $fatal(1, "offset bench: +codes=LIST is missing");
-    start = 0;
-    for (int i = 0; i <= text.len(); i++)
-      if (i == text.len() || text.substr(i, i) == ",") begin
-        field = text.substr(start, i - 1);
-        if ($sscanf(field, "%d%s", code, rest) != 1 || code < 0 || code > 63)
-          $fatal(1, "offset bench: trim code '%s' is not 0 to 63", field);
-        codes.push_back(code);
-        start = i + 1;
-      end
-  endtask
-
   initial begin
     read_params();
-    read_codes();
+    read_codes("offset bench", "trim");
     swing = plusarg_number("swing", 0.2);
     offset = plusarg_number("offset", 0.0);
     cm = plusarg_number("cm", 0.9);
