@@ -19,13 +19,13 @@ Every transistor figure on this page comes from ngspice with the sampler core as
      - commit 4000e13
    * - M2
      - ``signoff sim signoff/hortrack.toml model --samples 0``, the model bench at every corner, 2026-12-21
-     - @M2COMMIT@
+     - commit 2850af6 (runs a2 of each corner, ``signoff sim signoff/hortrack.toml model --corner CORNER --samples 0``)
    * - L1
-     - ``make records_level records_gain``, the model's and the transistors' THD over level and the gain transfer at typical, 2026-12-21
-     - commit 4000e13
+     - ``tclsh bench/records.tcl level`` and ``gain`` on M2's typical model run, the steps of ``make records_level records_gain`` after their model bench run, 2026-12-21: the model's and the transistors' THD over level and the model's gain transfer at typical
+     - commit 2850af6
    * - S1
      - ``make trim_statistics``, the trim bench on 100 mismatch samples at typical, 2026-12-21
-     - @S1COMMIT@
+     - commit 2850af6
 
 R5 met every row of the channel. It ended in SIGNOFF FAIL for two reasons of bookkeeping, not of the circuit: seven rows were still listed as open although they were met, and that commit's model bench did not yet print the two new model rows, which M2 gives.
 
@@ -269,7 +269,27 @@ Each measurement is a callback, so the tester, the transistor benches (``bench/o
 
 Every offset and gain deck starts in track, so the operating point is solved with the hold nodes driven. Before that change, a deck that started in hold left the hold nodes held only by leakage, and in 2 of 100 samples the DC operating point then failed both gmin and source stepping, so the sample was voided. S1 runs the trim bench on 100 samples:
 
-@S1TABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - Over 100 samples (S1)
+   * - ``offset_residual`` (at most 1.5 mV)
+     - 0.916 mV worst (sample 89), met by every sample
+   * - ``offset_residual_stretch`` (at most 0.5 mV, stretch)
+     - 0.517 mV worst (sample 89), 1 of 100 samples over
+   * - ``offset_untrimmed_sigma`` (reported)
+     - 4.35 mV
+   * - ``trim_range`` (mean plus and minus 3 sigma, within +/-0.75)
+     - +0.474 and -0.375
+   * - ``gain_trim_residual`` (at most 0.06%)
+     - 0.0388% worst (sample 30), met by every sample
+   * - ``gain_drift`` (at most 0.1%, stretch)
+     - 0.196 to 0.318%, every sample over
+   * - Samples voided (no figure printed)
+     - none
+
+The run took 2715 s of wall time on 8 cores shared with other runs. The 20 samples that CI runs are its first 20.
 
 Real-number model
 -----------------
@@ -307,16 +327,98 @@ The model bench (``bench/model.tcl`` with the block runs of ``bench/blocks.tcl``
 
 The model bench compares the model with the transistor channel at every corner (M2). The model runs the THD bench's stimulus and read instants in Icarus (4.921875 MHz, 0.8 Vpp, 128 held samples), and again at -6 dBFS and 2.96875 MHz (19 cycles in 64 held samples), and its held samples go through the same ngspice fft and spectrum script as the transistors'. The transistor runs are made again inside the bench, since benches share no results. The production trim procedure then runs with the model as its measurement, at input offsets from -25 to +25 mV in 5 mV steps, and the gain procedure with gain errors of -2 to +2% injected into the model's held terms, each against the model's best of all 64 codes.
 
-@M2TABLE@
+.. list-table::
+   :header-rows: 1
 
-With the trim DAC's most significant bit at half its units (the planted fault), the DAC's run hands the model the halved weight, and the model's trim procedure misses its best code (fault ``trim_msb_halved_model``, R5).
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+     - fs_hot
+     - sf_cold
+   * - THD at full scale, 4.92 MHz, model
+     - -72.99 dBc
+     - -99.18 dBc
+     - -82.09 dBc
+     - -75.85 dBc
+     - -94.89 dBc
+   * - THD at full scale, 4.92 MHz, transistors
+     - -72.91 dBc
+     - -97.04 dBc
+     - -83.02 dBc
+     - -77.14 dBc
+     - -97.34 dBc
+   * - Model error (``model_thd``, at most 3 dB)
+     - 0.07 dB
+     - 2.14 dB
+     - 0.93 dB
+     - 1.29 dB
+     - 2.45 dB
+   * - THD at -6 dBFS, 2.97 MHz, model
+     - -84.13 dBc
+     - -117.97 dBc
+     - -98.22 dBc
+     - -91.80 dBc
+     - -105.16 dBc
+   * - THD at -6 dBFS, 2.97 MHz, transistors
+     - -83.87 dBc
+     - -115.74 dBc
+     - -100.90 dBc
+     - -92.91 dBc
+     - -107.17 dBc
+   * - Model error (``model_thd_level``, at most 3 dB)
+     - 0.25 dB
+     - 2.22 dB
+     - 2.68 dB
+     - 1.11 dB
+     - 2.01 dB
+   * - HD2 at full scale, model and transistors
+     - -107.1, -106.6 dBc
+     - -121.7, -132.8 dBc
+     - -105.6, -106.1 dBc
+     - -102.2, -103.1 dBc
+     - -126.0, -122.5 dBc
+   * - Held channel gain at mid-scale, model
+     - 0.878
+     - 0.889
+     - 0.867
+     - 0.871
+     - 0.886
+   * - Gain step per code, model
+     - 0.0798%
+     - 0.0851%
+     - 0.0729%
+     - 0.0669%
+     - 0.0999%
+   * - Input-referred offset LSB, model
+     - 0.993 mV
+     - 0.991 mV
+     - 1.083 mV
+     - 1.003 mV
+     - 1.120 mV
+   * - Trim procedure against best code (``model_trim_procedure``)
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
+   * - Gain procedure against best code (``model_gain_procedure``)
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
+     - 0 LSB
+
+HD3 is nearly the whole THD on both. The largest errors are at sf_cold and slow_cold at full scale (2.45 and 2.14 dB), where the channel's THD near -97 dBc is a cancellation between blocks, and at fast_hot at -6 dBFS (2.68 dB). The sampling instant that moves with the level is what lets the model follow the transistors below full scale: fitted from ramps started from a step, it overshot and read 3.17 dB at fast_hot at -6 dBFS (design note on the attempts).
+
+With the trim DAC's most significant bit at half its units (the planted fault), the DAC's run hands the model the halved weight, and the model's trim procedure misses its best code: by 7 to 14 LSB over the corners in R5 (fault ``trim_msb_halved_model``, with that commit's model bench). With the gain DAC's bits 5 and 0 exchanged (fault ``gain_bits_swapped``), the transistors' largest gain step reads 2.39 to 2.83% on the 10 samples of R5.
 
 The model's own testbench (``model/hortrack_tb.sv``, run by ``make test`` through ``tests/model.test``) checks the held value against the input at the edge, a held value that an input moving during hold does not disturb, ramps through the hold edge, the output step of every trim bit and of every gain bit, a held value at gain code 45, 0 V on both outputs with ``en`` low, and finite outputs at every step once ``en`` is high. It passes on a hand-written file with known answers, on a realistic hand-written file and on the typical corner's generated file.
 
 Characteristics
 ---------------
 
-From R5, except the model rows, which come from M2. The bench that made each figure is named. The rows from ``replica_feedforward`` on are the project's own: the first three from the reviews of the plan, the rest from the specification's later revision, which gives the gain trim no figures of its own.
+From R5, except the model rows, which come from M2. The bench that made each figure is named. The rows from ``replica_feedforward`` on are the project's own, added by the reviews of the plan and with the gain trim of the specification's later revision, which gives the gain trim no figures of its own.
 
 .. list-table::
    :header-rows: 1
@@ -449,16 +551,16 @@ From R5, except the model rows, which come from M2. The bench that made each fig
      - startup
    * - ``model_thd``
      - at most 3 dB
-     - @M2THD@
-     - @M2THDWHERE@
-     - @M2THDSTATUS@
+     - 2.4512 dB (0.0725 dB at typical)
+     - sf_cold
+     - met
      - model against sampler extracted
      - model, run M2
    * - ``model_trim_procedure``
      - at most 1 LSB
-     - @M2TRIM@
+     - 0 LSB
      - every corner
-     - @M2TRIMSTATUS@
+     - met
      - model
      - model, run M2
    * - ``replica_feedforward``
@@ -519,16 +621,16 @@ From R5, except the model rows, which come from M2. The bench that made each fig
      - gain
    * - ``model_gain_procedure``
      - at most 1 LSB
-     - @M2GAIN@
+     - 0 LSB
      - every corner
-     - @M2GAINSTATUS@
+     - met
      - model
      - model, run M2
    * - ``model_thd_level``
      - at most 3 dB
-     - @M2LEVEL@
-     - @M2LEVELWHERE@
-     - @M2LEVELSTATUS@
+     - 2.6817 dB (0.2533 dB at typical)
+     - fast_hot
+     - met
      - model against sampler extracted
      - model, run M2
    * - ``thd_gain_ends``
@@ -666,19 +768,23 @@ Curves
 
 .. image:: settle_step.png
 
-The three curves above come from ``make plots``, which runs the track, thd and settle benches at the typical corner with the sampler extracted and both trims at mid-scale, @PLOTSRUN@, and draws them with ``doc/plots.gp``.
+The three curves above come from ``make plots``, which runs the track, thd and settle benches at the typical corner with the sampler extracted and both trims at mid-scale, on commit 2850af6 on 2026-12-21, and draws them with ``doc/plots.gp``.
 
 .. image:: gain_transfer.png
 
-The held gain over all 64 gain codes at typical, on the transistors (bench gain at 27 C and 3.3 V, no mismatch) and on the model (L1). ``make records_plots`` draws it with ``doc/records.gp``.
+The held gain over all 64 gain codes at typical, on the transistors (R5, bench gain at 27 C and 3.3 V, no mismatch) and on the model (L1). The model reads 0.85620 at code 0 and 0.89926 at code 63 with steps of 0.0761 to 0.0799%, against the transistors' 0.85655 and 0.89963 with 0.0760 to 0.0800%. ``make records_plots`` draws it with ``doc/records.gp``.
 
 .. image:: model_thd_level.png
 
-THD over input level at 2.89 MHz at typical, on the model and on the transistors (L1, ``bench/records.tcl level``, on the model of commit 4000e13). @LEVELTEXT@
+THD over input level at 2.89 MHz at typical, on the model and on the transistors (L1, ``bench/records.tcl level``). Over 12 dB of level the model follows the transistors within 0.3 dB: -72.99 against -72.95 dBc at full scale, -84.13 against -83.95 dBc at -6 dBFS and -95.91 against -95.71 dBc at -12 dBFS. HD3 falls by about 11.5 dB for 6 dB of level on both, where a cubic alone would give 12.
 
 .. image:: trim_transfer.png
 
-@TRIMTEXT@
+The trim transfer at typical with the input shorted, over all 64 codes, on the model (M2's typical parameter file, no injected offset) and on the transistors for mismatch sample 1 of R5's procedure bench, whose gain code the procedure had set to 30 first. ``bench/records.tcl transfer`` wrote both from those runs. The model's step is 0.993 mV and its best code 30. The sample's step is 0.959 mV, its offset -25.7 mV at code 0 and +34.8 mV at code 63, and its best code 27, which the procedure also chose.
+
+.. image:: model_thd_frequency.png
+
+The model's THD at full scale against input frequency, from 78 kHz to 4.92 MHz, at every corner (``bench/records.tcl thd`` on M2's parameter files, model). With the sampling instant that moves with the level, the model's THD now rises toward Nyquist where the transistors' does: at fs_hot from -78.9 dBc at 78 kHz to -75.9 dBc at 4.92 MHz, while at typical it stays within 0.01 dB. No transistor sweep over frequency was run.
 
 What was not run
 ----------------

@@ -164,7 +164,7 @@ Findings
      - The trim bench on 100 mismatch samples voided 3 of them, whose DC operating point failed gmin and source stepping, while ngspice's transient operating point then completed.
      - risk
      - Every offset and gain deck now starts in track, so the operating point is solved with the hold nodes driven rather than held by leakage. On the circuit before the gain trim, the two samples in 1 to 100 that failed source stepping then completed, and no sample needs source stepping on this release. ``make trim_statistics`` runs the 100 samples.
-     - S1, recorded in the datasheet with its failures.
+     - S1 on 100 samples: no sample voided, ``offset_residual`` 0.916 mV worst, ``gain_trim_residual`` 0.0388% worst; the stretch row of 0.5 mV missed on 1 sample (0.517 mV).
    * - 31
      - The noise row read 187.5 of 200 uV at fast_hot, a 6% margin on an estimate, before the gain trim's own 23 uV.
      - risk
@@ -174,7 +174,7 @@ Findings
 Runs
 ----
 
-R5 is ``signoff run signoff/hortrack.toml`` in a clean clone on 2026-12-21, on commit 5aa187a, whose circuits and transistor benches are those of the release, with the sampler core extracted and every other block on its schematic, at five corners. Every row of the channel was met. It ended in SIGNOFF FAIL only because seven rows were still listed as open although they were met and because that commit's model bench did not yet print the two new model rows. Its specification stage took 3126 s of wall time on 8 cores shared with other work. R5s is ``signoff run signoff/hortrack_sampler.toml`` in a clean clone on commit 4000e13, which ended in SIGNOFF PASS. M2 is the model bench at every corner (``signoff sim signoff/hortrack.toml model --samples 0``) on @M2COMMIT@. S1 is ``make trim_statistics`` on @S1COMMIT@.
+R5 is ``signoff run signoff/hortrack.toml`` in a clean clone on 2026-12-21, on commit 5aa187a, whose circuits and transistor benches are those of the release, with the sampler core extracted and every other block on its schematic, at five corners. Every row of the channel was met. It ended in SIGNOFF FAIL only because seven rows were still listed as open although they were met and because that commit's model bench did not yet print the two new model rows. Its specification stage took 3126 s of wall time on 8 cores shared with other work. R5s is ``signoff run signoff/hortrack_sampler.toml`` in a clean clone on commit 4000e13, which ended in SIGNOFF PASS. M2 is the model bench at every corner (``signoff sim signoff/hortrack.toml model --samples 0``) on commit 2850af6 (runs a2 of each corner). S1 is ``make trim_statistics`` on commit 2850af6.
 
 R3 is ``signoff run signoff/hortrack.toml`` on 2026-12-21, on the circuits of commit 5c50ea8, with the sampler core extracted and every other block on its schematic, at four corners. It ended in SIGNOFF OPEN with only the two model rows open, and all three planted circuit faults caught. R3s is ``signoff run signoff/hortrack_sampler.toml`` on the same commit, which ended in SIGNOFF PASS. R3's THD runs took 10.6 to 12.2 CPU seconds per simulated microsecond. The specification part of R3 took 518 s and its faults 295 s of wall time on 8 cores.
 

@@ -14,7 +14,7 @@ set xlabel "Input frequency (MHz)"
 set ylabel "THD (dBc)"
 set key bottom left
 set offsets 0, 0, 2, 12
-corners = "typical slow_cold fast_hot fs_hot"
+corners = "typical slow_cold fast_hot fs_hot sf_cold"
 plot for [corner in corners] records."/model_thd_frequency.txt" using ($2/1e6):(strcol(1) eq corner ? $3 : NaN) \
      skip 1 with linespoints lw 2 pt 7 ps 0.6 title corner noenhanced
 unset logscale x

@@ -19,7 +19,7 @@ Each half is a chain of three source followers in g5v0d10v5 devices. A pfet foll
 
 ## Results
 
-The transistor figures below come from one run, called R5 here: `signoff run signoff/hortrack.toml` in a clean clone on 2026-12-21, on the circuits and transistor benches of commit 5aa187a, which are those of this release. In every row the sampler core is its drawn layout, extracted with capacitance only, and the other blocks are their schematic netlists. signoff prints such rows as "on the schematic", because not every block is extracted. The model rows come from run M2, the model bench at every corner (`signoff sim signoff/hortrack.toml model --samples 0`) on @M2COMMIT@. Each row names the bench that made it. The corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and fast_hot (ff, 3.6 V, 85 C, low), and two of the project's own: fs_hot (fs, 3.6 V, 85 C, low) and sf_cold (sf, 3.0 V, -40 C, high). The mismatch rows use fixed seeds at typical. R5 met every row of the channel. It ended in SIGNOFF FAIL only because seven rows were still listed as open although they were met, and because that commit's model bench did not yet print the two new model rows. The rows from `replica_feedforward` on are the project's own; those from `gain_trim_residual` on belong to the gain trim of the specification's later revision.
+The transistor figures below come from one run, called R5 here: `signoff run signoff/hortrack.toml` in a clean clone on 2026-12-21, on the circuits and transistor benches of commit 5aa187a, which are those of this release. In every row the sampler core is its drawn layout, extracted with capacitance only, and the other blocks are their schematic netlists. signoff prints such rows as "on the schematic", because not every block is extracted. The model rows come from run M2, the model bench at every corner (`signoff sim signoff/hortrack.toml model --samples 0`) on commit 2850af6 (runs a2 of each corner). Each row names the bench that made it. The corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and fast_hot (ff, 3.6 V, 85 C, low), and two of the project's own: fs_hot (fs, 3.6 V, 85 C, low) and sf_cold (sf, 3.0 V, -40 C, high). The mismatch rows use fixed seeds at typical. R5 met every row of the channel. It ended in SIGNOFF FAIL only because seven rows were still listed as open although they were met, and because that commit's model bench did not yet print the two new model rows. The rows from `replica_feedforward` on are the project's own, added by the reviews of the plan and with the gain trim of the specification's later revision, which gives the gain trim no figures of its own.
 
 | Row | Limit | Worst | Where | Status | Netlist | Bench (run R5 unless named) |
 |---|---|---|---|---|---|---|
@@ -40,8 +40,8 @@ The transistor figures below come from one run, called R5 here: `signoff run sig
 | `trim_procedure` | at most 1 LSB | 0 LSB | typical, 3 samples | met | sampler extracted | procedure |
 | `noise` | at most 200 uV | 174.76 uV | fast_hot temp=85 | met | sampler extracted | noise |
 | `startup` | at most 5 us | 0.2837 us | sf_cold | met | sampler extracted | startup |
-| `model_thd` | at most 3 dB | @M2THD@ | @M2THDWHERE@ | @M2THDSTATUS@ | model against sampler extracted | model, run M2 |
-| `model_trim_procedure` | at most 1 LSB | @M2TRIM@ | every corner | @M2TRIMSTATUS@ | model | model, run M2 |
+| `model_thd` | at most 3 dB | 2.4512 dB (0.0725 dB at typical) | sf_cold | met | model against sampler extracted | model, run M2 |
+| `model_trim_procedure` | at most 1 LSB | 0 LSB | every corner | met | model | model, run M2 |
 | `replica_feedforward` | at least 3 | 3.6157 | fs_hot | met | sampler extracted | track |
 | `stack_margin` | at least 0.05 V | 0.07977 V | fs_hot | met | sampler extracted | channel |
 | `held_through_input_step` | at most 0.4 mV | 0.12126 mV | fast_hot | met | sampler extracted | settle |
@@ -50,20 +50,27 @@ The transistor figures below come from one run, called R5 here: `signoff run sig
 | `gain_trim_monotone` | above 0 | 0.06848% | typical sample 4 | met | sampler extracted | gain |
 | `gain_trim_spare` | at least 2 codes | 15 codes | fast_hot process, 27 C, 3.3 V | met | sampler extracted | gain |
 | `gain_procedure` | at most 1 LSB | 0 LSB | typical, 3 samples | met | sampler extracted | gain |
-| `model_gain_procedure` | at most 1 LSB | @M2GAIN@ | every corner | @M2GAINSTATUS@ | model | model, run M2 |
-| `model_thd_level` | at most 3 dB | @M2LEVEL@ | @M2LEVELWHERE@ | @M2LEVELSTATUS@ | model against sampler extracted | model, run M2 |
+| `model_gain_procedure` | at most 1 LSB | 0 LSB | every corner | met | model | model, run M2 |
+| `model_thd_level` | at most 3 dB | 2.6817 dB (0.2533 dB at typical) | fast_hot | met | model against sampler extracted | model, run M2 |
 | `thd_gain_ends` | at most -60 dBc | -72.467 dBc | typical gain=0 | met | sampler extracted | thd |
 | `bandwidth_gain_ends` | at least 60 MHz | 68.287 MHz | sf_cold gain=63 | met | sampler extracted | track |
 | `gain_drift` | at most 0.1% | 0.31403% | typical sample 19 | missed (stretch) | sampler extracted | trim |
 | `noise_stretch` | at most 180 uV | 174.76 uV | fast_hot temp=85 | met (stretch) | sampler extracted | noise |
 
-@PENDINGTEXT@
+Nothing is left in `signoff/pending`. The stretch row `gain_drift` is missed and printed as such: the held gain itself drifts by about 0.3% from 27 to -40 C, which no trim at 27 C can take out (datasheet, section Gain trim). Stretch rows gate nothing.
 
 The drawn sampler core has a configuration of its own, `signoff/hortrack_sampler.toml`. Its run on commit 4000e13 (`signoff run signoff/hortrack_sampler.toml` in a clean clone, called R5s) ended in SIGNOFF PASS: DRC clean in Magic's full rules and in the kit's KLayout deck, LVS matched, 601 fF of extracted wiring capacitance, 126.4 by 116.6 um (14,733 um2), and a track-mode bandwidth on the extracted core of 74.2 MHz worst (slow_cold; 95.0 MHz at typical, 123.2 MHz at fast_hot), with the gain trim at mid-scale.
 
 Each planted fault is a patch under `tests/faults/` that `signoff run` applies to a copy of the project. In R5 and R5s each failed its check:
 
-@FAULTTABLE@
+| Fault | Patch | Check | Figure in the copy |
+|---|---|---|---|
+| `track` and `hold` exchanged at the clock driver's outputs | `clock_swap.patch` | `function_typical` | 312.6 mV |
+| bias start-up device's gate tied to vss | `startup_gate_tied.patch` | `startup` | 10 to 14 us (never started in the window at typical) |
+| trim DAC's most significant bit with 16 of its 32 units | `trim_msb_halved.patch` | `offset_residual` | 8.51 mV (16 of 20 samples out) |
+| the same halved trim MSB, seen through the model | `trim_msb_halved.patch` | `model_trim_procedure` | 7 to 14 LSB over the corners (with the model bench of commit 5aa187a) |
+| gain DAC's bits 5 and 0 exchanged at their drivers | `gain_bits_swapped.patch` | `gain_trim_step` | 2.39 to 2.83% (every one of 10 samples) |
+| follower MFP1's p-well tap tied to vss in the layout script | `sampler_island_tap_vss.patch` | `lvs` of the sampler | MFP1's body on vss, a third unmatched follower (R5s) |
 
 The model takes its bit weights from the trim DAC's and the gain trim's own runs, so a wrong bit reaches it too. There is no synthesized logic in the macro (the clock and trim-bit gates are transistors in their cells, because the kit has no 3.3 V standard cells), so no logic fault or OpenROAD flow applies.
 
