@@ -30,13 +30,22 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 run: netlists layout
 	signoff sim signoff/hortrack.toml channel --corner typical
 
+# signoff hands each planted fault its -j divided by the number of faults, in
+# whole cores, and a fault runs its row's samples on those alone. At -j equal
+# to the cores, the channel's five faults get one core each and run their
+# samples one after another while three cores idle, and the model fault ran
+# past its 60-minute time-out. Every simulation is one ngspice thread, so at
+# twice the cores each fault gets three, and the specification stage only
+# queues deeper.
+JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
+
 # measurement tests, then every sign-off configuration, then what stays open
 test: netlists layout
 	@mkdir -p build/tests
 	tclsh tests/all.tcl
 	@for config in $(CONFIGS); do \
-	    echo "signoff run $$config"; \
-	    signoff run $$config || exit 1; \
+	    echo "signoff run -j $(JOBS) $$config"; \
+	    signoff run -j $(JOBS) $$config || exit 1; \
 	done
 	@echo "Pending (signoff/pending):"
 	@cat signoff/pending

@@ -585,8 +585,10 @@ proc blocks::gain_run {holds swing} {
     return $result
 }
 
-# THD run of the transistor channel in folder/name; returns its spectrum file
-proc blocks::transistor_thd {folder name amplitude bin {count 128}} {
+# THD run of the transistor channel in folder/name, started in the
+# background so that the block runs go on beside it; returns the handle that
+# finish_thd takes. Each run has its own folder and one ngspice thread.
+proc blocks::start_thd {folder name amplitude bin {count 128}} {
     set work [file join $folder $name]
     file mkdir $work
     set deck [file join $work thd.sp]
@@ -594,17 +596,28 @@ proc blocks::transistor_thd {folder name amplitude bin {count 128}} {
     puts $channel [thd_deck $amplitude $bin $count]
     close $channel
     set log [file join $work thd.log]
-    set status [catch {exec sh -c {cd "$1" && ngspice -b thd.sp} sh $work >$log 2>@1} message]
+    set pipe [open [list | sh -c {cd "$1" && exec ngspice -b thd.sp >"$2" 2>&1} sh $work $log] r]
+    return [dict create pipe $pipe work $work log $log]
+}
+
+# Waits for a run that start_thd began; returns its spectrum file
+proc blocks::finish_thd {handle} {
+    set status [catch {close [dict get $handle pipe]} message]
 
     # a transient that stops early would still reach the fft, on part of the record
-    set channel [open $log r]
+    set channel [open [dict get $handle log] r]
     offset::check "blocks: transistor THD" [read $channel]
     close $channel
-    set spectrum [file join $work spectrum.txt]
+    set spectrum [file join [dict get $handle work] spectrum.txt]
     if {![file exists $spectrum]} {
         error "blocks: the transistor THD run wrote no spectrum: $message"
     }
     return $spectrum
+}
+
+# THD run of the transistor channel in folder/name; returns its spectrum file
+proc blocks::transistor_thd {folder name amplitude bin {count 128}} {
+    return [finish_thd [start_thd $folder $name $amplitude $bin $count]]
 }
 
 # The THD deck of the transistor channel, with this run's header and cells,

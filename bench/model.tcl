@@ -29,6 +29,11 @@ if {[catch {
     set folder [offset::environment SIGNOFF_DIR]
     set corner [offset::environment SIGNOFF_CORNER]
 
+    # the transistor channel's two THD runs need no block run, so they go on
+    # beside the block runs and the model, each in its own folder
+    set full_run [blocks::start_thd $folder transistor $full_scale $bin]
+    set level_run [blocks::start_thd $folder transistor_level $level_amplitude $level_bin $level_count]
+
     # block runs and the parameter file
     set parameters [blocks::parameters]
     dict set parameters step_s 0.1e-9
@@ -43,8 +48,6 @@ if {[catch {
     set samples [icarus::thd_samples $image $file $folder [expr {$level_bin * 10e6 / $level_count}] \
         [expr {2 * $level_amplitude}] $level_count]
     set model_level [icarus::distortion [icarus::spectrum $samples $folder] $level_bin]
-    set transistor [icarus::distortion [blocks::transistor_thd $folder transistor $full_scale $bin] $bin]
-    set transistor_level [icarus::distortion [blocks::transistor_thd $folder transistor_level $level_amplitude $level_bin $level_count] $level_bin]
 
     # trim procedure on the model against its best code
     set image [icarus::compile offset_bench $folder]
@@ -75,6 +78,9 @@ if {[catch {
         puts [format "gain_code_scaled_%s = %d" [suffix [expr {$error * 100}]] $code]
     }
     set gain_steps [icarus::gains $image $file $offset::gain_swing {0 63}]
+
+    set transistor [icarus::distortion [blocks::finish_thd $full_run] $bin]
+    set transistor_level [icarus::distortion [blocks::finish_thd $level_run] $level_bin]
 } message]} {
     puts stderr "Error: $message"
     exit 1

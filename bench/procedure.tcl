@@ -17,6 +17,14 @@ if {[catch {
     set transfer [offset::offsets 27 $all]
     set best [trim::best $transfer]
 
+    # each of the 63 code steps over the mean step, carries included: all
+    # above zero is a monotone offset trim
+    set mean [expr {([lindex $transfer end] - [lindex $transfer 0]) / 63.0}]
+    set steps {}
+    foreach lower [lrange $transfer 0 end-1] upper [lrange $transfer 1 end] {
+        lappend steps [expr {($upper - $lower) / $mean}]
+    }
+
     # the whole transfer, for the datasheet's record of one sample
     set channel [open [file join [offset::environment SIGNOFF_DIR] transfer.txt] w]
     puts $channel "code offset_mv"
@@ -33,3 +41,5 @@ puts "gain_code = $offset::gain_code"
 puts "code = $code"
 puts "best_code = $best"
 puts "code_error_lsb = [expr {abs($code - $best)}]"
+puts [format "step_min_lsb = %.4f" [tcl::mathfunc::min {*}$steps]]
+puts [format "step_max_lsb = %.4f" [tcl::mathfunc::max {*}$steps]]

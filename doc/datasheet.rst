@@ -215,7 +215,7 @@ Supply current at typical is 1.503 mA, of which the gain trim takes about 76 uA.
 Offset trim
 -----------
 
-The trim DAC steers 63 equal pmos units into the output followers' sources. Each unit mixes a V_SG/R current with about a third of constant-gm current, so that the correction per code follows the output follower's gm over temperature. No committed bench prints that drift by itself. What is held is the residual offset after a trim at 27 C, read again at -40 and 85 C for every sample (row ``offset_residual``). One code moves the input-referred offset by 0.94 to 1.05 mV over the 20 mismatch samples of R5 (bench trim), and the range covers about +/-31 mV. The untrimmed offset has a sigma of 5.02 mV over those samples, with the gain code at each sample's own trimmed value. Mid-scale lies between codes 31 and 32.
+The trim DAC steers 63 equal pmos units into the output followers' sources. Each unit mixes a V_SG/R current with about a third of constant-gm current, so that the correction per code follows the output follower's gm over temperature. No committed bench prints that drift by itself. What is held is the residual offset after a trim at 27 C, read again at -40 and 85 C for every sample (row ``offset_residual``). One code moves the input-referred offset by 0.94 to 1.05 mV over the 20 mismatch samples of R5 (bench trim), and the range covers about +/-31 mV. The untrimmed offset has a sigma of 5.02 mV over those samples, with the gain code at each sample's own trimmed value. Mid-scale lies between codes 31 and 32. The procedure bench steps all 64 codes in one transient and prints each step over the mean step, carries included (``step_min_lsb``, ``step_max_lsb``, printed but no row). On its three mismatch samples at typical (run P1, ``signoff sim signoff/hortrack.toml procedure --corner typical --samples 3``, on the circuits of R5) every step lay between 0.764 and 1.067 of the mean, so the offset trim is monotone on them. The smallest was at the 47 to 48 carry of sample 1, not at the major carry. Monotonicity was not run on more samples or at the other corners.
 
 Gain trim
 ---------
@@ -260,7 +260,7 @@ The held gain drifts with temperature by itself, about +0.21 to +0.31% from 27 t
 Trim procedure
 --------------
 
-The production procedure (``trim/procedure.tcl``) trims gain first and offset second, because the gain trim's own offsets move the output offset with the gain code (about 0.1 mV by the architecture's estimate, which no committed bench measures by itself):
+The production procedure (``trim/procedure.tcl``) trims gain first and offset second, because the gain trim's own offsets move the output offset with the gain code (about 0.1 mV by the estimate in hortrack architecture, section Gain trim, which no committed bench measures by itself):
 
 1. Gain. With two differential DC inputs of +0.3 V and -0.3 V through the 1 kOhm sources, measure the held gain at gain codes 16 and 47. Interpolate to G0 and take the nearest code, clamped to 0 to 63 (the procedure says so when it clamps). Measure that code and its neighbour toward G0, and keep the one nearer G0.
 2. Offset. With the inputs shorted at 0.9 V and the chosen gain code set, measure the held differential offset at offset codes 16 and 47. Interpolate to zero and take the nearest code. Measure that code and its neighbour toward the interpolated zero, and keep the one with the smaller offset.

@@ -81,7 +81,7 @@ make run
 make test
 ```
 
-`make run` netlists the xschem leaf cells into `build/`, draws the sampler core with Magic, and runs the main job, the whole channel at the typical corner (bench `channel`), printing its figures. `make test` runs the tcltest cases of the measurement scripts, the trim procedure and the model (the model's cases run its own Icarus testbench), then `signoff run` on every configuration in `signoff/`, then prints the open items in `signoff/pending`. `make layout` draws the sampler core into `build/layout/`, `make layout_plot` redraws its picture, `make plots` redraws the datasheet curves, `make model` runs the model bench at typical and writes its parameter file into `model/hortrack_typical.params`, `make records_thd` and `make records_transfer` record the model's THD over frequency and amplitude at every corner and the trim transfer of the model and of one mismatch sample, `make records_level` and `make records_gain` record the model's and the transistors' THD over level and the gain transfer at typical (`make records_plots` draws them), `make trim_statistics` runs the trim bench on 100 mismatch samples, and `make junction` repeats THD at every corner with the follower islands' junctions modelled from the kit's pw2dn parameters (see the datasheet). `.ci/run` installs what it needs, builds from source, calls `make test`, prints how long each stage took and ends with a count of what passed and failed.
+`make run` netlists the xschem leaf cells into `build/`, draws the sampler core with Magic, and runs the main job, the whole channel at the typical corner (bench `channel`), printing its figures. `make test` runs the tcltest cases of the measurement scripts, the trim procedure and the model (the model's cases run its own Icarus testbench), then `signoff run` on every configuration in `signoff/` at `-j` twice the cores (`make test JOBS=N` sets it; signoff gives each planted fault `-j` over the number of faults, and every simulation is one ngspice thread), then prints the open items in `signoff/pending`. `make layout` draws the sampler core into `build/layout/`, `make layout_plot` redraws its picture, `make plots` redraws the datasheet curves, `make model` runs the model bench at typical and writes its parameter file into `model/hortrack_typical.params`, `make records_thd` and `make records_transfer` record the model's THD over frequency and amplitude at every corner and the trim transfer of the model and of one mismatch sample, `make records_level` and `make records_gain` record the model's and the transistors' THD over level and the gain transfer at typical (`make records_plots` draws them), `make trim_statistics` runs the trim bench on 100 mismatch samples, and `make junction` repeats THD at every corner with the follower islands' junctions modelled from the kit's pw2dn parameters (see the datasheet). `.ci/run` installs what it needs, builds from source, calls `make test`, prints how long each stage took and ends with a count of what passed and failed.
 
 The tools are ngspice, xschem, Magic, Icarus Verilog (`iverilog -g2012`, `vvp`), Tcl 8.6 with tcltest, the SKY130 PDK under `PDK_ROOT` (sky130A), gnuplot for `make plots` and `make records_plots`, KLayout's Python module (`$PYTHON_EXE`) for `make layout_plot`, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification over the corners and mismatch samples, checks the locked limits and plants the faults. Only a run whose last line is SIGNOFF PASS is signed off. While any row, cell or fault stays in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
