@@ -411,7 +411,7 @@ The model bench compares the model with the transistor channel at every corner (
 
 HD3 is nearly the whole THD on both. The largest errors are at sf_cold and slow_cold at full scale (2.45 and 2.14 dB), where the channel's THD near -97 dBc is a cancellation between blocks, and at fast_hot at -6 dBFS (2.68 dB). The sampling instant that moves with the level is what lets the model follow the transistors below full scale: fitted from ramps started from a step, it overshot and read 3.17 dB at fast_hot at -6 dBFS (design note on the attempts).
 
-With the trim DAC's most significant bit at half its units (the planted fault), the DAC's run hands the model the halved weight, and the model's trim procedure misses its best code: by 7 to 14 LSB over the corners in R5 (fault ``trim_msb_halved_model``, with that commit's model bench). With the gain DAC's bits 5 and 0 exchanged (fault ``gain_bits_swapped``), the transistors' largest gain step reads 2.39 to 2.83% on the 10 samples of R5.
+With the trim DAC's most significant bit at half its units (the planted fault), the DAC's run hands the model the halved weight, and the model's trim procedure misses its best code: by 15 to 16 LSB over the corners in R6 (fault ``trim_msb_halved_model``; 7 to 14 LSB in R5, with that commit's model bench). With the gain DAC's bits 5 and 0 exchanged (fault ``gain_bits_swapped``), the transistors' largest gain step reads 2.39 to 2.83% on the 10 samples of R5.
 
 The model's own testbench (``model/hortrack_tb.sv``, run by ``make test`` through ``tests/model.test``) checks the held value against the input at the edge, a held value that an input moving during hold does not disturb, ramps through the hold edge, the output step of every trim bit and of every gain bit, a held value at gain code 45, 0 V on both outputs with ``en`` low, and finite outputs at every step once ``en`` is high. It passes on a hand-written file with known answers, on a realistic hand-written file and on the typical corner's generated file.
 

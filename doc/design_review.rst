@@ -174,6 +174,8 @@ Findings
 Runs
 ----
 
+R6 is the clean-clone ``.ci/run`` of commit 79d7859 on 2026-12-21, whose circuits and figure-making benches are those of R5 and M2: the model bench starts its two transistor THD runs beside its block runs, and ``make test`` runs signoff at ``-j`` twice the cores. Every worst figure equals R5's and M2's, both configurations ended in SIGNOFF PASS, and all six planted faults were caught (the model's trim fault at 15 to 16 LSB). It took 4772 s of wall time on 8 cores, 3444 s for the specification and 1304 s for the faults; the CI run before it, with signoff at ``-j`` equal to the cores, had failed when the model's fault ran past its 60-minute time-out.
+
 R5 is ``signoff run signoff/hortrack.toml`` in a clean clone on 2026-12-21, on commit 5aa187a, whose circuits and transistor benches are those of the release, with the sampler core extracted and every other block on its schematic, at five corners. Every row of the channel was met. It ended in SIGNOFF FAIL only because seven rows were still listed as open although they were met and because that commit's model bench did not yet print the two new model rows. Its specification stage took 3126 s of wall time on 8 cores shared with other work. R5s is ``signoff run signoff/hortrack_sampler.toml`` in a clean clone on commit 4000e13, which ended in SIGNOFF PASS. M2 is the model bench at every corner (``signoff sim signoff/hortrack.toml model --samples 0``) on commit 2850af6 (runs a2 of each corner). S1 is ``make trim_statistics`` on commit 2850af6.
 
 R3 is ``signoff run signoff/hortrack.toml`` on 2026-12-21, on the circuits of commit 5c50ea8, with the sampler core extracted and every other block on its schematic, at four corners. It ended in SIGNOFF OPEN with only the two model rows open, and all three planted circuit faults caught. R3s is ``signoff run signoff/hortrack_sampler.toml`` on the same commit, which ended in SIGNOFF PASS. R3's THD runs took 10.6 to 12.2 CPU seconds per simulated microsecond. The specification part of R3 took 518 s and its faults 295 s of wall time on 8 cores.

@@ -19,7 +19,7 @@ Each half is a chain of three source followers in g5v0d10v5 devices. A pfet foll
 
 ## Results
 
-The transistor figures below come from one run, called R5 here: `signoff run signoff/hortrack.toml` in a clean clone on 2026-12-21, on the circuits and transistor benches of commit 5aa187a, which are those of this release. In every row the sampler core is its drawn layout, extracted with capacitance only, and the other blocks are their schematic netlists. signoff prints such rows as "on the schematic", because not every block is extracted. The model rows come from run M2, the model bench at every corner (`signoff sim signoff/hortrack.toml model --samples 0`) on commit 2850af6 (runs a2 of each corner). Each row names the bench that made it. The corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and fast_hot (ff, 3.6 V, 85 C, low), and two of the project's own: fs_hot (fs, 3.6 V, 85 C, low) and sf_cold (sf, 3.0 V, -40 C, high). The mismatch rows use fixed seeds at typical. R5 met every row of the channel. It ended in SIGNOFF FAIL only because seven rows were still listed as open although they were met, and because that commit's model bench did not yet print the two new model rows. The rows from `replica_feedforward` on are the project's own, added by the reviews of the plan and with the gain trim of the specification's later revision, which gives the gain trim no figures of its own.
+The transistor figures below come from one run, called R5 here: `signoff run signoff/hortrack.toml` in a clean clone on 2026-12-21, on the circuits and transistor benches of commit 5aa187a, which are those of this release. In every row the sampler core is its drawn layout, extracted with capacitance only, and the other blocks are their schematic netlists. signoff prints such rows as "on the schematic", because not every block is extracted. The model rows come from run M2, the model bench at every corner (`signoff sim signoff/hortrack.toml model --samples 0`) on commit 2850af6 (runs a2 of each corner). Each row names the bench that made it. The corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and fast_hot (ff, 3.6 V, 85 C, low), and two of the project's own: fs_hot (fs, 3.6 V, 85 C, low) and sf_cold (sf, 3.0 V, -40 C, high). The mismatch rows use fixed seeds at typical. R5 met every row of the channel. It ended in SIGNOFF FAIL only because seven rows were still listed as open although they were met, and because that commit's model bench did not yet print the two new model rows. R6, the clean-clone `.ci/run` of commit 79d7859 on 2026-12-21, which changed no circuit and no figure-making part of a bench, gave every worst figure of the table again to the printed digit, and both configurations ended in SIGNOFF PASS. The rows from `replica_feedforward` on are the project's own, added by the reviews of the plan and with the gain trim of the specification's later revision, which gives the gain trim no figures of its own.
 
 | Row | Limit | Worst | Where | Status | Netlist | Bench (run R5 unless named) |
 |---|---|---|---|---|---|---|
@@ -61,14 +61,14 @@ Nothing is left in `signoff/pending`. The stretch row `gain_drift` is missed and
 
 The drawn sampler core has a configuration of its own, `signoff/hortrack_sampler.toml`. Its run on commit 4000e13 (`signoff run signoff/hortrack_sampler.toml` in a clean clone, called R5s) ended in SIGNOFF PASS: DRC clean in Magic's full rules and in the kit's KLayout deck, LVS matched, 601 fF of extracted wiring capacitance, 126.4 by 116.6 um (14,733 um2), and a track-mode bandwidth on the extracted core of 74.2 MHz worst (slow_cold; 95.0 MHz at typical, 123.2 MHz at fast_hot), with the gain trim at mid-scale.
 
-Each planted fault is a patch under `tests/faults/` that `signoff run` applies to a copy of the project. In R5 and R5s each failed its check:
+Each planted fault is a patch under `tests/faults/` that `signoff run` applies to a copy of the project. In R6, as in R5 and R5s, each failed its check:
 
 | Fault | Patch | Check | Figure in the copy |
 |---|---|---|---|
 | `track` and `hold` exchanged at the clock driver's outputs | `clock_swap.patch` | `function_typical` | 312.6 mV |
 | bias start-up device's gate tied to vss | `startup_gate_tied.patch` | `startup` | 10 to 14 us (never started in the window at typical) |
 | trim DAC's most significant bit with 16 of its 32 units | `trim_msb_halved.patch` | `offset_residual` | 8.51 mV (16 of 20 samples out) |
-| the same halved trim MSB, seen through the model | `trim_msb_halved.patch` | `model_trim_procedure` | 7 to 14 LSB over the corners (with the model bench of commit 5aa187a) |
+| the same halved trim MSB, seen through the model | `trim_msb_halved.patch` | `model_trim_procedure` | 15 to 16 LSB over the corners (R6; 7 to 14 LSB with the older model bench of R5) |
 | gain DAC's bits 5 and 0 exchanged at their drivers | `gain_bits_swapped.patch` | `gain_trim_step` | 2.39 to 2.83% (every one of 10 samples) |
 | follower MFP1's p-well tap tied to vss in the layout script | `sampler_island_tap_vss.patch` | `lvs` of the sampler | MFP1's body on vss, a third unmatched follower (R5s) |
 
@@ -81,7 +81,7 @@ make run
 make test
 ```
 
-`make run` netlists the xschem leaf cells into `build/`, draws the sampler core with Magic, and runs the main job, the whole channel at the typical corner (bench `channel`), printing its figures. `make test` runs the tcltest cases of the measurement scripts, the trim procedure and the model (the model's cases run its own Icarus testbench), then `signoff run` on every configuration in `signoff/` at `-j` twice the cores (`make test JOBS=N` sets it; signoff gives each planted fault `-j` over the number of faults, and every simulation is one ngspice thread), then prints the open items in `signoff/pending`. `make layout` draws the sampler core into `build/layout/`, `make layout_plot` redraws its picture, `make plots` redraws the datasheet curves, `make model` runs the model bench at typical and writes its parameter file into `model/hortrack_typical.params`, `make records_thd` and `make records_transfer` record the model's THD over frequency and amplitude at every corner and the trim transfer of the model and of one mismatch sample, `make records_level` and `make records_gain` record the model's and the transistors' THD over level and the gain transfer at typical (`make records_plots` draws them), `make trim_statistics` runs the trim bench on 100 mismatch samples, and `make junction` repeats THD at every corner with the follower islands' junctions modelled from the kit's pw2dn parameters (see the datasheet). `.ci/run` installs what it needs, builds from source, calls `make test`, prints how long each stage took and ends with a count of what passed and failed.
+`make run` netlists the xschem leaf cells into `build/`, draws the sampler core with Magic, and runs the main job, the whole channel at the typical corner (bench `channel`), printing its figures. `make test` runs the tcltest cases of the measurement scripts, the trim procedure and the model (the model's cases run its own Icarus testbench), then `signoff run` on every configuration in `signoff/` at `-j` twice the cores (`make test JOBS=N` sets it; signoff gives each planted fault `-j` over the number of faults, and every simulation is one ngspice thread), then prints the open items in `signoff/pending`. `make layout` draws the sampler core into `build/layout/`, `make layout_plot` redraws its picture, `make plots` redraws the datasheet curves, `make model` runs the model bench at typical and writes its parameter file into `model/hortrack_typical.params`, `make records_thd` and `make records_transfer` record the model's THD over frequency and amplitude at every corner and the trim transfer of the model and of one mismatch sample, `make records_level` and `make records_gain` record the model's and the transistors' THD over level and the gain transfer at typical (`make records_plots` draws them), `make trim_statistics` runs the trim bench on 100 mismatch samples, and `make junction` repeats THD at every corner with the follower islands' junctions modelled from the kit's pw2dn parameters (see the datasheet). `.ci/run` installs what it needs, builds from source, calls `make test`, prints how long each stage took and ends with a count of what passed and failed. R6 took 4,772 s of wall time on 8 cores: 3,444 s for the specification stage, 1,304 s for the channel's five faults and under a minute for the sampler's configuration. That is over the 45 minutes the project aims at: the specification stage keeps all 8 cores busy throughout (about 27,000 core-seconds), and about a third of every transient goes to the gain trim's 187 transistors (notes `ci-fault-stage-time-out.md` and `hortrack_gain_trim-simulation-cost.md`). On a machine with 2 cores it would take about four times as long, past CI's two hours.
 
 The tools are ngspice, xschem, Magic, Icarus Verilog (`iverilog -g2012`, `vvp`), Tcl 8.6 with tcltest, the SKY130 PDK under `PDK_ROOT` (sky130A), gnuplot for `make plots` and `make records_plots`, KLayout's Python module (`$PYTHON_EXE`) for `make layout_plot`, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification over the corners and mismatch samples, checks the locked limits and plants the faults. Only a run whose last line is SIGNOFF PASS is signed off. While any row, cell or fault stays in `signoff/pending`, the verdict is SIGNOFF OPEN.
 

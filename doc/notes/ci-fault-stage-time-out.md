@@ -30,3 +30,9 @@ gain trim in, over 60 minutes in a row with the other faults beside it.
   stage only queues deeper.
 
 No bench, row, time-out or fault changed.
+
+## Result
+R6, the clean-clone `.ci/run` of commit 79d7859: the five channel faults were
+all caught in 1,304 s (the model fault at 15 to 16 LSB), the specification
+stage took 3,444 s as before (3,428 s in the failed run), and the whole run
+4,772 s, with both configurations in SIGNOFF PASS.
