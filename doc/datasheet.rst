@@ -792,7 +792,7 @@ What was not run
 - Only the sampler core is drawn. The other blocks, and the wires between blocks, are schematic with estimated wire loads from a floorplan.
 - The real-number model is held to the transistors on THD at full scale and 4.9 MHz and at -6 dBFS and 2.97 MHz, and on both trim procedures. Its THD over frequency was not repeated on transistors.
 - The model carries no mismatch, noise, supply dependence or start-up time. Its outputs return at once when ``en`` rises.
-- Mismatch runs only at typical. THD, the trims and the procedures were not run at the six crossings, and the crossings were not repeated with the gain trim in place.
+- Mismatch runs only at typical. At the six crossings of ``make crossings`` (run X2, design note on crossed corners) the channel and track rows were met with the gain trim at codes 0, 32 and 63, and THD ran at sf_lowv_cold only (-83.5 dBc worst, code 63). The gain trim's tail has 0.048 V of room over V_dsat at sf_lowv_cold, the least of the eleven corners. The trims, the procedures, noise, settling and hold were not run at the crossings.
 - The held gain drifts by about 0.3% from 27 to -40 C, so a gain trimmed at 27 C misses the stretch row ``gain_drift``. No circuit cancels the channel's own gain drift.
 - The noise figure is an estimate: ngspice's .noise in track mode plus 2kT/C_H at unit gain, since ngspice has no periodic noise analysis. The kit gives the logic nfets that are fully on in track (clock gates, enable inverters, the bit drivers of both trims) an undefined or far too small thermal noise. The noise bench bounds each of them from 4kT g_on and its transfer to the output and adds the bound to the total.
 - The kit's pw2dn diode can't be used in a transient in ngspice, which gives it about 18 times its charge. The junction comparison uses its parameters in a charge model of the bench instead.

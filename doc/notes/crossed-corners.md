@@ -95,3 +95,56 @@ The project's configuration now simulates the drawn sampler core, extracted with
 The extracted core lowers replica_ratio, most at fs_hot (3.52). The landed design gives 2.88 there on the same extracted core, under the row's limit of 3, with stack margins of 0.042 V (tail) and -0.056 V (track side). THD at fs_hot on the extracted core is -75.9 dBc after the repair.
 
 In these runs signoff reported the function rows as not measured where sample_error_mv fell below about 0.03 (four or five corners in each set), because it took such small values for a missing unit prefix. The figures are in mV and meet the 1 mV limit. The project's configuration has since listed sample_error_mv as printed in the channel bench's own unit.
+
+## With the gain trim
+
+The crossings were run again with the gain trim in place and the sampler core
+extracted, at gain codes 0, 32 and 63 (run X2 on 2026-12-21, on the circuits
+of R6: the channel, track and gain_headroom benches of `make crossings` at the
+six crossings and at the five signed-off corners, and THD at sf_lowv_cold,
+from a copy of `bench/crossings.toml` that differed only in its comments; the
+headroom deck was then committed and gave the same figures again at typical
+and sf_lowv_cold). Every channel and track row was met at every crossing and
+code:
+
+| Corner | stack_margin_v | output_cm_v | supply_ma | bandwidth_mhz (code 63) | replica_ratio |
+|---|---|---|---|---|---|
+| ss_lowv_hot | 0.098 | 1.937 | 1.898 | 90.8 | 4.40 |
+| ff_lowv_hot | 0.132 | 1.780 | 1.736 | 89.1 | 4.81 |
+| ff_highv_cold | 0.167 | 2.025 | 1.094 | 91.2 | 4.62 |
+| sf_lowv_cold | 0.180 | 2.347 | 1.023 | 86.2 | 4.70 |
+| ss_cold_rclow | 0.124 | 2.184 | 1.444 | 114.1 | 4.94 |
+| ff_hot_rchigh | 0.148 | 1.774 | 1.486 | 74.9 | 4.07 |
+
+The gain code moves none of these margins, and the bandwidth is lowest at code
+63 (74.9 MHz at ff_hot_rchigh, 80.4 MHz at code 0). The largest sample error
+was 0.065 mV (ff_highv_cold).
+
+The gain trim's own headroom, V_DS - V_dsat in track with the p half at its
+0.7 V trough and the n half at its 1.1 V peak (bench gain_headroom; the gain
+code does not move it):
+
+| Corner | sense pair, p side | tail, n side | diode load, p side |
+|---|---|---|---|
+| typical | 0.634 | 0.492 | 0.894 |
+| slow_cold | 0.877 | 0.226 | 0.967 |
+| fast_hot | 0.336 | 0.713 | 0.841 |
+| fs_hot | 0.058 | 0.840 | 0.918 |
+| sf_cold | 1.123 | 0.090 | 0.896 |
+| ss_lowv_hot | 0.389 | 0.169 | 0.875 |
+| ff_lowv_hot | 0.391 | 0.334 | 0.812 |
+| ff_highv_cold | 0.872 | 0.816 | 0.927 |
+| sf_lowv_cold | 1.086 | 0.048 | 0.906 |
+| ss_cold_rclow | 0.780 | 0.122 | 0.992 |
+| ff_hot_rchigh | 0.523 | 0.886 | 0.801 |
+
+The five signed-off corners give the figures beside the devices in the
+schematic. The tail has least room at sf_lowv_cold: 0.048 V, under the 0.090 V
+of sf_cold, which differs from it only in its resistors and capacitors
+(nominal against high). The bias current is set by a resistor, so nominal
+resistors give the tail more current and more V_dsat; that is the likely
+cause, not run apart. The tail is still saturated there, and no row holds it. THD at
+sf_lowv_cold reads -87.9, -88.9 and -83.5 dBc at codes 0, 32 and 63, against
+-84.8, -97.3 and -82.4 dBc at sf_cold (R6), so the thin tail shows no
+distortion of its own. The trims, the procedures, noise, settling and hold
+were not run at the crossings.
