@@ -117,14 +117,15 @@ records_gain: records_level
 records_plots:
 	gnuplot -e "records='$(RECORDS)'" doc/records.gp
 
-# The six crossed corners of bench/crossings.toml, not run by CI: channel,
-# track and the gain trim's headroom at gain codes 0, 32 and 63, and THD at
-# sf_lowv_cold, where the gain trim's tail has the least room
+# The six crossed corners of bench/crossings.toml, not run by CI: channel and
+# track at gain codes 0, 32 and 63, the gain trim's headroom at all eleven
+# corners, and THD at sf_lowv_cold, where the gain trim's tail has the least room
 CROSSINGS := ss_lowv_hot,ff_lowv_hot,ff_highv_cold,sf_lowv_cold,ss_cold_rclow,ff_hot_rchigh
 .PHONY: crossings
 crossings: netlists layout
-	signoff sim --out build/crossings bench/crossings.toml channel track gain_headroom \
+	signoff sim --out build/crossings bench/crossings.toml channel track \
 	    --corner $(CROSSINGS) --samples 0 --at gain=0,32,63
+	signoff sim --out build/crossings/headroom bench/crossings.toml gain_headroom --samples 0
 	signoff sim --out build/crossings/thd bench/crossings.toml thd --corner sf_lowv_cold --samples 0 --at gain=0,32,63
 
 # Trim bench on 100 mismatch samples at typical, not run by CI: signoff's rows
