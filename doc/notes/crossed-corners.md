@@ -100,11 +100,11 @@ In these runs signoff reported the function rows as not measured where sample_er
 
 The crossings were run again with the gain trim in place and the sampler core
 extracted, at gain codes 0, 32 and 63 (run X2 on 2026-12-21, on the circuits
-of R6: the channel, track and gain_headroom benches of `make crossings` at the
-six crossings and at the five signed-off corners, and THD at sf_lowv_cold,
-from a copy of `bench/crossings.toml` that differed only in its comments; the
-headroom deck was then committed and gave the same figures again at typical
-and sf_lowv_cold). Every channel and track row was met at every crossing and
+of R6: the runs of `make crossings`, that is the channel and track benches at
+the six crossings, the gain_headroom bench at all eleven corners and THD at
+sf_lowv_cold, from a copy of `bench/crossings.toml` that differed only in its
+comments; the headroom deck was then committed and gave the same figures again
+at typical and sf_lowv_cold). Every channel and track row was met at every crossing and
 code:
 
 | Corner | stack_margin_v | output_cm_v | supply_ma | bandwidth_mhz (code 63) | replica_ratio |
