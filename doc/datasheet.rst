@@ -665,7 +665,7 @@ From R5, except the model rows, which come from M2. The bench that made each fig
 Crossed corners
 ---------------
 
-Beyond the corners above, the short benches were run once at six crossings of the specification's ranges, outside CI, with ``signoff sim`` on 2026-12-21 on the schematic netlists (sampler schematic too) of the tail stack, before the gain trim and the diode filters were added. They have not been repeated on this release. Every row was met at every crossing. The lowest stack margin among them is 0.098 V (ss_lowv_hot), against the row's 0.05 V.
+Beyond the corners above, the short benches were run once at six crossings of the specification's ranges, outside CI, with ``signoff sim`` on 2026-12-21 on the schematic netlists (sampler schematic too) of the tail stack, before the gain trim and the diode filters were added. Every row was met at every crossing. The lowest stack margin among them is 0.098 V (ss_lowv_hot), against the row's 0.05 V.
 
 .. list-table::
    :header-rows: 1
@@ -727,7 +727,55 @@ Beyond the corners above, the short benches were run once at six crossings of th
      - -85.0 dB
      - 0.10 us
 
-THD was not run at the crossings. The design note on crossed corners has every figure, and the runs of the first cut, where only fs_hot failed (track-side device 0.051 V into triode).
+The channel and track benches were repeated on this release's circuits, with the sampler core extracted, at gain codes 0, 32 and 63 (run X2, the runs of ``make crossings``, 2026-12-21), and every channel and track row was met at every crossing and code. Settling, feedthrough and start-up above were not repeated. The gain code moves none of the margins, and the bandwidth is lowest at code 63. The last column is the gain trim's tail, V_DS - V_dsat with the n half at its 1.1 V peak (bench ``gain_headroom``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Stack margin
+     - Output common mode
+     - Bandwidth, code 63
+     - Replica ratio
+     - Gain trim tail room
+   * - ss_lowv_hot
+     - 0.098 V
+     - 1.937 V
+     - 90.8 MHz
+     - 4.40
+     - 0.169 V
+   * - ff_lowv_hot
+     - 0.132 V
+     - 1.780 V
+     - 89.1 MHz
+     - 4.81
+     - 0.334 V
+   * - ff_highv_cold
+     - 0.167 V
+     - 2.025 V
+     - 91.2 MHz
+     - 4.62
+     - 0.816 V
+   * - sf_lowv_cold
+     - 0.180 V
+     - 2.347 V
+     - 86.2 MHz
+     - 4.70
+     - 0.048 V
+   * - ss_cold_rclow
+     - 0.124 V
+     - 2.184 V
+     - 114.1 MHz
+     - 4.94
+     - 0.122 V
+   * - ff_hot_rchigh
+     - 0.148 V
+     - 1.774 V
+     - 74.9 MHz
+     - 4.07
+     - 0.886 V
+
+The gain trim's tail has least room at sf_lowv_cold (0.048 V, against 0.090 V at sf_cold), still saturated; no row holds it. THD ran at sf_lowv_cold only: -87.9, -88.9 and -83.5 dBc at codes 0, 32 and 63. The design note on crossed corners has every figure, the sense pair's room at all eleven corners (0.058 V least, at fs_hot), and the runs of the first cut, where only fs_hot failed (track-side device 0.051 V into triode).
 
 Layout
 ------
