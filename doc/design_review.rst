@@ -174,7 +174,7 @@ Findings
 Runs
 ----
 
-R6 is the clean-clone ``.ci/run`` of commit 79d7859 on 2026-12-21, whose circuits and figure-making benches are those of R5 and M2: the model bench starts its two transistor THD runs beside its block runs, and ``make test`` runs signoff at ``-j`` twice the cores. Every worst figure equals R5's and M2's, both configurations ended in SIGNOFF PASS, and all six planted faults were caught (the model's trim fault at 15 to 16 LSB). It took 4772 s of wall time on 8 cores, 3444 s for the specification and 1304 s for the faults; the CI run before it, with signoff at ``-j`` equal to the cores, had failed when the model's fault ran past its 60-minute time-out.
+R6 is the clean-clone ``.ci/run`` of commit 79d7859 on 2026-12-21, whose circuits and figure-making benches are those of R5 and M2: the model bench starts its two transistor THD runs beside its block runs, and ``make test`` runs signoff at ``-j`` twice the cores. Every worst figure equals R5's and M2's, both configurations ended in SIGNOFF PASS, and all six planted faults were caught (the model's trim fault at 15 to 16 LSB). It took 4772 s of wall time on 8 cores, 3444 s for the specification and 1304 s for the faults; the CI run before it, with signoff at ``-j`` equal to the cores, had failed when the model's fault ran past its 60-minute time-out. The clean-clone ``.ci/run`` of commit ef65aed, which added only records and documents, gave all 226 of R6's figures again in 5022 s (3776 s and 1216 s).
 
 R5 is ``signoff run signoff/hortrack.toml`` in a clean clone on 2026-12-21, on commit 5aa187a, whose circuits and transistor benches are those of the release, with the sampler core extracted and every other block on its schematic, at five corners. Every row of the channel was met. It ended in SIGNOFF FAIL only because seven rows were still listed as open although they were met and because that commit's model bench did not yet print the two new model rows. Its specification stage took 3126 s of wall time on 8 cores shared with other work. R5s is ``signoff run signoff/hortrack_sampler.toml`` in a clean clone on commit 4000e13, which ended in SIGNOFF PASS. M2 is the model bench at every corner (``signoff sim signoff/hortrack.toml model --samples 0``) on commit 2850af6 (runs a2 of each corner). S1 is ``make trim_statistics`` on commit 2850af6.
 

@@ -81,7 +81,7 @@ make run
 make test
 ```
 
-`make run` netlists the xschem leaf cells into `build/`, draws the sampler core with Magic, and runs the main job, the whole channel at the typical corner (bench `channel`), printing its figures. `make test` runs the tcltest cases of the measurement scripts, the trim procedure and the model (the model's cases run its own Icarus testbench), then `signoff run` on every configuration in `signoff/` at `-j` twice the cores (`make test JOBS=N` sets it; signoff gives each planted fault `-j` over the number of faults, and every simulation is one ngspice thread), then prints the open items in `signoff/pending`. `make layout` draws the sampler core into `build/layout/`, `make layout_plot` redraws its picture, `make plots` redraws the datasheet curves, `make model` runs the model bench at typical and writes its parameter file into `model/hortrack_typical.params`, `make records_thd` and `make records_transfer` record the model's THD over frequency and amplitude at every corner and the trim transfer of the model and of one mismatch sample, `make records_level` and `make records_gain` record the model's and the transistors' THD over level and the gain transfer at typical (`make records_plots` draws them), `make trim_statistics` runs the trim bench on 100 mismatch samples, `make crossings` runs the channel and track benches at six crossed corners at gain codes 0, 32 and 63, the gain trim's headroom at all eleven corners and THD at sf_lowv_cold (`bench/crossings.toml`), and `make junction` repeats THD at every corner with the follower islands' junctions modelled from the kit's pw2dn parameters (see the datasheet). `.ci/run` installs what it needs, builds from source, calls `make test`, prints how long each stage took and ends with a count of what passed and failed. R6 took 4,772 s of wall time on 8 cores: 3,444 s for the specification stage, 1,304 s for the channel's five faults and under a minute for the sampler's configuration. That is over the 45 minutes the project aims at: the specification stage keeps all 8 cores busy throughout (about 27,000 core-seconds), and about a third of every transient goes to the gain trim's 187 transistors (notes `ci-fault-stage-time-out.md` and `hortrack_gain_trim-simulation-cost.md`). On a machine with 2 cores it would take about four times as long, past CI's two hours.
+`make run` netlists the xschem leaf cells into `build/`, draws the sampler core with Magic, and runs the main job, the whole channel at the typical corner (bench `channel`), printing its figures. `make test` runs the tcltest cases of the measurement scripts, the trim procedure and the model (the model's cases run its own Icarus testbench), then `signoff run` on every configuration in `signoff/` at `-j` twice the cores (`make test JOBS=N` sets it; signoff gives each planted fault `-j` over the number of faults, and every simulation is one ngspice thread), then prints the open items in `signoff/pending`. `make layout` draws the sampler core into `build/layout/`, `make layout_plot` redraws its picture, `make plots` redraws the datasheet curves, `make model` runs the model bench at typical and writes its parameter file into `model/hortrack_typical.params`, `make records_thd` and `make records_transfer` record the model's THD over frequency and amplitude at every corner and the trim transfer of the model and of one mismatch sample, `make records_level` and `make records_gain` record the model's and the transistors' THD over level and the gain transfer at typical (`make records_plots` draws them), `make trim_statistics` runs the trim bench on 100 mismatch samples, `make crossings` runs the channel and track benches at six crossed corners at gain codes 0, 32 and 63, the gain trim's headroom at all eleven corners and THD at sf_lowv_cold (`bench/crossings.toml`), and `make junction` repeats THD at every corner with the follower islands' junctions modelled from the kit's pw2dn parameters (see the datasheet). `.ci/run` installs what it needs, builds from source, calls `make test`, prints how long each stage took and ends with a count of what passed and failed. R6 took 4,772 s of wall time on 8 cores: 3,444 s for the specification stage, 1,304 s for the channel's five faults and under a minute for the sampler's configuration. That is over the 45 minutes the project aims at: the specification stage keeps all 8 cores busy throughout (about 27,000 core-seconds), and about a third of every transient goes to the gain trim's 187 transistors (notes `ci-fault-stage-time-out.md` and `hortrack_gain_trim-simulation-cost.md`). The clean-clone `.ci/run` of commit ef65aed, which added only records and documents, gave all 226 of R6's figures again and took 5,022 s (3,776 s and 1,216 s), so the time varies by some 5% from run to run. On a machine with 2 cores it would take about four times as long, past CI's two hours.
 
 The tools are ngspice, xschem, Magic, Icarus Verilog (`iverilog -g2012`, `vvp`), Tcl 8.6 with tcltest, the SKY130 PDK under `PDK_ROOT` (sky130A), gnuplot for `make plots` and `make records_plots`, KLayout's Python module (`$PYTHON_EXE`) for `make layout_plot`, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification over the corners and mismatch samples, checks the locked limits and plants the faults. Only a run whose last line is SIGNOFF PASS is signed off. While any row, cell or fault stays in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
