@@ -215,7 +215,7 @@ Supply current at typical is 1.503 mA, of which the gain trim takes about 76 uA.
 Offset trim
 -----------
 
-The trim DAC steers 63 equal pmos units into the output followers' sources. Each unit mixes a V_SG/R current with about a third of constant-gm current, so that the correction per code follows the output follower's gm over temperature. No committed bench prints that drift by itself. What is held is the residual offset after a trim at 27 C, read again at -40 and 85 C for every sample (row ``offset_residual``). One code moves the input-referred offset by 0.94 to 1.05 mV over the 20 mismatch samples of R5 (bench trim), and the range covers about +/-31 mV. The untrimmed offset has a sigma of 5.02 mV over those samples, with the gain code at each sample's own trimmed value. Mid-scale lies between codes 31 and 32. The procedure bench steps all 64 codes in one transient and prints each step over the mean step, carries included (``step_min_lsb``, ``step_max_lsb``, printed but no row). On its three mismatch samples at typical (run P1, ``signoff sim signoff/hortrack.toml procedure --corner typical --samples 3``, on the circuits of R5) every step lay between 0.764 and 1.067 of the mean, so the offset trim is monotone on them. The smallest was at the 47 to 48 carry of sample 1, not at the major carry. Monotonicity was not run on more samples or at the other corners.
+The trim DAC steers 63 equal pmos units into the output followers' sources. Each unit mixes a V_SG/R current with about a third of constant-gm current, so that the correction per code follows the output follower's gm over temperature. No committed bench prints that drift by itself. What is held is the residual offset after a trim at 27 C, read again at -40 and 85 C for every sample (row ``offset_residual``). One code moves the input-referred offset by 0.94 to 1.05 mV over the 20 mismatch samples of R5 (bench trim), and the range covers about +/-31 mV. The untrimmed offset has a sigma of 5.02 mV over those samples, with the gain code at each sample's own trimmed value. Mid-scale lies between codes 31 and 32. The procedure bench steps all 64 codes in one transient and prints each step over the mean step, carries included (``step_min_lsb``, ``step_max_lsb``, printed but no row). On 20 mismatch samples at typical (run P2, ``signoff sim signoff/hortrack.toml procedure --corner typical --samples 20`` on 2026-12-21, on the circuits of R6, sampler extracted and the other blocks schematic) every step lay between 0.568 and 1.519 of the mean, so the offset trim is monotone on all 20. The extremes are both at the major carry, code 31 to 32: 0.568 (sample 14) and 1.519 (sample 6); away from it every step lay between 0.764 and 1.261. The procedure still chose the best code on all 20 samples (``code_error_lsb`` 0). Monotonicity was not run at the other corners.
 
 Gain trim
 ---------
@@ -240,6 +240,9 @@ The gain trim sets the held gain of each part to one target, G0 = 0.877, so that
    * - Largest and smallest step over 10 mismatch samples
      - 0.0888% and 0.0685%
      - R5, rows ``gain_trim_step`` and ``gain_trim_monotone``
+   * - Step at the major carry, code 31 to 32, over the same 10 samples
+     - 0.0685% to 0.0880% (the smallest step of sample 6 is this carry)
+     - R6, bench gain, from its gain transfers (sampler extracted)
    * - Code nearest G0 at each process, 27 C and 3.3 V
      - 30 (tt), 17 (ss), 48 (ff), 43 (fs), 20 (sf), so 15 codes or more to spare
      - R5, row ``gain_trim_spare``

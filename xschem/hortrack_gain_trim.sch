@@ -169,7 +169,7 @@ C {lab_pin.sym} 420 730 2 0 {name=l29 lab=source_p}
 C {lab_pin.sym} 380 700 0 0 {name=l30 lab=tail_gate}
 C {lab_pin.sym} 420 670 2 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 420 700 2 0 {name=l32 lab=vdd}
-T {tail, 4 pbias units (40 uA). Margin at the p peak: 0.090 V sf_cold, 0.226 V slow_cold, 0.840 V fs_hot} 460 650 0 0 0.2 0.2 {}
+T {tail, 4 pbias units (40 uA). Margin at the p peak: 0.090 V sf_cold, 0.226 V slow_cold, 0.840 V fs_hot; 0.048 V at the sf_lowv_cold crossing (nominal passives), the least of eleven corners} 460 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 700 0 0 {name=MTN
 W=20
 L=2
