@@ -236,7 +236,7 @@ mult=1}
 C {lab_pin.sym} 1600 870 0 0 {name=l45 lab=source_p}
 C {lab_pin.sym} 1600 930 0 0 {name=l46 lab=source_n}
 C {lab_pin.sym} 1580 900 0 0 {name=l47 lab=vdd}
-T {degeneration, 29 kOhm (about 357 Ohm a square), for +/-2.45% of held gain at typical with the pair's own 2/(gm+gmb) of about 4 kOhm} 1650 840 0 0 0.2 0.2 {}
+T {degeneration, 31.4 kOhm (88 squares at about 357 Ohm a square), for +/-2.45% of held gain at typical with the pair's own 2/(gm+gmb) of about 4 kOhm} 1650 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1300 0 0 {name=MLP
 W=37.8
 L=10
@@ -427,11 +427,11 @@ C {lab_pin.sym} 2180 2000 0 0 {name=l85 lab=bit5}
 C {lab_pin.sym} 2220 1970 2 0 {name=l86 lab=out_p}
 C {lab_pin.sym} 2220 2000 2 0 {name=l87 lab=out_p}
 T {bit 5 n copy to out_p when clear} 2260 1950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 1800 0 0 {name=MUP5[31:0]
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 1800 0 0 {name=MUP5
 W=0.6
 L=10
 nf=1
-mult=1
+mult=32
 ad=0.174
 pd=1.78
 as=0.174
@@ -445,12 +445,12 @@ C {lab_pin.sym} 2820 1830 2 0 {name=l88 lab=vss}
 C {lab_pin.sym} 2780 1800 0 0 {name=l89 lab=fold_p}
 C {lab_pin.sym} 2820 1770 2 0 {name=l90 lab=copy5_p}
 C {lab_pin.sym} 2820 1800 2 0 {name=l91 lab=vss}
-T {bit 5, 32 units. W=0.6 L=10, each its own device: 1.4% current sigma and an 18.8 MHz correction pole at 0.63 uA. Margin 0.77 V at the fs_hot trough (bit 5, code 63), over 1.4 V at slow_cold and sf_cold} 2860 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 2000 0 0 {name=MUN5[31:0]
+T {bit 5, 32 units of W=0.6 L=10 as one device with mult, since they always switch together: 1.4% current sigma and an 18.8 MHz correction pole at 0.63 uA. Margin 0.77 V at the fs_hot trough (bit 5, code 63), over 1.4 V at slow_cold and sf_cold} 2860 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 2000 0 0 {name=MUN5
 W=0.6
 L=10
 nf=1
-mult=1
+mult=32
 ad=0.174
 pd=1.78
 as=0.174
@@ -617,11 +617,11 @@ C {lab_pin.sym} 2180 2500 0 0 {name=l125 lab=bit4}
 C {lab_pin.sym} 2220 2470 2 0 {name=l126 lab=out_p}
 C {lab_pin.sym} 2220 2500 2 0 {name=l127 lab=out_p}
 T {bit 4 n copy to out_p when clear} 2260 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 2300 0 0 {name=MUP4[15:0]
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 2300 0 0 {name=MUP4
 W=0.6
 L=10
 nf=1
-mult=1
+mult=16
 ad=0.174
 pd=1.78
 as=0.174
@@ -636,11 +636,11 @@ C {lab_pin.sym} 2780 2300 0 0 {name=l129 lab=fold_p}
 C {lab_pin.sym} 2820 2270 2 0 {name=l130 lab=copy4_p}
 C {lab_pin.sym} 2820 2300 2 0 {name=l131 lab=vss}
 T {bit 4, 16 units, p copy} 2860 2250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 2500 0 0 {name=MUN4[15:0]
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 2500 0 0 {name=MUN4
 W=0.6
 L=10
 nf=1
-mult=1
+mult=16
 ad=0.174
 pd=1.78
 as=0.174
@@ -807,11 +807,11 @@ C {lab_pin.sym} 2180 3000 0 0 {name=l165 lab=bit3}
 C {lab_pin.sym} 2220 2970 2 0 {name=l166 lab=out_p}
 C {lab_pin.sym} 2220 3000 2 0 {name=l167 lab=out_p}
 T {bit 3 n copy to out_p when clear} 2260 2950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 2800 0 0 {name=MUP3[7:0]
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 2800 0 0 {name=MUP3
 W=0.6
 L=10
 nf=1
-mult=1
+mult=8
 ad=0.174
 pd=1.78
 as=0.174
@@ -826,11 +826,11 @@ C {lab_pin.sym} 2780 2800 0 0 {name=l169 lab=fold_p}
 C {lab_pin.sym} 2820 2770 2 0 {name=l170 lab=copy3_p}
 C {lab_pin.sym} 2820 2800 2 0 {name=l171 lab=vss}
 T {bit 3, 8 units, p copy} 2860 2750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 3000 0 0 {name=MUN3[7:0]
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 3000 0 0 {name=MUN3
 W=0.6
 L=10
 nf=1
-mult=1
+mult=8
 ad=0.174
 pd=1.78
 as=0.174
@@ -997,11 +997,11 @@ C {lab_pin.sym} 2180 3500 0 0 {name=l205 lab=bit2}
 C {lab_pin.sym} 2220 3470 2 0 {name=l206 lab=out_p}
 C {lab_pin.sym} 2220 3500 2 0 {name=l207 lab=out_p}
 T {bit 2 n copy to out_p when clear} 2260 3450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 3300 0 0 {name=MUP2[3:0]
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 3300 0 0 {name=MUP2
 W=0.6
 L=10
 nf=1
-mult=1
+mult=4
 ad=0.174
 pd=1.78
 as=0.174
@@ -1016,11 +1016,11 @@ C {lab_pin.sym} 2780 3300 0 0 {name=l209 lab=fold_p}
 C {lab_pin.sym} 2820 3270 2 0 {name=l210 lab=copy2_p}
 C {lab_pin.sym} 2820 3300 2 0 {name=l211 lab=vss}
 T {bit 2, 4 units, p copy} 2860 3250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 3500 0 0 {name=MUN2[3:0]
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 3500 0 0 {name=MUN2
 W=0.6
 L=10
 nf=1
-mult=1
+mult=4
 ad=0.174
 pd=1.78
 as=0.174
@@ -1187,11 +1187,11 @@ C {lab_pin.sym} 2180 4000 0 0 {name=l245 lab=bit1}
 C {lab_pin.sym} 2220 3970 2 0 {name=l246 lab=out_p}
 C {lab_pin.sym} 2220 4000 2 0 {name=l247 lab=out_p}
 T {bit 1 n copy to out_p when clear} 2260 3950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 3800 0 0 {name=MUP1[1:0]
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 3800 0 0 {name=MUP1
 W=0.6
 L=10
 nf=1
-mult=1
+mult=2
 ad=0.174
 pd=1.78
 as=0.174
@@ -1206,11 +1206,11 @@ C {lab_pin.sym} 2780 3800 0 0 {name=l249 lab=fold_p}
 C {lab_pin.sym} 2820 3770 2 0 {name=l250 lab=copy1_p}
 C {lab_pin.sym} 2820 3800 2 0 {name=l251 lab=vss}
 T {bit 1, 2 units, p copy} 2860 3750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 4000 0 0 {name=MUN1[1:0]
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 4000 0 0 {name=MUN1
 W=0.6
 L=10
 nf=1
-mult=1
+mult=2
 ad=0.174
 pd=1.78
 as=0.174

@@ -814,11 +814,11 @@ C {lab_pin.sym} 1580 3200 0 0 {name=l46 lab=unit_gate}
 C {lab_pin.sym} 1620 3170 2 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 1620 3200 2 0 {name=l48 lab=vdd}
 T {bit 0, 1 unit} 1660 3150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 2700 0 0 {name=MU1[1:0]
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 2700 0 0 {name=MU1
 W=1
 L=4
 nf=1
-mult=1
+mult=2
 ad=0.29
 pd=2.58
 as=0.29
@@ -833,11 +833,11 @@ C {lab_pin.sym} 1580 2700 0 0 {name=l74 lab=unit_gate}
 C {lab_pin.sym} 1620 2670 2 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 1620 2700 2 0 {name=l76 lab=vdd}
 T {bit 1, 2 units} 1660 2650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 2200 0 0 {name=MU2[3:0]
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 2200 0 0 {name=MU2
 W=1
 L=4
 nf=1
-mult=1
+mult=4
 ad=0.29
 pd=2.58
 as=0.29
@@ -852,11 +852,11 @@ C {lab_pin.sym} 1580 2200 0 0 {name=l106 lab=unit_gate}
 C {lab_pin.sym} 1620 2170 2 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 1620 2200 2 0 {name=l108 lab=vdd}
 T {bit 2, 4 units} 1660 2150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 1700 0 0 {name=MU3[7:0]
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 1700 0 0 {name=MU3
 W=1
 L=4
 nf=1
-mult=1
+mult=8
 ad=0.29
 pd=2.58
 as=0.29
@@ -871,11 +871,11 @@ C {lab_pin.sym} 1580 1700 0 0 {name=l146 lab=unit_gate}
 C {lab_pin.sym} 1620 1670 2 0 {name=l147 lab=vdd}
 C {lab_pin.sym} 1620 1700 2 0 {name=l148 lab=vdd}
 T {bit 3, 8 units} 1660 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 1200 0 0 {name=MU4[15:0]
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 1200 0 0 {name=MU4
 W=1
 L=4
 nf=1
-mult=1
+mult=16
 ad=0.29
 pd=2.58
 as=0.29
@@ -890,11 +890,11 @@ C {lab_pin.sym} 1580 1200 0 0 {name=l202 lab=unit_gate}
 C {lab_pin.sym} 1620 1170 2 0 {name=l203 lab=vdd}
 C {lab_pin.sym} 1620 1200 2 0 {name=l204 lab=vdd}
 T {bit 4, 16 units} 1660 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 700 0 0 {name=MU5[31:0]
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 700 0 0 {name=MU5
 W=1
 L=4
 nf=1
-mult=1
+mult=32
 ad=0.29
 pd=2.58
 as=0.29
@@ -908,4 +908,4 @@ C {lab_pin.sym} 1620 730 2 0 {name=l289 lab=tail5}
 C {lab_pin.sym} 1580 700 0 0 {name=l290 lab=unit_gate}
 C {lab_pin.sym} 1620 670 2 0 {name=l291 lab=vdd}
 C {lab_pin.sym} 1620 700 2 0 {name=l292 lab=vdd}
-T {bit 5, 32 units. W=1 L=4 units, one device each, so the binary ratio is exact and every unit draws its own mismatch} 1660 650 0 0 0.2 0.2 {}
+T {bit 5, 32 units. W=1 L=4 units, one device a bit with mult, since a bit's units always switch together and the kit scales their mismatch by 1/sqrt(mult)} 1660 650 0 0 0.2 0.2 {}
