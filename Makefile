@@ -117,16 +117,18 @@ records_gain: records_level
 records_plots:
 	gnuplot -e "records='$(RECORDS)'" doc/records.gp
 
-# The six crossed corners of bench/crossings.toml, not run by CI: channel and
-# track at gain codes 0, 32 and 63, the gain trim's headroom at all eleven
-# corners, and THD at sf_lowv_cold, where the gain trim's tail has the least room
-CROSSINGS := ss_lowv_hot,ff_lowv_hot,ff_highv_cold,sf_lowv_cold,ss_cold_rclow,ff_hot_rchigh
+# The eight crossed corners of bench/crossings.toml, not run by CI: channel and
+# track at gain codes 0, 32 and 63, the gain trim's headroom in track and at the
+# held levels at all thirteen corners at gain codes 0 and 63, and THD at the
+# three crossings where the gain trim has the least room
+CROSSINGS := ss_lowv_hot,ff_lowv_hot,ff_highv_cold,sf_lowv_cold,ss_cold_rclow,ff_hot_rchigh,sf_lowv_cold_rclow,fs_lowv_hot_rclow
 .PHONY: crossings
 crossings: netlists layout
 	signoff sim --out build/crossings bench/crossings.toml channel track \
 	    --corner $(CROSSINGS) --samples 0 --at gain=0,32,63
-	signoff sim --out build/crossings/headroom bench/crossings.toml gain_headroom --samples 0
-	signoff sim --out build/crossings/thd bench/crossings.toml thd --corner sf_lowv_cold --samples 0 --at gain=0,32,63
+	signoff sim --out build/crossings/headroom bench/crossings.toml gain_headroom --samples 0 --at gain=0,63
+	signoff sim --out build/crossings/thd bench/crossings.toml thd \
+	    --corner sf_lowv_cold,sf_lowv_cold_rclow,fs_lowv_hot_rclow --samples 0 --at gain=0,32,63
 
 # Trim bench on 100 mismatch samples at typical, not run by CI: signoff's rows
 # for the residuals and the spread, then the samples that printed no residual

@@ -49,7 +49,6 @@ ixtrim.xmd4d      xdut.xtrim.bit4 0 dc 0 ac 0
 ixtrim.xmd5b      xdut.xtrim.bit5_b 0 dc 0 ac 0
 ixtrim.xmd5d      xdut.xtrim.bit5 0 dc 0 ac 0
 ixgain_trim.xme2  xdut.xgain_trim.en_b 0 dc 0 ac 0
-ixgain_trim.xme4  xdut.pbias xdut.xgain_trim.tail_gate dc 0 ac 0
 ixgain_trim.xmd0b xdut.xgain_trim.bit0_b 0 dc 0 ac 0
 ixgain_trim.xmd0d xdut.xgain_trim.bit0 0 dc 0 ac 0
 ixgain_trim.xmd1b xdut.xgain_trim.bit1_b 0 dc 0 ac 0
@@ -134,7 +133,6 @@ set candidates = ( xbias.xmenn "v(xdut.xbias.en_b)"
 + xtrim.xmd5b "v(xdut.xtrim.bit5_b)"
 + xtrim.xmd5d "v(xdut.xtrim.bit5)"
 + xgain_trim.xme2 "v(xdut.xgain_trim.en_b)"
-+ xgain_trim.xme4 "v(xdut.pbias,xdut.xgain_trim.tail_gate)"
 + xgain_trim.xmd0b "v(xdut.xgain_trim.bit0_b)"
 + xgain_trim.xmd0d "v(xdut.xgain_trim.bit0)"
 + xgain_trim.xmd1b "v(xdut.xgain_trim.bit1_b)"

@@ -34,7 +34,7 @@ xsteering vdd vss pbias track hold en gate_p gate_n hold_p hold_n diode_p diode_
 xoutput_p vdd vss hold_p outp pbias en hortrack_output_buffer
 xoutput_n vdd vss hold_n outn pbias en hortrack_output_buffer
 xtrim vdd vss trim5 trim4 trim3 trim2 trim1 trim0 en trim_ref outp outn hortrack_trim
-xgain_trim vdd vss gain5 gain4 gain3 gain2 gain1 gain0 en hold_p hold_n pbias outp outn
+xgain_trim vdd vss gain5 gain4 gain3 gain2 gain1 gain0 en hold_p hold_n nbias outp outn
 + hortrack_gain_trim
 .ends hortrack_no_replica
 

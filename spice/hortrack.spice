@@ -23,7 +23,7 @@ xoutput_n vdd vss hold_n outn pbias en hortrack_output_buffer
 xtrim vdd vss trim5 trim4 trim3 trim2 trim1 trim0 en trim_ref outp outn hortrack_trim
 
 * gain trim, sensing the hold nodes and steering onto the output followers' sources
-xgain_trim vdd vss gain5 gain4 gain3 gain2 gain1 gain0 en hold_p hold_n pbias outp outn
+xgain_trim vdd vss gain5 gain4 gain3 gain2 gain1 gain0 en hold_p hold_n nbias outp outn
 + hortrack_gain_trim
 
 * estimated wire loads between blocks, until the blocks are placed
@@ -36,6 +36,7 @@ cwire_hold hold vss 60f
 cwire_mute mute vss 40f
 cwire_mute_b mute_b vss 40f
 cwire_pbias pbias vdd 60f
+cwire_nbias nbias vss 40f
 cwire_clock_high clock_high vss 30f
 cwire_trim_ref trim_ref vdd 20f
 cwire_outp outp vss 40f

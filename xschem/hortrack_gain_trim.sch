@@ -15,7 +15,7 @@ C {ipin.sym} 100 380 0 0 {name=p8 lab=gain0}
 C {ipin.sym} 100 420 0 0 {name=p9 lab=en}
 C {ipin.sym} 100 460 0 0 {name=p10 lab=hold_p}
 C {ipin.sym} 100 500 0 0 {name=p11 lab=hold_n}
-C {ipin.sym} 100 540 0 0 {name=p12 lab=pbias}
+C {ipin.sym} 100 540 0 0 {name=p12 lab=nbias}
 C {opin.sym} 100 580 0 0 {name=p13 lab=out_p}
 C {opin.sym} 100 620 0 0 {name=p14 lab=out_n}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 100 0 0 {name=ME1
@@ -56,44 +56,44 @@ C {lab_pin.sym} 380 300 0 0 {name=l6 lab=en}
 C {lab_pin.sym} 420 270 2 0 {name=l7 lab=en_b}
 C {lab_pin.sym} 420 300 2 0 {name=l8 lab=vss}
 T {enable inverter} 460 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 100 0 0 {name=ME3
-W=2
-L=0.5
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 100 0 0 {name=MBD
+W=20
+L=2
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
+ad=5.8
+pd=40.58
+as=5.8
+ps=40.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {lab_pin.sym} 1020 130 2 0 {name=l9 lab=tail_gate}
-C {lab_pin.sym} 980 100 0 0 {name=l10 lab=en_b}
-C {lab_pin.sym} 1020 70 2 0 {name=l11 lab=pbias}
+C {lab_pin.sym} 980 100 0 0 {name=l10 lab=tail_gate}
+C {lab_pin.sym} 1020 70 2 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 1020 100 2 0 {name=l12 lab=vdd}
-T {pass gate from pbias, p side} 1060 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 300 0 0 {name=ME4
-W=1
-L=0.5
+T {tail diode, a quarter of the pbias units' current density, so the tails keep about half their V_dsat} 1060 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 300 0 0 {name=MBS
+W=2.5
+L=2
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
+ad=0.725
+pd=5.58
+as=0.725
+ps=5.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 330 2 0 {name=l13 lab=tail_gate}
-C {lab_pin.sym} 980 300 0 0 {name=l14 lab=en}
-C {lab_pin.sym} 1020 270 2 0 {name=l15 lab=pbias}
+C {lab_pin.sym} 1020 330 2 0 {name=l13 lab=vss}
+C {lab_pin.sym} 980 300 0 0 {name=l14 lab=nbias}
+C {lab_pin.sym} 1020 270 2 0 {name=l15 lab=tail_gate}
 C {lab_pin.sym} 1020 300 2 0 {name=l16 lab=vss}
-T {pass gate, n side, conducts where pbias sits low at slow_cold} 1060 250 0 0 0.2 0.2 {}
+T {one nbias unit (10 uA) into the tail diode, off when the disabled bias pulls nbias to vss} 1060 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 100 0 0 {name=ME5
 W=1
 L=0.5
@@ -152,14 +152,14 @@ C {lab_pin.sym} 2820 270 2 0 {name=l27 lab=fold_n}
 C {lab_pin.sym} 2820 300 2 0 {name=l28 lab=vss}
 T {holds the mirror gates at vss when disabled, so no unit conducts} 2860 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 700 0 0 {name=MTP
-W=20
+W=80
 L=2
 nf=1
 mult=1
-ad=5.8
-pd=40.58
-as=5.8
-ps=40.58
+ad=23.2
+pd=160.58
+as=23.2
+ps=160.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -169,16 +169,16 @@ C {lab_pin.sym} 420 730 2 0 {name=l29 lab=source_p}
 C {lab_pin.sym} 380 700 0 0 {name=l30 lab=tail_gate}
 C {lab_pin.sym} 420 670 2 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 420 700 2 0 {name=l32 lab=vdd}
-T {tail, 4 pbias units (40 uA). Margin at the p peak: 0.090 V sf_cold, 0.226 V slow_cold, 0.840 V fs_hot; 0.048 V at the sf_lowv_cold crossing (nominal passives), the least of eleven corners} 460 650 0 0 0.2 0.2 {}
+T {tail, four times the diode (39 uA at typical) at a quarter of the pbias units' current density, so V_dsat is 0.20 V at typical against their 0.38 V. Least margin 0.133 V, at the n peak in track at the sf_lowv_cold_rclow crossing; 0.199 V at sf_cold} 460 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 700 0 0 {name=MTN
-W=20
+W=80
 L=2
 nf=1
 mult=1
-ad=5.8
-pd=40.58
-as=5.8
-ps=40.58
+ad=23.2
+pd=160.58
+as=23.2
+ps=160.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -207,7 +207,7 @@ C {lab_pin.sym} 420 1030 2 0 {name=l37 lab=fold_p}
 C {lab_pin.sym} 380 1000 0 0 {name=l38 lab=hold_p}
 C {lab_pin.sym} 420 970 2 0 {name=l39 lab=source_p}
 C {lab_pin.sym} 420 1000 2 0 {name=l40 lab=vdd}
-T {sense pair, short and wide for a low V_SG under the tail at sf_cold, 12 um2 of gate on the hold node. Body on vdd: the body effect lifts the threshold most at 3.6 V and keeps the pair saturated over its diode at the fs_hot trough. Margin at the trough: 0.058 V fs_hot, 0.877 V slow_cold, 1.123 V sf_cold} 460 950 0 0 0.2 0.2 {}
+T {sense pair, short and wide for a low V_SG under the tail at sf_cold, 12 um2 of gate on the hold node. Body on vdd: the body effect lifts the threshold most at 3.6 V and keeps the pair saturated over its diode at the hot trough. Least margin 0.178 V, at the held trough at the fs_lowv_hot_rclow crossing; 0.225 V at fs_hot} 460 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 1000 0 0 {name=MPN
 W=24
 L=0.5
@@ -238,14 +238,14 @@ C {lab_pin.sym} 1600 930 0 0 {name=l46 lab=source_n}
 C {lab_pin.sym} 1580 900 0 0 {name=l47 lab=vdd}
 T {degeneration, 31.4 kOhm (88 squares at about 357 Ohm a square), for +/-2.45% of held gain at typical with the pair's own 2/(gm+gmb) of about 4 kOhm} 1650 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1300 0 0 {name=MLP
-W=37.8
-L=10
+W=45.36
+L=8
 nf=63
 mult=1
-ad=5.568
-pd=56.96
-as=5.568
-ps=56.96
+ad=6.6816
+pd=64.64
+as=6.6816
+ps=64.64
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -255,16 +255,16 @@ C {lab_pin.sym} 420 1330 2 0 {name=l48 lab=vss}
 C {lab_pin.sym} 380 1300 0 0 {name=l49 lab=fold_p}
 C {lab_pin.sym} 420 1270 2 0 {name=l50 lab=fold_p}
 C {lab_pin.sym} 420 1300 2 0 {name=l51 lab=vss}
-T {diode load, 63 fingers of the unit's width, so the 63 units copy one diode current. V_DS = V_GS, about 0.86 V over Vdsat at every corner} 460 1250 0 0 0.2 0.2 {}
+T {diode load, 63 fingers of the unit's size, so the 63 units copy one diode current. W=0.72 L=8 for 1.5 times the W/L of W=0.6 L=10 at the same area: V_GS 1.39 V against 1.53 V at the fs_lowv_hot_rclow crossing, where the sense pair went into triode at the held trough. W=1.2 L=10 slowed the correction pole, and settling at code 63 read 0.39 mV at sf_cold} 460 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 1300 0 0 {name=MLN
-W=37.8
-L=10
+W=45.36
+L=8
 nf=63
 mult=1
-ad=5.568
-pd=56.96
-as=5.568
-ps=56.96
+ad=6.6816
+pd=64.64
+as=6.6816
+ps=64.64
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -428,14 +428,14 @@ C {lab_pin.sym} 2220 1970 2 0 {name=l86 lab=out_p}
 C {lab_pin.sym} 2220 2000 2 0 {name=l87 lab=out_p}
 T {bit 5 n copy to out_p when clear} 2260 1950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 1800 0 0 {name=MUP5
-W=0.6
-L=10
+W=0.72
+L=8
 nf=1
 mult=32
-ad=0.174
-pd=1.78
-as=0.174
-ps=1.78
+ad=0.2088
+pd=2.02
+as=0.2088
+ps=2.02
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -445,16 +445,16 @@ C {lab_pin.sym} 2820 1830 2 0 {name=l88 lab=vss}
 C {lab_pin.sym} 2780 1800 0 0 {name=l89 lab=fold_p}
 C {lab_pin.sym} 2820 1770 2 0 {name=l90 lab=copy5_p}
 C {lab_pin.sym} 2820 1800 2 0 {name=l91 lab=vss}
-T {bit 5, 32 units of W=0.6 L=10 as one device with mult, since they always switch together: 1.4% current sigma and an 18.8 MHz correction pole at 0.63 uA. Margin 0.77 V at the fs_hot trough (bit 5, code 63), over 1.4 V at slow_cold and sf_cold} 2860 1750 0 0 0.2 0.2 {}
+T {bit 5, 32 units of W=0.72 L=8 as one device with mult, since they always switch together. The unit's current sigma goes with 1/L, about 1.25 times that of W=0.6 L=10, and the correction pole is about 1.27 times faster (estimates)} 2860 1750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 2000 0 0 {name=MUN5
-W=0.6
-L=10
+W=0.72
+L=8
 nf=1
 mult=32
-ad=0.174
-pd=1.78
-as=0.174
-ps=1.78
+ad=0.2088
+pd=2.02
+as=0.2088
+ps=2.02
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -618,14 +618,14 @@ C {lab_pin.sym} 2220 2470 2 0 {name=l126 lab=out_p}
 C {lab_pin.sym} 2220 2500 2 0 {name=l127 lab=out_p}
 T {bit 4 n copy to out_p when clear} 2260 2450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 2300 0 0 {name=MUP4
-W=0.6
-L=10
+W=0.72
+L=8
 nf=1
 mult=16
-ad=0.174
-pd=1.78
-as=0.174
-ps=1.78
+ad=0.2088
+pd=2.02
+as=0.2088
+ps=2.02
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -637,14 +637,14 @@ C {lab_pin.sym} 2820 2270 2 0 {name=l130 lab=copy4_p}
 C {lab_pin.sym} 2820 2300 2 0 {name=l131 lab=vss}
 T {bit 4, 16 units, p copy} 2860 2250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 2500 0 0 {name=MUN4
-W=0.6
-L=10
+W=0.72
+L=8
 nf=1
 mult=16
-ad=0.174
-pd=1.78
-as=0.174
-ps=1.78
+ad=0.2088
+pd=2.02
+as=0.2088
+ps=2.02
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -808,14 +808,14 @@ C {lab_pin.sym} 2220 2970 2 0 {name=l166 lab=out_p}
 C {lab_pin.sym} 2220 3000 2 0 {name=l167 lab=out_p}
 T {bit 3 n copy to out_p when clear} 2260 2950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 2800 0 0 {name=MUP3
-W=0.6
-L=10
+W=0.72
+L=8
 nf=1
 mult=8
-ad=0.174
-pd=1.78
-as=0.174
-ps=1.78
+ad=0.2088
+pd=2.02
+as=0.2088
+ps=2.02
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -827,14 +827,14 @@ C {lab_pin.sym} 2820 2770 2 0 {name=l170 lab=copy3_p}
 C {lab_pin.sym} 2820 2800 2 0 {name=l171 lab=vss}
 T {bit 3, 8 units, p copy} 2860 2750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 3000 0 0 {name=MUN3
-W=0.6
-L=10
+W=0.72
+L=8
 nf=1
 mult=8
-ad=0.174
-pd=1.78
-as=0.174
-ps=1.78
+ad=0.2088
+pd=2.02
+as=0.2088
+ps=2.02
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -998,14 +998,14 @@ C {lab_pin.sym} 2220 3470 2 0 {name=l206 lab=out_p}
 C {lab_pin.sym} 2220 3500 2 0 {name=l207 lab=out_p}
 T {bit 2 n copy to out_p when clear} 2260 3450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 3300 0 0 {name=MUP2
-W=0.6
-L=10
+W=0.72
+L=8
 nf=1
 mult=4
-ad=0.174
-pd=1.78
-as=0.174
-ps=1.78
+ad=0.2088
+pd=2.02
+as=0.2088
+ps=2.02
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -1017,14 +1017,14 @@ C {lab_pin.sym} 2820 3270 2 0 {name=l210 lab=copy2_p}
 C {lab_pin.sym} 2820 3300 2 0 {name=l211 lab=vss}
 T {bit 2, 4 units, p copy} 2860 3250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 3500 0 0 {name=MUN2
-W=0.6
-L=10
+W=0.72
+L=8
 nf=1
 mult=4
-ad=0.174
-pd=1.78
-as=0.174
-ps=1.78
+ad=0.2088
+pd=2.02
+as=0.2088
+ps=2.02
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -1188,14 +1188,14 @@ C {lab_pin.sym} 2220 3970 2 0 {name=l246 lab=out_p}
 C {lab_pin.sym} 2220 4000 2 0 {name=l247 lab=out_p}
 T {bit 1 n copy to out_p when clear} 2260 3950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 3800 0 0 {name=MUP1
-W=0.6
-L=10
+W=0.72
+L=8
 nf=1
 mult=2
-ad=0.174
-pd=1.78
-as=0.174
-ps=1.78
+ad=0.2088
+pd=2.02
+as=0.2088
+ps=2.02
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -1207,14 +1207,14 @@ C {lab_pin.sym} 2820 3770 2 0 {name=l250 lab=copy1_p}
 C {lab_pin.sym} 2820 3800 2 0 {name=l251 lab=vss}
 T {bit 1, 2 units, p copy} 2860 3750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 4000 0 0 {name=MUN1
-W=0.6
-L=10
+W=0.72
+L=8
 nf=1
 mult=2
-ad=0.174
-pd=1.78
-as=0.174
-ps=1.78
+ad=0.2088
+pd=2.02
+as=0.2088
+ps=2.02
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -1378,14 +1378,14 @@ C {lab_pin.sym} 2220 4470 2 0 {name=l286 lab=out_p}
 C {lab_pin.sym} 2220 4500 2 0 {name=l287 lab=out_p}
 T {bit 0 n copy to out_p when clear} 2260 4450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 4300 0 0 {name=MUP0
-W=0.6
-L=10
+W=0.72
+L=8
 nf=1
 mult=1
-ad=0.174
-pd=1.78
-as=0.174
-ps=1.78
+ad=0.2088
+pd=2.02
+as=0.2088
+ps=2.02
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -1397,14 +1397,14 @@ C {lab_pin.sym} 2820 4270 2 0 {name=l290 lab=copy0_p}
 C {lab_pin.sym} 2820 4300 2 0 {name=l291 lab=vss}
 T {bit 0, 1 unit, p copy} 2860 4250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 4500 0 0 {name=MUN0
-W=0.6
-L=10
+W=0.72
+L=8
 nf=1
 mult=1
-ad=0.174
-pd=1.78
-as=0.174
-ps=1.78
+ad=0.2088
+pd=2.02
+as=0.2088
+ps=2.02
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
