@@ -275,3 +275,27 @@ proc offset::gains {temperature codes} {
     }
     return $gains
 }
+
+# The whole procedure's callback forms, the other pin group's code first. Each
+# sets that code for its own run only.
+proc offset::gains_at {temperature trim codes} {
+    variable trim_code
+    set held $trim_code
+    set trim_code $trim
+    try {
+        return [gains $temperature $codes]
+    } finally {
+        set trim_code $held
+    }
+}
+
+proc offset::offsets_at {temperature gain codes} {
+    variable gain_code
+    set held $gain_code
+    set gain_code $gain
+    try {
+        return [offsets $temperature $codes]
+    } finally {
+        set gain_code $held
+    }
+}

@@ -316,4 +316,176 @@ test gain-parse-4 {a failed source stepping fails} -body {
     offset::held_gains "Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\nWarning: source stepping failed\nNote: Transient op started\nplus_0 = 2.631e-01\nminus_0 = -2.631e-01\n" 1
 } -returnCodes error -result {offset: ngspice: Warning: source stepping failed}
 
+# A channel whose held gain moves with the offset code: a gain of G0 at gain
+# code centre with trim code 32, step (a fraction of G0) a gain code, and shift
+# more gain at trim code 0 than at 32, falling on through code 63. Offsets
+# cross zero at trim code zero, 0.98 mV a code, whatever the gain code.
+proc coupled {centre step shift trim codes} {
+    lappend ::asked [list $trim $codes]
+    lmap code $codes {expr {$trim::target_gain * (1 + $step * ($code - $centre)) * (1 + $shift * (32 - $trim) / 32.0)}}
+}
+
+proc shorted {zero gain codes} {
+    lmap code $codes {expr {0.00098 * ($code - $zero)}}
+}
+
+proc error_pct {gain} {
+    format %.4f [expr {100.0 * ($gain / $trim::target_gain - 1)}]
+}
+
+proc every_code {} {
+    set all {}
+    for {set code 0} {$code < 64} {incr code} {
+        lappend all $code
+    }
+    return $all
+}
+
+test check-1 {an offset code near the end moves the gain a code down} -body {
+    # At trim code 32, gain code 37 is 0.015 % high and nearest. The offset
+    # lands on trim code 1, which adds 0.032 %, so 37 reads 0.047 % high and
+    # 36 reads 0.033 % low.
+    set ::asked {}
+    set result [trim::production {coupled 36.8125 0.0008 0.00033} {shorted 1.2}]
+    set record $::asked
+    set measured [dict get $result checked measured]
+    list [dict get $result code] [dict get [dict get $result gained] code] [dict get $result gain_code] \
+        [dict get $result moved] [error_pct [dict get $measured 37]] [error_pct [dict get $result gain]] \
+        [trim::best_gain [coupled 36.8125 0.0008 0.00033 1 [every_code]]] $record
+} -result {1 37 36 1 0.0470 -0.0331 36 {{32 {16 47}} {32 {36 37}} {1 {36 37}}}}
+
+test check-2 {an offset code near mid-scale keeps the gain code} -body {
+    set ::asked {}
+    set result [trim::production {coupled 36.8125 0.0008 0.00033} {shorted 30.6}]
+    list [dict get $result code] [dict get $result gain_code] [dict get $result moved] \
+        [error_pct [dict get $result gain]] [lindex $::asked end]
+} -result {31 37 0 0.0160 {31 {36 37}}}
+
+test check-3 {an offset code that turns the gain below G0 has the other neighbour measured, and the code kept} -body {
+    set ::asked {}
+    set result [trim::production {coupled 36.8125 0.0008 0.00033} {shorted 61.8}]
+    list [dict get $result code] [dict get $result gain_code] [dict get $result moved] \
+        [error_pct [dict get $result gain]] [lrange $::asked 2 end]
+} -result {62 37 0 -0.0159 {{62 {36 37}} {62 38}}}
+
+test check-4 {a gain turned past half a step moves to the other neighbour} -body {
+    set ::asked {}
+    set result [trim::production {coupled 36.9375 0.0008 0.0006} {shorted 61.8}]
+    set record [lrange $::asked 2 end]
+    list [dict get $result gain_code] [dict get $result moved] [error_pct [dict get $result gain]] \
+        [trim::best_gain [coupled 36.9375 0.0008 0.0006 62 [every_code]]] $record
+} -result {38 1 0.0287 38 {{62 {36 37}} {62 38}}}
+
+test check-5 {at gain code 63 no neighbour past the end is asked} -body {
+    set ::asked {}
+    set result [trim::production {coupled 63.25 0.0008 0.00033} {shorted 61.8}]
+    list [dict get $result gain_code] [dict get $result moved] [error_pct [dict get $result gain]] $::asked
+} -result {63 0 -0.0509 {{32 {16 47}} {32 63} {62 63}}}
+
+test check-6 {at gain code 0 of a falling channel no neighbour past the end is asked} -body {
+    # 0.024 % high at trim code 32 and 0.007 % low at 62, so G0 lies past code 0
+    set ::asked {}
+    set result [trim::production {coupled 0.3 -0.0008 0.00033} {shorted 61.8}]
+    list [dict get $result gain_code] [dict get $result moved] [error_pct [dict get $result gain]] $::asked
+} -result {0 0 -0.0069 {{32 {16 47}} {32 {0 1}} {62 {0 1}}}}
+
+test check-7 {the check alone, on the gain procedure's result} -body {
+    set ::asked {}
+    set gained [trim::gain_procedure {coupled 36.8125 0.0008 0.00033 32}]
+    set checked [trim::gain_check {coupled 36.8125 0.0008 0.00033 1} $gained]
+    list [dict get $checked code] [dict get $checked moved] [dict keys [dict get $checked measured]] [lindex $::asked end]
+} -result {36 1 {36 37} {1 {36 37}}}
+
+# gains as the channel's, except for the check at the trimmed offset code
+proc broken {reply trim codes} {
+    if {$trim == 32} {
+        return [coupled 36.8125 0.0008 0.00033 $trim $codes]
+    }
+    return $reply
+}
+
+test check-8 {a check that returns too few gains fails} -body {
+    trim::production {broken 0.877} {shorted 1.2}
+} -returnCodes error -result {trim: the measurement gave 1 gains for 2 codes}
+
+test check-9 {a check that returns too many gains fails} -body {
+    trim::production {broken {0.876 0.877 0.878}} {shorted 1.2}
+} -returnCodes error -result {trim: the measurement gave 3 gains for 2 codes}
+
+test check-10 {a garbled check fails} -body {
+    trim::production {broken {0.8765 oops}} {shorted 1.2}
+} -returnCodes error -result {trim: the measurement gave a gain that is no number: oops}
+
+test check-11 {a check that is not a number fails} -body {
+    trim::production {broken {0.8765 Inf}} {shorted 1.2}
+} -returnCodes error -result {trim: the measurement gave a gain that is no number: Inf}
+
+test check-12 {a garbled second check fails} -body {
+    # the first check is sound; the other neighbour's reading is not
+    proc second {trim codes} {
+        if {$trim == 32 || [llength $codes] == 2} {
+            return [coupled 36.8125 0.0008 0.00033 $trim $codes]
+        }
+        return {0.8771 0.8772}
+    }
+    trim::production second {shorted 61.8}
+} -returnCodes error -result {trim: the measurement gave 2 gains for 1 codes}
+
+test check-13 {a garbled offset fails before any check} -body {
+    set ::asked {}
+    list [catch {trim::production {coupled 36.8125 0.0008 0.00033} {apply {{gain codes} {list 0.001 oops}}}} message] \
+        $message [llength $::asked]
+} -result {1 {trim: the measurement gave an offset that is no number: oops} 2}
+
+test callback-1 {the gain callback runs at its own trim code and leaves trim_code as it was} -setup {
+    set env(SIGNOFF_VDD) 3.3
+    set env(SIGNOFF_HEADER) header.spice
+    set env(SIGNOFF_NETLIST) cells.spice
+    rename offset::simulate offset::simulate_saved
+    proc offset::simulate {text} {
+        set ::deck $text
+        return "plus_0 = 2.631e-01\nminus_0 = -2.631e-01\n"
+    }
+} -body {
+    set gains [offset::gains_at 27 5 {31}]
+    list [format %.5f [lindex $gains 0]] [regexp -line {^vtrim2 trim2_drive 0 pwl\(0 3.3\)$} $::deck] \
+        [regexp -line {^vtrim1 trim1_drive 0 pwl\(0 0\)$} $::deck] $offset::trim_code
+} -cleanup {
+    rename offset::simulate {}
+    rename offset::simulate_saved offset::simulate
+} -result {0.87700 1 1 32}
+
+test callback-2 {the offset callback runs at its own gain code and leaves gain_code as it was} -setup {
+    set env(SIGNOFF_VDD) 3.3
+    set env(SIGNOFF_HEADER) header.spice
+    set env(SIGNOFF_NETLIST) cells.spice
+    rename offset::simulate offset::simulate_saved
+    proc offset::simulate {text} {
+        set ::deck $text
+        return "held_plus = 1.752e-01\nheld_minus = -1.748e-01\nheld_0 = 8.75e-04\n"
+    }
+} -body {
+    set offsets [offset::offsets_at -40 37 {31}]
+    list [format %.5f [lindex $offsets 0]] [regexp -line {^vgain5 gain5_drive 0 pwl\(0 3.3\)$} $::deck] \
+        [regexp -line {^vgain4 gain4_drive 0 pwl\(0 0\)$} $::deck] [regexp -line {^.temp -40$} $::deck] $offset::gain_code
+} -cleanup {
+    rename offset::simulate {}
+    rename offset::simulate_saved offset::simulate
+} -result {0.00100 1 1 1 32}
+
+test callback-3 {a failed run still leaves trim_code as it was} -setup {
+    set env(SIGNOFF_VDD) 3.3
+    set env(SIGNOFF_HEADER) header.spice
+    set env(SIGNOFF_NETLIST) cells.spice
+    rename offset::simulate offset::simulate_saved
+    proc offset::simulate {text} {
+        return "plus_0 = failed\nminus_0 = -2.631e-01\n"
+    }
+} -body {
+    list [catch {offset::gains_at 27 5 {31}}] $offset::trim_code
+} -cleanup {
+    rename offset::simulate {}
+    rename offset::simulate_saved offset::simulate
+} -result {1 32}
+
 cleanupTests

@@ -5,6 +5,7 @@ namespace eval trim {
     variable high 47
     variable codes 64
     variable target_gain 0.877
+    variable middle 32
 }
 
 # measure is a command prefix. It takes a list of codes and returns the
@@ -143,4 +144,70 @@ proc trim::best_gain {gains {target {}}} {
         incr index
     }
     return $best
+}
+
+# The neighbour of code on the side of the target, or nothing past either end
+proc trim::toward {code gain target slope} {
+    variable codes
+    set neighbour [expr {($target - $gain) * $slope >= 0 ? $code + 1 : $code - 1}]
+    if {$neighbour < 0 || $neighbour >= $codes} {
+        return {}
+    }
+    return $neighbour
+}
+
+# Gain check after the offset trim. measure takes a list of gain codes and
+# returns the held gain at each, with the trimmed offset code applied. gained
+# is the gain procedure's result. Returns a dict: code, gain (at code), moved,
+# measured (code -> gain), target.
+proc trim::gain_check {measure gained} {
+    set code [dict get $gained code]
+    set gain [dict get $gained gain]
+    set target [dict get $gained target]
+    set slope [dict get $gained slope]
+
+    # the neighbour is taken from the gain procedure's own reading, so both
+    # codes go into one measurement
+    set check [lsort -integer [list $code {*}[toward $code $gain $target $slope]]]
+    set values [{*}$measure $check]
+    numbers gain $values [llength $check]
+    set measured {}
+    foreach candidate $check value $values {
+        dict set measured $candidate $value
+    }
+
+    # An offset code that moves the gain across the target turns the side of
+    # the neighbour, so the other neighbour is measured as well.
+    set other [toward $code [dict get $measured $code] $target $slope]
+    if {$other ne {} && ![dict exists $measured $other]} {
+        set values [{*}$measure [list $other]]
+        numbers gain $values 1
+        dict set measured $other [lindex $values 0]
+    }
+
+    # the first code stays unless another is strictly nearer
+    set best $code
+    dict for {candidate value} $measured {
+        if {abs($value - $target) < abs([dict get $measured $best] - $target)} {
+            set best $candidate
+        }
+    }
+    return [dict create code $best gain [dict get $measured $best] moved [expr {$best != $code}] \
+        measured $measured target $target]
+}
+
+# The whole production trim: gain at the offset mid-scale code, offset at the
+# chosen gain code, then the gain check at the chosen offset code. Both
+# measurements take the other pin group's code first, then a list of codes:
+# gain_measure returns held gains, offset_measure input-referred offsets (V).
+proc trim::production {gain_measure offset_measure {target {}}} {
+    variable middle
+
+    set gained [gain_procedure [list {*}$gain_measure $middle] $target]
+    set trimmed [procedure [list {*}$offset_measure [dict get $gained code]]]
+    set code [dict get $trimmed code]
+    set checked [gain_check [list {*}$gain_measure $code] $gained]
+
+    return [dict create code $code gain_code [dict get $checked code] gain [dict get $checked gain] \
+        moved [dict get $checked moved] gained $gained trimmed $trimmed checked $checked]
 }
