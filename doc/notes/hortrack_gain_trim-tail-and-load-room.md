@@ -29,7 +29,7 @@ A first try at W=1.2 L=10 (twice the W/L) kept the unit's current sigma, but dou
 | W=1.2 L=10, new tails | 0.1106 mV | 0.3850 mV | 0.3146 mV |
 | W=0.72 L=8, new tails | 0.0044 mV | 0.0041 mV | 0.0078 mV |
 
-Least margin of the sense pair and of the tails, worst of track and held and of either half, at each corner (`signoff sim bench/crossings.toml gain_headroom --samples 0`, before at code 0 and after at code 63):
+Least margin of the sense pair and of the tails, worst of track and held, of either half and of codes 0 and 63, at each corner. After is run H1 (`signoff sim bench/crossings.toml gain_headroom --samples 0 --at gain=0,63` on commit 1c5eb78), before is the same bench on commit 6b1b339 at code 0. Both use the schematic netlists with the sampler core extracted.
 
 | Corner | Sense pair, before | after | Tails, before | after |
 |---|---|---|---|---|
