@@ -117,6 +117,12 @@ records_gain: records_level
 records_plots:
 	gnuplot -e "records='$(RECORDS)'" doc/records.gp
 
+# The offset moved by the gain code, on 20 mismatch samples at typical, not
+# run by CI
+.PHONY: records_offset_gain
+records_offset_gain: netlists layout
+	signoff sim --out $(RECORDS)/offset_gain bench/records.toml offset_gain --corner typical --samples 20
+
 # The eight crossed corners of bench/crossings.toml, not run by CI: channel and
 # track at gain codes 0, 32 and 63, the gain trim's headroom in track and at the
 # held levels at all thirteen corners at gain codes 0 and 63, and THD at the
