@@ -25,6 +25,10 @@ vsource_n source_n 0 dc 1.1 sin(0.9 -0.2 1.1meg 0 0 0)
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
+
+* the expanded netlist, from which the post script counts the MOSFETs
+listing expand > listing.txt
+
 run
 wrdata channel.txt v(source_p) v(source_n) v(outp) v(outn) v(clk)
 

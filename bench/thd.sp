@@ -38,6 +38,9 @@ clinear_n xdut.hold_n vdd {-junction * 18.8e-15}
 
 * Output is kept from the first read instant, 25 ns after the hold edge at
 * 1.05 us, so linearize with the 100 ns step lands on each read instant.
+* Keep the 0.5 ns maximum step. Against it, 0.75 ns moves the THD by 0.29 to
+* 0.43 dB at slow_cold and sf_cold, and 1 ns moves the model bench's -6 dBFS
+* run at fast_hot by 0.40 to 0.61 dB, where 0.1 dB was the bar.
 .tran 100n 13.7751u 1.0751u 0.5n
 
 .control

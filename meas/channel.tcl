@@ -58,11 +58,60 @@ proc channel::figures {table args} {
     return $result
 }
 
+# MOSFETs that ngspice simulates, per block under xdut, from its expanded
+# listing (listing expand). Each instance counts once, whatever its m.
+proc channel::devices {path} {
+    if {![file readable $path]} {
+        error "channel: no device listing at $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    # the title, then numbered lines, the last of them .end
+    set devices {}
+    set last {}
+    set number 0
+    set title 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} continue
+        if {!$title} {
+            set title 1
+            continue
+        }
+        if {![regexp {^\s*\d+ : (.*)$} $line -> last]} {
+            error "channel: line $number of the device listing at $path is no listing line"
+        }
+        if {![regexp -nocase {^m\S*} $last name]} continue
+        if {[llength [regexp -all -inline {\S+} $last]] < 6} {
+            error "channel: line $number of the device listing at $path is no whole MOSFET"
+        }
+
+        # m.xdut.xbias.xmenn.msky130_fd_pr__nfet_g5v0d10v5 counts for bias
+        set parts [split $name .]
+        if {[lindex $parts 1] eq "xdut" && [llength $parts] > 3} {
+            dict incr devices [string range [lindex $parts 2] 1 end]
+        } else {
+            dict incr devices other
+        }
+    }
+    if {[string trim [string tolower $last]] ne ".end"} {
+        error "channel: the device listing at $path stops before .end"
+    }
+    if {[dict size $devices] == 0} {
+        error "channel: the device listing at $path holds no MOSFET"
+    }
+    return $devices
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
     set path [file join $folder [expr {[llength $argv] ? [lindex $argv 0] : "channel.txt"}]]
+    set listing [file join $folder [expr {[llength $argv] > 1 ? [lindex $argv 1] : "listing.txt"}]]
     if {[catch {
         set result [channel::figures [wave::read $path]]
+        set devices [channel::devices $listing]
     } message]} {
         puts stderr "Error: $message"
         exit 1
@@ -72,4 +121,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     puts [format "gain = %.6g" [dict get $result gain]]
     puts [format "offset_mv = %.6g" [expr {[dict get $result offset] * 1e3}]]
     puts [format "output_cm_v = %.6g" [dict get $result common]]
+    puts "device_count = [tcl::mathop::+ {*}[dict values $devices]]"
+    foreach block [lsort [dict keys $devices]] {
+        puts "device_count_$block = [dict get $devices $block]"
+    }
 }

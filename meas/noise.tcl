@@ -45,22 +45,21 @@ proc noise::runs {text} {
     return $runs
 }
 
-# Contributions that are not the sum of finer ones listed beside them
+# Contributions that are not the sum of finer ones listed beside them. A
+# name is a parent when another one goes on from it with a dot or an
+# underscore. The prefixes are collected first, because comparing every pair
+# of some 7,400 names took over a minute a run.
 proc noise::leaves {contributions} {
-    set names [dict keys $contributions]
+    set parents {}
+    foreach name [dict keys $contributions] {
+        foreach index [regexp -all -indices -inline {[._]} $name] {
+            dict set parents [string range $name 0 [expr {[lindex $index 0] - 1}]] {}
+        }
+    }
     set leaves {}
-    foreach name $names {
-        if {$name eq "onoise_total"} continue
-        set parent 0
-        foreach other $names {
-            if {$other ne $name && ([string first $name. $other] == 0 || [string first ${name}_ $other] == 0)} {
-                set parent 1
-                break
-            }
-        }
-        if {!$parent} {
-            dict set leaves $name [dict get $contributions $name]
-        }
+    dict for {name value} $contributions {
+        if {$name eq "onoise_total" || [dict exists $parents $name]} continue
+        dict set leaves $name $value
     }
     return $leaves
 }
@@ -283,7 +282,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         }
         lassign [noise::fully_on_bound $differential $probes $kelvin] bound covered
 
-        # The bound comes to 1.2 to 1.3% of the total at every corner, more than
+        # The bound comes to 1.2 to 1.4% of the total at every corner, more than
         # the 1% that could be left out, so it is added here.
         set output [expr {sqrt($track * $track + $sampled + $bound)}]
 

@@ -122,6 +122,26 @@ test channel-4 {too few hold edges fail} -body {
     channel::figures [synthetic_channel 0.93 0.0 0.0] samples 100
 } -returnCodes error -match glob -result {channel: 34 hold edges*100 needed}
 
+test channel-7 {MOSFETs of an expanded listing, per block under xdut} -body {
+    channel::devices [file join $cases listing_known.txt]
+} -result {bias 1 trim 1 sampler 2 other 1}
+
+test channel-8 {a missing listing fails} -body {
+    channel::devices [file join $cases listing_absent.txt]
+} -returnCodes error -match glob -result {channel: no device listing at *}
+
+test channel-9 {a listing cut short of .end fails} -body {
+    channel::devices [file join $cases listing_truncated.txt]
+} -returnCodes error -match glob -result {*stops before .end}
+
+test channel-10 {a garbled listing line fails} -body {
+    channel::devices [file join $cases listing_garbled.txt]
+} -returnCodes error -match glob -result {*line 5 of the device listing * is no listing line}
+
+test channel-11 {a MOSFET line without its nodes and model fails} -body {
+    channel::devices [file join $cases listing_short.txt]
+} -returnCodes error -match glob -result {*line 6 of the device listing * is no whole MOSFET}
+
 test spectrum-1 {known harmonics from a magnitude list} -body {
     set magnitudes [lrepeat 65 1e-9]
     lset magnitudes 63 0.5
@@ -240,6 +260,15 @@ test noise-1 {the finest contributions add up to the total} -body {
     list [lsort [dict keys $runs]] [format %.3g [noise::total [dict get $runs differential]]] \
         [llength [dict keys [noise::leaves [dict get $runs differential]]]]
 } -result {{differential single_ended} 5e-05 4}
+
+test noise-1b {a parent goes on with a dot or an underscore, a longer device name is no child} -body {
+    dict keys [noise::leaves [dict create onoise_total 4e-5 \
+        onoise_total.m.xdut.xclock.xm1.msky130_fd_pr__nfet_g5v0d10v5 2e-5 \
+        onoise_total.m.xdut.xclock.xm1.msky130_fd_pr__nfet_g5v0d10v5.id 2e-5 \
+        onoise_total.m.xdut.xclock.xm10.msky130_fd_pr__nfet_g5v0d10v5 3e-5 \
+        onoise_total_r.xdut.xbias.xr1.rbody 1e-5 \
+        onoise_total_r.xdut.xbias.xr1.rbody_thermal 1e-5]]
+} -result {onoise_total.m.xdut.xclock.xm1.msky130_fd_pr__nfet_g5v0d10v5.id onoise_total.m.xdut.xclock.xm10.msky130_fd_pr__nfet_g5v0d10v5 onoise_total_r.xdut.xbias.xr1.rbody_thermal}
 
 test noise-2 {each block's share} -body {
     set shares [noise::shares [noise::leaves [dict get [noise::runs $summary] differential]]]
