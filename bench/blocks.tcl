@@ -11,8 +11,14 @@ namespace eval blocks {
     variable amplitude 0.2
     variable levels 24
     variable held_levels 16
+    # still levels of the still-only held run, each read down and up: 16
+    # points for the 6 terms of the fifth-order fit
+    variable still_levels 8
     variable order 5
     variable code 32
+    # trim codes of the trim DAC's run after the fit code: code 0, each
+    # single bit, and code 32 plus each lower bit
+    variable trim_codes {0 1 2 4 8 16 32 33 34 36 40 48}
     variable gain_code 32
     variable period 100e-9
     variable warm 4
@@ -51,8 +57,9 @@ proc blocks::front {} {
 }
 
 # The output followers, the trim DAC at a code, the gain trim at mid-scale
-# where the top cell holds it, and the 2 pF loads
-proc blocks::back {code} {
+# where the top cell holds it, and the 2 pF loads. Given {time code} steps,
+# the trim DAC follows them from the code.
+proc blocks::back {code {steps {}}} {
     variable gain_code
     set lines [list \
         "xoutput_p vdd 0 hold_p outp pbias en hortrack_output_buffer" \
@@ -60,8 +67,12 @@ proc blocks::back {code} {
         "xtrim vdd 0 trim5 trim4 trim3 trim2 trim1 trim0 en trim_ref outp outn hortrack_trim" \
         "xload_p outp 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1 m=1" \
         "xload_n outn 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1 m=1"]
-    for {set bit 5} {$bit >= 0} {incr bit -1} {
-        lappend lines "vtrim$bit trim${bit}_drive 0 [bit $code $bit]" "rtrim$bit trim${bit}_drive trim$bit 1k"
+    if {[llength $steps]} {
+        lappend lines {*}[offset::bits trim [linsert $steps 0 [list 0 $code]]]
+    } else {
+        for {set bit 5} {$bit >= 0} {incr bit -1} {
+            lappend lines "vtrim$bit trim${bit}_drive 0 [bit $code $bit]" "rtrim$bit trim${bit}_drive trim$bit 1k"
+        }
     }
     if {[channel_gain_trim]} {
         lappend lines {*}[gain_lines $gain_code]
@@ -320,11 +331,14 @@ proc blocks::front_run {} {
 # as load: a still staircase down and up, then segments of a full-scale
 # sine at the THD bench's frequency. The gate is read 3, 2 and 1 ns before
 # the hold edge and the hold node 25 ns after it. The still levels give each
-# half's held transfer, and the sine's samples its sampling instant.
-proc blocks::held_run {gates} {
+# half's held transfer, and the sine's samples its sampling instant. With
+# moving 0 the run is the staircase alone, on still_levels levels, and
+# gives the held transfer without the instant.
+proc blocks::held_run {gates {moving 1}} {
     variable common
     variable amplitude
     variable held_levels
+    variable still_levels
     variable period
     variable warm
     variable code
@@ -333,7 +347,7 @@ proc blocks::held_run {gates} {
     variable follow
     variable order
 
-    set lines [preamble "sampler held levels, still and on a sine"]
+    set lines [preamble [expr {$moving ? "sampler held levels, still and on a sine" : "sampler held levels, still"}]]
     lappend lines "vclock clock_drive 0 pulse(0 {vdd} 0 0.2n 0.2n 49.8n 100n)" "rclock clock_drive clk 50"
     lappend lines {*}[front] {*}[back $code]
     lappend lines {*}[wires {inp inn gate_p gate_n track hold mute mute_b pbias clock_high trim_ref
@@ -344,7 +358,7 @@ proc blocks::held_run {gates} {
     # staircase one half always steps up while the other steps down, which
     # reads as an even-order term. So the still levels run down and then up
     # again, and each half's transfer is fitted to both.
-    set offsets [poly::nodes 0 $amplitude $held_levels]
+    set offsets [poly::nodes 0 $amplitude [expr {$moving ? $held_levels : $still_levels}]]
     set periods {}
     foreach sweep [list [lsort -real -decreasing $offsets] [lsort -real $offsets]] {
         foreach level $sweep {
@@ -361,7 +375,7 @@ proc blocks::held_run {gates} {
     set omega [expr {2 * $pi * $frequency}]
     set first [llength $periods]
     set phases {}
-    for {set segment 0} {$segment < $segments} {incr segment} {
+    for {set segment 0} {$moving && $segment < $segments} {incr segment} {
         set index [expr {$warm + [llength $periods] + 1}]
         set edge [expr {$index * $period + $period / 2}]
         set phase [expr {$pi * ($segment + 0.5) / $segments - $omega * $edge}]
@@ -370,8 +384,10 @@ proc blocks::held_run {gates} {
     }
 
     # Still levels on a PWL, the sine added through a window and a phase,
-    # each changed only while the window is shut
-    foreach {node sign} {still_p 1 still_n -1} {
+    # each changed only while the window is shut. A still-only run puts the
+    # PWLs on the sources.
+    set nodes [expr {$moving ? {still_p still_n} : {source_p source_n}}]
+    foreach node $nodes sign {1 -1} {
         set last [expr {$common + $sign * [lindex $periods 0 0]}]
         set points [list 0 $last]
         set index $warm
@@ -384,20 +400,22 @@ proc blocks::held_run {gates} {
         }
         lappend lines "v$node $node 0 pwl([join [lmap value $points {format %.9g $value}] { }])"
     }
-    set window {0 0}
-    set phase [list 0 [lindex $phases 0]]
-    set index [expr {$warm + $first}]
-    foreach value $phases {
-        set start [expr {$index * $period}]
-        set stop [expr {$start + 2.5 * $period + $follow}]
-        lappend window [expr {$start + 1e-9}] 0 [expr {$start + 1.5e-9}] 1 $stop 1 [expr {$stop + 0.5e-9}] 0
-        lappend phase [expr {$start + 0.4e-9}] [lindex $phase end] [expr {$start + 0.9e-9}] $value
-        incr index 3
+    if {$moving} {
+        set window {0 0}
+        set phase [list 0 [lindex $phases 0]]
+        set index [expr {$warm + $first}]
+        foreach value $phases {
+            set start [expr {$index * $period}]
+            set stop [expr {$start + 2.5 * $period + $follow}]
+            lappend window [expr {$start + 1e-9}] 0 [expr {$start + 1.5e-9}] 1 $stop 1 [expr {$stop + 0.5e-9}] 0
+            lappend phase [expr {$start + 0.4e-9}] [lindex $phase end] [expr {$start + 0.9e-9}] $value
+            incr index 3
+        }
+        lappend lines "vwindow window 0 pwl([join [lmap value $window {format %.9g $value}] { }])"
+        lappend lines "vphase phase 0 pwl([join [lmap value $phase {format %.9g $value}] { }])"
+        set sine [format "v(window) * %.9g * sin(%.9g * time + v(phase))" $amplitude $omega]
+        lappend lines "bsource_p source_p 0 v = v(still_p) + $sine" "bsource_n source_n 0 v = v(still_n) - $sine"
     }
-    lappend lines "vwindow window 0 pwl([join [lmap value $window {format %.9g $value}] { }])"
-    lappend lines "vphase phase 0 pwl([join [lmap value $phase {format %.9g $value}] { }])"
-    set sine [format "v(window) * %.9g * sin(%.9g * time + v(phase))" $amplitude $omega]
-    lappend lines "bsource_p source_p 0 v = v(still_p) + $sine" "bsource_n source_n 0 v = v(still_n) - $sine"
 
     set count [llength $periods]
     lappend lines ".option reltol=1e-5" ".tran 0.1n [format %.6g [expr {($warm + $count) * $period}]] 0 0.5n"
@@ -458,8 +476,10 @@ proc blocks::held_run {gates} {
 
     # One instant for both halves. Fitted apart, the halves' linear terms
     # differ through the held value's memory of the last sample, and the
-    # difference reads as an HD2 that the channel does not show.
-    set delays [instant $halves]
+    # difference reads as an HD2 that the channel does not show. A still-only
+    # run measures no instant, and gives zero: its users see a still input at
+    # the edge, whose kept gate does not depend on the instant.
+    set delays [expr {$moving ? [instant $halves] : {0.0 0.0 0.0}}]
     foreach half {p n} {
         for {set power 0} {$power < 3} {incr power} {
             dict set result held_${half}_delay$power [lindex $delays $power]
@@ -498,14 +518,13 @@ proc blocks::instant {halves} {
 }
 
 # Output followers driven at the held levels, with the trim DAC at the
-# channel's code and the 2 pF loads: output terms and pole, then the trim
-# DAC's differential output at code 0 and at each single bit
+# channel's code and the 2 pF loads: output terms and pole
 proc blocks::back_run {holds swing} {
     variable levels
     variable code
 
     lassign $holds hold_p hold_n
-    set lines [preamble "output followers and trim DAC"]
+    set lines [preamble "output followers"]
     lappend lines {*}[back $code] {*}[wires {outp outn pbias trim_ref}]
     lappend lines "vhold_p hold_p 0 dc $hold_p ac 0.5" "vhold_n hold_n 0 dc $hold_n ac 0.5 180"
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "set numdgt=10"
@@ -514,28 +533,103 @@ proc blocks::back_run {holds swing} {
     lappend lines {*}[points $pairs {vhold_p vhold_n} {hold_p hold_n outp outn}]
     lappend lines "alter vhold_p dc = $hold_p" "alter vhold_n dc = $hold_n" "ac dec 40 1meg 20g"
     lappend lines "wrdata output_ac.txt mag(v(outp)-v(outn)) mag(v(hold_p)-v(hold_n))"
-
-    # trim DAC: every bit low, then one bit at a time
-    set codes {0 1 2 4 8 16 32}
-    set index 0
-    foreach trim $codes {
-        for {set bit 5} {$bit >= 0} {incr bit -1} {
-            lappend lines "alter vtrim$bit dc = [bit $trim $bit]"
-        }
-        lappend lines "op" "let trim_$index = v(outp) - v(outn)" "print trim_$index"
-        incr index
-    }
     lappend lines "quit" ".endc" ".end"
 
     set log [simulate back [join $lines \n]]
     set table [table $log {hold_p hold_n outp outn} $levels]
     set result [halves output $table {hold_p hold_n} {outp outn} $holds]
     dict set result output_pole_hz [corner [file join [offset::environment SIGNOFF_DIR] output_ac.txt]]
+    return $result
+}
 
-    set zero [value $log trim_0]
-    dict set result trim_offset $zero
-    for {set bit 0} {$bit < 6} {incr bit} {
-        dict set result trim_weight$bit [expr {[value $log trim_[expr {$bit + 1}]] - $zero}]
+# The trim DAC in the clocked channel, timed as bench/offset.tcl's deck: the
+# input followers, the sampler and the output stage with the input still at
+# the common level, the trim code stepped from the fit code through
+# trim_codes 10 ns into each track phase, and the differential output read
+# 25.1 ns after each hold edge. Run at DC on the output stage alone, with
+# its hold nodes on sources, the trim's span read 1.1 % wide at typical: in
+# the clocked channel pbias sits some 3 mV under its DC level in hold, and
+# it sets the output followers' gm. With pbias held at its hold level the
+# DC run still left the model's offset 0.58 mV off at code 63 at sf_cold,
+# because the held pedestal moves with the code, by 0.2 mV between codes 0
+# and 32 there. The run takes the sign-off's reltol of 1e-4, as the offset
+# deck does: every output lies within 0.3 uV of its value at 1e-5
+# (typical), in two thirds of the time.
+proc blocks::trim_deck {} {
+    variable code
+    variable trim_codes
+    variable common
+    variable period
+    variable warm
+
+    set codes [list $code {*}$trim_codes]
+    set steps {}
+    for {set index 1} {$index < [llength $codes]} {incr index} {
+        lappend steps [list [expr {($warm + $index) * $period + 10e-9}] [lindex $codes $index]]
+    }
+    set lines [preamble "trim DAC in the clocked channel"]
+    lappend lines "vclock clock_drive 0 pulse(0 {vdd} 0 0.2n 0.2n 49.8n 100n)" "rclock clock_drive clk 50"
+    lappend lines {*}[front] {*}[back $code $steps]
+    lappend lines {*}[wires {inp inn gate_p gate_n track hold mute mute_b pbias clock_high trim_ref
+        outp outn hold_p hold_n diode_p diode_n}]
+    lappend lines "vsource_p source_p 0 dc $common" "vsource_n source_n 0 dc $common"
+    lappend lines "bheld held 0 v = v(outp) - v(outn)"
+    lappend lines ".option reltol=1e-4" \
+        ".tran 0.1n [format %.6g [expr {($warm + [llength $codes]) * $period}]] 0 0.5n"
+    for {set index 0} {$index < [llength $codes]} {incr index} {
+        lappend lines ".meas tran trim_$index find v(held) at=[format %.6g [expr {($warm + $index) * $period + 75.1e-9}]]"
+    }
+    lappend lines ".end"
+    return [join $lines \n]
+}
+
+# The trim DAC's run, started in the background in the run folder; returns
+# the handle that finish_trim takes
+proc blocks::start_trim {} {
+    return [background [offset::environment SIGNOFF_DIR] block_trim trim [trim_deck]]
+}
+
+# Waits for a run that start_trim began; returns the trim DAC's terms
+proc blocks::finish_trim {handle} {
+    variable trim_codes
+    set status [catch {close [dict get $handle pipe]} message]
+    set channel [open [dict get $handle log] r]
+    set log [read $channel]
+    close $channel
+    offset::check "blocks: trim DAC" $log
+    set outputs {}
+    for {set index 0} {$index <= [llength $trim_codes]} {incr index} {
+        if {[catch {value $log trim_$index} output]} {
+            error "$output[expr {$status ? " ($message)" : ""}]"
+        }
+        lappend outputs $output
+    }
+    return [trim_terms [lindex $outputs 0] [lrange $outputs 1 end]]
+}
+
+# The trim DAC's terms from the differential output at the code of the
+# output fit, then at trim_codes: code 0, each single bit from bit 0 up, and
+# code 32 plus each lower bit. The output terms were fitted at the fit code
+# and so already hold its trim: trim_offset takes the model from there to
+# code 0, as gain_mid does for the gain trim. The top bit's weight is its
+# step from code 0. The lower bits' steps shrink toward mid-scale, where the
+# two output followers' currents meet, and grow again above it, so each
+# lower bit takes the mean of its step in the lower half, from code 0, and
+# in the upper half, from code 32. With steps from code 0 alone the model
+# read 0.14 mV high at codes 31 and 63 at typical. At a fit code of one bit
+# the model's trim there is zero.
+proc blocks::trim_terms {at_fit outputs} {
+    variable trim_codes
+    if {[llength $outputs] != [llength $trim_codes]} {
+        error "blocks: the trim DAC needs its output at [llength $trim_codes] codes, not [llength $outputs]"
+    }
+    foreach trim $trim_codes output $outputs {
+        set at($trim) $output
+    }
+    set result [dict create trim_offset [expr {$at(0) - $at_fit}] trim_weight5 [expr {$at(32) - $at(0)}]]
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set step [expr {1 << $bit}]
+        dict set result trim_weight$bit [expr {($at($step) - $at(0) + $at([expr {32 + $step}]) - $at(32)) / 2.0}]
     }
     return $result
 }
@@ -589,15 +683,49 @@ proc blocks::gain_run {holds swing} {
 # background so that the block runs go on beside it; returns the handle that
 # finish_thd takes. Each run has its own folder and one ngspice thread.
 proc blocks::start_thd {folder name amplitude bin {count 128}} {
+    return [background $folder $name thd [thd_deck $amplitude $bin $count]]
+}
+
+# Deck text run by ngspice in the background in its own folder
+# folder/name, as deck.sp with its log in deck.log; returns a handle of
+# the pipe, the folder and the log
+proc blocks::background {folder name deck text} {
     set work [file join $folder $name]
     file mkdir $work
-    set deck [file join $work thd.sp]
-    set channel [open $deck w]
-    puts $channel [thd_deck $amplitude $bin $count]
+    set channel [open [file join $work $deck.sp] w]
+    puts $channel $text
     close $channel
-    set log [file join $work thd.log]
-    set pipe [open [list | sh -c {cd "$1" && exec ngspice -b thd.sp >"$2" 2>&1} sh $work $log] r]
+    set log [file join $work $deck.log]
+    set pipe [open [list | sh -c {cd "$1" && exec ngspice -b "$2" >"$3" 2>&1} sh $work $deck.sp $log] r]
     return [dict create pipe $pipe work $work log $log]
+}
+
+# Input-referred offsets of the transistor channel at trim codes, in one
+# transient of bench/offset.tcl's deck at a temperature, started in the
+# background in folder/name; returns the handle that finish_offsets takes
+proc blocks::start_offsets {folder name codes temperature} {
+    set handle [background $folder $name offset [offset::deck $codes $temperature]]
+    return [dict set handle count [llength $codes]]
+}
+
+# Waits for a run that start_offsets began; returns its offsets (V), one a code
+proc blocks::finish_offsets {handle} {
+    set status [catch {close [dict get $handle pipe]} message]
+    set channel [open [dict get $handle log] r]
+    set log [read $channel]
+    close $channel
+    if {[catch {offset::parse $log [dict get $handle count]} values]} {
+        error "blocks: transistor offsets: $values[expr {$status ? " ($message)" : ""}]"
+    }
+    set gain [offset::gain $values]
+    if {$gain < 0.2} {
+        error "blocks: transistor offsets: channel gain $gain is no working channel"
+    }
+    set offsets {}
+    for {set index 0} {$index < [dict get $handle count]} {incr index} {
+        lappend offsets [expr {[dict get $values held_$index] / $gain}]
+    }
+    return $offsets
 }
 
 # Waits for a run that start_thd began; returns its spectrum file
@@ -654,17 +782,22 @@ proc blocks::thd_deck {amplitude bin count} {
     return [join $lines \n]
 }
 
-# Every block's parameters at the run's corner
-proc blocks::parameters {} {
+# Every block's parameters at the run's corner. With moving 0 the held run
+# is the shorter still staircase, which gives no sampling instant: for
+# benches whose model sees a still input at every hold edge.
+proc blocks::parameters {{moving 1}} {
     variable amplitude
+    # the trim DAC's run needs no other block's terms, so it goes on beside them
+    set trim [start_trim]
     set result [front_run]
     set gates [list [dict get $result input_p_y0] [dict get $result input_n_y0]]
-    set result [dict merge $result [held_run $gates]]
+    set result [dict merge $result [held_run $gates $moving]]
     set holds [list [dict get $result held_p_y0] [dict get $result held_n_y0]]
     set gain [expr {[mean $result input a1] * [mean $result held a1]}]
     set result [dict merge $result [back_run $holds [expr {$amplitude * $gain}]]]
 
     # the gain measurement's differential inputs, at each hold node
     set swing [expr {$offset::gain_swing / 2 * $gain}]
-    return [dict merge $result [gain_run $holds $swing]]
+    set result [dict merge $result [gain_run $holds $swing]]
+    return [dict merge $result [finish_trim $trim]]
 }

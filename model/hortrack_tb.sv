@@ -22,6 +22,10 @@ module hortrack_tb;
   int checks, missed;
   int live_steps, live_misses, off_steps, off_misses;
 
+  // Trim and gain codes at which the block runs fitted the output terms
+  // (bench/blocks.tcl's code and gain_code), from +fit_trim and +fit_gain
+  logic [5:0] fit_trim, fit_gain;
+
   hortrack dut (
     .vdd, .vss, .inp, .inn, .outp, .outn, .clk, .en,
     .trim5(trim[5]), .trim4(trim[4]), .trim3(trim[3]),
@@ -58,10 +62,20 @@ module hortrack_tb;
     return sum;
   endfunction
 
-  // Differential output from the two hold nodes, trim code 0
+  // Differential output from the two hold nodes at gain code code, trim code 0
   function automatic real outputs(real hold_p, real hold_n, logic [5:0] code);
     return block(OUTPUT, P, hold_p) - block(OUTPUT, N, hold_n)
         + gain_of(code) * (hold_p - hold_n) + trim_offset;
+  endfunction
+
+  // Differential output held from differential input v at the codes of the
+  // fits. The output terms were fitted there and already hold both DACs'
+  // outputs, so this is the output terms' own, with no trim or gain term:
+  // a parameter file that counts the trim DAC's output at the fit code twice,
+  // in the output terms and again in trim_offset, fails against it.
+  function automatic real fitted_held(real v);
+    return block(OUTPUT, P, block(HELD, P, block(INPUT, P, CM + v / 2.0)))
+        - block(OUTPUT, N, block(HELD, N, block(INPUT, N, CM - v / 2.0)));
   endfunction
 
   // Differential output held from differential input v
@@ -200,6 +214,8 @@ module hortrack_tb;
     real ramps[4][2];
 
     read_params();
+    fit_trim = $rtoi(plusarg_number("fit_trim", 32));
+    fit_gain = $rtoi(plusarg_number("fit_gain", 32));
     ramps = '{'{0.3, 10e6}, '{0.3, -10e6}, '{-0.15, 6e6}, '{0.0, -12e6}};
     vdd = 3.3;
     vss = 0.0;
@@ -269,6 +285,18 @@ module hortrack_tb;
     gain = 6'd45;
     cycle(-0.2, -0.2, held);
     check_close(held, expected_held(-0.2, gain), TOLERANCE, "held at -0.2 V, gain code 45");
+    gain = 0;
+
+    // at the codes of the fits, the output terms alone
+    trim = fit_trim;
+    gain = fit_gain;
+    for (int k = -1; k <= 1; k++) begin
+      v = 0.25 * k;
+      cycle(v, v, held);
+      check_close(held, fitted_held(v), TOLERANCE,
+          $sformatf("held at %+.2f V at trim code %0d and gain code %0d, the codes of the fits", v, fit_trim, fit_gain));
+    end
+    trim = 0;
     gain = 0;
 
     // sampling instant of a ramp through the hold edge, both directions

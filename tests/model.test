@@ -18,13 +18,15 @@ proc near {a b tolerance} {
     expr {abs($a - $b) <= $tolerance}
 }
 
-# testbench on a parameter file: its summary line, and whether vvp passed
+# testbench on a parameter file, at the block runs' codes of the fits: its
+# summary line, and whether vvp passed
 proc testbench {parameters} {
     global root scratch
     set image [file join $scratch hortrack_tb.vvp]
     exec iverilog -g2012 -Wall -I [file join $root model] -o $image \
         [file join $root model hortrack.sv] [file join $root model hortrack_tb.sv] 2>@1
-    set status [catch {exec vvp -n $image +params=$parameters 2>@1} output]
+    set status [catch {exec vvp -n $image +params=$parameters +fit_trim=$blocks::code \
+        +fit_gain=$blocks::gain_code 2>@1} output]
     regexp -line {^model testbench: .*$} $output summary
     list [expr {$status == 0}] [expr {[info exists summary] ? $summary : "no summary"}]
 }
@@ -284,6 +286,29 @@ test testbench-3 {the testbench passes on the typical corner's generated paramet
     lindex [testbench [file join $root model hortrack_typical.params]] 0
 } -result 1
 
+# a copy of a parameter file with some names' values replaced
+proc replaced {source path values} {
+    set channel [open $source r]
+    set text [read $channel]
+    close $channel
+    dict for {name value} $values {
+        if {![regsub -line "^$name .*\$" $text "$name $value" text]} {
+            error "$source has no $name"
+        }
+    }
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test testbench-5 {the testbench fails on a file that counts the trim at the fit code twice} -constraints icarus -body {
+    # trim_offset as the whole output at code 0, output terms and all, as
+    # the block runs once took it: the trim at code 32 then reads 1 mV twice
+    lindex [testbench [replaced [file join $cases model_known.params] [file join $scratch twice.params] \
+        {trim_offset -15e-3}]] 0
+} -result 0
+
 test testbench-4 {the testbench fails on a file that lacks a name} -constraints icarus -body {
     set path [file join $scratch lacking.params]
     set channel [open [file join $cases model_known.params] r]
@@ -297,11 +322,61 @@ test testbench-4 {the testbench fails on a file that lacks a name} -constraints 
 
 # Offsets of the model through the trim bench's parser
 
-# gain 0.97 * 2 * (0.9 * 0.1 + 0.01 * 0.1^3) / 0.2 = 0.873097, offsets (0.5 mV * code - 32 mV) / gain
+# gain 0.97 * 2 * (0.9 * 0.1 + 0.01 * 0.1^3) / 0.2 = 0.873097; the output
+# terms' own 1 mV at code 32, plus 0.5 mV * (code - 32), over the gain
 test offsets-1 {the model's offset at each code, from the known file} -constraints icarus -body {
     set image [icarus::compile offset_bench $scratch]
-    lmap value [icarus::offsets $image [file join $cases model_known.params] 0 {0 32 63}] {format %.5f $value}
-} -result {-0.03665 -0.01833 -0.00057}
+    lmap value [icarus::offsets $image [file join $cases model_known.params] 0 {0 32 63}] {format %.6f $value}
+} -result [lmap output {-15e-3 1e-3 16.5e-3} {format %.6f [expr {$output / 0.873097}]}]
+
+# The trim DAC's terms from the block runs' outputs
+
+# Outputs at the fit code 32, then at codes 0, 1, 2, 4, 8, 16, 32, 33, 34,
+# 36, 40 and 48: 1 mV at code 32 from the output followers, and the lower
+# bits' steps 0.52 mV a code from code 0 and 0.48 mV a code from code 32,
+# a mean of 0.5 mV
+set dac_outputs [list 1e-3 [concat [lmap code {0 1 2 4 8 16} {expr {(-15 + 0.52 * $code) * 1e-3}}] \
+    [lmap code {0 1 2 4 8 16} {expr {(1 + 0.48 * $code) * 1e-3}}]]]
+
+test trim-terms-1 {trim_offset takes the fit code to code 0, and each lower bit takes its mean step over both halves} -body {
+    set terms [blocks::trim_terms {*}$dac_outputs]
+    lmap name {trim_offset trim_weight0 trim_weight1 trim_weight4 trim_weight5} {format %.6f [expr {[dict get $terms $name] * 1e3}]}
+} -result {-16.000000 0.500000 1.000000 8.000000 16.000000}
+
+test trim-terms-2 {the trim DAC's outputs must cover its codes} -body {
+    blocks::trim_terms 1e-3 {0 1 2}
+} -returnCodes error -result {blocks: the trim DAC needs its output at 12 codes, not 3}
+
+test trim-deck-1 {the trim DAC's run steps the codes in the track phase and reads each 25.1 ns into hold} -body {
+    # the project's top cell for the wire estimates, the gain trim left out
+    set env(SIGNOFF_HEADER) header.spice
+    set env(SIGNOFF_NETLIST) cells.spice
+    set env(SIGNOFF_VDD) 3.3
+    rename blocks::channel_gain_trim blocks::saved_gain_trim
+    proc blocks::channel_gain_trim {} {return 0}
+    set status [catch {blocks::trim_deck} text]
+    rename blocks::channel_gain_trim {}
+    rename blocks::saved_gain_trim blocks::channel_gain_trim
+    unset env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST) env(SIGNOFF_VDD)
+    if {$status} {
+        error $text
+    }
+    # code 32 from the start, 48 (bits 5 and 4) from 1.61 us, read at 1.6751 us
+    list [regexp -all -line {^\.meas tran trim_\d+ } $text] \
+        [regexp -line {^\.meas tran trim_12 find v\(held\) at=1\.6751e-06$} $text] \
+        [regexp -line {^vtrim4 trim4_drive 0 pwl\(.* 1\.61e-06 0 1\.6105e-06 3\.3\)$} $text] \
+        [regexp -line {^vtrim5 trim5_drive 0 pwl\(0 3\.3 .* 1\.6105e-06 3\.3\)$} $text]
+} -result {13 1 1 1}
+
+test offsets-2 {the model's offset at the fit code is the output terms' own, the trim counted once} -constraints icarus -body {
+    # the known file's output terms hold 1 mV at code 32, as the DAC's run
+    # reads there; taking the trim terms from that run must leave the model
+    # at 1 mV over the gain at code 32, not at 2 mV
+    set path [replaced [file join $cases model_known.params] [file join $scratch from_dac.params] \
+        [blocks::trim_terms {*}$dac_outputs]]
+    set image [icarus::compile offset_bench $scratch]
+    lmap value [icarus::offsets $image $path 0 {0 32 63}] {format %.6f $value}
+} -result [lmap output {-15e-3 1e-3 16.5e-3} {format %.6f [expr {$output / 0.873097}]}]
 
 # Gains of the model through the gain bench
 
