@@ -123,6 +123,12 @@ records_plots:
 records_offset_gain: netlists layout
 	signoff sim --out $(RECORDS)/offset_gain bench/records.toml offset_gain --corner typical --samples 20
 
+# THD over the input common mode at the five corners, not run by CI
+.PHONY: records_common_mode
+records_common_mode: netlists layout
+	signoff sim --out $(RECORDS)/common_mode bench/records.toml common_mode --samples 0 \
+	    --at common=0.5,0.6,0.7,0.8,0.9,1.0,1.1,1.2,1.3
+
 # The eight crossed corners of bench/crossings.toml, not run by CI: channel and
 # track at gain codes 0, 32 and 63, the gain trim's headroom in track and at the
 # held levels at all thirteen corners at gain codes 0 and 63, and THD at the

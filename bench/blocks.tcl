@@ -681,9 +681,10 @@ proc blocks::gain_run {holds swing} {
 
 # THD run of the transistor channel in folder/name, started in the
 # background so that the block runs go on beside it; returns the handle that
-# finish_thd takes. Each run has its own folder and one ngspice thread.
-proc blocks::start_thd {folder name amplitude bin {count 128}} {
-    return [background $folder $name thd [thd_deck $amplitude $bin $count]]
+# finish_thd takes. Each run has its own folder and one ngspice thread. A
+# reltol, where given, replaces the sign-off's for this run alone.
+proc blocks::start_thd {folder name amplitude bin {count 128} {reltol {}}} {
+    return [background $folder $name thd [thd_deck $amplitude $bin $count $reltol]]
 }
 
 # Deck text run by ngspice in the background in its own folder
@@ -750,28 +751,31 @@ proc blocks::transistor_thd {folder name amplitude bin {count 128}} {
 
 # The THD deck of the transistor channel, with this run's header and cells,
 # at a tone of amplitude (V a side) in a coherent bin of a record of count
-# held samples
-proc blocks::thd_deck {amplitude bin count} {
+# held samples, at the sign-off's reltol or at reltol where given
+proc blocks::thd_deck {amplitude bin count {reltol {}}} {
     set channel [open [file join $::root bench thd.sp] r]
     set body [lrange [split [read $channel] \n] 1 end]
     close $channel
     set lines [list "* hortrack THD, transistor channel, for the model bench"]
     lappend lines ".include \"[offset::environment SIGNOFF_HEADER]\"" ".include \"[offset::environment SIGNOFF_NETLIST]\""
     lappend lines ".include \"$::root/spice/hortrack.spice\"" ".include \"$::root/bench/fixture.spice\""
+    if {$reltol ne {}} {
+        lappend lines ".option reltol=$reltol"
+    }
     set changed 0
     foreach line $body {
         if {[string match .include* $line]} {
             continue
         }
-        if {[regexp {^\.param frequency=} $line]} {
-            set line [format ".param frequency=%.9g" [expr {$bin * 10e6 / $count}]]
+        if {[regexp {^\.param frequency=\S+ (common=\S+)$} $line -> common]} {
+            set line [format ".param frequency=%.9g %s" [expr {$bin * 10e6 / $count}] $common]
             incr changed
         }
         if {[regexp {^\.tran 100n 13\.7751u 1\.0751u (\S+)$} $line -> step]} {
             set line [format ".tran 100n %.6gu 1.0751u %s" [expr {1.0751 + 0.1 * ($count - 1)}] $step]
             incr changed
         }
-        if {[regsub {sin\(0\.9 (-?)0\.2 } $line "sin(0.9 \\1[format %.9g $amplitude] " line]} {
+        if {[regsub {sin\(\{common\} (-?)0\.2 } $line "sin({common} \\1[format %.9g $amplitude] " line]} {
             incr changed
         }
         lappend lines $line

@@ -34,7 +34,11 @@ if {[catch {
     # run, so they go on beside the block runs and the model, each in its
     # own folder
     set full_run [blocks::start_thd $folder transistor $full_scale $bin]
-    set level_run [blocks::start_thd $folder transistor_level $level_amplitude $level_bin $level_count]
+    # At -6 dBFS the slow_cold harmonics sit near -120 dBc, under the
+    # sign-off reltol's numerical floor of about -128 dBc a bin, which nine
+    # harmonic bins sum to -118 dBc. So this run takes reltol 1e-5, whose
+    # floor is near -145 dBc a bin.
+    set level_run [blocks::start_thd $folder transistor_level $level_amplitude $level_bin $level_count 1e-5]
     set offset_run [blocks::start_offsets $folder transistor_offset $transistor_codes $temperature]
 
     # block runs and the parameter file

@@ -7,9 +7,10 @@ vsupply vdd 0 {vdd}
 venable enable_drive 0 {vdd}
 vclock clock_drive 0 pulse(0 {vdd} 0 0.2n 0.2n 49.8n 100n)
 
-.param frequency=4.921875meg
-vsource_p source_p 0 sin(0.9 0.2 {frequency} 0 0 0)
-vsource_n source_n 0 sin(0.9 -0.2 {frequency} 0 0 0)
+* input common mode 0.9 V unless a record sets it
+.param frequency=4.921875meg common=0.9
+vsource_p source_p 0 sin({common} 0.2 {frequency} 0 0 0)
+vsource_n source_n 0 sin({common} -0.2 {frequency} 0 0 0)
 
 * The p-well to deep n-well junctions of the follower islands, two islands of
 * 78.36 um2 and 36.22 um a side, with the PDK's pw2dn depletion charge in place

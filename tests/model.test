@@ -236,9 +236,18 @@ test thd-deck-1 {a tone below full scale in 64 samples} -body {
     set env(SIGNOFF_NETLIST) cells.spice
     set text [blocks::thd_deck 0.1 19 64]
     unset env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
-    list [regexp -all -line {^\.param frequency=2968750$} $text] [regexp -all {sin\(0\.9 0\.1 } $text] \
-        [regexp -all {sin\(0\.9 -0\.1 } $text] [regexp -all -line {^\.tran 100n 7\.3751u 1\.0751u 0\.5n$} $text]
-} -result {1 1 1 1}
+    list [regexp -all -line {^\.param frequency=2968750 common=0\.9$} $text] [regexp -all {sin\(\{common\} 0\.1 } $text] \
+        [regexp -all {sin\(\{common\} -0\.1 } $text] [regexp -all -line {^\.tran 100n 7\.3751u 1\.0751u 0\.5n$} $text] \
+        [regexp -all -line {^\.option reltol} $text]
+} -result {1 1 1 1 0}
+
+test thd-deck-2 {a reltol of its own comes after the includes} -body {
+    set env(SIGNOFF_HEADER) header.spice
+    set env(SIGNOFF_NETLIST) cells.spice
+    set lines [split [blocks::thd_deck 0.1 19 64 1e-5] \n]
+    unset env(SIGNOFF_HEADER) env(SIGNOFF_NETLIST)
+    list [lsearch -all -exact $lines {.option reltol=1e-5}] [lsearch -glob $lines {.include*fixture.spice*}]
+} -result {5 4}
 
 # Parameter file
 

@@ -236,7 +236,7 @@ mult=1}
 C {lab_pin.sym} 1600 870 0 0 {name=l45 lab=source_p}
 C {lab_pin.sym} 1600 930 0 0 {name=l46 lab=source_n}
 C {lab_pin.sym} 1580 900 0 0 {name=l47 lab=vdd}
-T {degeneration, 31.4 kOhm (88 squares at about 357 Ohm a square), for +/-2.45% of held gain at typical with the pair's own 2/(gm+gmb) of about 4 kOhm} 1650 840 0 0 0.2 0.2 {}
+T {degeneration, 29.0 kOhm in the kit's model at 27 C (about 325 Ohm a square over 88 squares and 380 Ohm of ends), for +/-2.45% of held gain at typical with the pair's own 2/(gm+gmb) of about 4 kOhm} 1650 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1300 0 0 {name=MLP
 W=45.36
 L=8
