@@ -18,3 +18,7 @@ The pair's current went from about 28 to 40 uA a side (tails of 4 pbias units), 
 | W=0.6 L=10 | 37.8 uA | 1.43% | 18.8 MHz | 19 degrees |
 
 The figures are from scratch ngspice decks of the channel in track at typical (tt, 3.3 V, 27 C) with the sizes named. Going further costs either the follower's current or the diode's V_GS, and the diode's V_GS is what leaves the sense pair its margin at the fs_hot trough (see the note on the pair's headroom).
+
+## Runs
+
+The figures above are from hand-run ngspice decks and one `signoff sim` settle run, all on the circuits of the gain trim's first release (commit 5aa187a), with the leaf cells on their schematics. The settle run had the sampler core extracted, as signoff simulates it; the hand-run decks do not record which sampler netlist they used. The units later became W=0.72 L=8, which moves this pole up again (note on the tail and diode-load room).

@@ -11,3 +11,7 @@ The resistor was sized for about 2 kOhm a square. In the kit's models res_high_p
 ## Fix
 
 The resistor is W=1 L=88, 29.0 kOhm at 27 C in the kit's model, so most of the degeneration is the resistor and the pair's HD3 falls with the larger loop gain. With the present pair the range at typical is +/-2.45% of the held gain and the step 0.078% a code (held gain, codes stepped in one transient at typical).
+
+## Runs
+
+The held-gain figures are from the gain bench under `signoff sim` at typical, on the circuits of the gain trim's first release (commit 5aa187a), with the leaf cells on their schematics and the sampler core extracted. The resistor values are the kit's tt model at 27 C: 28.96 kOhm for W=1 L=88 and 4.28 kOhm for L=12 (an operating point of the two resistors alone), so about 325 Ohm a square and 380 Ohm of ends.

@@ -11,3 +11,7 @@ A full-scale step lands on the pins 1 ns after the hold edge, 0.4 V on each side
 ## Fix
 
 The sense pair is placed so that each hold route runs beside its input pin's route for at most 5 um, and the estimate in the top cell is 0.5 fF a side.
+
+## Runs
+
+The figures are from the hold and settle benches under `signoff sim` at typical, on the circuits of the gain trim's first release (commit 5aa187a), with the leaf cells on their schematics and the sampler core extracted.

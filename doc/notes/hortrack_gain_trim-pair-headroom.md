@@ -23,3 +23,7 @@ The pair's body went to vdd, and the pair became W=24 L=0.5 (nf=4). The body eff
 | W=32 L=0.5 | vdd | 0.098 V | 0.061 V |
 
 The margins are V_DS over Vdsat, the worst of codes 0 and 63 and both signal peaks, from an operating point of the channel in track at each corner, run by hand in ngspice with the schematic netlists and the extracted sampler. With the degeneration at W=1 L=88 the range of the track-mode DC gain at typical is +/-2.45%.
+
+## Runs
+
+These margins were read in track only, at three corners, on the circuits of the gain trim's first release (commit 5aa187a). Read again at the held levels and at two more crossings, the pair and the tails needed more room, which the note on the tail and diode-load room gives.

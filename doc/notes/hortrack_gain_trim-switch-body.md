@@ -11,3 +11,7 @@ The offset trim's switches pass current from a source near vdd. These switches s
 ## Fix
 
 Each switch has its body on the output it connects to, where its source sits, and the switch widths go with the bit's current (W=8 for bit 5 down to 0.5 for bits 1 and 0, L=0.5). At the same point the bit 5 copy node now sits at 1.40 V, 0.1 V under the output, and the smallest unit margin over codes 0 and 63 and both peaks at slow_cold, fs_hot and sf_cold is at fs_hot. The n-wells add their junction capacitance to `outp` and `outn`, which the 2 pF loads swamp.
+
+## Runs
+
+The node voltages are from operating points of the channel in track at fs_hot, run by hand in ngspice on the circuits of the gain trim's first release (commit 5aa187a), with the leaf cells on their schematics. The note does not record which sampler netlist those hand runs used.

@@ -19,3 +19,7 @@ The resistor falls 2.8% at -40 C while the follower's gm falls 6.4%, so their pr
 ## Fix
 
 Not fixed in this cut. The degeneration needs a temperature coefficient near -0.1%/K, the opposite of res_high_po's, so that it follows 1/gm of the follower. Possible routes are a MOS degeneration biased from a current that falls with temperature, or a follower whose gm follows 1/R of the bias resistor, which the offset trim's V_SG/R mixture in the bias cell would also welcome.
+
+## Runs
+
+The operating points were run by hand in ngspice on the circuits of the gain trim's first release (commit 5aa187a), with the leaf cells on their schematics. The note does not record which sampler netlist those hand runs used. The drift row itself (`gain_drift`) comes from the trim bench under signoff, with the sampler core extracted.
