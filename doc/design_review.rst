@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut, by reading and hand calculation. The first review broke the plan on headroom, budgets and sequences (findings 1 to 11). A second reading of the revised plan added two cases about the sampler's hold edge and its replica branch (findings 12 and 13). The landed first cut and the plan for the drawn core were then reviewed again, with the first cut's short benches run at crossed corners (findings 14 to 19). Two more rows record checks that the drawn core asked for (20 and 21). The landed drawn core and model were then reviewed once more, and the plan for the gain trim and the drawn macro was read by hand calculation, with one statistical run held out (findings 22 to 31). Finding 17 is covered by the model bench, now of run M2. Each finding is listed with the failing case, how serious it is, what was done, and the test or run in this project that covers it now. Figures quoted for findings 1 to 13 are from the schematic in run R2. Figures of findings 14 to 21 are from run R3, and those of findings 22 to 31 from runs R5, R5s, M2 and S1, all with the sampler core extracted, unless they say otherwise. The runs are named in the last section.
+The plan was reviewed twice before and during the first cut, by reading and hand calculation. The first review broke the plan on headroom, budgets and sequences (findings 1 to 11). A second reading of the revised plan added two cases about the sampler's hold edge and its replica branch (findings 12 and 13). The landed first cut and the plan for the drawn core were then reviewed again, with the first cut's short benches run at crossed corners (findings 14 to 19). Two more rows record checks that the drawn core asked for (20 and 21). The landed drawn core and model were then reviewed once more, and the plan for the gain trim and the drawn macro was read by hand calculation, with one statistical run held out (findings 22 to 31). The gain trim's release was then reviewed by running its benches at more crossings, and the plan for the simulation cost and the drawn signal path by hand calculation (findings 32 to 43). Finding 17 is covered by the model bench, now of runs M3 and R7. Each finding is listed with the failing case, how serious it is, what was done, and the test or run in this project that covers it now. Figures quoted for findings 1 to 13 are from the schematic in run R2. Figures of findings 14 to 21 are from run R3, those of findings 22 to 31 from runs R5, R5s, M2 and S1, and those of findings 32 to 43 from runs R7, M3, H1, X3 and O1, all with the sampler core extracted, unless they say otherwise. The runs are named in the last section.
 
 Findings
 --------
@@ -170,9 +170,71 @@ Findings
      - risk
      - A 3 pF MIM capacitor on each tail diode node lowers the diode pole, so the diode noise that the tail mirrors four times reaches the output over less bandwidth. Narrower tail units would have cost the stack margin (W=60 read 181.4 uV with 0.040 V of margin at fs_hot), so they were not used (design note).
      - Rows ``noise`` and ``noise_stretch``: 174.8 uV at fast_hot with the gain trim (R5), ``stack_margin`` still 0.080 V.
+   * - 32
+     - The model counted the channel's own offset twice. The output followers were fitted with the trim DAC at code 32, and ``trim_offset`` was the whole output at code 0, so the model added the outputs' own offset (0.956 mV a side at typical) once more. It read about 1.1 mV high at every code and chose code 30 where the transistors' best was 31. ``model_trim_procedure`` compared the model only with itself, and the model's testbench computed its expectations with the same formula.
+     - serious
+     - ``trim_offset`` is the output at code 0 less the output at the code of the fit. The trim weights come from a clocked run of the channel timed like the offset deck, because the DC back run missed the held pedestal's move with the code and ``pbias`` sitting 3 mV lower in hold, and each lower bit's weight is the mean of its step from code 0 and from code 32. The testbench checks that the output at the fit codes is the output terms alone, which fails the old parameter file.
+     - A project row ``model_offset``: the model's input-referred offset against the transistors' at trim codes 0, 32 and 63, every corner, at most 0.25 mV. In R7 it reads 0.0885 mV worst (sf_cold) and 0.024 mV at typical, where model and transistors give +1.092 and +1.087 mV at code 32.
+   * - 33
+     - The offset gain trim order left the gain measured only at trim code 32, while the offset code moves the held gain (0.033% between trim codes 0 and 32 at gain code 63). A part whose offset needs a code near an end could finish about 0.07% from G0, past the 0.06% of ``gain_trim_residual``.
+     - minor
+     - After the offset trim the procedure measures the chosen gain code and its neighbour toward G0 at the chosen offset code, and keeps the nearer, measuring the other neighbour too where the gain has crossed G0 (``trim::gain_check``, ``trim::production``). The trim bench takes its residuals, gain error and drift at the final codes.
+     - tcltest cases ``check-1`` to ``check-16`` of the trim tests, with a channel whose gain depends on the offset code and a known answer. ``gain_trim_residual`` after the whole procedure: 0.0411% worst over 20 samples in R7, where the check kept the gain code on every sample.
+   * - 34
+     - The gain trim's tail was 0.011 V into triode at the n peak at sf, 3.0 V, -40 C with low passives, and its sense pair kept 0.013 V at fs, 3.0 V, 85 C with low passives. The headroom bench read only track levels, and the held levels sit 50 to 100 mV lower.
+     - minor
+     - The tails take their own gate, an nbias unit into a pmos diode at a quarter of the pbias units' current density (tail V_dsat 0.20 V at typical against 0.38 V). The diode loads and DAC units went from W=0.6 L=10 to W=0.72 L=8, which lowers the diode's V_GS by 0.10 to 0.14 V. W=1.2 L=10 was tried first and slowed the correction pole until settling at code 63 read 0.385 mV at sf_cold. The headroom bench reads track and held levels, and both crossings are in ``bench/crossings.toml`` (design note on the tail and diode-load room).
+     - H1: every bias point of the gain trim keeps at least 0.118 V at all thirteen corners at codes 0 and 63 (sense pair at the held trough at fs_lowv_hot_rclow); tails 0.133 V at least (sf_lowv_cold_rclow). X3: channel and track rows met at the eight crossings at codes 0, 32 and 63. THD at the three crossings of least room: -79.1 dBc worst (X3).
+   * - 35
+     - The datasheet said that the gain code moves the offset by about 0.1 mV, citing a document outside the project, while six samples moved -0.43 to +0.12 mV between gain codes 0 and 63.
+     - minor
+     - The figure in the datasheet is now measured (``make records_offset_gain``). The offset trim comes after the gain trim, so it takes the shift out.
+     - O1 on 20 samples at typical: -1.23 to +1.03 mV, sigma 0.63 mV. The same record on the gain trim before its tail change (commit 6b1b339) gave -1.19 to +1.06 mV, sigma 0.62 mV, so the review's six samples were a narrow draw.
+   * - 36
+     - The degeneration resistor's comment gave 29 kOhm at 357 Ohm a square, which would make 88 squares 31.4 kOhm. The 357 Ohm came from a 12 um piece with its ends.
+     - minor
+     - The kit's model gives 28.96 kOhm for W=1 L=88 and 4.28 kOhm for L=12, so about 325 Ohm a square and 380 Ohm of ends. The comment now says so.
+     - An operating point of the two resistors in the kit's tt model, by hand.
+   * - 37
+     - The datasheet used runs R6, P2 and X2 without listing them, the gain trim's notes named no run and no netlist, and the smallest gain step at the carry (sample 6) did not match ``gain_trim_monotone`` (sample 4).
+     - minor
+     - The run table lists every run the datasheet cites. Each gain trim note says which runs it came from and on which netlists. The gain steps now come from R7's transfers: the major carry, code 31 to 32, steps by 0.0691 to 0.0828% over the 10 samples, and the smallest step of all, the row's figure, is sample 6's at code 47 to 48 (0.0680%).
+     - None.
+   * - 38
+     - CI took 49 minutes on a clean clone of the gain trim's release (C3) and 80 minutes on the machine that landed it, against the specification's 30. C3's specification stage spent about 15,800 core-seconds (THD 33%, gain 18%, trim 13%, noise 12%, model 12%), and the model's trim fault reran the whole model bench, two transistor THD runs included, at five corners.
+     - risk
+     - Each trim and gain DAC bit is one device with ``mult``, since the kit divides every mismatch term by sqrt(l w mult) (the channel simulates 263 MOSFETs, 422 before). The procedures on the model moved to the ``model_trim`` bench, which the fault reruns. The noise bench's fully-on probes sweep 5 points a decade, and its post script searches the noise contributions once instead of pair by pair, which had cost 90 s a run. The THD step stays at 0.5 ns (finding 40).
+     - The per-bench cost before and after (design note on the simulation cost) and R7's stage times: R7 took 1,823 s (specification 1,366 s, faults 431 s) against C3's 2,926 s (2,083 s and 821 s) on this machine, 30.4 minutes against the aim of 30. At typical the five costliest benches took 0.56 of their CPU time before.
+   * - 39
+     - Before any cell beside the sampler is drawn, the channel and track decks read the steering devices' V_dsat, and the noise deck the fully-on devices' g_ds, through inner instance names, which an extracted (flat, renumbered) cell does not have. Nine rows would fail at every corner.
+     - serious
+     - Not fixed in this release, because no such cell is drawn yet. The benches must read nets only before the first of them is drawn.
+     - None yet. The drawn cells stand in the pending list.
+   * - 40
+     - A THD step checked at typical and sf_cold alone would miss the thinnest model rows, at fast_hot at -6 dBFS and at slow_cold at full scale.
+     - serious
+     - The step was checked at all five corners. At slow_cold and sf_cold (about -97 dBc) 0.75 ns already moves THD by 0.29 to 0.43 dB and 1 ns moves the -6 dBFS run at fast_hot by 0.40 to 0.61 dB, so the step stays at 0.5 ns. The same check showed that the -6 dBFS transistor figure at slow_cold sat on the numerical floor of reltol 1e-4, so the model bench runs it at 1e-5 (design notes on the THD step and on the model's floor).
+     - M3 and R7: ``model_thd`` 2.58 dB worst (sf_cold), ``model_thd_level`` 1.78 dB worst (fs_hot).
+   * - 41
+     - Splitting the model bench repeats its block runs, and a transistor offset run in the bench that the trim fault reruns would add back what the split saves.
+     - serious
+     - ``model_trim`` runs only the block runs that a still input uses, with a held run of 20 periods instead of 54 and no sampling-instant terms; the transistor offset comparison stays in ``model``.
+     - The fault stage of R7: 431 s for all five channel faults, against 821 s in C3. The model's trim fault was caught at 9 to 14 LSB over the corners.
+   * - 42
+     - A steering layout fault that only moves units within the row passes LVS, and the kit's mismatch has no position term, so no check would catch it.
+     - serious
+     - The steering cell's fault will leave a tail unit's source off ``vss`` in the layout script, which LVS catches. It stands in the pending list until the steering cell is drawn.
+     - None yet.
+   * - 43
+     - A device budget counted from the DAC units alone misses the gain trim's two diode loads (63 fingers each), the buffers' and bias cell's fingers, the sense pair and the dummies, about 200 more devices once drawn.
+     - serious
+     - The plan counts devices per cell, and the channel bench prints the simulated count.
+     - ``device_count`` in R7: 263 (bias 38, clock 33, input followers 4 each, sampler 16 extracted, steering 32, output followers 8 each, trim 47, gain trim 73).
 
 Runs
 ----
+
+R7 is the clean-clone ``.ci/run`` of commit 3cf7558 on 2026-12-22, with an empty HOME, ``CI=true`` and a copy of the shared folder beside the clone. Its circuits and benches are those of this release: every trim and gain bit one device with ``mult``, the gain trim's new tails and W=0.72 L=8 units, the model's offset counted once, the ``model_trim`` bench and the gain check after the offset trim. Both configurations ended in SIGNOFF PASS (spec 29 of 29 items, faults 5 of 5, and the sampler's lock, DRC, LVS, extraction, row and fault), and the run counted 161 passed and 0 failed in 1,823 s of wall time on 8 cores: 1,366 s for the specification and 431 s for the faults. C3 is the same run of commit 88ddd29 on this machine (2,926 s, 2,083 s and 821 s). M3 is the model and model_trim benches at every corner on the benches and circuits of commit 5659b9f, which R7 repeated figure for figure. H1 is the gain trim's headroom bench at thirteen corners at codes 0 and 63 on commit 1c5eb78, X3 the channel and track benches at the eight crossings at codes 0, 32 and 63 and THD at three of them on the same circuits, and O1 the offset at gain codes 0 and 63 on 20 samples at typical on commit b11ed22.
 
 R6 is the clean-clone ``.ci/run`` of commit 79d7859 on 2026-12-21, whose circuits and figure-making benches are those of R5 and M2: the model bench starts its two transistor THD runs beside its block runs, and ``make test`` runs signoff at ``-j`` twice the cores. Every worst figure equals R5's and M2's, both configurations ended in SIGNOFF PASS, and all six planted faults were caught (the model's trim fault at 15 to 16 LSB). It took 4772 s of wall time on 8 cores, 3444 s for the specification and 1304 s for the faults; the CI run before it, with signoff at ``-j`` equal to the cores, had failed when the model's fault ran past its 60-minute time-out. The clean-clone ``.ci/run`` of commit ef65aed, which added only records and documents, gave all 226 of R6's figures again in 5022 s (3776 s and 1216 s).
 

@@ -148,3 +148,22 @@ sf_lowv_cold reads -87.9, -88.9 and -83.5 dBc at codes 0, 32 and 63, against
 -84.8, -97.3 and -82.4 dBc at sf_cold (R6), so the thin tail shows no
 distortion of its own. The trims, the procedures, noise, settling and hold
 were not run at the crossings.
+
+## Two more crossings, and the held levels (X3, H1)
+
+The gain trim's tail and sense pair were found short of room at two crossings
+with low passives, sf_lowv_cold_rclow (sf, 3.0 V, -40 C) and
+fs_lowv_hot_rclow (fs, 3.0 V, 85 C), and at the held levels, which the bench
+above did not read. Both crossings are now in `bench/crossings.toml`, the
+headroom bench reads track and held levels, and the gain trim was changed
+(note on the tail and diode-load room). With the change, run H1 gives at
+least 0.118 V over V_dsat for every bias point of the gain trim at all
+thirteen corners, and run X3 (channel and track at the eight crossings at
+codes 0, 32 and 63, on the circuits of commit 1c5eb78) met every channel and
+track row: stack margin 0.067 V least (fs_lowv_hot_rclow), output common mode
+2.355 V highest (sf_lowv_cold_rclow), bandwidth 74.8 MHz lowest
+(ff_hot_rchigh, code 63) and replica ratio 3.41 lowest (fs_lowv_hot_rclow).
+THD at codes 0, 32 and 63 reads -88.3, -88.5 and -85.2 dBc at sf_lowv_cold,
+-79.6, -79.7 and -79.4 dBc at sf_lowv_cold_rclow and -80.9, -80.0 and
+-79.1 dBc at fs_lowv_hot_rclow. The trims, the procedures, noise, settling
+and hold were not run at the crossings.

@@ -39,3 +39,7 @@ Nothing in the gain trim. The CI run was kept within its time by running the
 model bench's transistor THD runs beside its block runs and by giving signoff
 twice the cores (note on the CI time-out). The whole CI still takes about 80
 minutes on 8 cores, over the 45 the project aims at.
+
+## Later
+
+The bits were merged after all, each bit one device with `mult`: a bit's units always switch together, so one device with the spread of their sum is the right model of it, and the step rows still see every bit's own draw. The per-bench cost before and after is in the note on the simulation cost.
