@@ -279,23 +279,22 @@ proc offset::gains {temperature codes} {
 # The whole procedure's callback forms, the other pin group's code first. Each
 # sets that code for its own run only.
 proc offset::gains_at {temperature trim codes} {
-    variable trim_code
-    set held $trim_code
-    set trim_code $trim
-    try {
-        return [gains $temperature $codes]
-    } finally {
-        set trim_code $held
-    }
+    return [holding trim_code $trim [list gains $temperature $codes]]
 }
 
 proc offset::offsets_at {temperature gain codes} {
-    variable gain_code
-    set held $gain_code
-    set gain_code $gain
+    return [holding gain_code $gain [list offsets $temperature $codes]]
+}
+
+# Runs command with a code variable of this namespace set to value, and puts
+# the variable back afterwards, on an error too
+proc offset::holding {name value command} {
+    variable $name
+    set held [set $name]
+    set $name $value
     try {
-        return [offsets $temperature $codes]
+        return [namespace eval [namespace current] $command]
     } finally {
-        set gain_code $held
+        set $name $held
     }
 }
