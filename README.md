@@ -73,7 +73,7 @@ Each planted fault is a patch under `tests/faults/` that `signoff run` applies t
 | gain DAC's bits 5 and 0 exchanged at their drivers | `gain_bits_swapped.patch` | `gain_trim_step` | 2.38 to 2.81% (every one of 10 samples) |
 | follower MFP1's p-well tap tied to vss in the layout script | `sampler_island_tap_vss.patch` | `lvs` of the sampler | MFP1's body on vss, a third unmatched follower |
 
-The model takes its bit weights from the trim DAC's and the gain trim's own runs, so a wrong bit reaches it too. There is no synthesized logic in the macro (the clock and trim-bit gates are transistors in their cells, because the kit has no 3.3 V standard cells), so no logic fault or OpenROAD flow applies.
+The model takes its bit weights from the trim DAC's run in the clocked channel and from the gain trim's own run, so a wrong bit reaches it too. There is no synthesized logic in the macro (the clock and trim-bit gates are transistors in their cells, because the kit has no 3.3 V standard cells), so no logic fault or OpenROAD flow applies.
 
 ## Running it
 
