@@ -176,10 +176,10 @@ Findings
      - ``trim_offset`` is the output at code 0 less the output at the code of the fit. The trim weights come from a clocked run of the channel timed like the offset deck, because the DC back run missed the held pedestal's move with the code and ``pbias`` sitting 3 mV lower in hold, and each lower bit's weight is the mean of its step from code 0 and from code 32. The testbench checks that the output at the fit codes is the output terms alone, which fails the old parameter file.
      - A project row ``model_offset``: the model's input-referred offset against the transistors' at trim codes 0, 32 and 63, every corner, at most 0.25 mV. In R7 it reads 0.0885 mV worst (sf_cold) and 0.024 mV at typical, where model and transistors give +1.092 and +1.087 mV at code 32.
    * - 33
-     - The offset gain trim order left the gain measured only at trim code 32, while the offset code moves the held gain (0.033% between trim codes 0 and 32 at gain code 63). A part whose offset needs a code near an end could finish about 0.07% from G0, past the 0.06% of ``gain_trim_residual``.
+     - The procedure measured the gain only at trim code 32, before the offset trim, while the offset code moves the held gain (0.033% between trim codes 0 and 32 at gain code 63). A part whose offset needs a code near an end could finish about 0.07% from G0, past the 0.06% of ``gain_trim_residual``.
      - minor
      - After the offset trim the procedure measures the chosen gain code and its neighbour toward G0 at the chosen offset code, and keeps the nearer, measuring the other neighbour too where the gain has crossed G0 (``trim::gain_check``, ``trim::production``). The trim bench takes its residuals, gain error and drift at the final codes.
-     - tcltest cases ``check-1`` to ``check-16`` of the trim tests, with a channel whose gain depends on the offset code and a known answer. ``gain_trim_residual`` after the whole procedure: 0.0411% worst over 20 samples in R7, where the check kept the gain code on every sample.
+     - tcltest cases ``check-1`` to ``check-13`` and ``callback-1`` to ``callback-3`` of the trim tests, with a channel whose gain depends on the offset code and a known answer. ``gain_trim_residual`` after the whole procedure: 0.0411% worst over 20 samples in R7, where the check kept the gain code on every sample.
    * - 34
      - The gain trim's tail was 0.011 V into triode at the n peak at sf, 3.0 V, -40 C with low passives, and its sense pair kept 0.013 V at fs, 3.0 V, 85 C with low passives. The headroom bench read only track levels, and the held levels sit 50 to 100 mV lower.
      - minor
