@@ -204,7 +204,7 @@ Findings
      - CI took 49 minutes on a clean clone of the gain trim's release (C3) and 80 minutes on the machine that landed it, against the specification's 30. C3's specification stage spent about 15,800 core-seconds (THD 33%, gain 18%, trim 13%, noise 12%, model 12%), and the model's trim fault reran the whole model bench, two transistor THD runs included, at five corners.
      - risk
      - Each trim and gain DAC bit is one device with ``mult``, since the kit divides every mismatch term by sqrt(l w mult) (the channel simulates 263 MOSFETs, 422 before). The procedures on the model moved to the ``model_trim`` bench, which the fault reruns. The noise bench's fully-on probes sweep 5 points a decade, and its post script searches the noise contributions once instead of pair by pair, which had cost 90 s a run. The THD step stays at 0.5 ns (finding 40).
-     - The per-bench cost before and after (design note on the simulation cost) and R7's stage times: R7 took 1,823 s (specification 1,366 s, faults 431 s) against C3's 2,926 s (2,083 s and 821 s) on this machine, 30.4 minutes against the aim of 30. At typical the five costliest benches took 0.56 of their CPU time before.
+     - The per-bench cost before and after (design note on the simulation cost) and R7's stage times: R7 took 1,823 s (specification 1,366 s, faults 431 s) and the closing run 1,737 s, against C3's 2,926 s (2,083 s and 821 s) on this machine, so 29 to 30.4 minutes against the aim of 30. At typical the five costliest benches took 0.56 of their CPU time before.
    * - 39
      - Before any cell beside the sampler is drawn, the channel and track decks read the steering devices' V_dsat, and the noise deck the fully-on devices' g_ds, through inner instance names, which an extracted (flat, renumbered) cell does not have. Nine rows would fail at every corner.
      - serious
@@ -234,7 +234,7 @@ Findings
 Runs
 ----
 
-R7 is the clean-clone ``.ci/run`` of commit 3cf7558 on 2026-12-22, with an empty HOME, ``CI=true`` and a copy of the shared folder beside the clone. Its circuits and benches are those of this release: every trim and gain bit one device with ``mult``, the gain trim's new tails and W=0.72 L=8 units, the model's offset counted once, the ``model_trim`` bench and the gain check after the offset trim. Both configurations ended in SIGNOFF PASS (spec 29 of 29 items, faults 5 of 5, and the sampler's lock, DRC, LVS, extraction, row and fault), and the run counted 161 passed and 0 failed in 1,823 s of wall time on 8 cores: 1,366 s for the specification and 431 s for the faults. C3 is the same run of commit 88ddd29 on this machine (2,926 s, 2,083 s and 821 s). M3 is the model and model_trim benches at every corner on the benches and circuits of commit 5659b9f, which R7 repeated figure for figure. H1 is the gain trim's headroom bench at thirteen corners at codes 0 and 63 on commit 1c5eb78, X3 the channel and track benches at the eight crossings at codes 0, 32 and 63 and THD at three of them on the same circuits, and O1 the offset at gain codes 0 and 63 on 20 samples at typical on commit b11ed22.
+R7 is the clean-clone ``.ci/run`` of commit 3cf7558 on 2026-12-22, with an empty HOME, ``CI=true`` and a copy of the shared folder beside the clone. Its circuits and benches are those of this release: every trim and gain bit one device with ``mult``, the gain trim's new tails and W=0.72 L=8 units, the model's offset counted once, the ``model_trim`` bench and the gain check after the offset trim. Both configurations ended in SIGNOFF PASS (spec 29 of 29 items, faults 5 of 5, and the sampler's lock, DRC, LVS, extraction, row and fault), and the run counted 161 passed and 0 failed in 1,823 s of wall time on 8 cores: 1,366 s for the specification and 431 s for the faults. The closing clean-clone run of commit 2040e0c, which adds documents and a refactor of two bench callbacks, gave all 232 of R7's figures again in 1,737 s (1,303 s and 410 s). C3 is the same run of commit 88ddd29 on this machine (2,926 s, 2,083 s and 821 s). M3 is the model and model_trim benches at every corner on the benches and circuits of commit 5659b9f, which R7 repeated figure for figure. H1 is the gain trim's headroom bench at thirteen corners at codes 0 and 63 on commit 1c5eb78, X3 the channel and track benches at the eight crossings at codes 0, 32 and 63 and THD at three of them on the same circuits, and O1 the offset at gain codes 0 and 63 on 20 samples at typical on commit b11ed22.
 
 R6 is the clean-clone ``.ci/run`` of commit 79d7859 on 2026-12-21, whose circuits and figure-making benches are those of R5 and M2: the model bench starts its two transistor THD runs beside its block runs, and ``make test`` runs signoff at ``-j`` twice the cores. Every worst figure equals R5's and M2's, both configurations ended in SIGNOFF PASS, and all six planted faults were caught (the model's trim fault at 15 to 16 LSB). It took 4772 s of wall time on 8 cores, 3444 s for the specification and 1304 s for the faults; the CI run before it, with signoff at ``-j`` equal to the cores, had failed when the model's fault ran past its 60-minute time-out. The clean-clone ``.ci/run`` of commit ef65aed, which added only records and documents, gave all 226 of R6's figures again in 5022 s (3776 s and 1216 s).
 

@@ -99,7 +99,7 @@ Other targets, none of which CI runs:
 | `make crossings` | channel and track at eight crossed corners at gain codes 0, 32 and 63, the gain trim's headroom in track and at the held levels at all thirteen corners, and THD at the three crossings where the gain trim has the least room (`bench/crossings.toml`) |
 | `make junction` | THD at every corner with the follower islands' junctions modelled from the kit's pw2dn parameters |
 
-R7 took 1,823 s of wall time on 8 cores, 30.4 minutes against the specification's aim of 30: 1,366 s for the specification stage, 431 s for the channel's five faults, and 26 s for the rest, the tcltests and the sampler's configuration among them. The clean-clone run of the release before (C3, commit 88ddd29) took 2,926 s here (2,083 s and 821 s). Three changes brought it down, with no bench eased in corners, samples, codes, stimulus, accuracy or limits: each trim and gain bit is one device with `mult` (263 simulated MOSFETs against 422), the trim and gain procedures on the model run in a bench of their own (`model_trim`), which the model's trim fault reruns instead of the model bench, and the noise bench's post script and its probe sweeps got faster (notes `simulation-cost.md` and `thd-step-and-noise-points.md`). The THD deck keeps its 0.5 ns maximum step, since every larger step moved some corner's THD by more than 0.1 dB. On a machine with 2 cores the run would take about four times as long, near two hours, and every cell still to be drawn adds extracted devices.
+R7 took 1,823 s of wall time on 8 cores, 30.4 minutes against the specification's aim of 30: 1,366 s for the specification stage, 431 s for the channel's five faults, and 26 s for the rest, the tcltests and the sampler's configuration among them. The closing clean-clone run of commit 2040e0c, which adds documents and a refactor of two bench callbacks to R7's commit, gave all 232 of R7's figures again in 1,737 s, 28.9 minutes (1,303 s and 410 s), so the time varies by some 5% from run to run around the aim. The clean-clone run of the release before (C3, commit 88ddd29) took 2,926 s here (2,083 s and 821 s). Three changes brought it down, with no bench eased in corners, samples, codes, stimulus, accuracy or limits: each trim and gain bit is one device with `mult` (263 simulated MOSFETs against 422), the trim and gain procedures on the model run in a bench of their own (`model_trim`), which the model's trim fault reruns instead of the model bench, and the noise bench's post script and its probe sweeps got faster (notes `simulation-cost.md` and `thd-step-and-noise-points.md`). The THD deck keeps its 0.5 ns maximum step, since every larger step moved some corner's THD by more than 0.1 dB. On a machine with 2 cores the run would take about four times as long, near two hours, and every cell still to be drawn adds extracted devices.
 
 The tools are ngspice, xschem, Magic, Icarus Verilog (`iverilog -g2012`, `vvp`), Tcl 8.6 with tcltest, the SKY130 PDK under `PDK_ROOT` (sky130A), gnuplot for `make plots` and `make records_plots`, KLayout's Python module (`$PYTHON_EXE`) for `make layout_plot`, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification over the corners and mismatch samples, checks the locked limits and plants the faults. Only a run whose last line is SIGNOFF PASS is signed off. While any row, cell or fault stays in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
