@@ -93,7 +93,7 @@ C {lab_pin.sym} 1020 330 2 0 {name=l13 lab=vss}
 C {lab_pin.sym} 980 300 0 0 {name=l14 lab=nbias}
 C {lab_pin.sym} 1020 270 2 0 {name=l15 lab=tail_gate}
 C {lab_pin.sym} 1020 300 2 0 {name=l16 lab=vss}
-T {one nbias unit (10 uA) into the tail diode, off when the disabled bias pulls nbias to vss} 1060 250 0 0 0.2 0.2 {}
+T {one nbias unit (10 uA) into the tail diode, off when the disabled bias pulls nbias to vss. At least 1.37 V over V_dsat at all thirteen corners (operating points, sf_lowv_cold_rclow least)} 1060 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 100 0 0 {name=ME5
 W=1
 L=0.5
@@ -169,7 +169,7 @@ C {lab_pin.sym} 420 730 2 0 {name=l29 lab=source_p}
 C {lab_pin.sym} 380 700 0 0 {name=l30 lab=tail_gate}
 C {lab_pin.sym} 420 670 2 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 420 700 2 0 {name=l32 lab=vdd}
-T {tail, four times the diode (39 uA at typical) at a quarter of the pbias units' current density, so V_dsat is 0.20 V at typical against their 0.38 V. Least margin 0.133 V, at the n peak in track at the sf_lowv_cold_rclow crossing; 0.199 V at sf_cold} 460 650 0 0 0.2 0.2 {}
+T {tail, four times the diode (39 uA at typical) at a quarter of the pbias units' current density, so V_dsat is 0.20 V at typical against their 0.38 V. Least margin 0.133 V, at the n peak in track at the sf_lowv_cold_rclow crossing; 0.199 V at sf_cold (run H1)} 460 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 700 0 0 {name=MTN
 W=80
 L=2
@@ -207,7 +207,7 @@ C {lab_pin.sym} 420 1030 2 0 {name=l37 lab=fold_p}
 C {lab_pin.sym} 380 1000 0 0 {name=l38 lab=hold_p}
 C {lab_pin.sym} 420 970 2 0 {name=l39 lab=source_p}
 C {lab_pin.sym} 420 1000 2 0 {name=l40 lab=vdd}
-T {sense pair, short and wide for a low V_SG under the tail at sf_cold, 12 um2 of gate on the hold node. Body on vdd: the body effect lifts the threshold most at 3.6 V and keeps the pair saturated over its diode at the hot trough. Least margin 0.178 V, at the held trough at the fs_lowv_hot_rclow crossing; 0.225 V at fs_hot} 460 950 0 0 0.2 0.2 {}
+T {sense pair, short and wide for a low V_SG under the tail at sf_cold, 12 um2 of gate on the hold node. Body on vdd: the body effect lifts the threshold most at 3.6 V and keeps the pair saturated over its diode at the hot trough. Least margin 0.118 V, at the held trough at the fs_lowv_hot_rclow crossing; 0.163 V at fs_hot (run H1)} 460 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 1000 0 0 {name=MPN
 W=24
 L=0.5
@@ -236,7 +236,7 @@ mult=1}
 C {lab_pin.sym} 1600 870 0 0 {name=l45 lab=source_p}
 C {lab_pin.sym} 1600 930 0 0 {name=l46 lab=source_n}
 C {lab_pin.sym} 1580 900 0 0 {name=l47 lab=vdd}
-T {degeneration, 29.0 kOhm in the kit's model at 27 C (about 325 Ohm a square over 88 squares and 380 Ohm of ends), for +/-2.45% of held gain at typical with the pair's own 2/(gm+gmb) of about 4 kOhm} 1650 840 0 0 0.2 0.2 {}
+T {degeneration, 29.0 kOhm in the kit's model at 27 C (about 325 Ohm a square over 88 squares and 380 Ohm of ends), for +/-2.5% of held gain at typical with the pair's own 2/(gm+gmb) of about 4 kOhm} 1650 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1300 0 0 {name=MLP
 W=45.36
 L=8
