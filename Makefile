@@ -64,19 +64,27 @@ plots: netlists layout
 	signoff sim --out build/plots signoff/hortrack.toml track thd settle --corner typical --samples 0
 	gnuplot -e "runs='build/plots/spec'" doc/plots.gp
 
-# drawn sampler core: Magic writes build/layout/hortrack_sampler.mag and .gds
+# drawn cells: Magic writes build/layout/CELL.mag and .gds from layout/CELL.tcl,
+# every time, so that a layout fault's patched script is drawn again
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_GDS := build/layout/hortrack_sampler.gds
+LAYOUT_CELLS := hortrack_sampler
 
 .PHONY: layout layout_plot
 
-layout:
-	@rm -f $(LAYOUT_GDS)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hortrack_sampler.tcl </dev/null
-	@test -s $(LAYOUT_GDS) || { echo "magic wrote no $(LAYOUT_GDS)"; exit 1; }
+layout: $(LAYOUT_CELLS:%=layout-%)
 
+layout-%:
+	@mkdir -p build/layout
+	@rm -f build/layout/$*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
+	@test -s build/layout/$*.gds || { echo "magic wrote no build/layout/$*.gds"; exit 1; }
+
+# a PNG of each drawn cell, named without the hortrack_ prefix
 layout_plot: layout
-	$(PYTHON_EXE) layout/plot.py $(LAYOUT_GDS) doc/sampler_layout.png
+	@for cell in $(LAYOUT_CELLS); do \
+	    echo "$(PYTHON_EXE) layout/plot.py build/layout/$$cell.gds doc/$${cell#hortrack_}_layout.png"; \
+	    $(PYTHON_EXE) layout/plot.py build/layout/$$cell.gds doc/$${cell#hortrack_}_layout.png || exit 1; \
+	done
 
 # THD with the follower islands' pw2dn junctions in place of Magic's linear
 # term, against the plain extracted run, at every corner

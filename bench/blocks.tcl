@@ -49,8 +49,7 @@ proc blocks::preamble {title} {
 proc blocks::front {} {
     return [list \
         "xclock vdd 0 clk en clock_high track hold mute mute_b hortrack_clock" \
-        "xinput_p vdd 0 inp gate_p pbias mute mute_b hortrack_input_buffer" \
-        "xinput_n vdd 0 inn gate_n pbias mute mute_b hortrack_input_buffer" \
+        "xinput vdd 0 inp inn gate_p gate_n pbias mute mute_b hortrack_input_buffer" \
         "xsampler vdd 0 gate_p gate_n hold_p hold_n inp inn diode_p diode_n hortrack_sampler" \
         "xsteering vdd 0 pbias track hold en gate_p gate_n hold_p hold_n diode_p diode_n hortrack_steering" \
         "rsource_p source_p inp 1k" "rsource_n source_n inn 1k"]
@@ -62,8 +61,7 @@ proc blocks::front {} {
 proc blocks::back {code {steps {}}} {
     variable gain_code
     set lines [list \
-        "xoutput_p vdd 0 hold_p outp pbias en hortrack_output_buffer" \
-        "xoutput_n vdd 0 hold_n outn pbias en hortrack_output_buffer" \
+        "xoutput vdd 0 hold_p hold_n outp outn pbias en hortrack_output_buffer" \
         "xtrim vdd 0 trim5 trim4 trim3 trim2 trim1 trim0 en trim_ref outp outn hortrack_trim" \
         "xload_p outp 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1 m=1" \
         "xload_n outn 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1 m=1"]

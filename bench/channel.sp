@@ -11,7 +11,7 @@ venable enable_drive 0 {vdd}
 vclock clock_drive 0 pulse({vdd} 0 50n 0.2n 0.2n 49.8n 100n)
 
 * 0.8 Vpp differential at 0.9 V, 1.1 MHz; the dc values put the p half at
-* its trough for the operating point that checks the tail stack
+* its trough for the operating point
 vsource_p source_p 0 dc 0.7 sin(0.9 0.2 1.1meg 0 0 0)
 vsource_n source_n 0 dc 1.1 sin(0.9 -0.2 1.1meg 0 0 0)
 
@@ -32,15 +32,7 @@ listing expand > listing.txt
 run
 wrdata channel.txt v(source_p) v(source_n) v(outp) v(outn) v(clk)
 
-* tail stack margins over Vdsat, p half at its trough, in track
 op
-let tail_margin_v = @m.xdut.xsteering.xmtp1.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xsteering.xmtp1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let track_margin_v = @m.xdut.xsteering.xmstp.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xsteering.xmstp.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let stack_margin_v = tail_margin_v
-if track_margin_v < tail_margin_v
-  let stack_margin_v = track_margin_v
-end
-print tail_margin_v track_margin_v stack_margin_v
 
 * the steering pair's track-side gate level, for the datasheet
 let clock_high_v = v(xdut.clock_high)

@@ -10,10 +10,11 @@ vclock clock_drive 0 {vdd}
 vsource_p source_p 0 dc 0.9 ac 0.5
 vsource_n source_n 0 dc 0.9 ac 0.5 180
 
-* Probes across the nfets that can sit fully on in track. The kit gives such a
-* device negative or undefined thermal noise and ngspice drops it from the total,
-* so we bound it from 4kT gds and the transfer of a unit current across it.
-* Each probe stays silent (ac 0) except in its own ac run.
+* Probes across the nfets that can sit fully on in track, between nets that
+* the drawn cells label, named after the schematic's devices. The kit gives
+* such a device negative or undefined thermal noise and ngspice drops it from
+* the total, so we bound it from 4kT g_on and the transfer of a unit current
+* across it. Each probe stays silent (ac 0) except in its own ac run.
 ixbias.xmenn      xdut.xbias.en_b 0 dc 0 ac 0
 ixbias.xmsu5      xdut.xbias.kick 0 dc 0 ac 0
 ixclock.xmenn     xdut.xclock.en_b 0 dc 0 ac 0
@@ -30,10 +31,9 @@ ixclock.xmmcn     xdut.xclock.mute_b_mid 0 dc 0 ac 0
 ixsteering.xmenn  xdut.xsteering.en_b 0 dc 0 ac 0
 ixsteering.xmqmp  xdut.xsteering.pull_p 0 dc 0 ac 0
 ixsteering.xmqmn  xdut.xsteering.pull_n 0 dc 0 ac 0
-ixoutput_p.xm4    xdut.pbias xdut.xoutput_p.source_gate dc 0 ac 0
-ixoutput_p.xm8    xdut.xoutput_p.en_b 0 dc 0 ac 0
-ixoutput_n.xm4    xdut.pbias xdut.xoutput_n.source_gate dc 0 ac 0
-ixoutput_n.xm8    xdut.xoutput_n.en_b 0 dc 0 ac 0
+ixoutput.xm4p     xdut.pbias xdut.xoutput.source_gate_p dc 0 ac 0
+ixoutput.xm4n     xdut.pbias xdut.xoutput.source_gate_n dc 0 ac 0
+ixoutput.xm8      xdut.xoutput.en_b 0 dc 0 ac 0
 ixtrim.xme2       xdut.xtrim.en_b 0 dc 0 ac 0
 ixtrim.xme4       xdut.trim_ref xdut.xtrim.unit_gate dc 0 ac 0
 ixtrim.xmd0b      xdut.xtrim.bit0_b 0 dc 0 ac 0
@@ -89,66 +89,66 @@ echo noise_run single_ended
 noise v(outp) vsource_p dec 20 1k 10g 1
 print all
 
-* Fully on candidates, each with the voltage across its probe. They are every
-* nfet outside the sampler whose gate can be high while its channel carries no
-* dc current in track, at any corner and trim code: enable inverters, the
-* clock's pull-downs and track pass pair, the transmission gates, the idle hold
-* pull-down mirrors and both pull-downs of every trim and gain bit. Devices
-* whose gate is low in track (enable pull-downs, hold-side drivers) are left
-* out. The sampler is left out too, because its extracted netlist will have no
-* instance names.
-* The post script fails the run if the summary leaves out a device not listed here.
-set candidates = ( xbias.xmenn "v(xdut.xbias.en_b)"
-+ xbias.xmsu5 "v(xdut.xbias.kick)"
-+ xclock.xmenn "v(xdut.xclock.en_b)"
-+ xclock.xmrqn "v(xdut.xclock.hold_drive)"
-+ xclock.xmhd "v(xdut.hold)"
-+ xclock.xmtc "v(xdut.clock_high,xdut.xclock.track_mid)"
-+ xclock.xmtu "v(xdut.xclock.track_mid,xdut.track)"
-+ xclock.xmkba "v(xdut.xclock.track_b,xdut.xclock.track_b_mid)"
-+ xclock.xmkbb "v(xdut.xclock.track_b_mid)"
-+ xclock.xmdla "v(xdut.xclock.late,xdut.xclock.late_mid)"
-+ xclock.xmdlb "v(xdut.xclock.late_mid)"
-+ xclock.xmmdn "v(xdut.mute)"
-+ xclock.xmmcn "v(xdut.xclock.mute_b_mid)"
-+ xsteering.xmenn "v(xdut.xsteering.en_b)"
-+ xsteering.xmqmp "v(xdut.xsteering.pull_p)"
-+ xsteering.xmqmn "v(xdut.xsteering.pull_n)"
-+ xoutput_p.xm4 "v(xdut.pbias,xdut.xoutput_p.source_gate)"
-+ xoutput_p.xm8 "v(xdut.xoutput_p.en_b)"
-+ xoutput_n.xm4 "v(xdut.pbias,xdut.xoutput_n.source_gate)"
-+ xoutput_n.xm8 "v(xdut.xoutput_n.en_b)"
-+ xtrim.xme2 "v(xdut.xtrim.en_b)"
-+ xtrim.xme4 "v(xdut.trim_ref,xdut.xtrim.unit_gate)"
-+ xtrim.xmd0b "v(xdut.xtrim.bit0_b)"
-+ xtrim.xmd0d "v(xdut.xtrim.bit0)"
-+ xtrim.xmd1b "v(xdut.xtrim.bit1_b)"
-+ xtrim.xmd1d "v(xdut.xtrim.bit1)"
-+ xtrim.xmd2b "v(xdut.xtrim.bit2_b)"
-+ xtrim.xmd2d "v(xdut.xtrim.bit2)"
-+ xtrim.xmd3b "v(xdut.xtrim.bit3_b)"
-+ xtrim.xmd3d "v(xdut.xtrim.bit3)"
-+ xtrim.xmd4b "v(xdut.xtrim.bit4_b)"
-+ xtrim.xmd4d "v(xdut.xtrim.bit4)"
-+ xtrim.xmd5b "v(xdut.xtrim.bit5_b)"
-+ xtrim.xmd5d "v(xdut.xtrim.bit5)"
-+ xgain_trim.xme2 "v(xdut.xgain_trim.en_b)"
-+ xgain_trim.xmd0b "v(xdut.xgain_trim.bit0_b)"
-+ xgain_trim.xmd0d "v(xdut.xgain_trim.bit0)"
-+ xgain_trim.xmd1b "v(xdut.xgain_trim.bit1_b)"
-+ xgain_trim.xmd1d "v(xdut.xgain_trim.bit1)"
-+ xgain_trim.xmd2b "v(xdut.xgain_trim.bit2_b)"
-+ xgain_trim.xmd2d "v(xdut.xgain_trim.bit2)"
-+ xgain_trim.xmd3b "v(xdut.xgain_trim.bit3_b)"
-+ xgain_trim.xmd3d "v(xdut.xgain_trim.bit3)"
-+ xgain_trim.xmd4b "v(xdut.xgain_trim.bit4_b)"
-+ xgain_trim.xmd4d "v(xdut.xgain_trim.bit4)"
-+ xgain_trim.xmd5b "v(xdut.xgain_trim.bit5_b)"
-+ xgain_trim.xmd5d "v(xdut.xgain_trim.bit5)" )
+* Fully on candidates, each with the nets on either side of its probe. They
+* are every nfet whose gate can be high while its channel carries no dc current
+* in track, at any corner and trim code: enable inverters, the clock's pull-downs
+* and track pass pair, the transmission gates, the idle hold pull-down mirrors
+* and both pull-downs of every trim and gain bit. Devices whose gate is low in
+* track (enable pull-downs, hold-side drivers) are left out, and the sampler
+* has no switch. The post script fails the run if the summary leaves a device
+* undefined that no probe covers.
+set candidates = ( xbias.xmenn "v(xdut.xbias.en_b)" 0
++ xbias.xmsu5 "v(xdut.xbias.kick)" 0
++ xclock.xmenn "v(xdut.xclock.en_b)" 0
++ xclock.xmrqn "v(xdut.xclock.hold_drive)" 0
++ xclock.xmhd "v(xdut.hold)" 0
++ xclock.xmtc "v(xdut.clock_high)" "v(xdut.xclock.track_mid)"
++ xclock.xmtu "v(xdut.xclock.track_mid)" "v(xdut.track)"
++ xclock.xmkba "v(xdut.xclock.track_b)" "v(xdut.xclock.track_b_mid)"
++ xclock.xmkbb "v(xdut.xclock.track_b_mid)" 0
++ xclock.xmdla "v(xdut.xclock.late)" "v(xdut.xclock.late_mid)"
++ xclock.xmdlb "v(xdut.xclock.late_mid)" 0
++ xclock.xmmdn "v(xdut.mute)" 0
++ xclock.xmmcn "v(xdut.xclock.mute_b_mid)" 0
++ xsteering.xmenn "v(xdut.xsteering.en_b)" 0
++ xsteering.xmqmp "v(xdut.xsteering.pull_p)" 0
++ xsteering.xmqmn "v(xdut.xsteering.pull_n)" 0
++ xoutput.xm4p "v(xdut.pbias)" "v(xdut.xoutput.source_gate_p)"
++ xoutput.xm4n "v(xdut.pbias)" "v(xdut.xoutput.source_gate_n)"
++ xoutput.xm8 "v(xdut.xoutput.en_b)" 0
++ xtrim.xme2 "v(xdut.xtrim.en_b)" 0
++ xtrim.xme4 "v(xdut.trim_ref)" "v(xdut.xtrim.unit_gate)"
++ xtrim.xmd0b "v(xdut.xtrim.bit0_b)" 0
++ xtrim.xmd0d "v(xdut.xtrim.bit0)" 0
++ xtrim.xmd1b "v(xdut.xtrim.bit1_b)" 0
++ xtrim.xmd1d "v(xdut.xtrim.bit1)" 0
++ xtrim.xmd2b "v(xdut.xtrim.bit2_b)" 0
++ xtrim.xmd2d "v(xdut.xtrim.bit2)" 0
++ xtrim.xmd3b "v(xdut.xtrim.bit3_b)" 0
++ xtrim.xmd3d "v(xdut.xtrim.bit3)" 0
++ xtrim.xmd4b "v(xdut.xtrim.bit4_b)" 0
++ xtrim.xmd4d "v(xdut.xtrim.bit4)" 0
++ xtrim.xmd5b "v(xdut.xtrim.bit5_b)" 0
++ xtrim.xmd5d "v(xdut.xtrim.bit5)" 0
++ xgain_trim.xme2 "v(xdut.xgain_trim.en_b)" 0
++ xgain_trim.xmd0b "v(xdut.xgain_trim.bit0_b)" 0
++ xgain_trim.xmd0d "v(xdut.xgain_trim.bit0)" 0
++ xgain_trim.xmd1b "v(xdut.xgain_trim.bit1_b)" 0
++ xgain_trim.xmd1d "v(xdut.xgain_trim.bit1)" 0
++ xgain_trim.xmd2b "v(xdut.xgain_trim.bit2_b)" 0
++ xgain_trim.xmd2d "v(xdut.xgain_trim.bit2)" 0
++ xgain_trim.xmd3b "v(xdut.xgain_trim.bit3_b)" 0
++ xgain_trim.xmd3d "v(xdut.xgain_trim.bit3)" 0
++ xgain_trim.xmd4b "v(xdut.xgain_trim.bit4_b)" 0
++ xgain_trim.xmd4d "v(xdut.xgain_trim.bit4)" 0
++ xgain_trim.xmd5b "v(xdut.xgain_trim.bit5_b)" 0
++ xgain_trim.xmd5d "v(xdut.xgain_trim.bit5)" 0 )
 
-* on-conductance from the operating point, transfer from one ac run per probe.
-* Five points a decade read the bound within 0.6% of twenty at every corner,
-* and the output total within 0.001%.
+* The levels on either side of each probe from the operating point, then one
+* ac run per probe: the transfer to the output, and the impedance across the
+* probe, whose low-frequency value gives g_on. Five points a decade read the
+* bound within 0.6% of twenty at every corner, and the output total within
+* 0.001%.
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
@@ -156,21 +156,24 @@ alter vsource_p acmag=0
 alter vsource_n acmag=0
 op
 set home = $curplot
-let count = $#candidates / 2
-let pair = 0
+let count = $#candidates / 3
+let triple = 0
 repeat $&count
   setplot $home
-  let pair = pair + 1
-  let first = 2 * pair - 1
-  let second = 2 * pair
+  let triple = triple + 1
+  let first = 3 * triple - 2
+  let second = 3 * triple - 1
+  let third = 3 * triple
   set device = $candidates[$&first]
-  set across = $candidates[$&second]
-  let conductance = @m.xdut.{$device}.msky130_fd_pr__nfet_g5v0d10v5[gds]
-  echo fully_on_candidate $device $&conductance
+  set high = $candidates[$&second]
+  set low = $candidates[$&third]
+  let level_high = $high
+  let level_low = $low
+  echo fully_on_candidate $device $&level_high $&level_low
   alter i$device acmag=1
   ac dec 5 1k 10g
   let transfer = mag(v(outp,outn))^2
-  let across = mag($across)
+  let across = mag($high - $low)
   wrdata fully_on_{$device}.txt transfer across
   alter i$device acmag=0
   destroy

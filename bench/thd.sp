@@ -3,6 +3,18 @@
 .include ../spice/hortrack.spice
 .include fixture.spice
 
+* A leaf's own configuration lists that leaf alone, so the deck brings the
+* other leaves' netlists itself. Where signoff supplies a cell, it drops the
+* deck's copy of it.
+.include ../build/hortrack_bias.spice
+.include ../build/hortrack_clock.spice
+.include ../build/hortrack_input_buffer.spice
+.include ../build/hortrack_sampler.spice
+.include ../build/hortrack_steering.spice
+.include ../build/hortrack_output_buffer.spice
+.include ../build/hortrack_trim.spice
+.include ../build/hortrack_gain_trim.spice
+
 vsupply vdd 0 {vdd}
 venable enable_drive 0 {vdd}
 vclock clock_drive 0 pulse(0 {vdd} 0 0.2n 0.2n 49.8n 100n)

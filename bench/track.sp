@@ -3,11 +3,13 @@
 .include ../spice/hortrack.spice
 .include fixture.spice
 
-* The sampler's own configuration lists only the sampler, so the deck brings the
-* other leaves' netlists itself. Where every leaf is listed these copies are dropped.
+* A leaf's own configuration lists that leaf alone, so the deck brings the
+* other leaves' netlists itself. Where signoff supplies a cell, it drops the
+* deck's copy of it.
 .include ../build/hortrack_bias.spice
 .include ../build/hortrack_clock.spice
 .include ../build/hortrack_input_buffer.spice
+.include ../build/hortrack_sampler.spice
 .include ../build/hortrack_steering.spice
 .include ../build/hortrack_output_buffer.spice
 .include ../build/hortrack_trim.spice
@@ -27,12 +29,10 @@ vsource_n source_n 0 dc 0.9 ac 0.5 180
 + gain5 gain4 gain3 gain2 gain1 gain0 quiet
 xbias vdd vss en pbias nbias clock_high trim_ref hortrack_bias
 xclock vdd vss clk en clock_high track hold mute mute_b hortrack_clock
-xinput_p vdd vss inp gate_p pbias mute mute_b hortrack_input_buffer
-xinput_n vdd vss inn gate_n pbias mute mute_b hortrack_input_buffer
+xinput vdd vss inp inn gate_p gate_n pbias mute mute_b hortrack_input_buffer
 xsampler vdd vss gate_p gate_n hold_p hold_n quiet quiet diode_p diode_n hortrack_sampler
 xsteering vdd vss pbias track hold en gate_p gate_n hold_p hold_n diode_p diode_n hortrack_steering
-xoutput_p vdd vss hold_p outp pbias en hortrack_output_buffer
-xoutput_n vdd vss hold_n outn pbias en hortrack_output_buffer
+xoutput vdd vss hold_p hold_n outp outn pbias en hortrack_output_buffer
 xtrim vdd vss trim5 trim4 trim3 trim2 trim1 trim0 en trim_ref outp outn hortrack_trim
 xgain_trim vdd vss gain5 gain4 gain3 gain2 gain1 gain0 en hold_p hold_n nbias outp outn
 + hortrack_gain_trim
@@ -45,6 +45,19 @@ rcut_p source_p cut_inp 1k
 rcut_n source_n cut_inn 1k
 xcut_load_p cut_outp 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1 m=1
 xcut_load_n cut_outn 0 sky130_fd_pr__cap_mim_m3_1 W=31.47 L=31.47 MF=1 m=1
+
+* Copies of the p half's tail unit and track-side device, their terminals
+* driven to the steering cell's own nets, give V_dsat without reading inside
+* the cell, which the extraction renumbers
+etail_gate copy_tail_gate 0 xdut.diode_p 0 1
+etail_drain copy_tail_drain 0 xdut.xsteering.tail_p 0 1
+xcopy_tail copy_tail_drain copy_tail_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=1.5 W=100 nf=1
++ ad=29 as=29 pd=200.58 ps=200.58 nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+etrack_gate copy_track_gate 0 xdut.track 0 1
+etrack_drain copy_track_drain 0 xdut.hold_p 0 1
+etrack_source copy_track_source 0 xdut.xsteering.tail_p 0 1
+xcopy_track copy_track_drain copy_track_gate copy_track_source 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=64 nf=1
++ ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 .control
 ac dec 40 100k 3g
@@ -73,8 +86,12 @@ print replica_ratio
 alter vsource_p dc=0.7
 alter vsource_n dc=1.1
 op
-let tail_margin_v = @m.xdut.xsteering.xmtp1.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xsteering.xmtp1.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let track_margin_v = @m.xdut.xsteering.xmstp.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xsteering.xmstp.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-print tail_margin_v track_margin_v
+let tail_margin_v = v(xdut.xsteering.tail_p) - @m.xcopy_tail.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let track_margin_v = v(xdut.hold_p) - v(xdut.xsteering.tail_p) - @m.xcopy_track.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let stack_margin_v = tail_margin_v
+if track_margin_v < tail_margin_v
+  let stack_margin_v = track_margin_v
+end
+print tail_margin_v track_margin_v stack_margin_v
 .endc
 .end

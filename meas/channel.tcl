@@ -121,8 +121,13 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     puts [format "gain = %.6g" [dict get $result gain]]
     puts [format "offset_mv = %.6g" [expr {[dict get $result offset] * 1e3}]]
     puts [format "output_cm_v = %.6g" [dict get $result common]]
-    puts "device_count = [tcl::mathop::+ {*}[dict values $devices]]"
-    foreach block [lsort [dict keys $devices]] {
-        puts "device_count_$block = [dict get $devices $block]"
+    # the macro's own devices; the bench's copies for V_dsat count apart
+    set macro [dict remove $devices other]
+    puts "device_count = [tcl::mathop::+ 0 {*}[dict values $macro]]"
+    foreach block [lsort [dict keys $macro]] {
+        puts "device_count_$block = [dict get $macro $block]"
+    }
+    if {[dict exists $devices other]} {
+        puts "device_count_bench = [dict get $devices other]"
     }
 }

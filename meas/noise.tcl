@@ -99,17 +99,18 @@ proc noise::fully_on {contributions} {
     return [lsort -unique $devices]
 }
 
-# {device -> on-conductance in S} from the deck's "fully_on_candidate DEVICE GDS" lines
+# {probe -> {high low}}, the dc levels on either side of each probe, from the
+# deck's "fully_on_candidate PROBE HIGH LOW" lines
 proc noise::candidates {text} {
     set candidates {}
     foreach line [split $text \n] {
         if {![string match fully_on_candidate* $line]} continue
-        if {![regexp {^fully_on_candidate (\S+) (\S+)\s*$} $line -> device conductance]
-                || ![string is double -strict $conductance] || [string match -nocase *nan* $conductance]
-                || $conductance <= 0} {
+        if {![regexp {^fully_on_candidate (\S+) (\S+) (\S+)\s*$} $line -> probe high low]
+                || ![string is double -strict $high] || ![string is double -strict $low]
+                || [string match -nocase *nan* "$high $low"]} {
             error "noise: unreadable candidate line: $line"
         }
-        dict set candidates $device $conductance
+        dict set candidates $probe [list $high $low]
     }
     return $candidates
 }
@@ -154,58 +155,58 @@ proc noise::bound {table conductance kelvin} {
     return [expr {4 * $boltzmann * $kelvin * $conductance * [integrate $frequencies $transfer]}]
 }
 
-# Impedance across the probe at the lowest frequency, times gds
-proc noise::across {table conductance} {
-    return [expr {[lindex [wave::column $table across] 0] * $conductance}]
-}
-
-# The kit's channel noise of a device in a summary, in V; nan where undefined
-proc noise::channel {contributions device} {
-    set name onoise_total.m.xdut.$device.msky130_fd_pr__nfet_g5v0d10v5.id
-    if {![dict exists $contributions $name]} {
-        error "noise: the summary has no channel noise for $device"
+# Conductance seen across the probe, from its impedance at the lowest frequency
+proc noise::conductance {table} {
+    set across [lindex [wave::column $table across] 0]
+    if {![string is double -strict $across] || $across <= 0} {
+        error "noise: the probe table has no impedance across the probe"
     }
-    return [dict get $contributions $name]
+    return [expr {1.0 / $across}]
 }
 
-# Bound on the noise of the fully on devices, from probes {device -> {gds table}}.
-# Returns the squared bound in V2 and the devices it covers.
+# Bound on the noise of the fully on devices, from probes {probe -> {levels
+# table}} named BLOCK.DEVICE after the schematic. Returns the squared bound in
+# V2 and the probes it covers.
 #
-# A device counts as fully on where the summary leaves its channel noise
-# undefined, or where the kit's figure is under a quarter of 4kT gds in power.
-# At slow_cold the kit gives the logic pull-downs about 1% of 4kT gds instead of
-# nan, so the undefined ones alone would miss them. Their small figure stays in
-# the total as well, which only makes the bound larger.
+# A probe counts where the operating point leaves both its sides within 10 mV
+# of vss: a pull-down whose gate is high and whose drain carries no current.
+# The kit gives those undefined noise, or about 1% of 4kT g_on at ss. The
+# transmission gates and the idle mirrors between live nets get sensible noise
+# from the kit and are left to it. The conductance is the one seen across the
+# probe, which takes in anything in parallel, so the bound errs high.
 #
-# The probe must sit across the device. An on device then shows about 1/gds
-# across it (gds from the operating point reads up to 15% above the terminal
-# conductance, so the bound errs high) or less where a transmission gate's pfet
-# is in parallel. Off devices show far less than 1/gds and are skipped.
+# An undefined device named as a probe must have that probe counted. An
+# extracted cell renumbers its devices (xsteering.x12), so there its block must
+# have at least as many counted probes as undefined devices.
 proc noise::fully_on_bound {contributions probes kelvin} {
-    set undefined [fully_on $contributions]
-    foreach device $undefined {
-        if {![dict exists $probes $device]} {
-            error "noise: $device is fully on and no probe covers it"
-        }
-    }
-
     set power 0.0
     set covered {}
-    dict for {device probe} $probes {
-        lassign $probe conductance table
-        set product [across $table $conductance]
-        if {$product > 1.5} {
-            error "noise: the probe of $device sees [format %.3g $product] times 1/gds across it"
+    set blocks {}
+    dict for {probe reading} $probes {
+        lassign $reading levels table
+        if {max(abs([lindex $levels 0]), abs([lindex $levels 1])) >= 0.01} continue
+        set conductance [conductance $table]
+        if {$conductance < 1e-6} {
+            error "noise: the probe of $probe sees [format %.3g [expr {1.0 / $conductance}]] Ohm across a device with no voltage across it"
         }
-        set estimate [bound $table $conductance $kelvin]
-        if {$device ni $undefined} {
-            set kit [channel $contributions $device]
-            if {$product < 0.05 || $kit * $kit >= 0.25 * $estimate} continue
-        } elseif {$product < 0.05} {
-            error "noise: the probe of $device sees [format %.3g $product] times 1/gds across a device that is fully on"
+        set power [expr {$power + [bound $table $conductance $kelvin]}]
+        lappend covered $probe
+        dict incr blocks [lindex [split $probe .] 0]
+    }
+    set renumbered {}
+    foreach device [fully_on $contributions] {
+        if {[dict exists $probes $device]} {
+            if {$device ni $covered} {
+                error "noise: $device is fully on and its probe sits at [lindex [dict get $probes $device] 0] V"
+            }
+        } elseif {[regexp {^(x[a-z_]+)\.x\d+$} $device -> block] && [dict exists $blocks $block]} {
+            dict incr renumbered $block
+            if {[dict get $renumbered $block] > [dict get $blocks $block]} {
+                error "noise: $block has more fully on devices than counted probes"
+            }
+        } else {
+            error "noise: $device is fully on and no probe covers it"
         }
-        set power [expr {$power + $estimate}]
-        lappend covered $device
     }
     return [list $power $covered]
 }
@@ -270,16 +271,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         if {[dict size $candidates] == 0} {
             error "noise: the log lists no fully on candidates"
         }
-        set probes [dict map {device conductance} $candidates {
-            list $conductance [wave::read [file join $folder fully_on_$device.txt]]
+        set probes [dict map {probe levels} $candidates {
+            list $levels [wave::read [file join $folder fully_on_$probe.txt]]
         }]
-        foreach run {differential single_ended} {
-            foreach device [noise::fully_on [dict get $runs $run]] {
-                if {![dict exists $candidates $device]} {
-                    error "noise: $device is fully on and no probe covers it"
-                }
-            }
-        }
+        noise::fully_on_bound [dict get $runs single_ended] $probes $kelvin
         lassign [noise::fully_on_bound $differential $probes $kelvin] bound covered
 
         # The bound comes to 1.2 to 1.4% of the total at every corner, more than

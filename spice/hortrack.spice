@@ -7,9 +7,8 @@
 xbias vdd vss en pbias nbias clock_high trim_ref hortrack_bias
 xclock vdd vss clk en clock_high track hold mute mute_b hortrack_clock
 
-* input followers
-xinput_p vdd vss inp gate_p pbias mute mute_b hortrack_input_buffer
-xinput_n vdd vss inn gate_n pbias mute mute_b hortrack_input_buffer
+* input follower pair
+xinput vdd vss inp inn gate_p gate_n pbias mute mute_b hortrack_input_buffer
 
 * sampler core and its tails
 * pin_p is inp and pin_n is inn here. The replica capacitors cross the halves
@@ -17,9 +16,8 @@ xinput_n vdd vss inn gate_n pbias mute mute_b hortrack_input_buffer
 xsampler vdd vss gate_p gate_n hold_p hold_n inp inn diode_p diode_n hortrack_sampler
 xsteering vdd vss pbias track hold en gate_p gate_n hold_p hold_n diode_p diode_n hortrack_steering
 
-* output followers and offset trim
-xoutput_p vdd vss hold_p outp pbias en hortrack_output_buffer
-xoutput_n vdd vss hold_n outn pbias en hortrack_output_buffer
+* output follower pair and offset trim
+xoutput vdd vss hold_p hold_n outp outn pbias en hortrack_output_buffer
 xtrim vdd vss trim5 trim4 trim3 trim2 trim1 trim0 en trim_ref outp outn hortrack_trim
 
 * gain trim, sensing the hold nodes and steering onto the output followers' sources

@@ -312,10 +312,10 @@ test noise-8 {integration rejects falling frequencies and negative densities} -b
 
 # The probe table is flat at 1e6 V2/A2 to 1 MHz and falls as 1/f2 above, so
 # its integral over 1 kHz to 10 GHz is 9.99e11 + 9.999e11 = 1.9989e12 V2/Hz/A2.
-test noise-9 {a device's output noise from its probe table, 4kT gds over the band} -body {
+test noise-9 {a device's output noise from its probe table, 4kT g_on over the band} -body {
     set table [wave::read [file join $cases noise_probe.txt]]
-    list [format %.5g [noise::bound $table 1e-3 300]] [format %.3g [noise::across $table 1e-3]]
-} -result {3.3117e-11 1}
+    list [format %.5g [noise::bound $table 1e-3 300]] [format %.3g [noise::conductance $table]]
+} -result {3.3117e-11 0.001}
 
 test noise-10 {a probe table short of the noise band fails} -body {
     noise::bound [wave::read [file join $cases noise_probe_short.txt]] 1e-3 300
@@ -325,12 +325,12 @@ test noise-11 {a garbled probe table fails} -body {
     wave::read [file join $cases noise_probe_garbled.txt]
 } -returnCodes error -match glob -result {wave: * line 6 has a field that is no number: 1.0000O00000e+04}
 
-test noise-12 {candidate lines give each device's gds; a garbled one fails} -body {
-    set text "noise_run differential\nfully_on_candidate xclock.xmhd 0.00333801\nfully_on_candidate xtrim.xmd5d 2.57197E-11\n"
-    list [noise::candidates $text] [catch {noise::candidates "fully_on_candidate xclock.xmhd\n"}] \
-        [catch {noise::candidates "fully_on_candidate xclock.xmhd 3.3e-3S\n"}] \
-        [catch {noise::candidates "fully_on_candidate xclock.xmhd -nan\n"}]
-} -result {{xclock.xmhd 0.00333801 xtrim.xmd5d 2.57197E-11} 1 1 1}
+test noise-12 {candidate lines give the levels on either side of each probe; a garbled one fails} -body {
+    set text "noise_run differential\nfully_on_candidate xclock.xmhd -2.5e-10 0\nfully_on_candidate xtrim.xme4 2.31 2.31000004\n"
+    list [noise::candidates $text] [catch {noise::candidates "fully_on_candidate xclock.xmhd 0\n"}] \
+        [catch {noise::candidates "fully_on_candidate xclock.xmhd 3.3V 0\n"}] \
+        [catch {noise::candidates "fully_on_candidate xclock.xmhd -nan 0\n"}]
+} -result {{xclock.xmhd {-2.5e-10 0} xtrim.xme4 {2.31 2.31000004}} 1 1 1}
 
 test noise-13 {undefined channel noise names the device; any other undefined leaf fails} -body {
     set contributions [dict create onoise_total 1e-5 \
@@ -341,34 +341,48 @@ test noise-13 {undefined channel noise names the device; any other undefined lea
         [catch {noise::fully_on [dict create onoise_total_r.xdut.xbias.xr1.rbody -nan]}]
 } -result {{xclock.xmhd xtrim.xme2} 1}
 
-# Four candidates on one probe table: undefined (counted), the kit's figure far
-# below 4kT gds (counted), the kit's figure near it (left to the kit), and off.
-test noise-14 {the bound takes undefined and undercounted devices, in power} -body {
+# Four probes on one table: an undefined pull-down, a defined one, a
+# transmission gate between two live nets, and an off pull-down. Both
+# pull-downs count.
+test noise-14 {the bound takes every probe with both sides at vss, in power} -body {
     set table [wave::read [file join $cases noise_probe.txt]]
     set estimate [noise::bound $table 1e-3 300]
-    set probes [dict create xtrim.xmd5b [list 1e-3 $table] xtrim.xmd4d [list 1e-3 $table] \
-        xoutput_p.xm4 [list 1e-3 $table] xtrim.xmd5d [list 2.5e-11 $table]]
-    set name {onoise_total.m.xdut.%s.msky130_fd_pr__nfet_g5v0d10v5.id}
+    set probes [dict create xtrim.xmd5b [list {1e-9 0} $table] xtrim.xmd4d [list {-2e-4 0} $table] \
+        xoutput.xm4p [list {2.31 2.31} $table] xtrim.xmd5d [list {3.3 0} $table]]
     set contributions [dict create \
-        [format $name xtrim.xmd5b] -nan \
-        [format $name xtrim.xmd4d] [expr {0.1 * sqrt($estimate)}] \
-        [format $name xoutput_p.xm4] [expr {0.8 * sqrt($estimate)}] \
-        [format $name xtrim.xmd5d] 1e-9]
+        onoise_total.m.xdut.xtrim.xmd5b.msky130_fd_pr__nfet_g5v0d10v5.id -nan \
+        onoise_total.m.xdut.xtrim.xmd4d.msky130_fd_pr__nfet_g5v0d10v5.id 1e-9 \
+        onoise_total.m.xdut.xoutput.xm4p.msky130_fd_pr__nfet_g5v0d10v5.id 2e-5]
     lassign [noise::fully_on_bound $contributions $probes 300] power covered
     list [format %.5g [expr {$power / $estimate}]] $covered
 } -result {2 {xtrim.xmd5b xtrim.xmd4d}}
 
 test noise-15 {an undefined device without a probe fails} -body {
     noise::fully_on_bound [dict create onoise_total.m.xdut.xclock.xmfoo.msky130_fd_pr__nfet_g5v0d10v5.id -nan] \
-        [dict create xclock.xmhd [list 1e-3 [wave::read [file join $cases noise_probe.txt]]]] 300
+        [dict create xclock.xmhd [list {0 0} [wave::read [file join $cases noise_probe.txt]]]] 300
 } -returnCodes error -result {noise: xclock.xmfoo is fully on and no probe covers it}
 
-test noise-16 {a probe that does not sit across its device fails} -body {
+# An extracted cell's devices are numbered; its block's counted probes cover
+# as many of them
+test noise-15b {renumbered devices need as many counted probes in their own block} -body {
     set table [wave::read [file join $cases noise_probe.txt]]
+    set name {onoise_total.m.xdut.xsteering.%s.msky130_fd_pr__nfet_g5v0d10v5.id}
+    set one [dict create [format $name x12] -nan]
+    set two [dict create [format $name x12] -nan [format $name x3] nan]
+    set probes [dict create xsteering.xmenn [list {0 0} $table] xclock.xmhd [list {0 0} $table]]
+    list [lindex [noise::fully_on_bound $one $probes 300] 1] \
+        [catch {noise::fully_on_bound $two $probes 300} message] $message \
+        [catch {noise::fully_on_bound $one [dict create xclock.xmhd [list {0 0} $table]] 300} message] $message
+} -result {{xsteering.xmenn xclock.xmhd} 1 {noise: xsteering has more fully on devices than counted probes} 1 {noise: xsteering.x12 is fully on and no probe covers it}}
+
+test noise-16 {an undefined device whose probe is not counted, or a counted probe that sees no device, fails} -body {
+    set table [wave::read [file join $cases noise_probe.txt]]
+    set open [dict create names {frequency transfer across} rows [lmap row [dict get $table rows] {
+        lreplace $row 2 2 1e7}]]
     set undefined [dict create onoise_total.m.xdut.xclock.xmhd.msky130_fd_pr__nfet_g5v0d10v5.id -nan]
-    list [catch {noise::fully_on_bound $undefined [dict create xclock.xmhd [list 1e-6 $table]] 300} low] $low \
-        [catch {noise::fully_on_bound $undefined [dict create xclock.xmhd [list 2e-3 $table]] 300} high] $high
-} -result {1 {noise: the probe of xclock.xmhd sees 0.001 times 1/gds across a device that is fully on} 1 {noise: the probe of xclock.xmhd sees 2 times 1/gds across it}}
+    list [catch {noise::fully_on_bound $undefined [dict create xclock.xmhd [list {1.5 1.5} $table]] 300} off] $off \
+        [catch {noise::fully_on_bound $undefined [dict create xclock.xmhd [list {0 0} $open]] 300} high] $high
+} -result {1 {noise: xclock.xmhd is fully on and its probe sits at 1.5 1.5 V} 1 {noise: the probe of xclock.xmhd sees 1e+07 Ohm across a device with no voltage across it}}
 
 # The whole script on a made-up run folder, as signoff calls it
 proc noise_run {folder} {

@@ -6,11 +6,14 @@ S {}
 E {}
 C {iopin.sym} 100 100 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 100 140 0 0 {name=p2 lab=vss}
-C {ipin.sym} 100 180 0 0 {name=p3 lab=in}
-C {opin.sym} 100 220 0 0 {name=p4 lab=out}
-C {ipin.sym} 100 260 0 0 {name=p5 lab=pbias}
-C {ipin.sym} 100 300 0 0 {name=p6 lab=en}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 500 0 0 {name=M1
+C {ipin.sym} 100 180 0 0 {name=p3 lab=in_p}
+C {ipin.sym} 100 220 0 0 {name=p4 lab=in_n}
+C {opin.sym} 100 260 0 0 {name=p5 lab=out_p}
+C {opin.sym} 100 300 0 0 {name=p6 lab=out_n}
+C {ipin.sym} 100 340 0 0 {name=p7 lab=pbias}
+C {ipin.sym} 100 380 0 0 {name=p8 lab=en}
+T {hortrack output buffer pair: pfet followers of both halves, their current sources, pass gates and pull-downs, one enable inverter} 100 20 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 900 0 0 {name=M1P
 W=120
 L=0.5
 nf=6
@@ -24,12 +27,31 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 420 530 2 0 {name=l1 lab=vss}
-C {lab_pin.sym} 380 500 0 0 {name=l2 lab=in}
-C {lab_pin.sym} 420 470 2 0 {name=l3 lab=out}
-C {lab_pin.sym} 420 500 2 0 {name=l4 lab=out}
-T {follower, 60 um2 for 2.2 mV pair sigma, short and wide for a low V_SG so the current source stays saturated at slow_cold, body on source} 460 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 150 0 0 {name=M2
+C {lab_pin.sym} 420 930 2 0 {name=l1 lab=vss}
+C {lab_pin.sym} 380 900 0 0 {name=l2 lab=in_p}
+C {lab_pin.sym} 420 870 2 0 {name=l3 lab=out_p}
+C {lab_pin.sym} 420 900 2 0 {name=l4 lab=out_p}
+T {p half: follower, 60 um2 for 2.2 mV pair sigma, short and wide for a low V_SG so the current source stays saturated at slow_cold, body on source} 460 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 2300 0 0 {name=M1N
+W=120
+L=0.5
+nf=6
+mult=1
+ad=17.4
+pd=121.74
+as=23.2
+ps=162.32
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 420 2330 2 0 {name=l5 lab=vss}
+C {lab_pin.sym} 380 2300 0 0 {name=l6 lab=in_n}
+C {lab_pin.sym} 420 2270 2 0 {name=l7 lab=out_n}
+C {lab_pin.sym} 420 2300 2 0 {name=l8 lab=out_n}
+T {n half: follower, 60 um2 for 2.2 mV pair sigma, short and wide for a low V_SG so the current source stays saturated at slow_cold, body on source} 460 2250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 550 0 0 {name=M2P
 W=100
 L=2
 nf=2
@@ -43,12 +65,31 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 420 180 2 0 {name=l5 lab=out}
-C {lab_pin.sym} 380 150 0 0 {name=l6 lab=source_gate}
-C {lab_pin.sym} 420 120 2 0 {name=l7 lab=vdd}
-C {lab_pin.sym} 420 150 2 0 {name=l8 lab=vdd}
-T {current source, 20 pbias units (200 uA)} 460 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 150 0 0 {name=M3
+C {lab_pin.sym} 420 580 2 0 {name=l9 lab=out_p}
+C {lab_pin.sym} 380 550 0 0 {name=l10 lab=source_gate_p}
+C {lab_pin.sym} 420 520 2 0 {name=l11 lab=vdd}
+C {lab_pin.sym} 420 550 2 0 {name=l12 lab=vdd}
+T {p half: current source, 20 pbias units (200 uA)} 460 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 1950 0 0 {name=M2N
+W=100
+L=2
+nf=2
+mult=1
+ad=14.5
+pd=100.58
+as=29
+ps=201.16
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 420 1980 2 0 {name=l13 lab=out_n}
+C {lab_pin.sym} 380 1950 0 0 {name=l14 lab=source_gate_n}
+C {lab_pin.sym} 420 1920 2 0 {name=l15 lab=vdd}
+C {lab_pin.sym} 420 1950 2 0 {name=l16 lab=vdd}
+T {n half: current source, 20 pbias units (200 uA)} 460 1900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 550 0 0 {name=M3P
 W=2
 L=0.5
 nf=1
@@ -62,69 +103,12 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 920 180 2 0 {name=l9 lab=source_gate}
-C {lab_pin.sym} 880 150 0 0 {name=l10 lab=en_b}
-C {lab_pin.sym} 920 120 2 0 {name=l11 lab=pbias}
-C {lab_pin.sym} 920 150 2 0 {name=l12 lab=vdd}
-T {pass gate from pbias, p side} 960 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 400 0 0 {name=M4
-W=1
-L=0.5
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 920 370 2 0 {name=l13 lab=pbias}
-C {lab_pin.sym} 880 400 0 0 {name=l14 lab=en}
-C {lab_pin.sym} 920 430 2 0 {name=l15 lab=source_gate}
-C {lab_pin.sym} 920 400 2 0 {name=l16 lab=vss}
-T {pass gate, n side, conducts where pbias sits low at slow_cold} 960 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 150 0 0 {name=M5
-W=1
-L=0.5
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1320 180 2 0 {name=l17 lab=source_gate}
-C {lab_pin.sym} 1280 150 0 0 {name=l18 lab=en}
-C {lab_pin.sym} 1320 120 2 0 {name=l19 lab=vdd}
-C {lab_pin.sym} 1320 150 2 0 {name=l20 lab=vdd}
-T {turns the current source off when disabled} 1360 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 500 0 0 {name=M6
-W=2
-L=0.5
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_g5v0d10v5
-spiceprefix=X
-}
-C {lab_pin.sym} 1320 470 2 0 {name=l21 lab=out}
-C {lab_pin.sym} 1280 500 0 0 {name=l22 lab=en_b}
-C {lab_pin.sym} 1320 530 2 0 {name=l23 lab=vss}
-C {lab_pin.sym} 1320 500 2 0 {name=l24 lab=vss}
-T {pull-down when disabled} 1360 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1700 150 0 0 {name=M7
+C {lab_pin.sym} 920 580 2 0 {name=l17 lab=source_gate_p}
+C {lab_pin.sym} 880 550 0 0 {name=l18 lab=en_b}
+C {lab_pin.sym} 920 520 2 0 {name=l19 lab=pbias}
+C {lab_pin.sym} 920 550 2 0 {name=l20 lab=vdd}
+T {p half: pass gate from pbias, p side} 960 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 1950 0 0 {name=M3N
 W=2
 L=0.5
 nf=1
@@ -138,12 +122,12 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1720 180 2 0 {name=l25 lab=en_b}
-C {lab_pin.sym} 1680 150 0 0 {name=l26 lab=en}
-C {lab_pin.sym} 1720 120 2 0 {name=l27 lab=vdd}
-C {lab_pin.sym} 1720 150 2 0 {name=l28 lab=vdd}
-T {enable inverter} 1760 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1700 400 0 0 {name=M8
+C {lab_pin.sym} 920 1980 2 0 {name=l21 lab=source_gate_n}
+C {lab_pin.sym} 880 1950 0 0 {name=l22 lab=en_b}
+C {lab_pin.sym} 920 1920 2 0 {name=l23 lab=pbias}
+C {lab_pin.sym} 920 1950 2 0 {name=l24 lab=vdd}
+T {n half: pass gate from pbias, p side} 960 1900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 800 0 0 {name=M4P
 W=1
 L=0.5
 nf=1
@@ -157,8 +141,142 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {lab_pin.sym} 1720 370 2 0 {name=l29 lab=en_b}
-C {lab_pin.sym} 1680 400 0 0 {name=l30 lab=en}
-C {lab_pin.sym} 1720 430 2 0 {name=l31 lab=vss}
-C {lab_pin.sym} 1720 400 2 0 {name=l32 lab=vss}
-T {enable inverter} 1760 350 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 770 2 0 {name=l25 lab=pbias}
+C {lab_pin.sym} 880 800 0 0 {name=l26 lab=en}
+C {lab_pin.sym} 920 830 2 0 {name=l27 lab=source_gate_p}
+C {lab_pin.sym} 920 800 2 0 {name=l28 lab=vss}
+T {p half: pass gate, n side, conducts where pbias sits low at slow_cold} 960 750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 2200 0 0 {name=M4N
+W=1
+L=0.5
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 920 2170 2 0 {name=l29 lab=pbias}
+C {lab_pin.sym} 880 2200 0 0 {name=l30 lab=en}
+C {lab_pin.sym} 920 2230 2 0 {name=l31 lab=source_gate_n}
+C {lab_pin.sym} 920 2200 2 0 {name=l32 lab=vss}
+T {n half: pass gate, n side, conducts where pbias sits low at slow_cold} 960 2150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 550 0 0 {name=M5P
+W=1
+L=0.5
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 580 2 0 {name=l33 lab=source_gate_p}
+C {lab_pin.sym} 1280 550 0 0 {name=l34 lab=en}
+C {lab_pin.sym} 1320 520 2 0 {name=l35 lab=vdd}
+C {lab_pin.sym} 1320 550 2 0 {name=l36 lab=vdd}
+T {p half: turns the current source off when disabled} 1360 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 1950 0 0 {name=M5N
+W=1
+L=0.5
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 1980 2 0 {name=l37 lab=source_gate_n}
+C {lab_pin.sym} 1280 1950 0 0 {name=l38 lab=en}
+C {lab_pin.sym} 1320 1920 2 0 {name=l39 lab=vdd}
+C {lab_pin.sym} 1320 1950 2 0 {name=l40 lab=vdd}
+T {n half: turns the current source off when disabled} 1360 1900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 900 0 0 {name=M6P
+W=2
+L=0.5
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 870 2 0 {name=l41 lab=out_p}
+C {lab_pin.sym} 1280 900 0 0 {name=l42 lab=en_b}
+C {lab_pin.sym} 1320 930 2 0 {name=l43 lab=vss}
+C {lab_pin.sym} 1320 900 2 0 {name=l44 lab=vss}
+T {p half: pull-down when disabled} 1360 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 2300 0 0 {name=M6N
+W=2
+L=0.5
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 2270 2 0 {name=l45 lab=out_n}
+C {lab_pin.sym} 1280 2300 0 0 {name=l46 lab=en_b}
+C {lab_pin.sym} 1320 2330 2 0 {name=l47 lab=vss}
+C {lab_pin.sym} 1320 2300 2 0 {name=l48 lab=vss}
+T {n half: pull-down when disabled} 1360 2250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1700 550 0 0 {name=M7
+W=2
+L=0.5
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1720 580 2 0 {name=l49 lab=en_b}
+C {lab_pin.sym} 1680 550 0 0 {name=l50 lab=en}
+C {lab_pin.sym} 1720 520 2 0 {name=l51 lab=vdd}
+C {lab_pin.sym} 1720 550 2 0 {name=l52 lab=vdd}
+T {enable inverter} 1760 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1700 800 0 0 {name=M8
+W=1
+L=0.5
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {lab_pin.sym} 1720 770 2 0 {name=l53 lab=en_b}
+C {lab_pin.sym} 1680 800 0 0 {name=l54 lab=en}
+C {lab_pin.sym} 1720 830 2 0 {name=l55 lab=vss}
+C {lab_pin.sym} 1720 800 2 0 {name=l56 lab=vss}
+T {enable inverter} 1760 750 0 0 0.2 0.2 {}
+
