@@ -67,7 +67,7 @@ plots: netlists layout
 # drawn cells: Magic writes build/layout/CELL.mag and .gds from layout/CELL.tcl,
 # every time, so that a layout fault's patched script is drawn again
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := hortrack_sampler
+LAYOUT_CELLS := hortrack_sampler hortrack_input_buffer hortrack_steering hortrack_output_buffer
 
 .PHONY: layout layout_plot
 
@@ -79,12 +79,14 @@ layout-%:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
 	@test -s build/layout/$*.gds || { echo "magic wrote no build/layout/$*.gds"; exit 1; }
 
-# a PNG of each drawn cell, named without the hortrack_ prefix
+# a PNG of each drawn cell, named without the hortrack_ prefix, and of the
+# macro floorplan with the drawn cells in their places
 layout_plot: layout
 	@for cell in $(LAYOUT_CELLS); do \
 	    echo "$(PYTHON_EXE) layout/plot.py build/layout/$$cell.gds doc/$${cell#hortrack_}_layout.png"; \
 	    $(PYTHON_EXE) layout/plot.py build/layout/$$cell.gds doc/$${cell#hortrack_}_layout.png || exit 1; \
 	done
+	$(PYTHON_EXE) layout/floorplan.py layout/floorplan.csv build/layout doc/floorplan.png
 
 # THD with the follower islands' pw2dn junctions in place of Magic's linear
 # term, against the plain extracted run, at every corner

@@ -24,42 +24,69 @@ xtrim vdd vss trim5 trim4 trim3 trim2 trim1 trim0 en trim_ref outp outn hortrack
 xgain_trim vdd vss gain5 gain4 gain3 gain2 gain1 gain0 en hold_p hold_n nbias outp outn
 + hortrack_gain_trim
 
-* estimated wire loads between blocks, until the blocks are placed
-cwire_inp inp vss 30f
-cwire_inn inn vss 30f
-cwire_gate_p gate_p vss 40f
-cwire_gate_n gate_n vss 40f
-cwire_track track vss 60f
-cwire_hold hold vss 60f
-cwire_mute mute vss 40f
-cwire_mute_b mute_b vss 40f
-cwire_pbias pbias vdd 60f
-cwire_nbias nbias vss 40f
-cwire_clock_high clock_high vss 30f
-cwire_trim_ref trim_ref vdd 20f
-cwire_outp outp vss 40f
-cwire_outn outn vss 40f
+* Routes between cells, estimated from the macro floorplan in the datasheet
+* (section Floorplan) until the macro is assembled. Lengths are Manhattan
+* between the cells' ports. Metal3 and metal4 at minimum width come to about
+* 0.086 and 0.076 fF/um over field in the kit's extraction rules, and metal5
+* at 1.6 um to 0.088 fF/um.
 
-* Gain trim hold routes. The sense pair sits midway between the core's hold
-* ports, so each route is about 60 um of minimum metal3 (about 0.1 fF/um). Each
-* runs beside its own input pin's route for at most 5 um (about 0.1 fF/um),
-* because a longer run moves the held sample past 0.4 mV on a full-scale input
-* step in hold (1.5 fF read 0.41 to 0.43 mV).
-cwire_gain_hold_p hold_p vss 6f
-cwire_gain_hold_n hold_n vss 6f
-ccouple_gain_hold_p inp hold_p 0.5f
-ccouple_gain_hold_n inn hold_n 0.5f
+* pins: to the input pair, and down the west edge and along the channel under
+* the core to the replica capacitors' exits, on metal5 (284 and 278 um)
+cwire_inp inp vss 25f
+cwire_inn inn vss 24.5f
 
-* Hold and diode routes outside the drawn core, from the floorplan: steering
-* cell under the core, each output follower beside its own hold port. hold_p
-* leaves the core's top left corner and runs about 150 um down its left side
-* to the steering cell, hold_n leaves the bottom right corner about 35 um from
-* it, and each reaches its follower in about 15 um. The diode nets leave the
-* core's bottom edge on metal5 about 25 um from the tail row. Metal3 at
-* minimum width over field is about 0.1 fF/um in the kit's extraction rules.
-cwire_hold_p hold_p vss 16.5f
-cwire_hold_n hold_n vss 5f
-cwire_diode_p diode_p vss 2.5f
-cwire_diode_n diode_n vss 2.5f
+* gates: input pair to the core's gate bus over its west ring, and down the
+* west channel to the steering cell, on metal4 (278 and 277 um)
+cwire_gate_p gate_p vss 21.1f
+cwire_gate_n gate_n vss 21f
+
+* Hold nodes on metal3. hold_p leaves the core's west side, runs down to the
+* channel under the core, past the steering cell and up the east side to the
+* output pair, with a branch down to the gain trim (430 um). hold_n leaves
+* the east side beside the output pair (243 um).
+cwire_hold_p hold_p vss 37f
+cwire_hold_n hold_n vss 20.9f
+
+* The hold routes keep 9 um from the pin routes in the channel under the core
+* and cross them once each, and they share the east channel 5 um apart. 4 fF
+* from a pin to a hold node would read -54 dB of feedthrough.
+ccouple_hold_p_inp inp hold_p 0.2f
+ccouple_hold_p_inn inn hold_p 0.2f
+ccouple_hold_n_inp inp hold_n 0.02f
+ccouple_hold_n_inn inn hold_n 0.02f
+ccouple_hold hold_p hold_n 0.5f
+
+* the gate routes' run beside the pin routes in the same channel
+ccouple_gate_p_inp inp gate_p 0.2f
+ccouple_gate_p_inn inn gate_p 0.2f
+ccouple_gate_n_inp inp gate_n 0.2f
+ccouple_gate_n_inn inn gate_n 0.2f
+
+* diodes: the core's bottom exits straight down to the steering cell (34 and 21 um)
+cwire_diode_p diode_p vss 2.9f
+cwire_diode_n diode_n vss 1.8f
+
+* clock lines: clock cell to the steering cell's west side and to the input
+* pair's south side (61, 60, 47 and 51 um)
+cwire_track track vss 5.2f
+cwire_hold hold vss 5.1f
+cwire_mute mute vss 4.1f
+cwire_mute_b mute_b vss 4.4f
+
+* bias lines from the bias cell: pbias to the steering cell, both buffer pairs
+* (427 um), nbias to the gain trim (54 um), trim_ref to the trim DAC (104 um)
+* and clock_high to the clock cell (105 um)
+cwire_pbias pbias vdd 36.7f
+cwire_nbias nbias vss 4.6f
+cwire_trim_ref trim_ref vdd 8.9f
+cwire_clock_high clock_high vss 9f
+
+* enable, one trunk past every cell (450 um)
+cwire_en en vss 38.7f
+
+* outputs: output pair to the east pins, with the trim DAC's and the gain
+* trim's currents joining them (337 and 333 um)
+cwire_outp outp vss 29f
+cwire_outn outn vss 28.7f
 
 .ends hortrack

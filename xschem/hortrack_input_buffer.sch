@@ -17,12 +17,12 @@ T {hortrack input buffer pair: pfet followers of both halves, their current sour
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 900 0 0 {name=M1P
 W=80
 L=0.5
-nf=4
+nf=2
 mult=1
-ad=11.6
-pd=81.16
-as=17.4
-ps=121.74
+ad=23.2
+pd=161.16
+as=23.2
+ps=161.16
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -32,16 +32,17 @@ C {lab_pin.sym} 420 930 2 0 {name=l1 lab=vss}
 C {lab_pin.sym} 380 900 0 0 {name=l2 lab=in_p}
 C {lab_pin.sym} 420 870 2 0 {name=l3 lab=out_p}
 C {lab_pin.sym} 420 900 2 0 {name=l4 lab=out_p}
-T {p half: follower, 40 um2 for 2.7 mV pair sigma, Vov near 0.15 V, body on source} 460 850 0 0 0.2 0.2 {}
+T {p half: follower, 40 um2 for 2.7 mV pair sigma, Vov near 0.15 V, body on source
+drawn as the two outer 40 um fingers of one p n n p row, each in its own n-well on out_p} 460 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 2300 0 0 {name=M1N
 W=80
 L=0.5
-nf=4
+nf=2
 mult=1
-ad=11.6
-pd=81.16
-as=17.4
-ps=121.74
+ad=23.2
+pd=161.16
+as=23.2
+ps=161.16
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -51,16 +52,17 @@ C {lab_pin.sym} 420 2330 2 0 {name=l5 lab=vss}
 C {lab_pin.sym} 380 2300 0 0 {name=l6 lab=in_n}
 C {lab_pin.sym} 420 2270 2 0 {name=l7 lab=out_n}
 C {lab_pin.sym} 420 2300 2 0 {name=l8 lab=out_n}
-T {n half: follower, 40 um2 for 2.7 mV pair sigma, Vov near 0.15 V, body on source} 460 2250 0 0 0.2 0.2 {}
+T {n half: follower, 40 um2 for 2.7 mV pair sigma, Vov near 0.15 V, body on source
+drawn as the two middle 40 um fingers of the same row, in one n-well on out_n} 460 2250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 550 0 0 {name=M2P
 W=100
 L=2
 nf=2
 mult=1
-ad=14.5
-pd=100.58
-as=29
-ps=201.16
+ad=29
+pd=201.16
+as=14.5
+ps=100.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -70,7 +72,8 @@ C {lab_pin.sym} 420 580 2 0 {name=l9 lab=supply_p}
 C {lab_pin.sym} 380 550 0 0 {name=l10 lab=pbias}
 C {lab_pin.sym} 420 520 2 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 420 550 2 0 {name=l12 lab=vdd}
-T {p half: current source, 20 pbias units (200 uA) so out climbs from the 0.5 V hold level within 5 ns} 460 500 0 0 0.2 0.2 {}
+T {p half: current source, 20 pbias units (200 uA) so out climbs from the 0.5 V hold level within 5 ns
+drawn as the two outer 50 um fingers of one p n n p strip, so both halves share a centroid} 460 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 1950 0 0 {name=M2N
 W=100
 L=2
@@ -78,8 +81,8 @@ nf=2
 mult=1
 ad=14.5
 pd=100.58
-as=29
-ps=201.16
+as=14.5
+ps=100.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -89,7 +92,8 @@ C {lab_pin.sym} 420 1980 2 0 {name=l13 lab=supply_n}
 C {lab_pin.sym} 380 1950 0 0 {name=l14 lab=pbias}
 C {lab_pin.sym} 420 1920 2 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 420 1950 2 0 {name=l16 lab=vdd}
-T {n half: current source, 20 pbias units (200 uA) so out climbs from the 0.5 V hold level within 5 ns} 460 1900 0 0 0.2 0.2 {}
+T {n half: current source, 20 pbias units (200 uA) so out climbs from the 0.5 V hold level within 5 ns
+drawn as the two middle 50 um fingers of the same strip, on one shared drain} 460 1900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 700 0 0 {name=M3P
 W=20
 L=0.5
@@ -97,8 +101,8 @@ nf=1
 mult=1
 ad=5.8
 pd=40.58
-as=5.8
-ps=40.58
+as=2.9
+ps=20.29
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -108,7 +112,8 @@ C {lab_pin.sym} 920 730 2 0 {name=l17 lab=out_p}
 C {lab_pin.sym} 880 700 0 0 {name=l18 lab=mute}
 C {lab_pin.sym} 920 670 2 0 {name=l19 lab=supply_p}
 C {lab_pin.sym} 920 700 2 0 {name=l20 lab=vdd}
-T {p half: track side of the steering pair, 0.15 V drop at slow_cold, small to keep out fast} 960 650 0 0 0.2 0.2 {}
+T {p half: track side of the steering pair, 0.15 V drop at slow_cold, small to keep out fast
+drawn with M4P as one two-finger device around a shared supply_p diffusion} 960 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 2100 0 0 {name=M3N
 W=20
 L=0.5
@@ -116,8 +121,8 @@ nf=1
 mult=1
 ad=5.8
 pd=40.58
-as=5.8
-ps=40.58
+as=2.9
+ps=20.29
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -127,7 +132,8 @@ C {lab_pin.sym} 920 2130 2 0 {name=l21 lab=out_n}
 C {lab_pin.sym} 880 2100 0 0 {name=l22 lab=mute}
 C {lab_pin.sym} 920 2070 2 0 {name=l23 lab=supply_n}
 C {lab_pin.sym} 920 2100 2 0 {name=l24 lab=vdd}
-T {n half: track side of the steering pair, 0.15 V drop at slow_cold, small to keep out fast} 960 2050 0 0 0.2 0.2 {}
+T {n half: track side of the steering pair, 0.15 V drop at slow_cold, small to keep out fast
+drawn with M4N as one two-finger device around a shared supply_n diffusion} 960 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 700 0 0 {name=M4P
 W=20
 L=0.5
@@ -135,8 +141,8 @@ nf=1
 mult=1
 ad=5.8
 pd=40.58
-as=5.8
-ps=40.58
+as=2.9
+ps=20.29
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -146,7 +152,8 @@ C {lab_pin.sym} 1320 730 2 0 {name=l25 lab=vss}
 C {lab_pin.sym} 1280 700 0 0 {name=l26 lab=mute_b}
 C {lab_pin.sym} 1320 670 2 0 {name=l27 lab=supply_p}
 C {lab_pin.sym} 1320 700 2 0 {name=l28 lab=vdd}
-T {p half: muted side, sends the current to vss in hold} 1360 650 0 0 0.2 0.2 {}
+T {p half: muted side, sends the current to vss in hold
+shares its source diffusion with M3P} 1360 650 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 2100 0 0 {name=M4N
 W=20
@@ -155,8 +162,8 @@ nf=1
 mult=1
 ad=5.8
 pd=40.58
-as=5.8
-ps=40.58
+as=2.9
+ps=20.29
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -166,5 +173,6 @@ C {lab_pin.sym} 1320 2130 2 0 {name=l29 lab=vss}
 C {lab_pin.sym} 1280 2100 0 0 {name=l30 lab=mute_b}
 C {lab_pin.sym} 1320 2070 2 0 {name=l31 lab=supply_n}
 C {lab_pin.sym} 1320 2100 2 0 {name=l32 lab=vdd}
-T {n half: muted side, sends the current to vss in hold} 1360 2050 0 0 0.2 0.2 {}
+T {n half: muted side, sends the current to vss in hold
+shares its source diffusion with M3N} 1360 2050 0 0 0.2 0.2 {}
 

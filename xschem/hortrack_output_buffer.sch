@@ -16,12 +16,12 @@ T {hortrack output buffer pair: pfet followers of both halves, their current sou
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 900 0 0 {name=M1P
 W=120
 L=0.5
-nf=6
+nf=2
 mult=1
-ad=17.4
-pd=121.74
-as=23.2
-ps=162.32
+ad=34.8
+pd=241.16
+as=34.8
+ps=241.16
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -31,16 +31,16 @@ C {lab_pin.sym} 420 930 2 0 {name=l1 lab=vss}
 C {lab_pin.sym} 380 900 0 0 {name=l2 lab=in_p}
 C {lab_pin.sym} 420 870 2 0 {name=l3 lab=out_p}
 C {lab_pin.sym} 420 900 2 0 {name=l4 lab=out_p}
-T {p half: follower, 60 um2 for 2.2 mV pair sigma, short and wide for a low V_SG so the current source stays saturated at slow_cold, body on source} 460 850 0 0 0.2 0.2 {}
+T {p half: follower, 60 um2 for 2.2 mV pair sigma, short and wide for a low V_SG so the current source stays saturated at slow_cold, body on source. Drawn as two W=60 fingers at both ends of the p n n p row, each in a well of its own, so both halves share a centroid and see the same well and junction load} 460 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 2300 0 0 {name=M1N
 W=120
 L=0.5
-nf=6
+nf=2
 mult=1
-ad=17.4
-pd=121.74
-as=23.2
-ps=162.32
+ad=34.8
+pd=241.16
+as=34.8
+ps=241.16
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -50,16 +50,16 @@ C {lab_pin.sym} 420 2330 2 0 {name=l5 lab=vss}
 C {lab_pin.sym} 380 2300 0 0 {name=l6 lab=in_n}
 C {lab_pin.sym} 420 2270 2 0 {name=l7 lab=out_n}
 C {lab_pin.sym} 420 2300 2 0 {name=l8 lab=out_n}
-T {n half: follower, 60 um2 for 2.2 mV pair sigma, short and wide for a low V_SG so the current source stays saturated at slow_cold, body on source} 460 2250 0 0 0.2 0.2 {}
+T {n half: follower, 60 um2 for 2.2 mV pair sigma, short and wide for a low V_SG so the current source stays saturated at slow_cold, body on source. Drawn as two W=60 fingers in the middle of the p n n p row, each in a well of its own, so both halves share a centroid and see the same well and junction load} 460 2250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 550 0 0 {name=M2P
 W=100
 L=2
 nf=2
 mult=1
-ad=14.5
-pd=100.58
-as=29
-ps=201.16
+ad=29
+pd=201.16
+as=14.5
+ps=100.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -69,16 +69,16 @@ C {lab_pin.sym} 420 580 2 0 {name=l9 lab=out_p}
 C {lab_pin.sym} 380 550 0 0 {name=l10 lab=source_gate_p}
 C {lab_pin.sym} 420 520 2 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 420 550 2 0 {name=l12 lab=vdd}
-T {p half: current source, 20 pbias units (200 uA)} 460 500 0 0 0.2 0.2 {}
+T {p half: current source, 20 pbias units (200 uA). Drawn as two W=50 fingers, gates p n n p over two nf=2 devices in one well, every finger with a drain strip of its own so that both halves load their outputs alike} 460 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 1950 0 0 {name=M2N
 W=100
 L=2
 nf=2
 mult=1
-ad=14.5
-pd=100.58
-as=29
-ps=201.16
+ad=29
+pd=201.16
+as=14.5
+ps=100.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -88,7 +88,7 @@ C {lab_pin.sym} 420 1980 2 0 {name=l13 lab=out_n}
 C {lab_pin.sym} 380 1950 0 0 {name=l14 lab=source_gate_n}
 C {lab_pin.sym} 420 1920 2 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 420 1950 2 0 {name=l16 lab=vdd}
-T {n half: current source, 20 pbias units (200 uA)} 460 1900 0 0 0.2 0.2 {}
+T {n half: current source, 20 pbias units (200 uA). Drawn as two W=50 fingers, gates p n n p over two nf=2 devices in one well, every finger with a drain strip of its own so that both halves load their outputs alike} 460 1900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 550 0 0 {name=M3P
 W=2
 L=0.5

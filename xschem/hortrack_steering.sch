@@ -62,8 +62,8 @@ nf=1
 mult=1
 ad=9.0625
 pd=63.08
-as=9.0625
-ps=63.08
+as=4.53125
+ps=31.54
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -77,12 +77,12 @@ T {diode feed, 6.25 pbias units (62.5 uA)} 390 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1160 0 0 {name=MDP
 W=100
 L=1.5
-nf=1
+nf=2
 mult=1
 ad=29
-pd=200.58
-as=29
-ps=200.58
+pd=201.16
+as=14.5
+ps=100.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -92,16 +92,16 @@ C {lab_pin.sym} 320 1130 0 1 {name=l13 lab=diode_p}
 C {lab_pin.sym} 280 1160 0 0 {name=l14 lab=diode_p}
 C {lab_pin.sym} 320 1190 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 320 1160 0 1 {name=l16 lab=vss}
-T {tail diode, one tail unit at 62.5 uA, Vov 0.10 V, wide for a low Vdsat (0.17 V at fs_hot)} 390 1140 0 0 0.2 0.2 {}
+T {tail diode, one tail unit at 62.5 uA, Vov 0.10 V, wide for a low Vdsat (0.17 V at fs_hot). Drawn as two W=50 fingers at the two ends of the common-centroid row} 390 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1160 0 0 {name=MTP1
 W=100
 L=1.5
-nf=1
+nf=2
 mult=1
-ad=29
-pd=200.58
-as=29
-ps=200.58
+ad=14.5
+pd=100.58
+as=14.5
+ps=100.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -111,16 +111,16 @@ C {lab_pin.sym} 920 1130 0 1 {name=l17 lab=tail_p}
 C {lab_pin.sym} 880 1160 0 0 {name=l18 lab=diode_p}
 C {lab_pin.sym} 920 1190 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 920 1160 0 1 {name=l20 lab=vss}
-T {tail, k = 4 separate copies of the diode so each draws its own mismatch, 600 um2 in all} 990 1140 0 0 0.2 0.2 {}
+T {tail, k = 4 separate copies of the diode so each draws its own mismatch, 600 um2 in all. Each unit is two W=50 fingers placed mirror-wise about the middle of one row with the n half, so both halves' diodes and tails share a centroid} 990 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1460 1160 0 0 {name=MTP2
 W=100
 L=1.5
-nf=1
+nf=2
 mult=1
-ad=29
-pd=200.58
-as=29
-ps=200.58
+ad=14.5
+pd=100.58
+as=14.5
+ps=100.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -134,12 +134,12 @@ T {tail unit} 1550 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 1160 0 0 {name=MTP3
 W=100
 L=1.5
-nf=1
+nf=2
 mult=1
-ad=29
-pd=200.58
-as=29
-ps=200.58
+ad=14.5
+pd=100.58
+as=14.5
+ps=100.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -153,12 +153,12 @@ T {tail unit} 2110 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2580 1160 0 0 {name=MTP4
 W=100
 L=1.5
-nf=1
+nf=2
 mult=1
-ad=29
-pd=200.58
-as=29
-ps=200.58
+ad=14.5
+pd=100.58
+as=14.5
+ps=100.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -176,8 +176,8 @@ nf=1
 mult=1
 ad=18.56
 pd=128.58
-as=18.56
-ps=128.58
+as=9.28
+ps=64.29
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -195,8 +195,8 @@ nf=1
 mult=1
 ad=18.56
 pd=128.58
-as=18.56
-ps=128.58
+as=9.28
+ps=64.29
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -214,8 +214,8 @@ nf=1
 mult=1
 ad=3.625
 pd=25.58
-as=3.625
-ps=25.58
+as=1.8125
+ps=12.79
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -248,12 +248,12 @@ T {pull diode, kept apart from the tail diode so C_R cannot starve it} 390 1540 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1560 0 0 {name=MQMP
 W=100
 L=1.5
-nf=1
+nf=2
 mult=1
-ad=29
-pd=200.58
-as=29
-ps=200.58
+ad=14.5
+pd=100.58
+as=21.75
+ps=150.87
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -263,7 +263,7 @@ C {lab_pin.sym} 920 1530 0 1 {name=l49 lab=pull_p}
 C {lab_pin.sym} 880 1560 0 0 {name=l50 lab=pull_diode_p}
 C {lab_pin.sym} 920 1590 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 920 1560 0 1 {name=l52 lab=vss}
-T {pull mirror, 250 uA, above the 200 uA of the input buffer while it is not yet muted} 990 1540 0 0 0.2 0.2 {}
+T {pull mirror, 250 uA, above the 200 uA of the input buffer while it is not yet muted. Two W=50 fingers, the height of the tail row} 990 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1400 0 0 {name=MQSP
 W=34
 L=0.5
@@ -347,8 +347,8 @@ nf=1
 mult=1
 ad=9.0625
 pd=63.08
-as=9.0625
-ps=63.08
+as=4.53125
+ps=31.54
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -362,12 +362,12 @@ T {diode feed, 6.25 pbias units (62.5 uA)} 390 1880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 2060 0 0 {name=MDN
 W=100
 L=1.5
-nf=1
+nf=2
 mult=1
 ad=29
-pd=200.58
-as=29
-ps=200.58
+pd=201.16
+as=14.5
+ps=100.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -377,16 +377,16 @@ C {lab_pin.sym} 320 2030 0 1 {name=l73 lab=diode_n}
 C {lab_pin.sym} 280 2060 0 0 {name=l74 lab=diode_n}
 C {lab_pin.sym} 320 2090 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 320 2060 0 1 {name=l76 lab=vss}
-T {tail diode, one tail unit at 62.5 uA, Vov 0.10 V, wide for a low Vdsat (0.17 V at fs_hot)} 390 2040 0 0 0.2 0.2 {}
+T {tail diode, one tail unit at 62.5 uA, Vov 0.10 V, wide for a low Vdsat (0.17 V at fs_hot). Drawn as two W=50 fingers either side of the row's middle tap} 390 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 2060 0 0 {name=MTN1
 W=100
 L=1.5
-nf=1
+nf=2
 mult=1
-ad=29
-pd=200.58
-as=29
-ps=200.58
+ad=14.5
+pd=100.58
+as=14.5
+ps=100.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -396,16 +396,16 @@ C {lab_pin.sym} 920 2030 0 1 {name=l77 lab=tail_n}
 C {lab_pin.sym} 880 2060 0 0 {name=l78 lab=diode_n}
 C {lab_pin.sym} 920 2090 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 920 2060 0 1 {name=l80 lab=vss}
-T {tail, k = 4 separate copies of the diode so each draws its own mismatch, 600 um2 in all} 990 2040 0 0 0.2 0.2 {}
+T {tail, k = 4 separate copies of the diode so each draws its own mismatch, 600 um2 in all. In the same row as the p half, its units interleaved with the p units} 990 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1460 2060 0 0 {name=MTN2
 W=100
 L=1.5
-nf=1
+nf=2
 mult=1
-ad=29
-pd=200.58
-as=29
-ps=200.58
+ad=14.5
+pd=100.58
+as=14.5
+ps=100.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -419,12 +419,12 @@ T {tail unit} 1550 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2020 2060 0 0 {name=MTN3
 W=100
 L=1.5
-nf=1
+nf=2
 mult=1
-ad=29
-pd=200.58
-as=29
-ps=200.58
+ad=14.5
+pd=100.58
+as=14.5
+ps=100.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -438,12 +438,12 @@ T {tail unit} 2110 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2580 2060 0 0 {name=MTN4
 W=100
 L=1.5
-nf=1
+nf=2
 mult=1
-ad=29
-pd=200.58
-as=29
-ps=200.58
+ad=14.5
+pd=100.58
+as=14.5
+ps=100.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -461,8 +461,8 @@ nf=1
 mult=1
 ad=18.56
 pd=128.58
-as=18.56
-ps=128.58
+as=9.28
+ps=64.29
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -480,8 +480,8 @@ nf=1
 mult=1
 ad=18.56
 pd=128.58
-as=18.56
-ps=128.58
+as=9.28
+ps=64.29
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -499,8 +499,8 @@ nf=1
 mult=1
 ad=3.625
 pd=25.58
-as=3.625
-ps=25.58
+as=1.8125
+ps=12.79
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
@@ -533,12 +533,12 @@ T {pull diode, kept apart from the tail diode so C_R cannot starve it} 390 2440 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 2460 0 0 {name=MQMN
 W=100
 L=1.5
-nf=1
+nf=2
 mult=1
-ad=29
-pd=200.58
-as=29
-ps=200.58
+ad=14.5
+pd=100.58
+as=21.75
+ps=150.87
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
@@ -548,7 +548,7 @@ C {lab_pin.sym} 920 2430 0 1 {name=l109 lab=pull_n}
 C {lab_pin.sym} 880 2460 0 0 {name=l110 lab=pull_diode_n}
 C {lab_pin.sym} 920 2490 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 920 2460 0 1 {name=l112 lab=vss}
-T {pull mirror, 250 uA, above the 200 uA of the input buffer while it is not yet muted} 990 2440 0 0 0.2 0.2 {}
+T {pull mirror, 250 uA, above the 200 uA of the input buffer while it is not yet muted. Two W=50 fingers, the height of the tail row} 990 2440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 2300 0 0 {name=MQSN
 W=34
 L=0.5
