@@ -40,11 +40,13 @@ set supply_p_y 15.0
 set supply_n_y -15.0
 set bus_half 0.3
 
-# gate buses above and below the followers, joined on the west side
+# Gate buses above and below the followers, joined on the west side. The
+# in_n join is the outer one, beside the substrate ring, to make up for the
+# longer in_p buses, so both inputs see about the same capacitance to vss.
 set in_p_y 23.4
 set in_n_y 22.2
-set in_p_x -3.0
-set in_n_x -2.2
+set in_p_x -2.3
+set in_n_x -3.0
 
 proc bus {x1 x2 y} {
     rect metal3 $x1 [expr {$y - $::bus_half}] $x2 [expr {$y + $::bus_half}]
@@ -61,7 +63,7 @@ proc bus {x1 x2 y} {
 # drain stripes 0.395 um either side, the guard ring's metal1 column 0.95 to
 # 1.18 um out, gate pads 20.205 to 20.435 um above and below.
 set follower_half {1.065 21.01}
-set follower_x {0.0 5.1 8.18 13.28}
+set follower_x {-0.5 4.6 7.68 12.78}
 set follower_names {MFP1 MFN1 MFN2 MFP2}
 set follower_halves {p n n p}
 set follower_sides {-1 -1 1 1}
@@ -96,7 +98,7 @@ foreach xc $follower_x half $follower_halves side $follower_sides {
 }
 
 # gate buses and their joins on the west side
-foreach {x y x2} [list $in_p_x $in_p_y 13.48 $in_n_x $in_n_y 8.38] {
+foreach {x y x2} [list $in_p_x $in_p_y [expr {[lindex $follower_x 3] + 0.2}] $in_n_x $in_n_y [expr {[lindex $follower_x 2] + 0.2}]] {
     bus $ring_x1 $x2 $y
     bus [expr {$x - 0.2}] $x2 -$y
     rect metal2 [expr {$x - 0.2}] [expr {-$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
@@ -106,33 +108,64 @@ foreach {x y x2} [list $in_p_x $in_p_y 13.48 $in_n_x $in_n_y 8.38] {
 
 # Current sources and mute switches
 
-# The current sources are one strip of four W = 50 um fingers, p n n p like
-# the followers: the drains alternate supply_p, supply_n, supply_p between
-# the two vdd sources. Each half's mute pair is one two-finger device, its
-# middle diffusion the shared supply node, with mute on the out side and
-# mute_b on the vss side.
-set current_source_half {5.25 26.01}
-set current_source_x 22.6
-pfet MS {w 50 l 2 nf 4 guard 1 viagl 100 viagr 100} $current_source_half $current_source_x 0.0
+# Two nf = 2 current sources whose guard rings overlap in the middle, gates
+# p n and n p. Each finger has a drain strip of its own at the outside of its
+# device and the vdd source in the middle, so both halves carry the same
+# drain junction. Each half's mute pair is one two-finger device, its middle
+# diffusion the shared supply node, with mute on the out side and mute_b on
+# the vss side.
+set current_source_half {2.96 26.01}
+set current_sources {
+    MSA 19.775 p n
+    MSB 25.695 n p
+}
+set current_source_left [expr {[lindex $current_sources 1] - 2.96}]
+set current_source_right [expr {[lindex $current_sources 5] + 2.96}]
+
+set drain_lines [dict create p {} n {}]
+set source_lines {}
+set guard_columns $current_source_right
+foreach {name x left right} $current_sources {
+    pfet $name {w 50 l 2 nf 2 guard 1 viagl 100 viagr 100} $current_source_half $x 0.0
+    dict lappend drain_lines $left [expr {$x - 2.29}]
+    dict lappend drain_lines $right [expr {$x + 2.29}]
+    lappend source_lines $x
+    lappend guard_columns [expr {$x - 2.96}]
+}
 
 set switch_half {1.46 11.01}
-set switch_x 30.16
+set switch_x 30.685
 set switch_y 11.5
 pfet MMP {w 20 l 0.5 nf 2 guard 1 viagl 100 viagr 0} $switch_half $switch_x $switch_y
 pfet MMN {w 20 l 0.5 nf 2 guard 1 viagl 100 viagr 0} $switch_half $switch_x -$switch_y
 
 # one n-well on vdd over the current sources and both switches
-rect nwell [expr {$current_source_x - 5.725}] -26.485 [expr {$switch_x + 1.935}] 26.485
+rect nwell [expr {$current_source_left - 0.475}] -26.485 [expr {$switch_x + 1.935}] 26.485
 
-# current source stripes: supply_p, vdd, supply_n, vdd, supply_p
-foreach dx {-4.58 -2.29 0.0 2.29 4.58} y [list $supply_p_y $vdd_y $supply_n_y $vdd_y $supply_p_y] {
-    set x [expr {$current_source_x + $dx}]
-    strap $x -24.85 24.85
-    via via2 $x $y 0.4
+# current source stripes to their buses
+foreach half {p n} y [list $supply_p_y $supply_n_y] {
+    foreach x [dict get $drain_lines $half] {
+        strap $x -24.85 24.85
+        via via2 $x $y 0.4
+    }
 }
 
-# pbias on one bar under the gates
-rect metal1 [expr {$current_source_x - 4.415}] -25.7 [expr {$current_source_x + 4.415}] -25.205
+# Every guard column carries a vdd strap as well, so that each drain strap
+# has vdd metal2 on both sides. Without them the p drains at the block's
+# edges couple to the followers and the switches, and supply_p ends up with
+# 3.5 fF more wiring than supply_n.
+foreach x [concat $source_lines $guard_columns] {
+    strap $x -24.85 24.85
+    via via2 $x $vdd_y 0.4
+}
+
+# pbias on a bar under each device's gates, the two joined on metal2 across
+# the shared guard column
+foreach x $source_lines {
+    rect metal1 [expr {$x - 2.125}] -25.7 [expr {$x + 2.125}] -25.205
+    via via1 $x -25.45 0.3
+}
+rect metal2 [expr {$current_source_left + 0.835}] -25.7 [expr {$current_source_right - 0.835}] -25.2
 
 # switch stripes: out, supply, vss
 foreach sign {1 -1} out_y [list $out_p_y $out_n_y] supply_y [list $supply_p_y $supply_n_y] vss $vss_y {
@@ -152,19 +185,20 @@ foreach dx {-0.395 0.395} {
     rect metal1 [expr {$switch_x + $dx - 0.23}] -1.295 [expr {$switch_x + $dx + 0.23}] 1.295
 }
 
-# guard rings to vdd: the source strip's right column and the switches'
-# left columns on one metal1 fill
-rect metal1 [expr {$current_source_x + 5.135}] -22.4 [expr {$switch_x - 1.345}] 22.4
-stack [expr {$current_source_x - 5.25}] $vdd_y
-stack [expr {($current_source_x + 5.135 + $switch_x - 1.345) / 2.0}] $vdd_y
+# switch guard rings to vdd through the sources' right column
+rect metal1 [expr {$current_source_right - 0.115}] -22.4 [expr {$switch_x - 1.345}] 22.4
 
 # Buses
 
-bus -0.93 $ring_x2 $out_p_y
+bus [expr {[lindex $follower_x 0] - 0.93}] $ring_x2 $out_p_y
 bus [expr {[lindex $follower_x 1] - 0.93}] $ring_x2 $out_n_y
-bus [expr {$current_source_x - 5.45}] $ring_x2 $vdd_y
-bus [expr {$current_source_x - 4.78}] [expr {$switch_x + 0.2}] $supply_p_y
-bus [expr {$current_source_x - 0.2}] [expr {$switch_x + 0.2}] $supply_n_y
+bus [expr {$current_source_left - 0.2}] $ring_x2 $vdd_y
+
+# both supply buses start at the outer drains, so that each crosses the
+# same straps
+foreach y [list $supply_p_y $supply_n_y] {
+    bus [expr {$current_source_left + 0.47}] [expr {$switch_x + 0.2}] $y
+}
 foreach y $vss_y {
     bus $ring_x1 $ring_x2 $y
     stack [expr {$ring_x1 + $ring_width / 2.0}] $y
@@ -179,15 +213,16 @@ tapring $ring_x1 $ring_y1 $ring_x2 $ring_y2 $ring_width mvpsd mvpsc
 
 set pin_bottom $ring_y1
 set pin_top [expr {$ring_y1 + 1.0}]
-set stub_y -24.3
+set stub_y -25.3
 
-# pbias from the gate bar
-rect metal2 [expr {$current_source_x - 0.15}] -26.9 [expr {$current_source_x + 0.15}] -25.25
-via via1 $current_source_x -25.45 0.3
-via via2 $current_source_x -26.9 0.4
-rect metal3 [expr {$current_source_x - 0.3}] $pin_bottom [expr {$current_source_x + 0.3}] -26.7
+# pbias from the gate bars' metal2 join
+set pbias_x 22.6
+rect metal2 [expr {$pbias_x - 0.15}] -26.9 [expr {$pbias_x + 0.15}] -25.25
+via via2 $pbias_x -26.9 0.4
+rect metal3 [expr {$pbias_x - 0.3}] $pin_bottom [expr {$pbias_x + 0.3}] -26.7
 
-# mute and mute_b from the lower switch's gates, spread apart
+# mute and mute_b from the lower switch's gates, spread apart below the ends
+# of the current source straps
 set mute_x 28.3
 set mute_b_x 31.9
 foreach dx {-0.395 0.395} pin_x [list $mute_x $mute_b_x] {
@@ -210,7 +245,7 @@ port_label in_p metal3 $west [expr {$in_p_y - $bus_half}] [expr {$west + 1.0}] [
 port_label in_n metal3 $west [expr {$in_n_y - $bus_half}] [expr {$west + 1.0}] [expr {$in_n_y + $bus_half}] 4
 port_label out_p metal3 [expr {$east - 1.0}] [expr {$out_p_y - $bus_half}] $east [expr {$out_p_y + $bus_half}] 5
 port_label out_n metal3 [expr {$east - 1.0}] [expr {$out_n_y - $bus_half}] $east [expr {$out_n_y + $bus_half}] 6
-port_label pbias metal3 [expr {$current_source_x - 0.3}] $pin_bottom [expr {$current_source_x + 0.3}] $pin_top 7
+port_label pbias metal3 [expr {$pbias_x - 0.3}] $pin_bottom [expr {$pbias_x + 0.3}] $pin_top 7
 port_label mute metal3 [expr {$mute_x - 0.3}] $pin_bottom [expr {$mute_x + 0.3}] $pin_top 8
 port_label mute_b metal3 [expr {$mute_b_x - 0.3}] $pin_bottom [expr {$mute_b_x + 0.3}] $pin_top 9
 

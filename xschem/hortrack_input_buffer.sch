@@ -73,14 +73,14 @@ C {lab_pin.sym} 380 550 0 0 {name=l10 lab=pbias}
 C {lab_pin.sym} 420 520 2 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 420 550 2 0 {name=l12 lab=vdd}
 T {p half: current source, 20 pbias units (200 uA) so out climbs from the 0.5 V hold level within 5 ns
-drawn as the two outer 50 um fingers of one p n n p strip, so both halves share a centroid} 460 500 0 0 0.2 0.2 {}
+drawn as the outer fingers of two nf = 2 devices side by side (gates p n and n p), each on a drain strip of its own, vdd in the middle of each device} 460 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 1950 0 0 {name=M2N
 W=100
 L=2
 nf=2
 mult=1
-ad=14.5
-pd=100.58
+ad=29
+pd=201.16
 as=14.5
 ps=100.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
@@ -93,7 +93,7 @@ C {lab_pin.sym} 380 1950 0 0 {name=l14 lab=pbias}
 C {lab_pin.sym} 420 1920 2 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 420 1950 2 0 {name=l16 lab=vdd}
 T {n half: current source, 20 pbias units (200 uA) so out climbs from the 0.5 V hold level within 5 ns
-drawn as the two middle 50 um fingers of the same strip, on one shared drain} 460 1900 0 0 0.2 0.2 {}
+drawn as the inner fingers of the same two devices, beside their shared guard column, with the same drain area as the p half} 460 1900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 700 0 0 {name=M3P
 W=20
 L=0.5

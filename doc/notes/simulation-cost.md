@@ -26,3 +26,17 @@ Each bench ran once at typical with `--samples 0` on the same machine, the two c
 | Sum | 1675.7 | 943.9 | 0.56 |
 
 Weighted by C3's shares of the specification stage, the same ratios give about 0.55 of its simulation time. The transient benches alone save about 40%, which is the share of device evaluation that the 171 merged transistors carried. The noise bench saves nearly all of its time. The model bench saves the same 40% and its procedures move to `model_trim`, which costs about a sixth of the old model bench. So the trim fault, which reran the old model bench at five corners, now reruns a bench about six times shorter. The clean-clone CI time of this release is in the design review's run list.
+
+## Drawn signal path
+
+Drawing the input buffer pair, the steering cell and the output buffer pair added extracted devices to every transient. The channel bench's `device_count` at typical, from the same command on the schematics and with the four cells drawn:
+
+| Cell | Schematic, pair cells | Drawn | Plan, at most |
+|---|---|---|---|
+| `hortrack_sampler` | 16 (drawn already) | 16 | 16 |
+| `hortrack_input_buffer` | 8 | 12 | 16 |
+| `hortrack_steering` | 32 | 48 | 60 |
+| `hortrack_output_buffer` | 14 | 18 | 28 |
+| Channel | 261 | 285 | 545 |
+
+The schematic counts come from `signoff sim --out build/s2 signoff/hortrack.toml channel track noise --samples 0` on commit e8f9da6 (the sampler extracted, every other cell schematic) and the drawn ones from `signoff sim --out build/s5 signoff/hortrack.toml track hold channel settle thd --corner typical --samples 0` on the drawn cells of commit cfe13b9. R7 counted 263 on its schematics, since each output follower then had its own enable inverter. The followers and current sources are drawn as two fingers a half, the fewest that A B B A allows. The steering cell's ten W=100 devices are two W=50 fingers each in the common-centroid row, which needs a substrate tap in its middle, and its two pull-down mirrors are two fingers each. The row has four dummies with every terminal on `vss`, which LVS drops and ngspice still simulates. The count excludes the two copies of steering devices that the track deck drives to the steering cell's nets for V_dsat.
