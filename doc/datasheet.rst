@@ -3,7 +3,7 @@ hortrack datasheet
 
 hortrack is a differential track-and-hold for the 10-bit, 10 MS/s SAR ADC of a microcontroller, on SKY130 with g5v0d10v5 devices only. It buffers a multiplexed input pin, samples on the falling edge of ``clk``, and holds the sample on the ADC's capacitor DAC. A 6-bit offset trim and a 6-bit gain trim are set once on the tester.
 
-Every transistor figure on this page comes from ngspice with the sampler core as its drawn layout, extracted with capacitance only, and the other blocks as their xschem schematics under the hand-written top cell, with estimated wire loads between blocks. Figures that come from the schematic alone say so, and figures of the real-number model say that they come from the model. Each figure names the run that made it:
+Every transistor figure on this page comes from ngspice with four cells as their drawn layouts, extracted with capacitance only (the sampler core, the input buffer pair, the steering cell and the output buffer pair), and the other blocks (bias, clock and both trims) as their xschem schematics under the hand-written top cell, with wire estimates between cells from the macro floorplan. Figures that come from the schematic alone say so, and figures of the real-number model say that they come from the model. Each figure names the run that made it:
 
 .. list-table::
    :header-rows: 1
@@ -11,9 +11,15 @@ Every transistor figure on this page comes from ngspice with the sampler core as
    * - Run
      - What was run
      - On
+   * - R9
+     - the clean-clone ``.ci/run`` (``signoff run`` on the channel's configuration and on each drawn cell's, five corners), 2026-12-22
+     - commit d9c74d5, whose circuits, layouts and benches are those of this release
+   * - R8
+     - the same, the first run with the three new cells drawn, 2026-12-22
+     - commit cfe13b9, the input buffer pair's current sources still in one strip
    * - R7
-     - the clean-clone ``.ci/run`` (``signoff run`` on both configurations, five corners), 2026-12-22
-     - commit 3cf7558, whose circuits and benches are those of this release
+     - the clean-clone ``.ci/run`` of the release before, 2026-12-22
+     - commit 3cf7558, only the sampler core drawn and the buffers one cell a half
    * - M3
      - ``signoff sim signoff/hortrack.toml model model_trim --samples 0``, the model benches at every corner, 2026-12-22
      - the benches and circuits of commit 5659b9f
@@ -42,14 +48,14 @@ Every transistor figure on this page comes from ngspice with the sampler core as
      - the procedure bench on 20 samples, the crossings, the model bench at every corner, the model's THD over level and gain transfer, and the trim bench on 100 samples, 2026-12-21
      - the circuits of R6 (commits 79d7859, 88ddd29 and 2850af6)
 
-The records of the runs on the circuits of R6 (L1 and S1 among them) were not repeated on this release's circuits unless a table below names a newer run. The sampler core's drawing did not change, so R5s stands for its layout checks, and R7 ran them again.
+The records of the runs on the circuits of R6 (L1 and S1 among them) were not repeated on this release's circuits unless a table below names a newer run. The sampler core's drawing did not change, and R9 ran its layout checks again. The sections on the gain trim, the trim procedure and the model keep R7's figures where they name R7: R7 ran the same schematics with only the sampler drawn and the older wire estimates, and R9 met the same rows with the figures of the Characteristics table.
 
 Operation
 ---------
 
-While ``clk`` is high the channel tracks. Each half is a pfet source follower on the pin, a switched nfet source follower in deep n-well onto a 2.06 pF MIM hold capacitor (C_H), and a pfet source follower that drives the 2 pF load. The sampler's tail carries 250 uA through a steering pair whose track-side device stays saturated with its gate on ``clock_high``. A replica capacitor C_R (0.52 pF, a quarter of C_H) runs from the opposite pin into the tail's diode, so the tail gives up most of the current that C_H takes and the follower's gate-source voltage stays nearly constant. How much is left shows in the track bench's replica ratio, the follower's gate-source ripple at 4.9 MHz without C_R over that with it. It is 3.6 to 5.1 over the corners (R7), so 20 to 28% of the ripple remains. A 3 pF MIM capacitor on each diode node filters the diode's noise, which the tail mirrors four times.
+While ``clk`` is high the channel tracks. Each half is a pfet source follower on the pin, a switched nfet source follower in deep n-well onto a 2.06 pF MIM hold capacitor (C_H), and a pfet source follower that drives the 2 pF load. The sampler's tail carries 250 uA through a steering pair whose track-side device stays saturated with its gate on ``clock_high``. A replica capacitor C_R (0.52 pF, a quarter of C_H) runs from the opposite pin into the tail's diode, so the tail gives up most of the current that C_H takes and the follower's gate-source voltage stays nearly constant. How much is left shows in the track bench's replica ratio, the follower's gate-source ripple at 4.9 MHz without C_R over that with it. It is 3.4 to 4.7 over the corners (R9), so 21 to 29% of the ripple remains. A 3 pF MIM capacitor on each diode node filters the diode's noise, which the tail mirrors four times.
 
-``clock_high`` is set by device replicas in the bias cell: a diode-connected tail-type nfet at about three times the tail's current density, lifted by the body-effect step of a follower replica whose body is on ``vss``. The channel bench prints it from its operating point: 1.251 V at typical, 1.262 V at slow_cold, 1.287 V at fast_hot, 1.402 V at fs_hot and 1.153 V at sf_cold (R7). The tail's drain therefore sits at its Vdsat plus a margin that follows the overdrive and the process, not the resistor corner. The tail units are W=100 L=1.5 and the steering devices W=64 L=0.5, so both devices of the tail stack stay saturated at the input's trough at every corner, fs_hot included.
+``clock_high`` is set by device replicas in the bias cell: a diode-connected tail-type nfet at about three times the tail's current density, lifted by the body-effect step of a follower replica whose body is on ``vss``. The channel bench prints it from its operating point: 1.251 V at typical, 1.262 V at slow_cold, 1.287 V at fast_hot, 1.402 V at fs_hot and 1.153 V at sf_cold (R9, the same as R7). The tail's drain therefore sits at its Vdsat plus a margin that follows the overdrive and the process, not the resistor corner. The tail units are W=100 L=1.5 and the steering devices W=64 L=0.5, so both devices of the tail stack stay saturated at the input's trough at every corner, fs_hot included.
 
 On the falling edge of ``clk`` the tail is steered onto the follower's gate node, together with a separate 250 uA pull-down that the replica branch cannot reach, and the follower turns off. About 1 ns later ``mute`` steers the input follower's current to ground, so nothing lifts the gate while the input moves. The sample is ready for the ADC 25 ns after the edge. ``en`` low turns every branch off.
 
@@ -130,7 +136,7 @@ The first three corners are the specification's. fs_hot is a crossing of the pro
 Output common mode
 ------------------
 
-The SAR DAC samples at the buffer's output common mode, so it is stated here. It must lie between 1.5 and 2.5 V. It is 1.972 V at typical, 2.167 V at slow_cold, 1.799 V at fast_hot, 1.633 V at fs_hot and 2.341 V at sf_cold (channel bench, R7).
+The SAR DAC samples at the buffer's output common mode, so it is stated here. It must lie between 1.5 and 2.5 V. It is 1.974 V at typical, 2.169 V at slow_cold, 1.801 V at fast_hot, 1.634 V at fs_hot and 2.344 V at sf_cold (channel bench, R9).
 
 Input common mode
 -----------------
@@ -204,7 +210,7 @@ The specification gives the input at 0.9 V common mode. THD stays at or under th
 Figures per corner
 ------------------
 
-From R7, sampler extracted, gain and offset codes at mid-scale (32) unless named. The margins are V_DS over Vdsat of a tail unit and of the track-side steering device with the p input at its 0.7 V trough in track.
+From R9, with the four drawn cells extracted, gain and offset codes at mid-scale (32) unless named. The margins are V_DS over Vdsat of a tail unit and of the track-side steering device with the p input at its 0.7 V trough in track, read from the steering cell's nets and from copies of the two devices in the track bench.
 
 .. list-table::
    :header-rows: 1
@@ -216,91 +222,92 @@ From R7, sampler extracted, gain and offset codes at mid-scale (32) unless named
      - fs_hot
      - sf_cold
    * - Output common mode
-     - 1.972 V
-     - 2.167 V
-     - 1.799 V
-     - 1.633 V
-     - 2.341 V
+     - 1.974 V
+     - 2.169 V
+     - 1.801 V
+     - 1.634 V
+     - 2.344 V
    * - Channel gain, held
-     - 0.878
-     - 0.889
-     - 0.867
-     - 0.871
-     - 0.886
+     - 0.880
+     - 0.890
+     - 0.868
+     - 0.872
+     - 0.887
    * - THD at 4.9 MHz
-     - -72.9 dBc
-     - -97.1 dBc
-     - -82.9 dBc
-     - -76.9 dBc
-     - -95.6 dBc
+     - -73.0 dBc
+     - -102.0 dBc
+     - -83.4 dBc
+     - -77.5 dBc
+     - -92.1 dBc
    * - THD at gain codes 0 and 63
-     - -72.7, -73.1 dBc
-     - -84.7, -88.4 dBc
-     - -82.7, -83.3 dBc
-     - -76.5, -77.3 dBc
-     - -86.5, -84.7 dBc
+     - -72.8, -73.3 dBc
+     - -85.2, -87.4 dBc
+     - -83.1, -83.8 dBc
+     - -77.1, -77.8 dBc
+     - -86.0, -83.6 dBc
    * - Track-mode bandwidth
-     - 94.8 MHz
-     - 74.0 MHz
-     - 122.9 MHz
-     - 121.7 MHz
-     - 71.1 MHz
+     - 88.0 MHz
+     - 68.7 MHz
+     - 114.0 MHz
+     - 113.2 MHz
+     - 66.0 MHz
    * - Bandwidth at gain codes 0 and 63
-     - 98.1, 91.5 MHz
-     - 76.7, 71.3 MHz
-     - 126.9, 119.0 MHz
-     - 125.4, 117.9 MHz
-     - 74.1, 68.2 MHz
+     - 91.1, 85.0 MHz
+     - 71.3, 66.2 MHz
+     - 117.7, 110.4 MHz
+     - 116.7, 109.7 MHz
+     - 68.8, 63.3 MHz
    * - Settling error 25 ns after the hold edge
-     - 0.114 mV
-     - 0.115 mV
-     - 0.121 mV
-     - 0.123 mV
-     - 0.118 mV
+     - 0.040 mV
+     - 0.018 mV
+     - 0.052 mV
+     - 0.052 mV
+     - 0.018 mV
    * - Hold-mode feedthrough
-     - -76.4 dB
-     - -76.8 dB
-     - -75.9 dB
-     - -76.0 dB
-     - -76.7 dB
+     - -81.7 dB
+     - -82.0 dB
+     - -81.7 dB
+     - -81.7 dB
+     - -82.0 dB
    * - Noise at 85 C
-     - 164.6 uV
-     - 155.0 uV
-     - 175.1 uV
-     - 172.6 uV
-     - 155.3 uV
+     - 159.9 uV
+     - 150.9 uV
+     - 170.0 uV
+     - 167.6 uV
+     - 151.2 uV
    * - Start-up
-     - 0.151 us
-     - 0.248 us
-     - 0.119 us
-     - 0.119 us
-     - 0.268 us
+     - 0.166 us
+     - 0.277 us
+     - 0.134 us
+     - 0.129 us
+     - 0.297 us
    * - Tail margin over Vdsat
-     - 0.136 V
+     - 0.137 V
      - 0.128 V
      - 0.140 V
      - 0.080 V
      - 0.181 V
    * - Track-side margin over Vdsat
-     - 0.414 V
-     - 0.587 V
-     - 0.208 V
+     - 0.415 V
+     - 0.588 V
+     - 0.209 V
      - 0.098 V
-     - 0.695 V
+     - 0.696 V
    * - Replica ratio (without C_R over with it)
-     - 4.72
-     - 3.62
-     - 5.10
-     - 3.62
-     - 3.66
+     - 4.37
+     - 3.43
+     - 4.73
+     - 3.47
+     - 3.46
    * - Supply current, clocked, full-scale input
      - 1.515 mA
-     - 0.887 mA
-     - 2.560 mA
-     - 2.685 mA
-     - 0.827 mA
+     - 0.886 mA
+     - 2.561 mA
+     - 2.686 mA
+     - 0.826 mA
 
-Supply current at typical is 1.515 mA, of which the gain trim takes about 88 uA. The supply limit holds at typical alone. The hold-route estimates of the top cell put 16.5 fF on ``hold_p`` and 5 fF on ``hold_n`` outside the core, from a floorplan with the steering cell under the core and each output follower beside its own hold port, and 6 fF on each gain-trim route with 0.5 fF of coupling from its input pin. HD2 stays some 30 dB under HD3 at typical, and THD is set by HD3.
+
+Supply current at typical is 1.515 mA, of which the gain trim takes about 88 uA. The supply limit holds at typical alone. The wires between cells are per-net estimates from the macro floorplan (section Floorplan): 37 fF on ``hold_p`` and 20.9 fF on ``hold_n``, since the core's hold ports face opposite sides, with 0.2 fF from each pin onto ``hold_p`` and both gate nodes. HD2 stays some 20 to 30 dB under HD3 at every corner, and THD is set by HD3. Against R7, with only the sampler drawn, the extracted cells take the bandwidth from 71.1 to 66.0 MHz at sf_cold (mostly the output buffer pair's 240 fF a side), the shorter clock lines take the settling error from 0.12 to 0.05 mV, and the shorter pin routes take the feedthrough from -76 to -82 dB.
 
 Offset trim
 -----------
@@ -359,7 +366,7 @@ The production procedure (``trim/procedure.tcl``) trims gain first and offset se
 2. Offset. With the inputs shorted at 0.9 V and the chosen gain code set, measure the held differential offset at offset codes 16 and 47. Interpolate to zero and take the nearest code. Measure that code and its neighbour toward the interpolated zero, and keep the one with the smaller offset.
 3. Gain check. With the chosen offset code set, measure the held gain at the chosen gain code and at its neighbour toward G0, and keep the one nearer G0. If the gain at the chosen code has crossed G0, the other neighbour is measured as well. Where the gain code moves, the offset at the final codes is what the part keeps (the trim bench reads its residual again there).
 
-Each measurement is a callback, so the tester, the transistor benches (``bench/offset.tcl``) and the model (``bench/icarus.tcl``) each provide it. In R7 the procedure landed on the best of all 64 codes for gain and for offset on all three samples of the procedure and gain benches (rows ``trim_procedure`` and ``gain_procedure``, 0 LSB). Those two benches run the gain and offset procedures alone; the trim bench runs the whole procedure, gain check included.
+Each measurement is a callback, so the tester, the transistor benches (``bench/offset.tcl``) and the model (``bench/icarus.tcl``) each provide it. In R7 and R9 the procedure landed on the best of all 64 codes for gain and for offset on all three samples of the procedure and gain benches (rows ``trim_procedure`` and ``gain_procedure``, 0 LSB). Those two benches run the gain and offset procedures alone; the trim bench runs the whole procedure, gain check included.
 
 Every offset and gain deck starts in track, so the operating point is solved with the hold nodes driven. Before that change, a deck that started in hold left the hold nodes held only by leakage, and in 2 of 100 samples the DC operating point then failed both gmin and source stepping, so the sample was voided. S1 runs the trim bench on 100 samples:
 
@@ -525,14 +532,14 @@ The procedures on the model have a bench of their own, ``model_trim``, so that t
 
 HD3 is nearly the whole THD on both. The largest errors are at sf_cold and slow_cold at full scale (2.58 and 1.98 dB), where the channel's THD near -96 dBc is a cancellation between blocks and the transistor figure itself moves by up to half a dB with the time step (design note on the THD step). The sampling instant that moves with the level is what lets the model follow the transistors below full scale: fitted from ramps started from a step, it overshot and read 3.17 dB at fast_hot at -6 dBFS (design note on the attempts).
 
-With the trim DAC's most significant bit at half its units (the planted fault), the DAC's run hands the model the halved weight, and the model's trim procedure misses its best code: by 9 to 14 LSB over the corners in R7 (fault ``trim_msb_halved_model``, which reruns the ``model_trim`` bench). With the gain DAC's bits 5 and 0 exchanged (fault ``gain_bits_swapped``), the transistors' largest gain step reads 2.38 to 2.81% on the 10 samples of R7.
+With the trim DAC's most significant bit at half its units (the planted fault), the DAC's run hands the model the halved weight, and the model's trim procedure misses its best code: by 7 to 13 LSB over the corners in R9 (fault ``trim_msb_halved_model``, which reruns the ``model_trim`` bench). With the gain DAC's bits 5 and 0 exchanged (fault ``gain_bits_swapped``), the transistors' largest gain step reads 2.34 to 2.78% on the 10 samples of R9.
 
 The model's own testbench (``model/hortrack_tb.sv``, run by ``make test`` through ``tests/model.test``) checks the held value against the input at the edge, a held value that an input moving during hold does not disturb, ramps through the hold edge, the output step of every trim bit and of every gain bit, a held value at gain code 45, an output at the codes of the fits (32 and 32) made of the output terms alone, so that no offset is counted twice, 0 V on both outputs with ``en`` low, and finite outputs at every step once ``en`` is high. It passes on a hand-written file with known answers, on a realistic hand-written file and on the typical corner's generated file.
 
 Characteristics
 ---------------
 
-From R7, model rows included. The bench that made each figure is named. The rows from ``replica_feedforward`` on are the project's own, added by the reviews of the plan and with the gain trim of the specification's later revision, which gives the gain trim no figures of its own.
+From R9, model rows included. The bench that made each figure is named. The rows from ``replica_feedforward`` on are the project's own, added by the reviews of the plan and with the gain trim of the specification's later revision, which gives the gain trim no figures of its own.
 
 .. list-table::
    :header-rows: 1
@@ -546,192 +553,192 @@ From R7, model rows included. The bench that made each figure is named. The rows
      - Bench
    * - ``function_typical``
      - at most 1 mV
-     - 0.079466 mV
+     - 0.0857154 mV
      - typical
      - met
-     - sampler extracted
+     - four cells extracted
      - channel
    * - ``function``
      - at most 1 mV
-     - 0.079466 mV
+     - 0.0857154 mV
      - typical
      - met
-     - sampler extracted
+     - four cells extracted
      - channel
    * - ``output_common_mode``
      - at least 1.5, at most 2.5 V
-     - 1.6334 V
+     - 1.63416 V
      - fs_hot
      - met
-     - sampler extracted
+     - four cells extracted
      - channel
    * - ``supply_current``
      - at most 3.3 mA
-     - 1.51509 mA
+     - 1.51458 mA
      - typical
      - met
-     - sampler extracted
+     - four cells extracted
      - channel
    * - ``thd``
      - at most -60 dBc
-     - -72.8813 dBc
+     - -73.0172 dBc
      - typical
      - met
-     - sampler extracted
+     - four cells extracted
      - thd
    * - ``thd_mismatch``
      - at most -60 dBc
-     - -72.8275 dBc
-     - typical sample 10
+     - -72.9751 dBc
+     - typical sample 1
      - met
-     - sampler extracted
+     - four cells extracted
      - thd
    * - ``thd_stretch``
      - at most -66 dBc
-     - -72.8813 dBc
+     - -73.0172 dBc
      - typical
      - met (stretch)
-     - sampler extracted
+     - four cells extracted
      - thd
    * - ``bandwidth``
      - at least 60 MHz
-     - 71.14634 MHz
+     - 66.0307 MHz
      - sf_cold
      - met
-     - sampler extracted
+     - four cells extracted
      - track
    * - ``settling``
      - at most 0.4 mV
-     - 0.122745 mV
+     - 0.0524082 mV
      - fs_hot
      - met
-     - sampler extracted
+     - four cells extracted
      - settle
    * - ``feedthrough``
      - at most -54 dB
-     - -75.9411 dB
-     - fast_hot
+     - -81.6836 dB
+     - typical
      - met
-     - sampler extracted
+     - four cells extracted
      - hold
    * - ``offset_residual``
      - at most 1.5 mV
-     - 0.7473 mV
-     - typical sample 20
+     - 0.609 mV
+     - typical sample 3
      - met
-     - sampler extracted
+     - four cells extracted
      - trim
    * - ``offset_residual_stretch``
      - at most 0.5 mV
-     - 0.4823 mV
-     - typical sample 18
+     - 0.4286 mV
+     - typical sample 20
      - met (stretch)
-     - sampler extracted
+     - four cells extracted
      - trim
    * - ``offset_untrimmed_sigma``
      - none, reported
-     - 5.0107 mV
+     - 3.9005 mV
      - typical, sigma of 20 samples
      - measured (stretch)
-     - sampler extracted
+     - four cells extracted
      - trim
    * - ``trim_range``
      - at least -0.75, at most 0.75
-     - 0.5332 (mean + 3 sigma; mean - 3 sigma is -0.4518)
+     - 0.4115 (mean + 3 sigma; mean - 3 sigma is -0.3559)
      - typical, 20 samples
      - met
-     - sampler extracted
+     - four cells extracted
      - trim
    * - ``trim_procedure``
      - at most 1 LSB
      - 0 LSB
      - typical sample 1
      - met
-     - sampler extracted
+     - four cells extracted
      - procedure
    * - ``noise``
      - at most 200 uV
-     - 175.136 uV
+     - 169.961 uV
      - fast_hot temp=85
      - met
-     - sampler extracted
+     - four cells extracted
      - noise
    * - ``startup``
      - at most 5 us
-     - 0.2677 us
+     - 0.2972 us
      - sf_cold
      - met
-     - sampler extracted
+     - four cells extracted
      - startup
    * - ``model_thd``
      - at most 3 dB
-     - 2.5841 dB
-     - sf_cold
+     - 1.4208 dB
+     - fs_hot
      - met
-     - model against sampler extracted
-     - model, run R7
+     - model against four cells extracted
+     - model, run R9
    * - ``model_trim_procedure``
      - at most 1 LSB
      - 0 LSB
      - typical
      - met
      - model
-     - model_trim, run R7
+     - model_trim, run R9
    * - ``replica_feedforward``
      - at least 3
-     - 3.618078
-     - fs_hot
+     - 3.43015
+     - slow_cold
      - met
-     - sampler extracted
+     - four cells extracted
      - track
    * - ``stack_margin``
      - at least 0.05 V
-     - 0.07977029 V
+     - 0.0798488 V
      - fs_hot
      - met
-     - sampler extracted
-     - channel
+     - four cells extracted
+     - track
    * - ``held_through_input_step``
      - at most 0.4 mV
-     - 0.122745 mV
+     - 0.0524082 mV
      - fs_hot
      - met
-     - sampler extracted
+     - four cells extracted
      - settle
    * - ``gain_trim_residual``
      - at most 0.06%
-     - 0.04105%
-     - typical sample 17
+     - 0.03639%
+     - typical sample 13
      - met
-     - sampler extracted
+     - four cells extracted
      - trim
    * - ``gain_trim_step``
      - at most 0.1%
-     - 0.0887%
+     - 0.08838%
      - typical sample 8
      - met
-     - sampler extracted
+     - four cells extracted
      - gain
    * - ``gain_trim_monotone``
      - above 0
-     - 0.06796%
-     - typical sample 6
+     - 0.06795%
+     - typical sample 3
      - met
-     - sampler extracted
+     - four cells extracted
      - gain
    * - ``gain_trim_spare``
      - at least 2 codes
-     - 15
-     - fast_hot temp=27 vdd=3.3
+     - 16
+     - slow_cold temp=27 vdd=3.3
      - met
-     - sampler extracted
+     - four cells extracted
      - gain
    * - ``gain_procedure``
      - at most 1 LSB
      - 0 LSB
      - typical sample 1
      - met
-     - sampler extracted
+     - four cells extracted
      - gain
    * - ``model_gain_procedure``
      - at most 1 LSB
@@ -739,48 +746,48 @@ From R7, model rows included. The bench that made each figure is named. The rows
      - typical
      - met
      - model
-     - model_trim, run R7
+     - model_trim, run R9
    * - ``model_thd_level``
      - at most 3 dB
-     - 1.7753 dB
+     - 1.4231 dB
      - fs_hot
      - met
-     - model against sampler extracted
-     - model, run R7
+     - model against four cells extracted
+     - model, run R9
    * - ``model_offset``
      - at most 0.25 mV
-     - 0.0885 mV
+     - 0.0978 mV
      - sf_cold
      - met
-     - model against sampler extracted
-     - model, run R7
+     - model against four cells extracted
+     - model, run R9
    * - ``thd_gain_ends``
      - at most -60 dBc
-     - -72.7132 dBc
+     - -72.8188 dBc
      - typical gain=0
      - met
-     - sampler extracted
+     - four cells extracted
      - thd
    * - ``bandwidth_gain_ends``
      - at least 60 MHz
-     - 68.24255 MHz
+     - 63.3314 MHz
      - sf_cold gain=63
      - met
-     - sampler extracted
+     - four cells extracted
      - track
    * - ``gain_drift``
      - at most 0.1%
-     - 0.31211%
-     - typical sample 19
+     - 0.2885%
+     - typical sample 5
      - missed (stretch)
-     - sampler extracted
+     - four cells extracted
      - trim
    * - ``noise_stretch``
      - at most 180 uV
-     - 175.136 uV
+     - 169.961 uV
      - fast_hot temp=85
      - met (stretch)
-     - sampler extracted
+     - four cells extracted
      - noise
 
 Crossed corners
@@ -922,11 +929,69 @@ THD ran at the three crossings where the gain trim has the least room (run X3): 
 Layout
 ------
 
+Four cells are drawn, each by a short Magic script in ``layout/`` with the kit's device generators and the drawing steps that the scripts share (``layout/draw.tcl``): the sampler core, the input buffer pair, the steering cell and the output buffer pair. Each is clean in Magic's full DRC and in the kit's KLayout deck, matches its schematic in LVS, and its extraction with capacitance only replaces its schematic under every row of the channel. Each has its own configuration (``signoff/NAME.toml``) with one row of the specification on that cell alone, at the five corners, with the other cells from their schematics. Every port, and every inner net that a bench reads, is labelled on metal in the cell's top level. ``make layout_plot`` draws the pictures below from the GDS with ``layout/plot.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Extracted devices
+     - Wiring capacitance
+     - Row on the cell alone, worst corner (R9)
+   * - ``hortrack_sampler``
+     - 126.4 by 116.6 um (14,733 um2)
+     - 16 MOSFETs and 42 MIM units
+     - 601 fF
+     - ``bandwidth`` 73.6 MHz at slow_cold (its three corners; 94.3 MHz at typical)
+   * - ``hortrack_input_buffer``
+     - 38.3 by 56.6 um (2,165 um2)
+     - 12
+     - 398 fF
+     - ``feedthrough`` -83.5 dB at sf_cold (-84.0 dB at typical)
+   * - ``hortrack_steering``
+     - 85.4 by 68.8 um (5,871 um2)
+     - 48 MOSFETs (4 of them dummies) and 2 MIM capacitors
+     - 904 fF
+     - ``thd`` -72.5 dBc at typical (-99.9 dBc at slow_cold)
+   * - ``hortrack_output_buffer``
+     - 36.1 by 79.6 um (2,874 um2)
+     - 18
+     - 611 fF
+     - ``bandwidth`` 69.7 MHz at sf_cold (94.1 MHz at typical)
+
+Sampler core
+~~~~~~~~~~~~
+
 .. image:: sampler_layout.png
 
-Only the sampler core is drawn (``layout/hortrack_sampler.tcl``, Magic with the kit's device generators). The picture above is drawn from its GDS by ``layout/plot.py`` (``make layout_plot``). The four followers sit in four p-well islands in one deep n-well on ``vdd``, in the order A B B A so that the halves share a centroid, each island tapped to its own source. Below them C_H (8 units a side) and C_R (2 units a side) are 259 fF MIM units in a common-centroid array of 7 by 6 with a ring of dummies. A substrate tap ring on ``vss`` surrounds the wells and the array. The cell is 126.4 by 116.6 um (14,733 um2). In run R7 it is clean in Magic's full DRC and in the kit's KLayout deck, matches its schematic in LVS (24 devices and 10 ports), and extracts to 601 fF of wiring capacitance. Its bandwidth row on the extracted core, with the rest of the channel on its schematics and the gain trim at mid-scale, is 74.0 MHz at slow_cold, 94.8 MHz at typical and 122.9 MHz at fast_hot.
+The four followers sit in four p-well islands in one deep n-well on ``vdd``, in the order A B B A so that the halves share a centroid, each island tapped to its own source. Below them C_H (8 units a side) and C_R (2 units a side) are 259 fF MIM units in a common-centroid array of 7 by 6 with a ring of dummies. A substrate tap ring on ``vss`` surrounds the wells and the array.
 
-Magic reads each island's junction to the deep n-well as a linear 120 aF/um2 on the hold node, about a third of the kit's pw2dn junction at the hold node's reverse bias. The THD bench was repeated with the islands' depletion charge from the kit's pw2dn parameters in place of that linear term (``make junction``). This comparison was run on the channel of commit 5c50ea8 (run R3 and the junction runs of that commit), before the gain trim, the diode filters and the fifth corner, and it has not been repeated since:
+Input buffer pair
+~~~~~~~~~~~~~~~~~
+
+.. image:: input_buffer_layout.png
+
+The followers are four fingers of W=40 in the order p n n p, each p finger in an n-well of its own on ``out_p`` and both n fingers in one n-well on ``out_n``, 2 um apart. The current sources are two devices of two W=50 fingers, gates p n and n p, so that each half has two outer drain strips of its own and the same junction and wiring on ``supply_p`` and ``supply_n`` (50.3 fF each). A first drawing with one strip of four fingers gave ``supply_p`` twice the drain of ``supply_n``, which raised the channel's HD2 at slow_cold and failed ``model_thd_level`` (design note on the input buffer's current-source drains). The mute switches are one device of two fingers a half.
+
+Steering cell
+~~~~~~~~~~~~~
+
+.. image:: steering_layout.png
+
+The ten W=100 L=1.5 devices of the tail mirrors (each half's diode and four tail units) are two W=50 fingers each, in one row that is mirrored about a substrate tap in its middle (``dummy | Dp Tp Tp Tn Tn Tp Tp Tn Tn Dn | dummy, tap, dummy | Dn Tn Tn Tp Tp Tn Tn Tp Tp Dp | dummy``). Every device's two fingers are mirrored about the middle, so each device, each half's diode and its tails all share one centroid. The tap keeps every point of the 50 um fingers within the latch-up rule's 15 um of a tap, and the dummies give every diode finger the same edge. The steering pairs and pull switches of the two halves are mirrored about a second tap strip, so that neither gate row runs beside the other half's hold row (design note on the steering cell's coupling). The 3 pF MIM filters of the diode nets sit at the bottom.
+
+Output buffer pair
+~~~~~~~~~~~~~~~~~~
+
+.. image:: output_buffer_layout.png
+
+The followers are four fingers of W=60 in the order p n n p, each in an n-well of its own on its output, so both outputs see the same well area and edge. The current sources are two devices of two W=50 fingers with gates p n and n p, and the enable logic (one inverter for both halves) sits in a row below. A first drawing with a shared n-well for the n fingers and one strip of four current-source fingers loaded ``out_p`` with 52 fF more than ``out_n`` (design note on the output load balance). Now ``out_p`` carries 249 fF and ``out_n`` 231 fF of wiring, 35 fF of it between them.
+
+Junctions that Magic reads as linear
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic extracts a well's junction as a linear area term (120 aF/um2) and nothing for its edge. The kit's pw2dn junction of the sampler's islands is about three times that at the hold node's reverse bias, and the pd2nw junction of the output followers' n-wells adds 0.58 fF/um of sidewall. The THD bench was repeated with the islands' depletion charge from the kit's pw2dn parameters in place of the linear term (``make junction``). This comparison was run on the channel of commit 5c50ea8 (run R3 and the junction runs of that commit), before the gain trim, the diode filters, the fifth corner and the drawn signal path, and it has not been repeated since:
 
 .. list-table::
    :header-rows: 1
@@ -947,7 +1012,121 @@ Magic reads each island's junction to the deep n-well as a linear 120 aF/um2 on 
      - -75.93 dBc
      - -75.98 dBc
 
-At typical, fast_hot and fs_hot the junction moves THD by less than 0.1 dB. At slow_cold the figure is a cancellation between blocks near -96 dBc, and the junction deepens it by 1.8 dB. An earlier control run there had read 5.7 dB away, but that spread was ngspice's compatibility mode and not the solver: the THD deck reads -90.55 dBc when run outside signoff without ``ngbehavior=hsa``, which the kit's own ngspice init file sets, and exactly R3's -96.26 dBc with it. The top cell carries no junction model.
+At typical, fast_hot and fs_hot the junction moves THD by less than 0.1 dB. At slow_cold the figure is a cancellation between blocks near -96 dBc, and the junction deepens it by 1.8 dB. An earlier control run there had read 5.7 dB away, but that spread was ngspice's compatibility mode and not the solver: the THD deck reads -90.55 dBc when run outside signoff without ``ngbehavior=hsa``, which the kit's own ngspice init file sets, and exactly R3's -96.26 dBc with it. The top cell carries no junction model. Nor does any drawn cell's n-well sidewall enter a row. On the output buffer pair's schematic, the kit's pd2nw diode at the drawn wells' area and edge took 2.2 to 2.4% off the bandwidth (design note on the output buffer's extracted bandwidth), and the extracted cell already carries the area term. The input buffer pair's two n followers share one n-well while each p follower has its own, so ``gate_p`` has about twice the well edge of ``gate_n``, a difference that no run sees.
+
+Floorplan
+---------
+
+.. image:: floorplan.png
+
+The macro is not assembled yet. Its floorplan places every cell so that the routes between cells can be estimated, and the top cell carries those estimates net by net. The drawn cells are shown from their GDS and the others as boxes of the area their schematic's devices need (``layout/floorplan.csv``, drawn by ``layout/floorplan.py`` in ``make layout_plot``). The macro comes to about 294 by 350 um (0.103 mm2) with the cells taking 53,500 um2 of it, so the placement leaves room for the routing channels and can still be packed tighter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Lower left (um)
+     - Size (um)
+     - Area (um2)
+     - State
+   * - ``hortrack_input_buffer``
+     - 10, 293.8
+     - 38.27 by 56.57
+     - 2,165
+     - drawn
+   * - ``hortrack_sampler``
+     - 66, 216
+     - 126.37 by 116.59
+     - 14,733
+     - drawn
+   * - ``hortrack_steering``
+     - 80, 132
+     - 85.37 by 68.77
+     - 5,871
+     - drawn
+   * - ``hortrack_output_buffer``
+     - 204, 253
+     - 36.12 by 79.57
+     - 2,874
+     - drawn
+   * - ``hortrack_clock``
+     - 10, 200
+     - 45 by 60
+     - 2,700
+     - estimate
+   * - ``hortrack_bias``
+     - 70, 0
+     - 120 by 120
+     - 14,400
+     - estimate, with the 12,450 um2 of ``clock_high`` decoupling
+   * - ``hortrack_trim``
+     - 204, 180
+     - 60 by 60
+     - 3,600
+     - estimate
+   * - ``hortrack_gain_trim``
+     - 204, 80
+     - 90 by 80
+     - 7,200
+     - estimate
+
+The input pins enter on the west side beside the input buffer pair, whose outputs run east over the core's west ring to its gate bus. The steering cell sits under the core with its diode, gate and hold ports on its north edge, 15 um below the core's replica capacitor exits. That channel carries the routes that run east and west under the core. The output buffer pair sits east of the core beside its ``hold_n`` port, with the outputs leaving on the east side, and the trims sit below it. The clock cell sits west of the steering cell and under the input pair, and the bias cell under the steering cell.
+
+The top cell's estimates take Manhattan lengths between the ports and the kit's extraction rules at minimum width over field: about 0.086 fF/um on metal3, 0.076 on metal4 and 0.088 on metal5 at 1.6 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Route
+     - Length
+     - Estimate
+   * - ``inp``, ``inn``
+     - pin to the input pair, and on metal5 down the west edge and along the channel under the core to the replica capacitors' exits
+     - 284, 278 um
+     - 25, 24.5 fF
+   * - ``gate_p``, ``gate_n``
+     - input pair to the core's gate bus, and down the west channel to the steering cell, on metal4
+     - 278, 277 um
+     - 21.1, 21 fF
+   * - ``hold_p``
+     - core's west port down to the channel under the core, past the steering cell and up the east side to the output pair, with a branch down to the gain trim, on metal3
+     - 430 um
+     - 37 fF
+   * - ``hold_n``
+     - core's east port to the output pair beside it, and down to the steering cell and the gain trim, on metal3
+     - 243 um
+     - 20.9 fF
+   * - ``diode_p``, ``diode_n``
+     - core's bottom exits to the steering cell
+     - 34, 21 um
+     - 2.9, 1.8 fF
+   * - ``track``, ``hold``
+     - clock cell to the steering cell's west side
+     - 61, 60 um
+     - 5.2, 5.1 fF
+   * - ``mute``, ``mute_b``
+     - clock cell to the input pair's south side
+     - 47, 51 um
+     - 4.1, 4.4 fF
+   * - ``pbias``
+     - bias cell to the steering cell and both buffer pairs
+     - 427 um
+     - 36.7 fF to ``vdd``
+   * - ``nbias``, ``trim_ref``, ``clock_high``
+     - bias cell to the gain trim, the trim DAC and the clock cell
+     - 54, 104, 105 um
+     - 4.6 fF, 8.9 fF to ``vdd``, 9 fF
+   * - ``en``
+     - one trunk past every cell
+     - 450 um
+     - 38.7 fF
+   * - ``outp``, ``outn``
+     - output pair to the east pins, with the trim DAC's and gain trim's currents joining
+     - 337, 333 um
+     - 29, 28.7 fF
+
+The hold routes are unequal because the core's hold ports face opposite sides: ``hold_p`` carries 16 fF more than ``hold_n``, 0.8% of C_H. Where a hold or gate route meets a pin route it keeps 9 um from it in the channel under the core, or crosses it at right angles, and the top cell puts 0.2 fF from each pin on ``hold_p``, ``gate_p`` and ``gate_n`` and 0.02 fF on ``hold_n``, with 0.5 fF between the two hold routes where they share the east channel 5 um apart. For scale, 4 fF from a pin onto a hold node would read -54 dB of feedthrough.
 
 Curves
 ------
@@ -981,13 +1160,14 @@ The model's THD at full scale against input frequency, from 78 kHz to 4.92 MHz, 
 What was not run
 ----------------
 
-- Only the sampler core is drawn. The other blocks, and the wires between blocks, are schematic with estimated wire loads from a floorplan. The input buffer pair, the output buffer pair and the steering cell already have locked limits of their own, one row each on the drawn cell, and they stand open in ``signoff/pending`` with the steering cell's layout fault until they are drawn.
+- Four cells are drawn. The bias, clock, offset trim and gain trim cells are schematic, their places in the floorplan are estimates of area, and the wires between all cells are per-net estimates from that floorplan, since the macro is not assembled. The gain trim's headroom record (``bench/gain_headroom.sp``, not a row) still reads its devices' operating points by instance name, which holds only while the gain trim is schematic.
+- The crossed corners (X3, H1), the offset at two gain codes (O1), THD over the input common mode (C1) and the procedure's code steps on 20 samples (P3) were run on the circuits of R7, with only the sampler drawn, and were not repeated with the four cells drawn. Neither was the junction comparison.
 - The real-number model is held to the transistors on THD at full scale and 4.9 MHz and at -6 dBFS and 2.97 MHz, on its input-referred offset at trim codes 0, 32 and 63, and on both trim procedures. Its THD over frequency was not repeated on transistors.
 - Every row runs at the input common mode of 0.9 V. THD alone was run from 0.5 to 1.3 V (run C1).
 - The model carries no mismatch, noise, supply dependence or start-up time. Its outputs return at once when ``en`` rises.
 - Mismatch runs only at typical. At the eight crossings of ``make crossings`` (run X3, design note on crossed corners) the channel and track rows were met with the gain trim at codes 0, 32 and 63, and THD ran at the three crossings where the gain trim has the least room (-79.1 dBc worst, fs_lowv_hot_rclow at code 63). The gain trim's bias points keep at least 0.118 V over V_dsat at all thirteen corners (run H1). The trims, the procedures, noise, settling and hold were not run at the crossings.
 - The held gain drifts by about 0.3% from 27 to -40 C, so a gain trimmed at 27 C misses the stretch row ``gain_drift``. No circuit cancels the channel's own gain drift.
-- The noise figure is an estimate: ngspice's .noise in track mode plus 2kT/C_H at unit gain, since ngspice has no periodic noise analysis. The kit gives the logic nfets that are fully on in track (clock gates, enable inverters, the bit drivers of both trims) an undefined or far too small thermal noise. The noise bench bounds each of them from 4kT g_on and its transfer to the output and adds the bound to the total.
+- The noise figure is an estimate: ngspice's .noise in track mode plus 2kT/C_H at unit gain, since ngspice has no periodic noise analysis. The kit gives the logic nfets that are fully on in track (clock gates, enable inverters, the bit drivers of both trims) an undefined or far too small thermal noise. The noise bench bounds each of them from 4kT g_on, taken from a probe between the device's labelled nets, and its transfer to the output, and adds the bound (1.6 to 1.8 uV in R9) to the total. With the four cells extracted the noise reads 3 to 5 uV lower than in R7 (159.9 against 164.6 uV at typical), which was not traced further.
 - The kit's pw2dn diode can't be used in a transient in ngspice, which gives it about 18 times its charge. The junction comparison uses its parameters in a charge model of the bench instead.
 - Magic counts the metal4 top plate of every MIM unit again over metal3, about 4.5% more hold capacitance than the layout has. The extracted rows carry that extra capacitance.
 - Supply rejection, ESD, clock duty-cycle variation and short enable pulses are not simulated.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut, by reading and hand calculation. The first review broke the plan on headroom, budgets and sequences (findings 1 to 11). A second reading of the revised plan added two cases about the sampler's hold edge and its replica branch (findings 12 and 13). The landed first cut and the plan for the drawn core were then reviewed again, with the first cut's short benches run at crossed corners (findings 14 to 19). Two more rows record checks that the drawn core asked for (20 and 21). The landed drawn core and model were then reviewed once more, and the plan for the gain trim and the drawn macro was read by hand calculation, with one statistical run held out (findings 22 to 31). The gain trim's release was then reviewed by running its benches at more crossings, and the plan for the simulation cost and the drawn signal path by hand calculation (findings 32 to 43). Finding 17 is covered by the model bench, now of runs M3 and R7. Each finding is listed with the failing case, how serious it is, what was done, and the test or run in this project that covers it now. Figures quoted for findings 1 to 13 are from the schematic in run R2. Figures of findings 14 to 21 are from run R3, those of findings 22 to 31 from runs R5, R5s, M2 and S1, and those of findings 32 to 43 from runs R7, M3, H1, X3 and O1, all with the sampler core extracted, unless they say otherwise. The runs are named in the last section.
+The plan was reviewed twice before and during the first cut, by reading and hand calculation. The first review broke the plan on headroom, budgets and sequences (findings 1 to 11). A second reading of the revised plan added two cases about the sampler's hold edge and its replica branch (findings 12 and 13). The landed first cut and the plan for the drawn core were then reviewed again, with the first cut's short benches run at crossed corners (findings 14 to 19). Two more rows record checks that the drawn core asked for (20 and 21). The landed drawn core and model were then reviewed once more, and the plan for the gain trim and the drawn macro was read by hand calculation, with one statistical run held out (findings 22 to 31). The gain trim's release was then reviewed by running its benches at more crossings, and the plan for the simulation cost and the drawn signal path by hand calculation (findings 32 to 43). The first run with the signal path drawn added finding 44. Finding 17 is covered by the model bench, now of runs M3 and R7. Each finding is listed with the failing case, how serious it is, what was done, and the test or run in this project that covers it now. Figures quoted for findings 1 to 13 are from the schematic in run R2. Figures of findings 14 to 21 are from run R3, those of findings 22 to 31 from runs R5, R5s, M2 and S1, and those of findings 32 to 43 from runs R7, M3, H1, X3 and O1, all with the sampler core extracted, unless they say otherwise. Findings 39, 42, 43 and 44 cite R8 and R9, with four cells extracted. The runs are named in the last section.
 
 Findings
 --------
@@ -208,8 +208,8 @@ Findings
    * - 39
      - Before any cell beside the sampler is drawn, the channel and track decks read the steering devices' V_dsat, and the noise deck the fully-on devices' g_ds, through inner instance names, which an extracted (flat, renumbered) cell does not have. Nine rows would fail at every corner.
      - serious
-     - Not fixed in this release, because no such cell is drawn yet. The benches must read nets only before the first of them is drawn.
-     - None yet. The drawn cells stand in the pending list.
+     - The stack margins come from the steering cell's labelled nets, with V_dsat from copies of the tail unit and the track-side device in the track deck, driven to those nets (the row now reads ``track.stack_margin_v``). The noise deck's probes sit between labelled nets, g_on is the conductance each probe sees at 1 kHz, and the bound counts the probes whose both sides sit at ``vss`` (design note on fully on nfets bounded from nets). On the schematics every figure of the channel, track and noise benches stayed within 0.5% of R7's at the five corners, except the track-side margin at fs_hot (1.7% higher, terminal V_DS against the model's inner one), which no row reads.
+     - R9: every row of the channel with the steering cell and both buffer pairs extracted. The gain trim's headroom record still reads its devices by name, and must change before the gain trim is drawn.
    * - 40
      - A THD step checked at typical and sf_cold alone would miss the thinnest model rows, at fast_hot at -6 dBFS and at slow_cold at full scale.
      - serious
@@ -223,16 +223,23 @@ Findings
    * - 42
      - A steering layout fault that only moves units within the row passes LVS, and the kit's mismatch has no position term, so no check would catch it.
      - serious
-     - The steering cell's fault will leave a tail unit's source off ``vss`` in the layout script, which LVS catches. It stands in the pending list until the steering cell is drawn.
-     - None yet.
+     - The steering cell's fault leaves one source column of the tail row without its strap to ``vss`` in the layout script (``steering_tail_source_open.patch``, ``build = "make layout"``).
+     - R9: LVS of the steering cell fails on the patched copy, with a p-half and an n-half tail finger floating.
    * - 43
      - A device budget counted from the DAC units alone misses the gain trim's two diode loads (63 fingers each), the buffers' and bias cell's fingers, the sense pair and the dummies, about 200 more devices once drawn.
      - serious
      - The plan counts devices per cell, and the channel bench prints the simulated count.
-     - ``device_count`` in R7: 263 (bias 38, clock 33, input followers 4 each, sampler 16 extracted, steering 32, output followers 8 each, trim 47, gain trim 73).
+     - ``device_count`` in R9: 285 (bias 38, clock 33, input pair 12 extracted, sampler 16 extracted, steering 48 extracted, output pair 18 extracted, trim 47, gain trim 73), against 263 in R7 (design note on the simulation cost).
+   * - 44
+     - The first drawing of the input buffer pair put both halves' current sources in one strip with gates p n n p, so ``supply_p`` had twice the drain junction of ``supply_n``. At slow_cold at -6 dBFS the channel's HD2 rose from -134.6 to -110.9 dBc, which the model's static terms could not follow, and ``model_thd_level`` read 4.10 dB against 3 (R8).
+     - serious (a row)
+     - Two current-source devices of two fingers, gates p n and n p, each half with its own outer drains and within 0.03 fF of the same wiring (design note on the input buffer's current-source drains).
+     - R9: ``model_thd_level`` 1.42 dB worst (fs_hot), 0.20 dB at slow_cold.
 
 Runs
 ----
+
+R9 is the clean-clone ``.ci/run`` of commit d9c74d5 on 2026-12-22, with an empty HOME, ``CI=true`` and a copy of the shared folder beside the clone. The sampler core, the input buffer pair, the steering cell and the output buffer pair are drawn and extracted with capacitance only under every row, and the top cell carries per-net wire estimates from the macro floorplan. All five configurations ended in SIGNOFF PASS (the channel's spec 29 of 29 items and faults 5 of 5, and each drawn cell's lock, DRC, LVS, extraction and row, with the sampler's and the steering cell's layout faults), and the run counted 165 passed and 0 failed in 2,015 s of wall time on 8 cores: 1,336 s for the channel's specification and 470 s for its faults. R8 is the same run of commit cfe13b9, the first with the three new cells drawn, in which ``model_thd_level`` failed at slow_cold (finding 44) and ``make test`` stopped before the drawn cells' configurations.
 
 R7 is the clean-clone ``.ci/run`` of commit 3cf7558 on 2026-12-22, with an empty HOME, ``CI=true`` and a copy of the shared folder beside the clone. Its circuits and benches are those of this release: every trim and gain bit one device with ``mult``, the gain trim's new tails and W=0.72 L=8 units, the model's offset counted once, the ``model_trim`` bench and the gain check after the offset trim. Both configurations ended in SIGNOFF PASS (spec 29 of 29 items, faults 5 of 5, and the sampler's lock, DRC, LVS, extraction, row and fault), and the run counted 161 passed and 0 failed in 1,823 s of wall time on 8 cores: 1,366 s for the specification and 431 s for the faults. The closing clean-clone run of commit 2040e0c, which adds documents and a refactor of two bench callbacks, gave all 232 of R7's figures again in 1,737 s (1,303 s and 410 s). C3 is the same run of commit 88ddd29 on this machine (2,926 s, 2,083 s and 821 s). M3 is the model and model_trim benches at every corner on the benches and circuits of commit 5659b9f, which R7 repeated figure for figure. H1 is the gain trim's headroom bench at thirteen corners at codes 0 and 63 on commit 1c5eb78, X3 the channel and track benches at the eight crossings at codes 0, 32 and 63 and THD at three of them on the same circuits, and O1 the offset at gain codes 0 and 63 on 20 samples at typical on commit b11ed22.
 

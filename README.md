@@ -19,59 +19,69 @@ Each half is a chain of three source followers in g5v0d10v5 devices. A pfet foll
 
 ## Results
 
-The transistor figures below come from one run, called R7 here: the clean-clone `.ci/run` of commit 3cf7558 on 2026-12-22, whose circuits and benches are those of this release, with an empty HOME and `CI=true`. In every row the sampler core is its drawn layout, extracted with capacitance only, and the other blocks are their schematic netlists. signoff prints such rows as "on the schematic", because not every block is extracted. The model rows come from the same run. Each row names the bench that made it. The corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and fast_hot (ff, 3.6 V, 85 C, low), and two of the project's own: fs_hot (fs, 3.6 V, 85 C, low) and sf_cold (sf, 3.0 V, -40 C, high). The mismatch rows use fixed seeds at typical. R7 met every row, and both configurations ended in SIGNOFF PASS with 161 passed and 0 failed. The rows from `replica_feedforward` on are the project's own, added by the reviews of the plan and with the gain trim of the specification's later revision, which gives the gain trim no figures of its own.
+The transistor figures below come from one run, called R9 here: the clean-clone `.ci/run` of commit d9c74d5 on 2026-12-22, whose circuits, layouts and benches are those of this release, with an empty HOME and `CI=true`. In every row four cells are their drawn layouts, extracted with capacitance only: the sampler core, the input buffer pair, the steering cell and the output buffer pair. The bias, clock and both trim cells are their schematic netlists, and the wires between cells are per-net estimates from the macro floorplan (datasheet, section Floorplan). signoff prints such rows as "on the schematic", because not every block is extracted. The model rows come from the same run. Each row names the bench that made it. The corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and fast_hot (ff, 3.6 V, 85 C, low), and two of the project's own: fs_hot (fs, 3.6 V, 85 C, low) and sf_cold (sf, 3.0 V, -40 C, high). The mismatch rows use fixed seeds at typical. R9 met every row, and all five configurations ended in SIGNOFF PASS with 165 passed and 0 failed. The rows from `replica_feedforward` on are the project's own, added by the reviews of the plan and with the gain trim of the specification's later revision, which gives the gain trim no figures of its own.
 
-| Row | Limit | Worst | Where | Status | Netlist | Bench (run R7) |
+| Row | Limit | Worst | Where | Status | Netlist | Bench (run R9) |
 |---|---|---|---|---|---|---|
-| `function_typical` | at most 1 mV | 0.079466 mV | typical | met | sampler extracted | channel |
-| `function` | at most 1 mV | 0.079466 mV | typical | met | sampler extracted | channel |
-| `output_common_mode` | at least 1.5, at most 2.5 V | 1.6334 V | fs_hot | met | sampler extracted | channel |
-| `supply_current` | at most 3.3 mA | 1.51509 mA | typical | met | sampler extracted | channel |
-| `thd` | at most -60 dBc | -72.8813 dBc | typical | met | sampler extracted | thd |
-| `thd_mismatch` | at most -60 dBc | -72.8275 dBc | typical sample 10 | met | sampler extracted | thd |
-| `thd_stretch` | at most -66 dBc | -72.8813 dBc | typical | met (stretch) | sampler extracted | thd |
-| `bandwidth` | at least 60 MHz | 71.14634 MHz | sf_cold | met | sampler extracted | track |
-| `settling` | at most 0.4 mV | 0.122745 mV | fs_hot | met | sampler extracted | settle |
-| `feedthrough` | at most -54 dB | -75.9411 dB | fast_hot | met | sampler extracted | hold |
-| `offset_residual` | at most 1.5 mV | 0.7473 mV | typical sample 20 | met | sampler extracted | trim |
-| `offset_residual_stretch` | at most 0.5 mV | 0.4823 mV | typical sample 18 | met (stretch) | sampler extracted | trim |
-| `offset_untrimmed_sigma` | none, reported | 5.0107 mV | typical, sigma of 20 samples | measured (stretch) | sampler extracted | trim |
-| `trim_range` | at least -0.75, at most 0.75 | 0.5332 (mean + 3 sigma; mean - 3 sigma is -0.4518) | typical, 20 samples | met | sampler extracted | trim |
-| `trim_procedure` | at most 1 LSB | 0 LSB | typical sample 1 | met | sampler extracted | procedure |
-| `noise` | at most 200 uV | 175.136 uV | fast_hot temp=85 | met | sampler extracted | noise |
-| `startup` | at most 5 us | 0.2677 us | sf_cold | met | sampler extracted | startup |
-| `model_thd` | at most 3 dB | 2.5841 dB | sf_cold | met | model against sampler extracted | model |
+| `function_typical` | at most 1 mV | 0.0857154 mV | typical | met | four cells extracted | channel |
+| `function` | at most 1 mV | 0.0857154 mV | typical | met | four cells extracted | channel |
+| `output_common_mode` | at least 1.5, at most 2.5 V | 1.63416 V | fs_hot | met | four cells extracted | channel |
+| `supply_current` | at most 3.3 mA | 1.51458 mA | typical | met | four cells extracted | channel |
+| `thd` | at most -60 dBc | -73.0172 dBc | typical | met | four cells extracted | thd |
+| `thd_mismatch` | at most -60 dBc | -72.9751 dBc | typical sample 1 | met | four cells extracted | thd |
+| `thd_stretch` | at most -66 dBc | -73.0172 dBc | typical | met (stretch) | four cells extracted | thd |
+| `bandwidth` | at least 60 MHz | 66.0307 MHz | sf_cold | met | four cells extracted | track |
+| `settling` | at most 0.4 mV | 0.0524082 mV | fs_hot | met | four cells extracted | settle |
+| `feedthrough` | at most -54 dB | -81.6836 dB | typical | met | four cells extracted | hold |
+| `offset_residual` | at most 1.5 mV | 0.609 mV | typical sample 3 | met | four cells extracted | trim |
+| `offset_residual_stretch` | at most 0.5 mV | 0.4286 mV | typical sample 20 | met (stretch) | four cells extracted | trim |
+| `offset_untrimmed_sigma` | none, reported | 3.9005 mV | typical, sigma of 20 samples | measured (stretch) | four cells extracted | trim |
+| `trim_range` | at least -0.75, at most 0.75 | 0.4115 (mean + 3 sigma; mean - 3 sigma is -0.3559) | typical, 20 samples | met | four cells extracted | trim |
+| `trim_procedure` | at most 1 LSB | 0 LSB | typical sample 1 | met | four cells extracted | procedure |
+| `noise` | at most 200 uV | 169.961 uV | fast_hot temp=85 | met | four cells extracted | noise |
+| `startup` | at most 5 us | 0.2972 us | sf_cold | met | four cells extracted | startup |
+| `model_thd` | at most 3 dB | 1.4208 dB | fs_hot | met | model against four cells extracted | model |
 | `model_trim_procedure` | at most 1 LSB | 0 LSB | typical | met | model | model_trim |
-| `replica_feedforward` | at least 3 | 3.618078 | fs_hot | met | sampler extracted | track |
-| `stack_margin` | at least 0.05 V | 0.07977029 V | fs_hot | met | sampler extracted | channel |
-| `held_through_input_step` | at most 0.4 mV | 0.122745 mV | fs_hot | met | sampler extracted | settle |
-| `gain_trim_residual` | at most 0.06% | 0.04105% | typical sample 17 | met | sampler extracted | trim |
-| `gain_trim_step` | at most 0.1% | 0.0887% | typical sample 8 | met | sampler extracted | gain |
-| `gain_trim_monotone` | above 0 | 0.06796% | typical sample 6 | met | sampler extracted | gain |
-| `gain_trim_spare` | at least 2 codes | 15 | fast_hot temp=27 vdd=3.3 | met | sampler extracted | gain |
-| `gain_procedure` | at most 1 LSB | 0 LSB | typical sample 1 | met | sampler extracted | gain |
+| `replica_feedforward` | at least 3 | 3.43015 | slow_cold | met | four cells extracted | track |
+| `stack_margin` | at least 0.05 V | 0.0798488 V | fs_hot | met | four cells extracted | track |
+| `held_through_input_step` | at most 0.4 mV | 0.0524082 mV | fs_hot | met | four cells extracted | settle |
+| `gain_trim_residual` | at most 0.06% | 0.03639% | typical sample 13 | met | four cells extracted | trim |
+| `gain_trim_step` | at most 0.1% | 0.08838% | typical sample 8 | met | four cells extracted | gain |
+| `gain_trim_monotone` | above 0 | 0.06795% | typical sample 3 | met | four cells extracted | gain |
+| `gain_trim_spare` | at least 2 codes | 16 | slow_cold temp=27 vdd=3.3 | met | four cells extracted | gain |
+| `gain_procedure` | at most 1 LSB | 0 LSB | typical sample 1 | met | four cells extracted | gain |
 | `model_gain_procedure` | at most 1 LSB | 0 LSB | typical | met | model | model_trim |
-| `model_thd_level` | at most 3 dB | 1.7753 dB | fs_hot | met | model against sampler extracted | model |
-| `model_offset` | at most 0.25 mV | 0.0885 mV | sf_cold | met | model against sampler extracted | model |
-| `thd_gain_ends` | at most -60 dBc | -72.7132 dBc | typical gain=0 | met | sampler extracted | thd |
-| `bandwidth_gain_ends` | at least 60 MHz | 68.24255 MHz | sf_cold gain=63 | met | sampler extracted | track |
-| `gain_drift` | at most 0.1% | 0.31211% | typical sample 19 | missed (stretch) | sampler extracted | trim |
-| `noise_stretch` | at most 180 uV | 175.136 uV | fast_hot temp=85 | met (stretch) | sampler extracted | noise |
+| `model_thd_level` | at most 3 dB | 1.4231 dB | fs_hot | met | model against four cells extracted | model |
+| `model_offset` | at most 0.25 mV | 0.0978 mV | sf_cold | met | model against four cells extracted | model |
+| `thd_gain_ends` | at most -60 dBc | -72.8188 dBc | typical gain=0 | met | four cells extracted | thd |
+| `bandwidth_gain_ends` | at least 60 MHz | 63.3314 MHz | sf_cold gain=63 | met | four cells extracted | track |
+| `gain_drift` | at most 0.1% | 0.2885% | typical sample 5 | missed (stretch) | four cells extracted | trim |
+| `noise_stretch` | at most 180 uV | 169.961 uV | fast_hot temp=85 | met (stretch) | four cells extracted | noise |
 
-No row of the specification or of the project is left in `signoff/pending`. It lists the three cells that are not drawn yet but already have locked limits (the input buffer pair, the output buffer pair and the steering cell) and the steering cell's layout fault, under keys with no colon, so they gate nothing until they are built. The stretch row `gain_drift` is missed and printed as such: the held gain itself drifts by about 0.3% from 27 to -40 C, which no trim at 27 C can take out (datasheet, section Gain trim). Stretch rows gate nothing.
+`signoff/pending` holds no row, cell or fault. The stretch row `gain_drift` is missed and printed as such: the held gain itself drifts by about 0.3% from 27 to -40 C, which no trim at 27 C can take out (datasheet, section Gain trim). Stretch rows gate nothing.
 
-The drawn sampler core has a configuration of its own, `signoff/hortrack_sampler.toml`. In R7 it ended in SIGNOFF PASS: DRC clean in Magic's full rules and in the kit's KLayout deck, LVS matched (24 devices and 10 ports), 601 fF of extracted wiring capacitance, 126.4 by 116.6 um (14,733 um2), and a track-mode bandwidth on the extracted core of 74.0 MHz worst (slow_cold; 94.8 MHz at typical, 122.9 MHz at fast_hot), with the gain trim at mid-scale.
+Each drawn cell has a configuration of its own, `signoff/NAME.toml`, with one row of the specification on that cell alone from its locked limits, and the other cells from their schematics. In R9 each ended in SIGNOFF PASS, clean in Magic's full DRC and in the kit's KLayout deck, with an LVS match:
 
-Each planted fault is a patch under `tests/faults/` that `signoff run` applies to a copy of the project. In R7 each failed its check:
+| Cell | Size | Extracted devices | Wiring | Row on the cell alone, worst corner |
+|---|---|---|---|---|
+| `hortrack_sampler` | 126.4 by 116.6 um (14,733 um2) | 16 MOSFETs, 42 MIM units | 601 fF | `bandwidth` 73.6 MHz at slow_cold (three corners) |
+| `hortrack_input_buffer` | 38.3 by 56.6 um (2,165 um2) | 12 | 398 fF | `feedthrough` -83.5 dB at sf_cold |
+| `hortrack_steering` | 85.4 by 68.8 um (5,871 um2) | 48 MOSFETs (4 dummies), 2 MIM | 904 fF | `thd` -72.5 dBc at typical |
+| `hortrack_output_buffer` | 36.1 by 79.6 um (2,874 um2) | 18 | 611 fF | `bandwidth` 69.7 MHz at sf_cold |
+
+The followers and current sources of both buffer pairs are interdigitated A B B A, and the steering cell's tail units and diodes of both halves sit in one common-centroid row with dummies (datasheet, section Layout). The channel simulates 285 MOSFETs with the four cells extracted.
+
+Each planted fault is a patch under `tests/faults/` that `signoff run` applies to a copy of the project. In R9 each failed its check:
 
 | Fault | Patch | Check | Figure in the copy |
 |---|---|---|---|
 | `track` and `hold` exchanged at the clock driver's outputs | `clock_swap.patch` | `function_typical` | 312.6 mV |
 | bias start-up device's gate tied to vss | `startup_gate_tied.patch` | `startup` | 10 to 14 us (never started in the window at typical) |
-| trim DAC's most significant bit at `mult=16` of its 32 units | `trim_msb_halved.patch` | `offset_residual` | 8.44 mV (17 of 20 samples out) |
-| the same halved trim MSB, seen through the model | `trim_msb_halved.patch` | `model_trim_procedure` | 9 to 14 LSB over the corners (bench `model_trim`) |
-| gain DAC's bits 5 and 0 exchanged at their drivers | `gain_bits_swapped.patch` | `gain_trim_step` | 2.38 to 2.81% (every one of 10 samples) |
+| trim DAC's most significant bit at `mult=16` of its 32 units | `trim_msb_halved.patch` | `offset_residual` | 7.70 mV (17 of 20 samples out) |
+| the same halved trim MSB, seen through the model | `trim_msb_halved.patch` | `model_trim_procedure` | 7 to 13 LSB over the corners (bench `model_trim`) |
+| gain DAC's bits 5 and 0 exchanged at their drivers | `gain_bits_swapped.patch` | `gain_trim_step` | 2.34 to 2.78% (every one of 10 samples) |
 | follower MFP1's p-well tap tied to vss in the layout script | `sampler_island_tap_vss.patch` | `lvs` of the sampler | MFP1's body on vss, a third unmatched follower |
+| one source column of the steering cell's tail row left without its strap to vss | `steering_tail_source_open.patch` | `lvs` of the steering cell | a p-half and an n-half tail finger with floating sources, `tail_p` and `tail_n` unmatched |
 
 The model takes its bit weights from the trim DAC's run in the clocked channel and from the gain trim's own run, so a wrong bit reaches it too. There is no synthesized logic in the macro (the clock and trim-bit gates are transistors in their cells, because the kit has no 3.3 V standard cells), so no logic fault or OpenROAD flow applies.
 
@@ -82,13 +92,13 @@ make run
 make test
 ```
 
-`make run` netlists the xschem leaf cells into `build/`, draws the sampler core with Magic, and runs the main job, the whole channel at the typical corner (bench `channel`), printing its figures and the number of MOSFETs that ngspice simulates. `make test` runs the tcltest cases of the measurement scripts, the trim procedure and the model (the model's cases run its own Icarus testbench), then `signoff run` on every configuration in `signoff/` at `-j` twice the cores (`make test JOBS=N` sets it; signoff gives each planted fault `-j` over the number of faults, and every simulation is one ngspice thread), then prints the open items in `signoff/pending`. `.ci/run` installs what it needs, builds from source, calls `make test`, prints how long each stage took and ends with a count of what passed and failed.
+`make run` netlists the xschem leaf cells into `build/`, draws the four drawn cells with Magic, and runs the main job, the whole channel at the typical corner (bench `channel`), printing its figures and the number of MOSFETs that ngspice simulates. `make test` runs the tcltest cases of the measurement scripts, the trim procedure and the model (the model's cases run its own Icarus testbench), then `signoff run` on every configuration in `signoff/` at `-j` twice the cores (`make test JOBS=N` sets it; signoff gives each planted fault `-j` over the number of faults, and every simulation is one ngspice thread), then prints the open items in `signoff/pending`. `.ci/run` installs what it needs, builds from source, calls `make test`, prints how long each stage took and ends with a count of what passed and failed.
 
 Other targets, none of which CI runs:
 
 | Target | What it does |
 |---|---|
-| `make layout`, `make layout_plot` | draws the sampler core into `build/layout/`, and redraws its picture |
+| `make layout`, `make layout_plot` | draws the four drawn cells into `build/layout/`, and redraws their pictures and the floorplan's |
 | `make plots` | redraws the datasheet curves |
 | `make model` | runs the model bench at typical and writes `model/hortrack_typical.params` |
 | `make records_thd`, `make records_transfer` | the model's THD over frequency and amplitude at every corner, and the trim transfer of the model and of one mismatch sample |
@@ -99,7 +109,7 @@ Other targets, none of which CI runs:
 | `make crossings` | channel and track at eight crossed corners at gain codes 0, 32 and 63, the gain trim's headroom in track and at the held levels at all thirteen corners, and THD at the three crossings where the gain trim has the least room (`bench/crossings.toml`) |
 | `make junction` | THD at every corner with the follower islands' junctions modelled from the kit's pw2dn parameters |
 
-R7 took 1,823 s of wall time on 8 cores, 30.4 minutes against the specification's aim of 30: 1,366 s for the specification stage, 431 s for the channel's five faults, and 26 s for the rest, the tcltests and the sampler's configuration among them. The closing clean-clone run of commit 2040e0c, which adds documents and a refactor of two bench callbacks to R7's commit, gave all 232 of R7's figures again in 1,737 s, 28.9 minutes (1,303 s and 410 s), so the time varies by some 5% from run to run around the aim. The clean-clone run of the release before (C3, commit 88ddd29) took 2,926 s here (2,083 s and 821 s). Three changes brought it down, with no bench eased in corners, samples, codes, stimulus, accuracy or limits: each trim and gain bit is one device with `mult` (263 simulated MOSFETs against 422), the trim and gain procedures on the model run in a bench of their own (`model_trim`), which the model's trim fault reruns instead of the model bench, and the noise bench's post script and its probe sweeps got faster (notes `simulation-cost.md` and `thd-step-and-noise-points.md`). The THD deck keeps its 0.5 ns maximum step, since every larger step moved some corner's THD by more than 0.1 dB. On a machine with 2 cores the run would take about four times as long, near two hours, and every cell still to be drawn adds extracted devices.
+R9 took 2,015 s of wall time on 8 cores, 33.6 minutes against the specification's aim of 30: 1,336 s for the channel's specification stage, 470 s for its five faults, and about 210 s for the rest, that is the tcltests, drawing the four cells and the four drawn cells' configurations, of which the steering cell's THD at five corners took 145 s. The release before (R7, only the sampler drawn) took 1,823 s, and its closing run 1,737 s, so run-to-run spread is some 5%. The three new cells add 22 extracted MOSFETs to every transient (285 against 263, note `simulation-cost.md`), and their configurations add about three minutes. No bench was eased in corners, samples, codes, stimulus, accuracy or limits. The THD deck keeps its 0.5 ns maximum step, since every larger step moved some corner's THD by more than 0.1 dB. On a machine with 2 cores the run would take about four times as long, over two hours, and every cell still to be drawn adds extracted devices and a configuration.
 
 The tools are ngspice, xschem, Magic, Icarus Verilog (`iverilog -g2012`, `vvp`), Tcl 8.6 with tcltest, the SKY130 PDK under `PDK_ROOT` (sky130A), gnuplot for `make plots` and `make records_plots`, KLayout's Python module (`$PYTHON_EXE`) for `make layout_plot`, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification over the corners and mismatch samples, checks the locked limits and plants the faults. Only a run whose last line is SIGNOFF PASS is signed off. While any row, cell or fault stays in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
@@ -120,12 +130,12 @@ The tools are ngspice, xschem, Magic, Icarus Verilog (`iverilog -g2012`, `vvp`),
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells: bias, clock, input buffer, sampler, steering, output buffer, offset trim DAC, gain trim |
-| `spice/hortrack.spice` | top cell with estimated wire loads between blocks |
-| `layout/` | Magic script of the drawn sampler core, and the script that draws its picture |
+| `spice/hortrack.spice` | top cell with per-net wire estimates between cells from the floorplan |
+| `layout/` | Magic scripts of the four drawn cells and the drawing steps they share, the macro floorplan, and the scripts that draw the pictures |
 | `bench/` | ngspice decks, the offset and gain measurements, the trim, procedure, gain, model and model_trim command benches, the model's block runs and its Icarus runs, and the records and crossed-corner configurations |
 | `meas/` | Tcl measurement scripts around ngspice's fft and .meas |
 | `trim/procedure.tcl` | production trim procedure: gain, offset, then the gain checked at the chosen offset code |
 | `model/` | real-number SystemVerilog model, its testbench, its stimulus benches and the typical corner's parameter file (generated by `make model`) |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | sign-off configurations (the channel and each drawn cell), the locked limits and the pending list |
 | `tests/` | tcltest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design notes and curves |
