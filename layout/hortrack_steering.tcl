@@ -92,7 +92,7 @@ foreach x $tap_x {
     tapstrip $x [expr {$row_y + 0.13}] [expr {$x + 0.6}] [expr {$row_y + 50.13}] mvpsd mvpsc
 }
 
-# vss sheet under the capacitors, with the substrate ring on its west end
+# vss sheet over the row, with the substrate ring on its west end
 set sheet_y {7.0 38.0}
 rect metal2 0.05 [lindex $sheet_y 0] 66.0 [lindex $sheet_y 1]
 for {set y 8.0} {$y < 37.5} {set y [expr {$y + 2.0}]} {
@@ -332,27 +332,16 @@ strap [expr {$ntap_x + 0.3}] [lindex $vdd_y 0] [lindex $vdd_y 1]
 rect metal2 [expr {[column_x 0] - 0.3}] [lindex $diode_p_y 0] [expr {$feed_p_x + 0.3}] [lindex $diode_p_y 1]
 rect metal2 [expr {[finger_x 3] - 0.3}] [lindex $diode_n_y 0] [expr {$feed_n_x + 0.3}] [lindex $diode_n_y 1]
 
-# Diode filter capacitors
+# Diode ports
 
-# bottom plates on vss, joined between the two units over a via2 row
-set cap_unit {w 39 l 39 wmax 39 lmax 39}
-place sky130_fd_pr__cap_mim_m3_1 XCDP $cap_unit 1.4 1.1
-place sky130_fd_pr__cap_mim_m3_1 XCDN $cap_unit 43.46 1.1
-rect metal3 42.2 1.1 43.5 40.5
-for {set y 8.0} {$y < 37.5} {set y [expr {$y + 2.0}]} {
-    via via2 42.8 $y 0.4
-}
-
-# top plates out to the diode routes beyond capm.11
+# metal3 from the diode buses up to the north edge
 set diode_p_x 38.0
 set diode_n_x 46.0
-foreach x [list $diode_p_x $diode_n_x] {
-    rect metal4 [expr {$x - 0.6}] 39.9 [expr {$x + 0.6}] 42.8
-    via via3 $x 42.4 0.4
-    rect metal3 [expr {$x - 0.2}] 42.2 [expr {$x + 0.2}] $ring_y2
-}
-via via2 $diode_p_x [expr {([lindex $diode_p_y 0] + [lindex $diode_p_y 1]) / 2.0}] 0.4
+set y [expr {([lindex $diode_p_y 0] + [lindex $diode_p_y 1]) / 2.0}]
+via via2 $diode_p_x $y 0.4
+rect metal3 [expr {$diode_p_x - 0.2}] $y [expr {$diode_p_x + 0.2}] $ring_y2
 via via2 $diode_n_x 56.75 0.4
+rect metal3 [expr {$diode_n_x - 0.2}] 56.75 [expr {$diode_n_x + 0.2}] $ring_y2
 
 # Steering pairs and pull switches
 

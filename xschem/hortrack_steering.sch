@@ -92,7 +92,7 @@ C {lab_pin.sym} 320 1130 0 1 {name=l13 lab=diode_p}
 C {lab_pin.sym} 280 1160 0 0 {name=l14 lab=diode_p}
 C {lab_pin.sym} 320 1190 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 320 1160 0 1 {name=l16 lab=vss}
-T {tail diode, one tail unit at 62.5 uA, Vov 0.10 V, wide for a low Vdsat (0.17 V at fs_hot). Drawn as two W=50 fingers at the two ends of the common-centroid row} 390 1140 0 0 0.2 0.2 {}
+T {tail diode, one tail unit at 62.5 uA, Vov 0.10 V, wide for a low Vdsat (0.17 V at fs_hot). Drawn as two W=50 fingers at the two ends of the common-centroid row. No capacitor on this node: C_R's current must reach the tail within a few ns of an input step in track} 390 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1160 0 0 {name=MTP1
 W=100
 L=1.5
@@ -625,11 +625,3 @@ C {lab_pin.sym} 3280 2300 0 0 {name=l126 lab=en_b}
 C {lab_pin.sym} 3320 2330 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 3320 2300 0 1 {name=l128 lab=vss}
 T {gate node low when disabled, follower off} 3390 2280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 1160 0 0 {name=CDP model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3900 1130 0 0 {name=l129 lab=diode_p}
-C {lab_pin.sym} 3900 1190 0 0 {name=l130 lab=vss}
-T {diode filter, about 3 pF. It brings the diode pole down, so the diode noise that the tail mirrors four times reaches the output over less bandwidth, while C_R still moves the tail at the signal frequencies} 3950 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 2060 0 0 {name=CDN model=cap_mim_m3_1 W=39 L=39 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3900 2030 0 0 {name=l131 lab=diode_n}
-C {lab_pin.sym} 3900 2090 0 0 {name=l132 lab=vss}
-T {diode filter, as on the p side} 3950 2000 0 0 0.2 0.2 {}

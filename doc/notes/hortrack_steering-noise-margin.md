@@ -30,3 +30,5 @@ The figures come from `signoff sim signoff/hortrack.toml BENCH --corner CORNER` 
 ## Fix
 
 Each diode node has a 3 pF MIM capacitor (W=39 L=39) to `vss` in the steering cell. The tail width stays at W=100, so the stack margin is not traded for noise. Whether the stretch row is met with the gain trim in place is read from the sign-off run, which the datasheet cites.
+
+The filters were removed again, because they delayed C_R's current into the tail and a full-scale step at the start of the track phase then missed the settling row (design note on the replica current's delay).
