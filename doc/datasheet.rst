@@ -53,11 +53,11 @@ The records of the runs on the circuits of R6 (L1 and S1 among them) were not re
 Operation
 ---------
 
-While ``clk`` is high the channel tracks. Each half is a pfet source follower on the pin, a switched nfet source follower in deep n-well onto a 2.06 pF MIM hold capacitor (C_H), and a pfet source follower that drives the 2 pF load. The sampler's tail carries 250 uA through a steering pair whose track-side device stays saturated with its gate on ``clock_high``. A replica capacitor C_R (0.52 pF, a quarter of C_H) runs from the opposite pin into the tail's diode, so the tail gives up most of the current that C_H takes and the follower's gate-source voltage stays nearly constant. How much is left shows in the track bench's replica ratio, the follower's gate-source ripple at 4.9 MHz without C_R over that with it. It is 3.4 to 4.7 over the corners (R9), so 21 to 29% of the ripple remains. A 3 pF MIM capacitor on each diode node filters the diode's noise, which the tail mirrors four times.
+While ``clk`` is high the channel tracks. Each half is a pfet source follower on the pin, a switched nfet source follower in deep n-well onto a 2.06 pF MIM hold capacitor (C_H), and a pfet source follower that drives the 2 pF load. The sampler's tail carries 250 uA through a steering pair whose track-side device stays saturated with its gate on ``clock_high``. A replica capacitor C_R (0.52 pF, a quarter of C_H) runs from the opposite pin into the tail's diode, so the tail gives up most of the current that C_H takes and the follower's gate-source voltage stays nearly constant. How much is left shows in the track bench's replica ratio, the follower's gate-source ripple at 4.9 MHz without C_R over that with it. It is 3.4 to 4.7 over the corners (R9), so 21 to 29% of the ripple remains. The diode nodes carry no filter capacitor, so that C_R's current reaches the tail within a few nanoseconds of an input step in track.
 
 ``clock_high`` is set by device replicas in the bias cell: a diode-connected tail-type nfet at about three times the tail's current density, lifted by the body-effect step of a follower replica whose body is on ``vss``. The channel bench prints it from its operating point: 1.251 V at typical, 1.262 V at slow_cold, 1.287 V at fast_hot, 1.402 V at fs_hot and 1.153 V at sf_cold (R9, the same as R7). The tail's drain therefore sits at its Vdsat plus a margin that follows the overdrive and the process, not the resistor corner. The tail units are W=100 L=1.5 and the steering devices W=64 L=0.5, so both devices of the tail stack stay saturated at the input's trough at every corner, fs_hot included.
 
-On the falling edge of ``clk`` the tail is steered onto the follower's gate node, together with a separate 250 uA pull-down that the replica branch cannot reach, and the follower turns off. About 1 ns later ``mute`` steers the input follower's current to ground, so nothing lifts the gate while the input moves. The sample is ready for the ADC 25 ns after the edge. ``en`` low turns every branch off.
+On the falling edge of ``clk`` the tail is steered onto the follower's gate node, together with a separate 250 uA pull-down that the replica branch cannot reach, and the follower turns off. About 1 ns later ``mute`` steers the input follower's current to ground, so nothing lifts the gate while the input moves. The sample is ready for the ADC 25 ns after the edge. The input may change from 1 ns after the falling edge of ``clk`` at the pin, and a change before then reaches the held sample. ``en`` low turns every branch off.
 
 The offset trim adds a constant current to each output follower's source, and the gain trim adds a small copy of the held differential signal there. Both are set once and do not switch while the channel runs.
 
@@ -83,10 +83,10 @@ Pins
      - held output into 2 pF per side
    * - ``clk``
      - digital in
-     - 3.3 V CMOS; high is track, the falling edge samples; about 90 fF of gate load
+     - 3.3 V CMOS, 10 MHz, high (track) for half of each period; every figure here assumes that. The falling edge samples. A shorter track phase fails the settling row: with ``clk`` high for 40% of each period, a full-scale step 1 ns after the falling edge lay 0.60 mV from its held value at sf_cold (run D1). About 90 fF of gate load
    * - ``en``
      - digital in
-     - 3.3 V CMOS; low turns every branch off
+     - 3.3 V CMOS; low turns every branch off. A short low pulse fails. It can collapse the bias without clearing its start-up, and the macro then stays off with ``en`` high until ``en`` is held low again for longer or the supply is cycled
    * - ``trim5`` to ``trim0``
      - digital in
      - offset trim code, binary, mid-scale between 31 and 32; each bit sends its current to ``outp`` when set and to ``outn`` when clear
@@ -979,7 +979,7 @@ Steering cell
 
 .. image:: steering_layout.png
 
-The ten W=100 L=1.5 devices of the tail mirrors (each half's diode and four tail units) are two W=50 fingers each, in one row that is mirrored about a substrate tap in its middle (``dummy | Dp Tp Tp Tn Tn Tp Tp Tn Tn Dn | dummy, tap, dummy | Dn Tn Tn Tp Tp Tn Tn Tp Tp Dp | dummy``). Every device's two fingers are mirrored about the middle, so each device, each half's diode and its tails all share one centroid. The tap keeps every point of the 50 um fingers within the latch-up rule's 15 um of a tap, and the dummies give every diode finger the same edge. The steering pairs and pull switches of the two halves are mirrored about a second tap strip, so that neither gate row runs beside the other half's hold row (design note on the steering cell's coupling). The 3 pF MIM filters of the diode nets sit at the bottom.
+The ten W=100 L=1.5 devices of the tail mirrors (each half's diode and four tail units) are two W=50 fingers each, in one row that is mirrored about a substrate tap in its middle (``dummy | Dp Tp Tp Tn Tn Tp Tp Tn Tn Dn | dummy, tap, dummy | Dn Tn Tn Tp Tp Tn Tn Tp Tp Dp | dummy``). Every device's two fingers are mirrored about the middle, so each device, each half's diode and its tails all share one centroid. The tap keeps every point of the 50 um fingers within the latch-up rule's 15 um of a tap, and the dummies give every diode finger the same edge. The steering pairs and pull switches of the two halves are mirrored about a second tap strip, so that neither gate row runs beside the other half's hold row (design note on the steering cell's coupling).
 
 Output buffer pair
 ~~~~~~~~~~~~~~~~~~
@@ -1170,5 +1170,5 @@ What was not run
 - The noise figure is an estimate: ngspice's .noise in track mode plus 2kT/C_H at unit gain, since ngspice has no periodic noise analysis. The kit gives the logic nfets that are fully on in track (clock gates, enable inverters, the bit drivers of both trims) an undefined or far too small thermal noise. The noise bench bounds each of them from 4kT g_on, taken from a probe between the device's labelled nets, and its transfer to the output, and adds the bound (1.6 to 1.8 uV in R9) to the total. With the four cells extracted the noise reads 3 to 5 uV lower than in R7 (159.9 against 164.6 uV at typical), which was not traced further.
 - The kit's pw2dn diode can't be used in a transient in ngspice, which gives it about 18 times its charge. The junction comparison uses its parameters in a charge model of the bench instead.
 - Magic counts the metal4 top plate of every MIM unit again over metal3, about 4.5% more hold capacitance than the layout has. The extracted rows carry that extra capacitance.
-- Supply rejection, ESD, clock duty-cycle variation and short enable pulses are not simulated.
+- Supply rejection, ESD and clock duty-cycle variation are not simulated. A short low pulse on ``en`` fails, and the macro stays off with ``en`` high (section Pins).
 - The 24 pF decoupling of ``clock_high`` in the bias cell is large (about 12,300 um2 of MIM) and has not been traded against a faster rail driver.

@@ -236,10 +236,10 @@ Findings
      - Two current-source devices of two fingers, gates p n and n p, each half with its own outer drains and within 0.03 fF of the same wiring (design note on the input buffer's current-source drains).
      - R9: ``model_thd_level`` 1.42 dB worst (fs_hot), 0.20 dB at slow_cold.
    * - 45
-     - A full-scale step 1 ns into track read 0.69 mV at slow_cold, because the diode-node filters delayed C_R's current.
+     - A full-scale step 1 ns into track read 0.69 mV at slow_cold: the diode-node filters delayed C_R's current.
      - serious
      - Filters removed (design note on the replica current's delay).
-     - Row ``settling``, with steps in track.
+     - Row ``settling``, steps in track; model THD rows open cold.
 
 Runs
 ----
