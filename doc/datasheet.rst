@@ -11,9 +11,18 @@ Every transistor figure on this page comes from ngspice with four cells as their
    * - Run
      - What was run
      - On
+   * - R10
+     - the clean-clone ``.ci/run`` (``signoff run`` on the channel's configuration and on each drawn cell's, five corners), 2026-12-23
+     - commit 8cdac7c, whose circuits, layouts and benches are those of this release
+   * - D1
+     - the settle bench's decks as ``signoff sim signoff/hortrack.toml settle --corner CORNER`` wrote them, run by hand in ngspice with ``clk`` high for 39.8 ns of each 100 ns and every step and read point moved with the falling edge, five corners, 2026-12-23
+     - the circuits of commit 8cdac7c
+   * - M4
+     - ``signoff sim signoff/hortrack.toml model --corner CORNER --samples 0``, the model bench at every corner, 2026-12-23
+     - commit 018fd24, the circuits and benches of this release
    * - R9
-     - the clean-clone ``.ci/run`` (``signoff run`` on the channel's configuration and on each drawn cell's, five corners), 2026-12-22
-     - commit d9c74d5, whose circuits, layouts and benches are those of this release
+     - the clean-clone ``.ci/run`` of the release before, 2026-12-22
+     - commit d9c74d5, with a 3 pF filter capacitor on each of the steering cell's diode nodes
    * - R8
      - the same, the first run with the three new cells drawn, 2026-12-22
      - commit cfe13b9, the input buffer pair's current sources still in one strip
@@ -48,14 +57,14 @@ Every transistor figure on this page comes from ngspice with four cells as their
      - the procedure bench on 20 samples, the crossings, the model bench at every corner, the model's THD over level and gain transfer, and the trim bench on 100 samples, 2026-12-21
      - the circuits of R6 (commits 79d7859, 88ddd29 and 2850af6)
 
-The records of the runs on the circuits of R6 (L1 and S1 among them) were not repeated on this release's circuits unless a table below names a newer run. The sampler core's drawing did not change, and R9 ran its layout checks again. The sections on the gain trim, the trim procedure and the model keep R7's figures where they name R7: R7 ran the same schematics with only the sampler drawn and the older wire estimates, and R9 met the same rows with the figures of the Characteristics table.
+The records of the runs on the circuits of R6 (L1 and S1 among them) were not repeated on this release's circuits unless a table below names a newer run. The sampler core's drawing did not change, and R10 ran its layout checks again. The sections on the gain trim, the trim procedure and the model keep R7's figures where they name R7: R7 ran the same schematics with only the sampler drawn and the older wire estimates, and R10 ran the same rows, with the figures of the Characteristics table.
 
 Operation
 ---------
 
-While ``clk`` is high the channel tracks. Each half is a pfet source follower on the pin, a switched nfet source follower in deep n-well onto a 2.06 pF MIM hold capacitor (C_H), and a pfet source follower that drives the 2 pF load. The sampler's tail carries 250 uA through a steering pair whose track-side device stays saturated with its gate on ``clock_high``. A replica capacitor C_R (0.52 pF, a quarter of C_H) runs from the opposite pin into the tail's diode, so the tail gives up most of the current that C_H takes and the follower's gate-source voltage stays nearly constant. How much is left shows in the track bench's replica ratio, the follower's gate-source ripple at 4.9 MHz without C_R over that with it. It is 3.4 to 4.7 over the corners (R9), so 21 to 29% of the ripple remains. The diode nodes carry no filter capacitor, so that C_R's current reaches the tail within a few nanoseconds of an input step in track.
+While ``clk`` is high the channel tracks. Each half is a pfet source follower on the pin, a switched nfet source follower in deep n-well onto a 2.06 pF MIM hold capacitor (C_H), and a pfet source follower that drives the 2 pF load. The sampler's tail carries 250 uA through a steering pair whose track-side device stays saturated with its gate on ``clock_high``. A replica capacitor C_R (0.52 pF, a quarter of C_H) runs from the opposite pin into the tail's diode, so the tail gives up most of the current that C_H takes and the follower's gate-source voltage stays nearly constant. How much is left shows in the track bench's replica ratio, the follower's gate-source ripple at 4.9 MHz without C_R over that with it. It is 3.3 to 6.2 over the corners (R10), so 16 to 30% of the ripple remains. The diode nodes carry no filter capacitor, so that C_R's current reaches the tail within a few nanoseconds of an input step in track.
 
-``clock_high`` is set by device replicas in the bias cell: a diode-connected tail-type nfet at about three times the tail's current density, lifted by the body-effect step of a follower replica whose body is on ``vss``. The channel bench prints it from its operating point: 1.251 V at typical, 1.262 V at slow_cold, 1.287 V at fast_hot, 1.402 V at fs_hot and 1.153 V at sf_cold (R9, the same as R7). The tail's drain therefore sits at its Vdsat plus a margin that follows the overdrive and the process, not the resistor corner. The tail units are W=100 L=1.5 and the steering devices W=64 L=0.5, so both devices of the tail stack stay saturated at the input's trough at every corner, fs_hot included.
+``clock_high`` is set by device replicas in the bias cell: a diode-connected tail-type nfet at about three times the tail's current density, lifted by the body-effect step of a follower replica whose body is on ``vss``. The channel bench prints it from its operating point: 1.251 V at typical, 1.262 V at slow_cold, 1.287 V at fast_hot, 1.402 V at fs_hot and 1.153 V at sf_cold (R10, the same as R7 and R9). The tail's drain therefore sits at its Vdsat plus a margin that follows the overdrive and the process, not the resistor corner. The tail units are W=100 L=1.5 and the steering devices W=64 L=0.5, so both devices of the tail stack stay saturated at the input's trough at every corner, fs_hot included.
 
 On the falling edge of ``clk`` the tail is steered onto the follower's gate node, together with a separate 250 uA pull-down that the replica branch cannot reach, and the follower turns off. About 1 ns later ``mute`` steers the input follower's current to ground, so nothing lifts the gate while the input moves. The sample is ready for the ADC 25 ns after the edge. The input may change from 1 ns after the falling edge of ``clk`` at the pin, and a change before then reaches the held sample. ``en`` low turns every branch off.
 
@@ -136,7 +145,7 @@ The first three corners are the specification's. fs_hot is a crossing of the pro
 Output common mode
 ------------------
 
-The SAR DAC samples at the buffer's output common mode, so it is stated here. It must lie between 1.5 and 2.5 V. It is 1.974 V at typical, 2.169 V at slow_cold, 1.801 V at fast_hot, 1.634 V at fs_hot and 2.344 V at sf_cold (channel bench, R9).
+The SAR DAC samples at the buffer's output common mode, so it is stated here. It must lie between 1.5 and 2.5 V. It is 1.974 V at typical, 2.169 V at slow_cold, 1.800 V at fast_hot, 1.633 V at fs_hot and 2.344 V at sf_cold (channel bench, R10).
 
 Input common mode
 -----------------
@@ -210,7 +219,7 @@ The specification gives the input at 0.9 V common mode. THD stays at or under th
 Figures per corner
 ------------------
 
-From R9, with the four drawn cells extracted, gain and offset codes at mid-scale (32) unless named. The margins are V_DS over Vdsat of a tail unit and of the track-side steering device with the p input at its 0.7 V trough in track, read from the steering cell's nets and from copies of the two devices in the track bench.
+From R10, with the four drawn cells extracted, gain and offset codes at mid-scale (32) unless named. The margins are V_DS over Vdsat of a tail unit and of the track-side steering device with the p input at its 0.7 V trough in track, read from the steering cell's nets and from copies of the two devices in the track bench.
 
 .. list-table::
    :header-rows: 1
@@ -224,63 +233,63 @@ From R9, with the four drawn cells extracted, gain and offset codes at mid-scale
    * - Output common mode
      - 1.974 V
      - 2.169 V
-     - 1.801 V
-     - 1.634 V
+     - 1.800 V
+     - 1.633 V
      - 2.344 V
    * - Channel gain, held
-     - 0.880
+     - 0.879
      - 0.890
      - 0.868
      - 0.872
      - 0.887
    * - THD at 4.9 MHz
      - -73.0 dBc
-     - -102.0 dBc
-     - -83.4 dBc
-     - -77.5 dBc
-     - -92.1 dBc
+     - -105.6 dBc
+     - -82.9 dBc
+     - -76.5 dBc
+     - -89.0 dBc
    * - THD at gain codes 0 and 63
      - -72.8, -73.3 dBc
-     - -85.2, -87.4 dBc
-     - -83.1, -83.8 dBc
-     - -77.1, -77.8 dBc
-     - -86.0, -83.6 dBc
+     - -86.4, -86.6 dBc
+     - -82.7, -83.3 dBc
+     - -76.1, -76.8 dBc
+     - -85.9, -82.9 dBc
    * - Track-mode bandwidth
-     - 88.0 MHz
-     - 68.7 MHz
-     - 114.0 MHz
-     - 113.2 MHz
-     - 66.0 MHz
+     - 98.9 MHz
+     - 77.4 MHz
+     - 127.3 MHz
+     - 125.1 MHz
+     - 74.7 MHz
    * - Bandwidth at gain codes 0 and 63
-     - 91.1, 85.0 MHz
-     - 71.3, 66.2 MHz
-     - 117.7, 110.4 MHz
-     - 116.7, 109.7 MHz
-     - 68.8, 63.3 MHz
+     - 102.1, 95.7 MHz
+     - 80.1, 74.7 MHz
+     - 131.1, 123.5 MHz
+     - 128.8, 121.5 MHz
+     - 77.7, 71.9 MHz
    * - Settling error 25 ns after the hold edge
-     - 0.040 mV
-     - 0.018 mV
-     - 0.052 mV
-     - 0.052 mV
-     - 0.018 mV
+     - 0.046 mV
+     - 0.019 mV
+     - 0.055 mV
+     - 0.055 mV
+     - 0.017 mV
    * - Hold-mode feedthrough
+     - -81.6 dB
+     - -81.8 dB
      - -81.7 dB
-     - -82.0 dB
      - -81.7 dB
-     - -81.7 dB
-     - -82.0 dB
+     - -81.8 dB
    * - Noise at 85 C
-     - 159.9 uV
-     - 150.9 uV
-     - 170.0 uV
-     - 167.6 uV
-     - 151.2 uV
+     - 170.7 uV
+     - 160.9 uV
+     - 181.2 uV
+     - 177.5 uV
+     - 162.2 uV
    * - Start-up
      - 0.166 us
-     - 0.277 us
-     - 0.134 us
-     - 0.129 us
-     - 0.297 us
+     - 0.236 us
+     - 0.135 us
+     - 0.131 us
+     - 0.252 us
    * - Tail margin over Vdsat
      - 0.137 V
      - 0.128 V
@@ -294,20 +303,20 @@ From R9, with the four drawn cells extracted, gain and offset codes at mid-scale
      - 0.098 V
      - 0.696 V
    * - Replica ratio (without C_R over with it)
-     - 4.37
-     - 3.43
-     - 4.73
-     - 3.47
-     - 3.46
+     - 5.69
+     - 5.39
+     - 4.60
+     - 3.29
+     - 6.24
    * - Supply current, clocked, full-scale input
-     - 1.515 mA
-     - 0.886 mA
-     - 2.561 mA
-     - 2.686 mA
-     - 0.826 mA
+     - 1.514 mA
+     - 0.885 mA
+     - 2.560 mA
+     - 2.685 mA
+     - 0.825 mA
 
 
-Supply current at typical is 1.515 mA, of which the gain trim takes about 88 uA. The supply limit holds at typical alone. The wires between cells are per-net estimates from the macro floorplan (section Floorplan): 37 fF on ``hold_p`` and 20.9 fF on ``hold_n``, since the core's hold ports face opposite sides, with 0.2 fF from each pin onto ``hold_p`` and both gate nodes. HD2 stays some 20 to 30 dB under HD3 at every corner, and THD is set by HD3. Against R7, with only the sampler drawn, the extracted cells take the bandwidth from 71.1 to 66.0 MHz at sf_cold (mostly the output buffer pair's 240 fF a side), the shorter clock lines take the settling error from 0.12 to 0.05 mV, and the shorter pin routes take the feedthrough from -76 to -82 dB.
+Supply current at typical is 1.514 mA, of which the gain trim takes about 88 uA. The supply limit holds at typical alone. The wires between cells are per-net estimates from the macro floorplan (section Floorplan): 37 fF on ``hold_p`` and 20.9 fF on ``hold_n``, since the core's hold ports face opposite sides, with 0.2 fF from each pin onto ``hold_p`` and both gate nodes. HD2 stays 19 to 31 dB under HD3 at every corner but slow_cold, and THD is set by HD3. At slow_cold the blocks' third-order terms cancel to an HD3 of -108.1 dBc, and HD2 (-112.6 dBc) is the larger part of the THD. Against R9, which had a 3 pF filter capacitor on each of the steering cell's diode nodes, the bandwidth is higher at every corner (74.7 against 66.0 MHz at sf_cold), the replica ratio is higher at typical and at the cold corners and lower at the hot ones (3.29 against 3.47 at fs_hot), the noise at 85 C is some 10 uV higher (181.2 against 170.0 uV at fast_hot), and the THD at slow_cold and sf_cold moved from -102.0 and -92.1 to -105.6 and -89.0 dBc.
 
 Offset trim
 -----------
@@ -366,7 +375,7 @@ The production procedure (``trim/procedure.tcl``) trims gain first and offset se
 2. Offset. With the inputs shorted at 0.9 V and the chosen gain code set, measure the held differential offset at offset codes 16 and 47. Interpolate to zero and take the nearest code. Measure that code and its neighbour toward the interpolated zero, and keep the one with the smaller offset.
 3. Gain check. With the chosen offset code set, measure the held gain at the chosen gain code and at its neighbour toward G0, and keep the one nearer G0. If the gain at the chosen code has crossed G0, the other neighbour is measured as well. Where the gain code moves, the offset at the final codes is what the part keeps (the trim bench reads its residual again there).
 
-Each measurement is a callback, so the tester, the transistor benches (``bench/offset.tcl``) and the model (``bench/icarus.tcl``) each provide it. In R7 and R9 the procedure landed on the best of all 64 codes for gain and for offset on all three samples of the procedure and gain benches (rows ``trim_procedure`` and ``gain_procedure``, 0 LSB). Those two benches run the gain and offset procedures alone; the trim bench runs the whole procedure, gain check included.
+Each measurement is a callback, so the tester, the transistor benches (``bench/offset.tcl``) and the model (``bench/icarus.tcl``) each provide it. In R7, R9 and R10 the procedure landed on the best of all 64 codes for gain and for offset on all three samples of the procedure and gain benches (rows ``trim_procedure`` and ``gain_procedure``, 0 LSB). Those two benches run the gain and offset procedures alone; the trim bench runs the whole procedure, gain check included.
 
 Every offset and gain deck starts in track, so the operating point is solved with the hold nodes driven. Before that change, a deck that started in hold left the hold nodes held only by leakage, and in 2 of 100 samples the DC operating point then failed both gmin and source stepping, so the sample was voided. S1 runs the trim bench on 100 samples:
 
@@ -426,7 +435,7 @@ Real-number model
 
 The model bench (``bench/model.tcl`` with the block runs of ``bench/blocks.tcl``) takes every term from the blocks' own runs at the corner, each block fed by its real source and loaded by its next stage, at the DC levels and codes that it sees in the channel, with the top cell's own wire estimates. The input followers are driven from 1 kOhm at levels on Chebyshev nodes over 0.2 V a side around 0.9 V, with ``clk`` held high and the sampler, the output followers, both trims and the 2 pF loads behind them. The held terms come from a staircase of still levels through the input followers, clocked at 10 MS/s, run down and back up so that the held value's memory of the previous step is the same for both halves. Segments of a full-scale 4.9 MHz sine, each a lead period and two held samples, give the sampling instant as a function of the level, in one fit for both halves. The output followers are driven at the held level and swing, and the gain trim's output is read at each single bit. The trim DAC's weights come from a clocked run of the whole channel with the input shorted, timed like the offset benches, at code 0, at each single bit and at each lower bit added to code 32, so that they carry the held pedestal's move with the code. Each lower bit's weight is the mean of its step from code 0 and from code 32, and ``trim_offset`` is the output at code 0 less the output at code 32, where the output followers were fitted, so the channel's own offset is counted once. The sampler's terms must come from held values: at typical the channel's THD is the hold-edge term, because the falling gate couples onto C_H through the follower's gate capacitance, and at slow_cold the blocks' third-order terms cancel each other, which the model keeps because every term keeps its sign.
 
-The model bench compares the model with the transistor channel at every corner (M3). The model runs the THD bench's stimulus and read instants in Icarus (4.921875 MHz, 0.8 Vpp, 128 held samples), and again at -6 dBFS and 2.96875 MHz (19 cycles in 64 held samples), and its held samples go through the same ngspice fft and spectrum script as the transistors'. The transistor runs are made again inside the bench, since benches share no results. The -6 dBFS transistor run takes reltol 1e-5, because at slow_cold its harmonics sit near -120 dBc, under the sign-off reltol's numerical floor (design note on the model's floor). The bench also reads the transistors' input-referred offset at trim codes 0, 32 and 63 in one transient and the model's at the same codes through the same timing.
+The model bench compares the model with the transistor channel at every corner (R10, and M4 before it with the same figures). The model runs the THD bench's stimulus and read instants in Icarus (4.921875 MHz, 0.8 Vpp, 128 held samples), and again at -6 dBFS and 2.96875 MHz (19 cycles in 64 held samples), and its held samples go through the same ngspice fft and spectrum script as the transistors'. The transistor runs are made again inside the bench, since benches share no results. The -6 dBFS transistor run takes reltol 1e-5, because at slow_cold its harmonics sit near -120 dBc, under the sign-off reltol's numerical floor (design note on the model's floor). The bench also reads the transistors' input-referred offset at trim codes 0, 32 and 63 in one transient and the model's at the same codes through the same timing.
 
 The procedures on the model have a bench of their own, ``model_trim``, so that the planted trim fault reruns no transistor THD. Its block runs are those that a still input uses: the held run is the still staircase alone (20 periods against the model bench's 54) and the sampling-instant terms are zero. The production trim procedure runs with the model as its measurement, at input offsets from -25 to +25 mV in 5 mV steps, and the gain procedure with gain errors of -2 to +2% injected into the model's held terms, each against the model's best of all 64 codes.
 
@@ -440,83 +449,83 @@ The procedures on the model have a bench of their own, ``model_trim``, so that t
      - fs_hot
      - sf_cold
    * - THD at full scale, 4.92 MHz, model
-     - -72.98 dBc
-     - -99.13 dBc
-     - -82.10 dBc
-     - -75.55 dBc
-     - -92.97 dBc
+     - -73.09 dBc
+     - -100.75 dBc
+     - -81.98 dBc
+     - -75.37 dBc
+     - -94.24 dBc
    * - THD at full scale, 4.92 MHz, transistors
-     - -72.88 dBc
-     - -97.14 dBc
-     - -82.95 dBc
-     - -76.89 dBc
-     - -95.56 dBc
+     - -73.02 dBc
+     - -105.61 dBc
+     - -82.94 dBc
+     - -76.51 dBc
+     - -88.98 dBc
    * - Model error (``model_thd``, at most 3 dB)
-     - 0.09 dB
-     - 1.98 dB
-     - 0.85 dB
-     - 1.33 dB
-     - 2.58 dB
+     - 0.07 dB
+     - 4.86 dB, missed
+     - 0.96 dB
+     - 1.14 dB
+     - 5.26 dB, missed
    * - THD at -6 dBFS, 2.97 MHz, model
-     - -84.01 dBc
-     - -122.36 dBc
-     - -97.88 dBc
-     - -91.23 dBc
-     - -106.74 dBc
+     - -83.98 dBc
+     - -115.74 dBc
+     - -97.17 dBc
+     - -91.47 dBc
+     - -108.49 dBc
    * - THD at -6 dBFS, 2.97 MHz, transistors (reltol 1e-5)
-     - -83.95 dBc
-     - -120.71 dBc
-     - -98.85 dBc
-     - -93.01 dBc
-     - -107.11 dBc
+     - -84.02 dBc
+     - -119.23 dBc
+     - -98.80 dBc
+     - -93.11 dBc
+     - -107.16 dBc
    * - Model error (``model_thd_level``, at most 3 dB)
-     - 0.06 dB
-     - 1.65 dB
-     - 0.97 dB
-     - 1.78 dB
-     - 0.37 dB
+     - 0.04 dB
+     - 3.48 dB, missed
+     - 1.63 dB
+     - 1.64 dB
+     - 1.34 dB
    * - HD2 at full scale, model and transistors
-     - -107.1, -107.4 dBc
-     - -140.4, -121.0 dBc
-     - -105.0, -106.5 dBc
-     - -102.4, -102.3 dBc
-     - -120.5, -124.8 dBc
+     - -102.1, -104.1 dBc
+     - -119.6, -112.6 dBc
+     - -100.8, -102.4 dBc
+     - -99.2, -98.8 dBc
+     - -124.2, -109.7 dBc
    * - Input-referred offset at trim codes 0, 32 and 63, model
-     - -30.44, 1.091, 31.65 mV
-     - -30.08, 1.052, 31.25 mV
-     - -33.41, 1.174, 34.69 mV
-     - -30.93, 1.080, 32.10 mV
-     - -34.01, 1.148, 35.26 mV
+     - -29.62, 1.447, 31.56 mV
+     - -29.22, 1.360, 31.01 mV
+     - -32.54, 1.593, 34.68 mV
+     - -30.12, 1.468, 32.08 mV
+     - -33.06, 1.479, 35.00 mV
    * - The same, transistors
-     - -30.44, 1.087, 31.63 mV
-     - -30.08, 1.043, 31.19 mV
-     - -33.41, 1.171, 34.68 mV
-     - -30.93, 1.077, 32.09 mV
-     - -33.99, 1.137, 35.17 mV
+     - -29.63, 1.439, 31.54 mV
+     - -29.24, 1.348, 30.98 mV
+     - -32.55, 1.587, 34.66 mV
+     - -30.12, 1.462, 32.06 mV
+     - -33.09, 1.464, 34.94 mV
    * - Model error (``model_offset``, at most 0.25 mV)
-     - 0.024 mV
-     - 0.056 mV
-     - 0.014 mV
-     - 0.010 mV
-     - 0.088 mV
+     - 0.020 mV
+     - 0.036 mV
+     - 0.016 mV
+     - 0.012 mV
+     - 0.059 mV
    * - Held channel gain at mid-scale, model
-     - 0.878
-     - 0.889
-     - 0.867
-     - 0.871
-     - 0.886
+     - 0.879
+     - 0.890
+     - 0.868
+     - 0.872
+     - 0.887
    * - Gain step per code, model (still input)
-     - 0.0812%
-     - 0.0864%
-     - 0.0746%
-     - 0.0692%
-     - 0.1021%
+     - 0.0807%
+     - 0.0859%
+     - 0.0740%
+     - 0.0686%
+     - 0.1015%
    * - Input-referred offset LSB, model (still input)
-     - 0.986 mV
-     - 0.973 mV
-     - 1.081 mV
-     - 1.000 mV
-     - 1.099 mV
+     - 0.971 mV
+     - 0.956 mV
+     - 1.067 mV
+     - 0.987 mV
+     - 1.080 mV
    * - Trim procedure against best code (``model_trim_procedure``)
      - 0 LSB
      - 0 LSB
@@ -530,16 +539,16 @@ The procedures on the model have a bench of their own, ``model_trim``, so that t
      - 0 LSB
      - 0 LSB
 
-HD3 is nearly the whole THD on both. The largest errors are at sf_cold and slow_cold at full scale (2.58 and 1.98 dB), where the channel's THD near -96 dBc is a cancellation between blocks and the transistor figure itself moves by up to half a dB with the time step (design note on the THD step). The sampling instant that moves with the level is what lets the model follow the transistors below full scale: fitted from ramps started from a step, it overshot and read 3.17 dB at fast_hot at -6 dBFS (design note on the attempts).
+HD3 is nearly the whole THD on both, except at slow_cold at full scale, where the transistors' HD2 (-112.6 dBc) is larger than their HD3 (-108.1 dBc). The model misses ``model_thd`` at sf_cold and slow_cold and ``model_thd_level`` at slow_cold, and both rows stand open in ``signoff/pending`` after three recorded attempts. Without the diode-node filters the channel's THD at the cold corners is a deeper cancellation between blocks, and the held block run's fit does not fix the sampler's harmonics on a moving input to that depth: fits of the same samples that leave the same residual put the model anywhere from -97.8 to -106.9 dBc at slow_cold (design note on the model's THD at the cold corners). Below full scale the sampling instant that moves with the level is what lets the model follow the transistors at the other corners: fitted from ramps started from a step, it overshot and read 3.17 dB at fast_hot at -6 dBFS (design note on the attempts).
 
-With the trim DAC's most significant bit at half its units (the planted fault), the DAC's run hands the model the halved weight, and the model's trim procedure misses its best code: by 7 to 13 LSB over the corners in R9 (fault ``trim_msb_halved_model``, which reruns the ``model_trim`` bench). With the gain DAC's bits 5 and 0 exchanged (fault ``gain_bits_swapped``), the transistors' largest gain step reads 2.34 to 2.78% on the 10 samples of R9.
+With the trim DAC's most significant bit at half its units (the planted fault), the DAC's run hands the model the halved weight, and the model's trim procedure misses its best code: by 7 to 13 LSB over the corners in R10 (fault ``trim_msb_halved_model``, which reruns the ``model_trim`` bench). With the gain DAC's bits 5 and 0 exchanged (fault ``gain_bits_swapped``), the transistors' largest gain step reads 2.34 to 2.79% on the 10 samples of R10.
 
 The model's own testbench (``model/hortrack_tb.sv``, run by ``make test`` through ``tests/model.test``) checks the held value against the input at the edge, a held value that an input moving during hold does not disturb, ramps through the hold edge, the output step of every trim bit and of every gain bit, a held value at gain code 45, an output at the codes of the fits (32 and 32) made of the output terms alone, so that no offset is counted twice, 0 V on both outputs with ``en`` low, and finite outputs at every step once ``en`` is high. It passes on a hand-written file with known answers, on a realistic hand-written file and on the typical corner's generated file.
 
 Characteristics
 ---------------
 
-From R9, model rows included. The bench that made each figure is named. The rows from ``replica_feedforward`` on are the project's own, added by the reviews of the plan and with the gain trim of the specification's later revision, which gives the gain trim no figures of its own.
+From R10, model rows included. The bench that made each figure is named. The rows from ``replica_feedforward`` on are the project's own, added by the reviews of the plan and with the gain trim of the specification's later revision, which gives the gain trim no figures of its own.
 
 .. list-table::
    :header-rows: 1
@@ -553,98 +562,98 @@ From R9, model rows included. The bench that made each figure is named. The rows
      - Bench
    * - ``function_typical``
      - at most 1 mV
-     - 0.0857154 mV
+     - 0.0857223 mV
      - typical
      - met
      - four cells extracted
      - channel
    * - ``function``
      - at most 1 mV
-     - 0.0857154 mV
+     - 0.0857223 mV
      - typical
      - met
      - four cells extracted
      - channel
    * - ``output_common_mode``
      - at least 1.5, at most 2.5 V
-     - 1.63416 V
+     - 1.63318 V
      - fs_hot
      - met
      - four cells extracted
      - channel
    * - ``supply_current``
      - at most 3.3 mA
-     - 1.51458 mA
+     - 1.51363 mA
      - typical
      - met
      - four cells extracted
      - channel
    * - ``thd``
      - at most -60 dBc
-     - -73.0172 dBc
+     - -73.0154 dBc
      - typical
      - met
      - four cells extracted
      - thd
    * - ``thd_mismatch``
      - at most -60 dBc
-     - -72.9751 dBc
+     - -72.9505 dBc
      - typical sample 1
      - met
      - four cells extracted
      - thd
    * - ``thd_stretch``
      - at most -66 dBc
-     - -73.0172 dBc
+     - -73.0154 dBc
      - typical
      - met (stretch)
      - four cells extracted
      - thd
    * - ``bandwidth``
      - at least 60 MHz
-     - 66.0307 MHz
+     - 74.73547 MHz
      - sf_cold
      - met
      - four cells extracted
      - track
    * - ``settling``
      - at most 0.4 mV
-     - 0.0524082 mV
+     - 0.0550459 mV
      - fs_hot
      - met
      - four cells extracted
      - settle
    * - ``feedthrough``
      - at most -54 dB
-     - -81.6836 dB
+     - -81.6028 dB
      - typical
      - met
      - four cells extracted
      - hold
    * - ``offset_residual``
      - at most 1.5 mV
-     - 0.609 mV
-     - typical sample 3
+     - 0.751 mV
+     - typical sample 11
      - met
      - four cells extracted
      - trim
    * - ``offset_residual_stretch``
      - at most 0.5 mV
-     - 0.4286 mV
-     - typical sample 20
+     - 0.4763 mV
+     - typical sample 12
      - met (stretch)
      - four cells extracted
      - trim
    * - ``offset_untrimmed_sigma``
      - none, reported
-     - 3.9005 mV
+     - 3.5389 mV
      - typical, sigma of 20 samples
      - measured (stretch)
      - four cells extracted
      - trim
    * - ``trim_range``
      - at least -0.75, at most 0.75
-     - 0.4115 (mean + 3 sigma; mean - 3 sigma is -0.3559)
+     - -0.3773 (mean - 3 sigma; mean + 3 sigma is 0.3168)
      - typical, 20 samples
      - met
      - four cells extracted
@@ -658,36 +667,36 @@ From R9, model rows included. The bench that made each figure is named. The rows
      - procedure
    * - ``noise``
      - at most 200 uV
-     - 169.961 uV
+     - 181.24 uV
      - fast_hot temp=85
      - met
      - four cells extracted
      - noise
    * - ``startup``
      - at most 5 us
-     - 0.2972 us
+     - 0.2517 us
      - sf_cold
      - met
      - four cells extracted
      - startup
    * - ``model_thd``
      - at most 3 dB
-     - 1.4208 dB
-     - fs_hot
-     - met
+     - 5.2614 dB
+     - sf_cold
+     - missed, open
      - model against four cells extracted
-     - model, run R9
+     - model, run R10
    * - ``model_trim_procedure``
      - at most 1 LSB
      - 0 LSB
      - typical
      - met
      - model
-     - model_trim, run R9
+     - model_trim, run R10
    * - ``replica_feedforward``
      - at least 3
-     - 3.43015
-     - slow_cold
+     - 3.29162
+     - fs_hot
      - met
      - four cells extracted
      - track
@@ -700,35 +709,35 @@ From R9, model rows included. The bench that made each figure is named. The rows
      - track
    * - ``held_through_input_step``
      - at most 0.4 mV
-     - 0.0524082 mV
+     - 0.0550459 mV
      - fs_hot
      - met
      - four cells extracted
      - settle
    * - ``gain_trim_residual``
      - at most 0.06%
-     - 0.03639%
-     - typical sample 13
+     - 0.03457%
+     - typical sample 15
      - met
      - four cells extracted
      - trim
    * - ``gain_trim_step``
      - at most 0.1%
-     - 0.08838%
+     - 0.08942%
      - typical sample 8
      - met
      - four cells extracted
      - gain
    * - ``gain_trim_monotone``
      - above 0
-     - 0.06795%
-     - typical sample 3
+     - 0.06725%
+     - typical sample 6
      - met
      - four cells extracted
      - gain
    * - ``gain_trim_spare``
      - at least 2 codes
-     - 16
+     - 17
      - slow_cold temp=27 vdd=3.3
      - met
      - four cells extracted
@@ -746,47 +755,47 @@ From R9, model rows included. The bench that made each figure is named. The rows
      - typical
      - met
      - model
-     - model_trim, run R9
+     - model_trim, run R10
    * - ``model_thd_level``
      - at most 3 dB
-     - 1.4231 dB
-     - fs_hot
-     - met
+     - 3.4824 dB
+     - slow_cold
+     - missed, open
      - model against four cells extracted
-     - model, run R9
+     - model, run R10
    * - ``model_offset``
      - at most 0.25 mV
-     - 0.0978 mV
+     - 0.0588 mV
      - sf_cold
      - met
      - model against four cells extracted
-     - model, run R9
+     - model, run R10
    * - ``thd_gain_ends``
      - at most -60 dBc
-     - -72.8188 dBc
+     - -72.8304 dBc
      - typical gain=0
      - met
      - four cells extracted
      - thd
    * - ``bandwidth_gain_ends``
      - at least 60 MHz
-     - 63.3314 MHz
+     - 71.87833 MHz
      - sf_cold gain=63
      - met
      - four cells extracted
      - track
    * - ``gain_drift``
      - at most 0.1%
-     - 0.2885%
-     - typical sample 5
+     - 0.31116%
+     - typical sample 20
      - missed (stretch)
      - four cells extracted
      - trim
    * - ``noise_stretch``
      - at most 180 uV
-     - 169.961 uV
+     - 181.24 uV
      - fast_hot temp=85
-     - met (stretch)
+     - missed (stretch)
      - four cells extracted
      - noise
 
@@ -938,27 +947,27 @@ Four cells are drawn, each by a short Magic script in ``layout/`` with the kit's
      - Size
      - Extracted devices
      - Wiring capacitance
-     - Row on the cell alone, worst corner (R9)
+     - Row on the cell alone, worst corner (R10)
    * - ``hortrack_sampler``
      - 126.4 by 116.6 um (14,733 um2)
      - 16 MOSFETs and 42 MIM units
      - 601 fF
-     - ``bandwidth`` 73.6 MHz at slow_cold (its three corners; 94.3 MHz at typical)
+     - ``bandwidth`` 83.3 MHz at slow_cold (its three corners; 106.6 MHz at typical)
    * - ``hortrack_input_buffer``
      - 38.3 by 56.6 um (2,165 um2)
      - 12
      - 398 fF
-     - ``feedthrough`` -83.5 dB at sf_cold (-84.0 dB at typical)
+     - ``feedthrough`` -83.2 dB at sf_cold (-83.9 dB at typical)
    * - ``hortrack_steering``
      - 85.4 by 68.8 um (5,871 um2)
-     - 48 MOSFETs (4 of them dummies) and 2 MIM capacitors
-     - 904 fF
-     - ``thd`` -72.5 dBc at typical (-99.9 dBc at slow_cold)
+     - 48 MOSFETs (4 of them dummies)
+     - 576 fF
+     - ``thd`` -72.4 dBc at typical (-104.4 dBc at slow_cold)
    * - ``hortrack_output_buffer``
      - 36.1 by 79.6 um (2,874 um2)
      - 18
      - 611 fF
-     - ``bandwidth`` 69.7 MHz at sf_cold (94.1 MHz at typical)
+     - ``bandwidth`` 79.3 MHz at sf_cold (106.1 MHz at typical)
 
 Sampler core
 ~~~~~~~~~~~~
@@ -1167,8 +1176,10 @@ What was not run
 - The model carries no mismatch, noise, supply dependence or start-up time. Its outputs return at once when ``en`` rises.
 - Mismatch runs only at typical. At the eight crossings of ``make crossings`` (run X3, design note on crossed corners) the channel and track rows were met with the gain trim at codes 0, 32 and 63, and THD ran at the three crossings where the gain trim has the least room (-79.1 dBc worst, fs_lowv_hot_rclow at code 63). The gain trim's bias points keep at least 0.118 V over V_dsat at all thirteen corners (run H1). The trims, the procedures, noise, settling and hold were not run at the crossings.
 - The held gain drifts by about 0.3% from 27 to -40 C, so a gain trimmed at 27 C misses the stretch row ``gain_drift``. No circuit cancels the channel's own gain drift.
-- The noise figure is an estimate: ngspice's .noise in track mode plus 2kT/C_H at unit gain, since ngspice has no periodic noise analysis. The kit gives the logic nfets that are fully on in track (clock gates, enable inverters, the bit drivers of both trims) an undefined or far too small thermal noise. The noise bench bounds each of them from 4kT g_on, taken from a probe between the device's labelled nets, and its transfer to the output, and adds the bound (1.6 to 1.8 uV in R9) to the total. With the four cells extracted the noise reads 3 to 5 uV lower than in R7 (159.9 against 164.6 uV at typical), which was not traced further.
+- The model misses ``model_thd`` at sf_cold (5.26 dB) and slow_cold (4.86 dB) and ``model_thd_level`` at slow_cold (3.48 dB), against 3 dB (R10). Both rows stand open in ``signoff/pending`` (section Real-number model).
+- The noise at 85 C (181.2 uV at fast_hot, R10) meets the specification's 200 uV and misses the project's stretch row ``noise_stretch`` of 180 uV by 1.2 uV.
+- The noise figure is an estimate: ngspice's .noise in track mode plus 2kT/C_H at unit gain, since ngspice has no periodic noise analysis. The kit gives the logic nfets that are fully on in track (clock gates, enable inverters, the bit drivers of both trims) an undefined or far too small thermal noise. The noise bench bounds each of them from 4kT g_on, taken from a probe between the device's labelled nets, and its transfer to the output, and adds the bound (1.6 to 1.8 uV in R10) to the total. With the four cells extracted and the diode-node filters in place (R9) the noise read 3 to 5 uV lower than in R7 (159.9 against 164.6 uV at typical), which was not traced further.
 - The kit's pw2dn diode can't be used in a transient in ngspice, which gives it about 18 times its charge. The junction comparison uses its parameters in a charge model of the bench instead.
 - Magic counts the metal4 top plate of every MIM unit again over metal3, about 4.5% more hold capacitance than the layout has. The extracted rows carry that extra capacitance.
-- Supply rejection, ESD and clock duty-cycle variation are not simulated. A short low pulse on ``en`` fails, and the macro stays off with ``en`` high (section Pins).
+- Supply rejection and ESD are not simulated. Of other clock duty cycles only a 40% track phase was run, on the settle bench alone, and it fails the settling row (run D1, section Pins). A short low pulse on ``en`` fails, and the macro stays off with ``en`` high (section Pins).
 - The 24 pF decoupling of ``clock_high`` in the bias cell is large (about 12,300 um2 of MIM) and has not been traded against a faster rail driver.

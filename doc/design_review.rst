@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut, by reading and hand calculation. The first review broke the plan on headroom, budgets and sequences (findings 1 to 11). A second reading of the revised plan added two cases about the sampler's hold edge and its replica branch (findings 12 and 13). The landed first cut and the plan for the drawn core were then reviewed again, with the first cut's short benches run at crossed corners (findings 14 to 19). Two more rows record checks that the drawn core asked for (20 and 21). The landed drawn core and model were then reviewed once more, and the plan for the gain trim and the drawn macro was read by hand calculation, with one statistical run held out (findings 22 to 31). The gain trim's release was then reviewed by running its benches at more crossings, and the plan for the simulation cost and the drawn signal path by hand calculation (findings 32 to 43). The first run with the signal path drawn added finding 44. Finding 17 is covered by the model bench, now of runs M3 and R7. Each finding is listed with the failing case, how serious it is, what was done, and the test or run in this project that covers it now. Figures quoted for findings 1 to 13 are from the schematic in run R2. Figures of findings 14 to 21 are from run R3, those of findings 22 to 31 from runs R5, R5s, M2 and S1, and those of findings 32 to 43 from runs R7, M3, H1, X3 and O1, all with the sampler core extracted, unless they say otherwise. Findings 39, 42, 43 and 44 cite R8 and R9, with four cells extracted. The runs are named in the last section.
+The plan was reviewed twice before and during the first cut, by reading and hand calculation. The first review broke the plan on headroom, budgets and sequences (findings 1 to 11). A second reading of the revised plan added two cases about the sampler's hold edge and its replica branch (findings 12 and 13). The landed first cut and the plan for the drawn core were then reviewed again, with the first cut's short benches run at crossed corners (findings 14 to 19). Two more rows record checks that the drawn core asked for (20 and 21). The landed drawn core and model were then reviewed once more, and the plan for the gain trim and the drawn macro was read by hand calculation, with one statistical run held out (findings 22 to 31). The gain trim's release was then reviewed by running its benches at more crossings, and the plan for the simulation cost and the drawn signal path by hand calculation (findings 32 to 43). The first run with the signal path drawn added finding 44, and the settle bench's new step at the start of the track phase, run on R9's circuits, added finding 45; its fix was run in R10. Finding 17 is covered by the model bench, now of runs M3 and R7. Each finding is listed with the failing case, how serious it is, what was done, and the test or run in this project that covers it now. Figures quoted for findings 1 to 13 are from the schematic in run R2. Figures of findings 14 to 21 are from run R3, those of findings 22 to 31 from runs R5, R5s, M2 and S1, and those of findings 32 to 43 from runs R7, M3, H1, X3 and O1, all with the sampler core extracted, unless they say otherwise. Findings 39, 42, 43 and 44 cite R8 and R9, with four cells extracted. The runs are named in the last section.
 
 Findings
 --------
@@ -243,6 +243,8 @@ Findings
 
 Runs
 ----
+
+R10 is the clean-clone ``.ci/run`` of commit 8cdac7c on 2026-12-23, with an empty HOME, ``CI=true`` and a copy of the shared folder beside the clone, the first without the steering cell's diode-node filters and with the settle bench's steps in track. The four drawn cells' configurations ended in SIGNOFF PASS, and the channel's in SIGNOFF OPEN: spec 27 of 29 items, with ``model_thd`` and ``model_thd_level`` missed at the cold corners and open in ``signoff/pending``, and faults 5 of 5. The run counted 165 passed and 0 failed in 2,032 s of wall time on 8 cores: 1,426 s for the channel's specification and 430 s for its faults. M4 is the model bench at every corner on commit 018fd24, the same circuits, which R10 repeated figure for figure. D1 is the settle bench's decks of the same circuits run by hand with ``clk`` high for 39.8 ns of each period.
 
 R9 is the clean-clone ``.ci/run`` of commit d9c74d5 on 2026-12-22, with an empty HOME, ``CI=true`` and a copy of the shared folder beside the clone. The sampler core, the input buffer pair, the steering cell and the output buffer pair are drawn and extracted with capacitance only under every row, and the top cell carries per-net wire estimates from the macro floorplan. All five configurations ended in SIGNOFF PASS (the channel's spec 29 of 29 items and faults 5 of 5, and each drawn cell's lock, DRC, LVS, extraction and row, with the sampler's and the steering cell's layout faults), and the run counted 165 passed and 0 failed in 2,015 s of wall time on 8 cores: 1,336 s for the channel's specification and 470 s for its faults. R8 is the same run of commit cfe13b9, the first with the three new cells drawn, in which ``model_thd_level`` failed at slow_cold (finding 44) and ``make test`` stopped before the drawn cells' configurations.
 

@@ -19,67 +19,67 @@ Each half is a chain of three source followers in g5v0d10v5 devices. A pfet foll
 
 ## Results
 
-The transistor figures below come from one run, called R9 here: the clean-clone `.ci/run` of commit d9c74d5 on 2026-12-22, whose circuits, layouts and benches are those of this release, with an empty HOME and `CI=true`. In every row four cells are their drawn layouts, extracted with capacitance only: the sampler core, the input buffer pair, the steering cell and the output buffer pair. The bias, clock and both trim cells are their schematic netlists, and the wires between cells are per-net estimates from the macro floorplan (datasheet, section Floorplan). signoff prints such rows as "on the schematic", because not every block is extracted. The model rows come from the same run. Each row names the bench that made it. The corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and fast_hot (ff, 3.6 V, 85 C, low), and two of the project's own: fs_hot (fs, 3.6 V, 85 C, low) and sf_cold (sf, 3.0 V, -40 C, high). The mismatch rows use fixed seeds at typical. R9 met every row, and all five configurations ended in SIGNOFF PASS with 165 passed and 0 failed. The rows from `replica_feedforward` on are the project's own, added by the reviews of the plan and with the gain trim of the specification's later revision, which gives the gain trim no figures of its own.
+The transistor figures below come from one run, called R10 here: the clean-clone `.ci/run` of commit 8cdac7c on 2026-12-23, whose circuits, layouts and benches are those of this release, with an empty HOME and `CI=true`. In every row four cells are their drawn layouts, extracted with capacitance only: the sampler core, the input buffer pair, the steering cell and the output buffer pair. The bias, clock and both trim cells are their schematic netlists, and the wires between cells are per-net estimates from the macro floorplan (datasheet, section Floorplan). signoff prints such rows as "on the schematic", because not every block is extracted. The model rows come from the same run. Each row names the bench that made it. The corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and fast_hot (ff, 3.6 V, 85 C, low), and two of the project's own: fs_hot (fs, 3.6 V, 85 C, low) and sf_cold (sf, 3.0 V, -40 C, high). The mismatch rows use fixed seeds at typical. R10 met every row but `model_thd` and `model_thd_level`, which the model misses at the cold corners and which stand open in `signoff/pending`. The channel's configuration therefore ended in SIGNOFF OPEN, the four drawn cells' in SIGNOFF PASS, and the run counted 165 passed and 0 failed. The rows from `replica_feedforward` on are the project's own, added by the reviews of the plan and with the gain trim of the specification's later revision, which gives the gain trim no figures of its own.
 
-| Row | Limit | Worst | Where | Status | Netlist | Bench (run R9) |
+| Row | Limit | Worst | Where | Status | Netlist | Bench (run R10) |
 |---|---|---|---|---|---|---|
-| `function_typical` | at most 1 mV | 0.0857154 mV | typical | met | four cells extracted | channel |
-| `function` | at most 1 mV | 0.0857154 mV | typical | met | four cells extracted | channel |
-| `output_common_mode` | at least 1.5, at most 2.5 V | 1.63416 V | fs_hot | met | four cells extracted | channel |
-| `supply_current` | at most 3.3 mA | 1.51458 mA | typical | met | four cells extracted | channel |
-| `thd` | at most -60 dBc | -73.0172 dBc | typical | met | four cells extracted | thd |
-| `thd_mismatch` | at most -60 dBc | -72.9751 dBc | typical sample 1 | met | four cells extracted | thd |
-| `thd_stretch` | at most -66 dBc | -73.0172 dBc | typical | met (stretch) | four cells extracted | thd |
-| `bandwidth` | at least 60 MHz | 66.0307 MHz | sf_cold | met | four cells extracted | track |
-| `settling` | at most 0.4 mV | 0.0524082 mV | fs_hot | met | four cells extracted | settle |
-| `feedthrough` | at most -54 dB | -81.6836 dB | typical | met | four cells extracted | hold |
-| `offset_residual` | at most 1.5 mV | 0.609 mV | typical sample 3 | met | four cells extracted | trim |
-| `offset_residual_stretch` | at most 0.5 mV | 0.4286 mV | typical sample 20 | met (stretch) | four cells extracted | trim |
-| `offset_untrimmed_sigma` | none, reported | 3.9005 mV | typical, sigma of 20 samples | measured (stretch) | four cells extracted | trim |
-| `trim_range` | at least -0.75, at most 0.75 | 0.4115 (mean + 3 sigma; mean - 3 sigma is -0.3559) | typical, 20 samples | met | four cells extracted | trim |
+| `function_typical` | at most 1 mV | 0.0857223 mV | typical | met | four cells extracted | channel |
+| `function` | at most 1 mV | 0.0857223 mV | typical | met | four cells extracted | channel |
+| `output_common_mode` | at least 1.5, at most 2.5 V | 1.63318 V | fs_hot | met | four cells extracted | channel |
+| `supply_current` | at most 3.3 mA | 1.51363 mA | typical | met | four cells extracted | channel |
+| `thd` | at most -60 dBc | -73.0154 dBc | typical | met | four cells extracted | thd |
+| `thd_mismatch` | at most -60 dBc | -72.9505 dBc | typical sample 1 | met | four cells extracted | thd |
+| `thd_stretch` | at most -66 dBc | -73.0154 dBc | typical | met (stretch) | four cells extracted | thd |
+| `bandwidth` | at least 60 MHz | 74.73547 MHz | sf_cold | met | four cells extracted | track |
+| `settling` | at most 0.4 mV | 0.0550459 mV | fs_hot | met | four cells extracted | settle |
+| `feedthrough` | at most -54 dB | -81.6028 dB | typical | met | four cells extracted | hold |
+| `offset_residual` | at most 1.5 mV | 0.751 mV | typical sample 11 | met | four cells extracted | trim |
+| `offset_residual_stretch` | at most 0.5 mV | 0.4763 mV | typical sample 12 | met (stretch) | four cells extracted | trim |
+| `offset_untrimmed_sigma` | none, reported | 3.5389 mV | typical, sigma of 20 samples | measured (stretch) | four cells extracted | trim |
+| `trim_range` | at least -0.75, at most 0.75 | -0.3773 (mean - 3 sigma; mean + 3 sigma is 0.3168) | typical, 20 samples | met | four cells extracted | trim |
 | `trim_procedure` | at most 1 LSB | 0 LSB | typical sample 1 | met | four cells extracted | procedure |
-| `noise` | at most 200 uV | 169.961 uV | fast_hot temp=85 | met | four cells extracted | noise |
-| `startup` | at most 5 us | 0.2972 us | sf_cold | met | four cells extracted | startup |
-| `model_thd` | at most 3 dB | 1.4208 dB | fs_hot | met | model against four cells extracted | model |
+| `noise` | at most 200 uV | 181.24 uV | fast_hot temp=85 | met | four cells extracted | noise |
+| `startup` | at most 5 us | 0.2517 us | sf_cold | met | four cells extracted | startup |
+| `model_thd` | at most 3 dB | 5.2614 dB | sf_cold | missed, open | model against four cells extracted | model |
 | `model_trim_procedure` | at most 1 LSB | 0 LSB | typical | met | model | model_trim |
-| `replica_feedforward` | at least 3 | 3.43015 | slow_cold | met | four cells extracted | track |
+| `replica_feedforward` | at least 3 | 3.29162 | fs_hot | met | four cells extracted | track |
 | `stack_margin` | at least 0.05 V | 0.0798488 V | fs_hot | met | four cells extracted | track |
-| `held_through_input_step` | at most 0.4 mV | 0.0524082 mV | fs_hot | met | four cells extracted | settle |
-| `gain_trim_residual` | at most 0.06% | 0.03639% | typical sample 13 | met | four cells extracted | trim |
-| `gain_trim_step` | at most 0.1% | 0.08838% | typical sample 8 | met | four cells extracted | gain |
-| `gain_trim_monotone` | above 0 | 0.06795% | typical sample 3 | met | four cells extracted | gain |
-| `gain_trim_spare` | at least 2 codes | 16 | slow_cold temp=27 vdd=3.3 | met | four cells extracted | gain |
+| `held_through_input_step` | at most 0.4 mV | 0.0550459 mV | fs_hot | met | four cells extracted | settle |
+| `gain_trim_residual` | at most 0.06% | 0.03457% | typical sample 15 | met | four cells extracted | trim |
+| `gain_trim_step` | at most 0.1% | 0.08942% | typical sample 8 | met | four cells extracted | gain |
+| `gain_trim_monotone` | above 0 | 0.06725% | typical sample 6 | met | four cells extracted | gain |
+| `gain_trim_spare` | at least 2 codes | 17 | slow_cold temp=27 vdd=3.3 | met | four cells extracted | gain |
 | `gain_procedure` | at most 1 LSB | 0 LSB | typical sample 1 | met | four cells extracted | gain |
 | `model_gain_procedure` | at most 1 LSB | 0 LSB | typical | met | model | model_trim |
-| `model_thd_level` | at most 3 dB | 1.4231 dB | fs_hot | met | model against four cells extracted | model |
-| `model_offset` | at most 0.25 mV | 0.0978 mV | sf_cold | met | model against four cells extracted | model |
-| `thd_gain_ends` | at most -60 dBc | -72.8188 dBc | typical gain=0 | met | four cells extracted | thd |
-| `bandwidth_gain_ends` | at least 60 MHz | 63.3314 MHz | sf_cold gain=63 | met | four cells extracted | track |
-| `gain_drift` | at most 0.1% | 0.2885% | typical sample 5 | missed (stretch) | four cells extracted | trim |
-| `noise_stretch` | at most 180 uV | 169.961 uV | fast_hot temp=85 | met (stretch) | four cells extracted | noise |
+| `model_thd_level` | at most 3 dB | 3.4824 dB | slow_cold | missed, open | model against four cells extracted | model |
+| `model_offset` | at most 0.25 mV | 0.0588 mV | sf_cold | met | model against four cells extracted | model |
+| `thd_gain_ends` | at most -60 dBc | -72.8304 dBc | typical gain=0 | met | four cells extracted | thd |
+| `bandwidth_gain_ends` | at least 60 MHz | 71.87833 MHz | sf_cold gain=63 | met | four cells extracted | track |
+| `gain_drift` | at most 0.1% | 0.31116% | typical sample 20 | missed (stretch) | four cells extracted | trim |
+| `noise_stretch` | at most 180 uV | 181.24 uV | fast_hot temp=85 | missed (stretch) | four cells extracted | noise |
 
-`signoff/pending` holds no row, cell or fault. The stretch row `gain_drift` is missed and printed as such: the held gain itself drifts by about 0.3% from 27 to -40 C, which no trim at 27 C can take out (datasheet, section Gain trim). Stretch rows gate nothing.
+`signoff/pending` holds two rows, `model_thd` (5.26 dB at sf_cold, 4.86 dB at slow_cold) and `model_thd_level` (3.48 dB at slow_cold), each against 3 dB, after three recorded attempts. Without the steering cell's diode-node filters the channel's THD at the cold corners is a deeper cancellation between blocks (-105.6 dBc at slow_cold, -89.0 dBc at sf_cold), and the held block run's fit does not fix the sampler's harmonics on a moving input to that depth (design note on the model's THD at the cold corners). The model meets both rows at typical, fast_hot and fs_hot. No cell or fault is pending. The stretch row `noise_stretch` is missed by 1.24 uV (181.24 uV at fast_hot and 85 C against 180; the specification's 200 uV is met), since the filters went. The stretch row `gain_drift` is missed and printed as such: the held gain itself drifts by about 0.3% from 27 to -40 C, which no trim at 27 C can take out (datasheet, section Gain trim). Stretch rows gate nothing.
 
-Each drawn cell has a configuration of its own, `signoff/NAME.toml`, with one row of the specification on that cell alone from its locked limits, and the other cells from their schematics. In R9 each ended in SIGNOFF PASS, clean in Magic's full DRC and in the kit's KLayout deck, with an LVS match:
+Each drawn cell has a configuration of its own, `signoff/NAME.toml`, with one row of the specification on that cell alone from its locked limits, and the other cells from their schematics. In R10 each ended in SIGNOFF PASS, clean in Magic's full DRC and in the kit's KLayout deck, with an LVS match:
 
 | Cell | Size | Extracted devices | Wiring | Row on the cell alone, worst corner |
 |---|---|---|---|---|
-| `hortrack_sampler` | 126.4 by 116.6 um (14,733 um2) | 16 MOSFETs, 42 MIM units | 601 fF | `bandwidth` 73.6 MHz at slow_cold (three corners) |
-| `hortrack_input_buffer` | 38.3 by 56.6 um (2,165 um2) | 12 | 398 fF | `feedthrough` -83.5 dB at sf_cold |
-| `hortrack_steering` | 85.4 by 68.8 um (5,871 um2) | 48 MOSFETs (4 dummies), 2 MIM | 904 fF | `thd` -72.5 dBc at typical |
-| `hortrack_output_buffer` | 36.1 by 79.6 um (2,874 um2) | 18 | 611 fF | `bandwidth` 69.7 MHz at sf_cold |
+| `hortrack_sampler` | 126.4 by 116.6 um (14,733 um2) | 16 MOSFETs, 42 MIM units | 601 fF | `bandwidth` 83.3 MHz at slow_cold (three corners) |
+| `hortrack_input_buffer` | 38.3 by 56.6 um (2,165 um2) | 12 | 398 fF | `feedthrough` -83.2 dB at sf_cold |
+| `hortrack_steering` | 85.4 by 68.8 um (5,871 um2) | 48 MOSFETs (4 dummies) | 576 fF | `thd` -72.4 dBc at typical |
+| `hortrack_output_buffer` | 36.1 by 79.6 um (2,874 um2) | 18 | 611 fF | `bandwidth` 79.3 MHz at sf_cold |
 
 The followers and current sources of both buffer pairs are interdigitated A B B A, and the steering cell's tail units and diodes of both halves sit in one common-centroid row with dummies (datasheet, section Layout). The channel simulates 285 MOSFETs with the four cells extracted.
 
-Each planted fault is a patch under `tests/faults/` that `signoff run` applies to a copy of the project. In R9 each failed its check:
+Each planted fault is a patch under `tests/faults/` that `signoff run` applies to a copy of the project. In R10 each failed its check:
 
 | Fault | Patch | Check | Figure in the copy |
 |---|---|---|---|
 | `track` and `hold` exchanged at the clock driver's outputs | `clock_swap.patch` | `function_typical` | 312.6 mV |
 | bias start-up device's gate tied to vss | `startup_gate_tied.patch` | `startup` | 10 to 14 us (never started in the window at typical) |
-| trim DAC's most significant bit at `mult=16` of its 32 units | `trim_msb_halved.patch` | `offset_residual` | 7.70 mV (17 of 20 samples out) |
+| trim DAC's most significant bit at `mult=16` of its 32 units | `trim_msb_halved.patch` | `offset_residual` | 6.81 mV (19 of 20 samples out) |
 | the same halved trim MSB, seen through the model | `trim_msb_halved.patch` | `model_trim_procedure` | 7 to 13 LSB over the corners (bench `model_trim`) |
-| gain DAC's bits 5 and 0 exchanged at their drivers | `gain_bits_swapped.patch` | `gain_trim_step` | 2.34 to 2.78% (every one of 10 samples) |
+| gain DAC's bits 5 and 0 exchanged at their drivers | `gain_bits_swapped.patch` | `gain_trim_step` | 2.34 to 2.79% (every one of 10 samples) |
 | follower MFP1's p-well tap tied to vss in the layout script | `sampler_island_tap_vss.patch` | `lvs` of the sampler | MFP1's body on vss, a third unmatched follower |
 | one source column of the steering cell's tail row left without its strap to vss | `steering_tail_source_open.patch` | `lvs` of the steering cell | a p-half and an n-half tail finger with floating sources, `tail_p` and `tail_n` unmatched |
 
@@ -109,7 +109,7 @@ Other targets, none of which CI runs:
 | `make crossings` | channel and track at eight crossed corners at gain codes 0, 32 and 63, the gain trim's headroom in track and at the held levels at all thirteen corners, and THD at the three crossings where the gain trim has the least room (`bench/crossings.toml`) |
 | `make junction` | THD at every corner with the follower islands' junctions modelled from the kit's pw2dn parameters |
 
-R9 took 2,015 s of wall time on 8 cores, 33.6 minutes against the specification's aim of 30: 1,336 s for the channel's specification stage, 470 s for its five faults, and about 210 s for the rest, that is the tcltests, drawing the four cells and the four drawn cells' configurations, of which the steering cell's THD at five corners took 145 s. The release before (R7, only the sampler drawn) took 1,823 s, and its closing run 1,737 s, so run-to-run spread is some 5%. The three new cells add 22 extracted MOSFETs to every transient (285 against 263, note `simulation-cost.md`), and their configurations add about three minutes. No bench was eased in corners, samples, codes, stimulus, accuracy or limits. The THD deck keeps its 0.5 ns maximum step, since every larger step moved some corner's THD by more than 0.1 dB. On a machine with 2 cores the run would take about four times as long, over two hours, and every cell still to be drawn adds extracted devices and a configuration.
+R10 took 2,032 s of wall time on 8 cores, 33.9 minutes against the specification's aim of 30: 1,426 s for the channel's specification stage, 430 s for its five faults, and about 176 s for the rest, that is the tcltests, drawing the four cells and the four drawn cells' configurations, of which the steering cell's THD at five corners took 123 s. The release before (R9, with the diode-node filters) took 2,015 s, and R7 (only the sampler drawn) 1,823 s, with its closing run at 1,737 s, so run-to-run spread is some 5%. The drawn cells add 22 extracted MOSFETs to every transient (285 against 263 with only the sampler drawn, design note on the simulation cost, before and after the trim bits were merged), and their configurations add about three minutes. The settle bench's two steps in track lengthen its transient from 3.3 to 3.4 us. No bench was eased in corners, samples, codes, stimulus, accuracy or limits. The THD deck keeps its 0.5 ns maximum step, since every larger step moved some corner's THD by more than 0.1 dB. On a machine with 2 cores the run would take about four times as long, over two hours, and every cell still to be drawn adds extracted devices and a configuration.
 
 The tools are ngspice, xschem, Magic, Icarus Verilog (`iverilog -g2012`, `vvp`), Tcl 8.6 with tcltest, the SKY130 PDK under `PDK_ROOT` (sky130A), gnuplot for `make plots` and `make records_plots`, KLayout's Python module (`$PYTHON_EXE`) for `make layout_plot`, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification over the corners and mismatch samples, checks the locked limits and plants the faults. Only a run whose last line is SIGNOFF PASS is signed off. While any row, cell or fault stays in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
