@@ -539,7 +539,7 @@ The procedures on the model have a bench of their own, ``model_trim``, so that t
      - 0 LSB
      - 0 LSB
 
-HD3 is nearly the whole THD on both, except at slow_cold at full scale, where the transistors' HD2 (-112.6 dBc) is larger than their HD3 (-108.1 dBc). The model misses ``model_thd`` at sf_cold and slow_cold and ``model_thd_level`` at slow_cold, and both rows stand open in ``signoff/pending`` after three recorded attempts. Without the diode-node filters the channel's THD at the cold corners is a deeper cancellation between blocks, and the held block run's fit does not fix the sampler's harmonics on a moving input to that depth: fits of the same samples that leave the same residual put the model anywhere from -97.8 to -106.9 dBc at slow_cold (design note on the model's THD at the cold corners). Below full scale the sampling instant that moves with the level is what lets the model follow the transistors at the other corners: fitted from ramps started from a step, it overshot and read 3.17 dB at fast_hot at -6 dBFS (design note on the attempts).
+HD3 is nearly the whole THD on both, except at slow_cold at full scale, where the transistors' HD2 (-112.6 dBc) is larger than their HD3 (-108.1 dBc). The model misses ``model_thd`` at sf_cold and slow_cold and ``model_thd_level`` at slow_cold, and both rows stand open in ``signoff/pending`` after three recorded attempts. Without the diode-node filters the channel's THD at the cold corners is a deeper cancellation between blocks, and the held block run's fit does not fix the sampler's harmonics on a moving input to that depth: fits of the same samples that leave the same residual put the model anywhere from -97.8 to -106.5 dBc at slow_cold (design note on the model's THD at the cold corners). Below full scale the sampling instant that moves with the level is what lets the model follow the transistors at the other corners: fitted from ramps started from a step, it overshot and read 3.17 dB at fast_hot at -6 dBFS (design note on the attempts).
 
 With the trim DAC's most significant bit at half its units (the planted fault), the DAC's run hands the model the halved weight, and the model's trim procedure misses its best code: by 7 to 13 LSB over the corners in R10 (fault ``trim_msb_halved_model``, which reruns the ``model_trim`` bench). With the gain DAC's bits 5 and 0 exchanged (fault ``gain_bits_swapped``), the transistors' largest gain step reads 2.34 to 2.79% on the 10 samples of R10.
 

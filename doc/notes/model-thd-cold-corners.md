@@ -16,7 +16,7 @@ In R9, with the 3 pF filters, the worst errors were 1.42 dB (`model_thd`) and 1.
 
 ## Cause
 
-Without the filters the channel's cold-corner THD is a deeper cancellation between the input followers, the sampler and the output followers: -105.6 dBc at slow_cold, where the third harmonic at the output is about 1.5 uV. The model takes the sampler's held transfer from a still staircase and its sampling instant from twelve samples of the full-scale tone a half. Taken back through the still transfer, those samples lie 31 to 33 uV rms from the best fits of M4's logs at the cold corners, once a constant and a term in the level join the instant. Fits of the same samples that leave that residual and differ only in which small terms they carry put the model's full-scale THD at slow_cold anywhere from -97.8 to -106.9 dBc. The block run does not decide the cold-corner harmonics to within 3 dB.
+Without the filters the channel's cold-corner THD is a deeper cancellation between the input followers, the sampler and the output followers: -105.6 dBc at slow_cold, where the third harmonic at the output is about 1.5 uV. The model takes the sampler's held transfer from a still staircase and its sampling instant from twelve samples of the full-scale tone a half. Taken back through the still transfer, those samples lie 31 to 33 uV rms from the best fits of M4's logs at the cold corners, once a constant and a term in the level join the instant. Fits of the same samples that leave that residual and differ only in which small terms they carry put the model's full-scale THD at slow_cold anywhere from -97.8 to -106.5 dBc. The block run does not decide the cold-corner harmonics to within 3 dB.
 
 At slow_cold the model's HD2 at -6 dBFS (-116.8 dBc, against the transistors' -143.2 dBc) comes from the two halves' even terms, fitted apart, which differ by under a microvolt at full swing.
 
