@@ -20,6 +20,9 @@ Every transistor figure on this page comes from ngspice with four cells as their
    * - M4
      - ``signoff sim signoff/hortrack.toml model --corner CORNER --samples 0``, the model bench at every corner, 2026-12-23
      - commit 018fd24, the circuits and benches of this release
+   * - X4
+     - the channel, track and THD runs of ``make crossings`` (``signoff sim bench/crossings.toml``, eight crossings at gain codes 0, 32 and 63, THD at three of them), 2026-12-23
+     - the circuits of commit 8cdac7c
    * - R9
      - the clean-clone ``.ci/run`` of the release before, 2026-12-22
      - commit d9c74d5, with a 3 pF filter capacitor on each of the steering cell's diode nodes
@@ -864,7 +867,7 @@ Beyond the corners above, the short benches were run once at six crossings of th
      - -85.0 dB
      - 0.10 us
 
-The channel and track benches were repeated on this release's circuits, with the sampler core extracted, at gain codes 0, 32 and 63 (run X3, the channel and track runs of ``make crossings`` on the circuits of commit 1c5eb78, 2026-12-22), at the six crossings above and at two more with low passives, where the gain trim had the least room. Every channel and track row was met at every crossing and code. Settling, feedthrough and start-up in the first table were not repeated. The gain code moves none of the margins, and the bandwidth is lowest at code 63. The last column is the gain trim's least room over V_dsat, of its sense pair and of its tails, in track and at the held levels, at codes 0 and 63 (run H1, bench ``gain_headroom``):
+The channel and track benches were repeated on the circuits of R7, with the sampler core extracted, at gain codes 0, 32 and 63 (run X3, the channel and track runs of ``make crossings`` on the circuits of commit 1c5eb78, 2026-12-22), at the six crossings above and at two more with low passives, where the gain trim had the least room. Every channel and track row was met at every crossing and code. On this release's circuits, four cells drawn and no diode-node filters, the same runs (X4) met every channel and track row again: at worst a replica ratio of 3.115 and a stack margin of 0.067 V (both fs_lowv_hot_rclow, code 0), a bandwidth of 80.1 MHz (ff_hot_rchigh, code 63) and an output common mode of 1.632 V (fs_lowv_hot_rclow); its THD at the three crossings was -79.1 dBc at worst (fs_lowv_hot_rclow, code 63). The table below keeps X3's figures. Settling, feedthrough and start-up in the first table were not repeated. The gain code moves none of the margins, and the bandwidth is lowest at code 63. The last column is the gain trim's least room over V_dsat, of its sense pair and of its tails, in track and at the held levels, at codes 0 and 63 (run H1, bench ``gain_headroom``):
 
 .. list-table::
    :header-rows: 1
@@ -1170,11 +1173,11 @@ What was not run
 ----------------
 
 - Four cells are drawn. The bias, clock, offset trim and gain trim cells are schematic, their places in the floorplan are estimates of area, and the wires between all cells are per-net estimates from that floorplan, since the macro is not assembled. The gain trim's headroom record (``bench/gain_headroom.sp``, not a row) still reads its devices' operating points by instance name, which holds only while the gain trim is schematic.
-- The crossed corners (X3, H1), the offset at two gain codes (O1), THD over the input common mode (C1) and the procedure's code steps on 20 samples (P3) were run on the circuits of R7, with only the sampler drawn, and were not repeated with the four cells drawn. Neither was the junction comparison.
+- The gain trim's headroom at the crossings (H1), the offset at two gain codes (O1), THD over the input common mode (C1) and the procedure's code steps on 20 samples (P3) were run on the circuits of R7, with only the sampler drawn, and were not repeated with the four cells drawn. Neither was the junction comparison. The channel, track and THD runs at the crossings were repeated on this release's circuits (X4), and the crossing table keeps X3's figures.
 - The real-number model is held to the transistors on THD at full scale and 4.9 MHz and at -6 dBFS and 2.97 MHz, on its input-referred offset at trim codes 0, 32 and 63, and on both trim procedures. Its THD over frequency was not repeated on transistors.
 - Every row runs at the input common mode of 0.9 V. THD alone was run from 0.5 to 1.3 V (run C1).
 - The model carries no mismatch, noise, supply dependence or start-up time. Its outputs return at once when ``en`` rises.
-- Mismatch runs only at typical. At the eight crossings of ``make crossings`` (run X3, design note on crossed corners) the channel and track rows were met with the gain trim at codes 0, 32 and 63, and THD ran at the three crossings where the gain trim has the least room (-79.1 dBc worst, fs_lowv_hot_rclow at code 63). The gain trim's bias points keep at least 0.118 V over V_dsat at all thirteen corners (run H1). The trims, the procedures, noise, settling and hold were not run at the crossings.
+- Mismatch runs only at typical. At the eight crossings of ``make crossings`` (run X3, and X4 on this release's circuits; design note on crossed corners) the channel and track rows were met with the gain trim at codes 0, 32 and 63, and THD ran at the three crossings where the gain trim has the least room (-79.1 dBc worst, fs_lowv_hot_rclow at code 63). The gain trim's bias points keep at least 0.118 V over V_dsat at all thirteen corners (run H1). The trims, the procedures, noise, settling and hold were not run at the crossings.
 - The held gain drifts by about 0.3% from 27 to -40 C, so a gain trimmed at 27 C misses the stretch row ``gain_drift``. No circuit cancels the channel's own gain drift.
 - The model misses ``model_thd`` at sf_cold (5.26 dB) and slow_cold (4.86 dB) and ``model_thd_level`` at slow_cold (3.48 dB), against 3 dB (R10). Both rows stand open in ``signoff/pending`` (section Real-number model).
 - The noise at 85 C (181.2 uV at fast_hot, R10) meets the specification's 200 uV and misses the project's stretch row ``noise_stretch`` of 180 uV by 1.2 uV.

@@ -37,3 +37,5 @@ With the cell drawn and extracted again (`signoff sim signoff/hortrack.toml sett
 Without the filters the model bench misses `model_thd` at sf_cold and slow_cold and `model_thd_level` at slow_cold, which stay open (design note on the model's THD at the cold corners).
 
 With `clk` high for 40% of each period on the redrawn cell (run D1: the decks that `signoff sim signoff/hortrack.toml settle --corner CORNER` wrote, with the clock's high time 39.8 ns and every step and read point moved with the hold edge, run by hand in ngspice at the five corners), the step 1 ns after the hold edge, which must then settle in the shorter track phase, reads 0.60 mV at sf_cold and 0.108 mV at slow_cold. The settling row is met with a track phase of half the period, and missed at 40%.
+
+Cost, from hand runs of the typical decks of the final clean-clone run, one after another on this machine (one ngspice thread each): the settle deck with its two steps in track took 28.4 s of CPU against 29.5 s without them (3.4 against 3.3 us), and 28.2 s without them and with the filters put back in the extracted netlist (the release before); the THD deck took 114.2 s against 115.6 s with the filters. No bench got slower. The crossed corners' channel, track and THD runs were repeated on the redrawn cell (run X4 in the datasheet) and met every row, the replica ratio at 3.115 at worst (fs_lowv_hot_rclow).
