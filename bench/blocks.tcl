@@ -31,6 +31,9 @@ namespace eval blocks {
     variable frequency 4.921875e6
     variable segments 6
     variable follow 5e-9
+    # the model's time step, on which the held run's fit follows the model's
+    # own gate
+    variable step 0.1e-9
 }
 
 # Header, cells, supply, enable and bias, shared by every block run. The
@@ -327,12 +330,14 @@ proc blocks::front_run {} {
 
 # Held levels through the input followers, clocked, with the output stage
 # as load: a still staircase down and up, then segments of a full-scale
-# sine at the THD bench's frequency. The gate is read 3, 2 and 1 ns before
+# sine at the THD bench's frequency. The gate is read 2 and 1 ns before
 # the hold edge and the hold node 25 ns after it. The still levels give each
-# half's held transfer, and the sine's samples its sampling instant. With
-# moving 0 the run is the staircase alone, on still_levels levels, and
-# gives the held transfer without the instant.
-proc blocks::held_run {gates {moving 1}} {
+# half's held transfer, and the sine's samples the terms by which a moving
+# input's held value departs from it (blocks::kept). With moving 0 the run
+# is the staircase alone, on still_levels levels, and gives the held
+# transfer with those terms zero. Front is the front run's result, whose
+# input terms and pole give the model's gate on the run's source.
+proc blocks::held_run {front {moving 1}} {
     variable common
     variable amplitude
     variable held_levels
@@ -345,6 +350,7 @@ proc blocks::held_run {gates {moving 1}} {
     variable follow
     variable order
 
+    set gates [list [dict get $front input_p_y0] [dict get $front input_n_y0]]
     set lines [preamble [expr {$moving ? "sampler held levels, still and on a sine" : "sampler held levels, still"}]]
     lappend lines "vclock clock_drive 0 pulse(0 {vdd} 0 0.2n 0.2n 49.8n 100n)" "rclock clock_drive clk 50"
     lappend lines {*}[front] {*}[back $code]
@@ -420,7 +426,6 @@ proc blocks::held_run {gates {moving 1}} {
     for {set index 0} {$index < $count} {incr index} {
         set start [expr {($warm + $index) * $period}]
         foreach node {gate_p gate_n} {
-            lappend lines ".meas tran earliest_${index}_$node find v($node) at=[format %.6g [expr {$start + 47e-9}]]"
             lappend lines ".meas tran early_${index}_$node find v($node) at=[format %.6g [expr {$start + 48e-9}]]"
             lappend lines ".meas tran level_${index}_$node find v($node) at=[format %.6g [expr {$start + 49e-9}]]"
         }
@@ -433,18 +438,21 @@ proc blocks::held_run {gates {moving 1}} {
     set log [simulate held [join $lines \n]]
     set table [table $log {gate_p gate_n hold_p hold_n} $count]
     set early [table $log {gate_p gate_n} $count early]
-    set earliest [table $log {gate_p gate_n} $count earliest]
 
-    # The gate still drifts by a few tens of microvolts a nanosecond at the
-    # end of the track phase with the input still. So every gate is
-    # extrapolated to the edge, and each sample's slope is taken less the
-    # drift that the still levels show at its level.
+    # The still levels give each half's held transfer. On the sine, the
+    # model's own gate, from the source through the input terms and pole,
+    # stands where the circuit's gate was read: the input followers' delay
+    # moves with the level, which their still terms and single pole do not
+    # carry, and only its sum with the sampler's own shows at the edge. The
+    # gate reads of the still levels take out its drift at the end of the
+    # track phase, a few tens of microvolts a nanosecond.
     set result {}
     set halves {}
-    foreach half {p n} x0 $gates {
+    foreach half {p n} x0 $gates sign {1 -1} {
         set still {}
         set samples {}
         set index 0
+        set segment 0
         foreach pair $periods {
             set gate [lindex [dict get $table gate_$half] $index]
             set before [lindex [dict get $early gate_$half] $index]
@@ -452,64 +460,96 @@ proc blocks::held_run {gates {moving 1}} {
             switch -- [lindex $pair 1] {
                 still {
                     dict lappend still gate [expr {2 * $gate - $before}]
-                    dict lappend still drift [expr {($gate - $before) / 1e-9}]
                     dict lappend still held $held
                 }
+                lead {
+                    set start [expr {($warm + $index) * $period}]
+                    set edges [list [expr {$start + 1.5 * $period}] [expr {$start + 2.5 * $period}]]
+                    set gated [model_gate $front $half [list $common $sign $amplitude $omega [lindex $phases $segment]] $start $edges]
+                    incr segment
+                }
                 sine {
-                    lassign [edge [lindex [dict get $earliest gate_$half] $index] $before $gate 1e-9] at_edge slope
-                    lappend samples [list $at_edge $slope $held]
+                    lappend samples [concat [lindex $gated 0] [list $held]]
+                    set gated [lrange $gated 1 end]
                 }
             }
             incr index
         }
         set terms [poly::fit [dict get $still gate] [dict get $still held] $order $x0]
         set result [dict merge $result [store held_$half $x0 $terms]]
-        set drift [poly::fit [dict get $still gate] [dict get $still drift] 2 $x0]
-        set samples [lmap sample $samples {
-            lassign $sample at_edge slope held
-            list $at_edge [expr {$slope - [poly::value $drift $x0 $at_edge]}] $held
-        }]
         lappend halves [list $terms $x0 $samples]
     }
 
-    # One instant for both halves. Fitted apart, the halves' linear terms
-    # differ through the held value's memory of the last sample, and the
-    # difference reads as an HD2 that the channel does not show. A still-only
-    # run measures no instant, and gives zero: its users see a still input at
-    # the edge, whose kept gate does not depend on the instant.
-    set delays [expr {$moving ? [instant $halves] : {0.0 0.0 0.0}}]
+    # One set of terms for both halves. Fitted apart, the halves' linear
+    # terms differ through the held value's memory of the last sample, and
+    # the difference reads as an HD2 that the channel does not show. A
+    # still-only run measures none, and gives zeros: its users see a still
+    # input at the edge, where every term is zero.
+    set kept [expr {$moving ? [kept $halves] : [lrepeat 7 0.0]}]
     foreach half {p n} {
-        for {set power 0} {$power < 3} {incr power} {
-            dict set result held_${half}_delay$power [lindex $delays $power]
+        foreach name {delay0 delay1 delay2 slope2 curve0 curve1 curve2} value $kept {
+            dict set result held_${half}_$name $value
         }
     }
     return $result
 }
 
-# Value and slope at the edge of a gate read three times, step apart, the
-# last a step before the edge, on the parabola through the three
-proc blocks::edge {first second third step} {
-    set value [expr {3 * $third - 3 * $second + $first}]
-    set slope [expr {(2.5 * $third - 4 * $second + 1.5 * $first) / $step}]
-    return [list $value $slope]
+# The model's gate of one half (bench/hortrack.sv's advance): the input
+# terms through the input pole, stepped at the model's step from a still
+# gate at start, on a source of the run's sine segment, sine {common sign
+# amplitude omega phase}, whose window opens from 1 to 1.5 ns after start.
+# Returns the gate, its slope and its curvature at each edge time, from the
+# last step at or before it.
+proc blocks::model_gate {front half sine start edges} {
+    variable step
+    lassign $sine common sign amplitude omega phase
+    set terms [terms $front input_$half]
+    set x0 [dict get $front input_${half}_x0]
+    set factor [expr {1.0 - exp(-2.0 * acos(-1) * [dict get $front input_pole_hz] * $step)}]
+    set gate [poly::value $terms $x0 $common]
+    set slope 0.0
+    set curvature 0.0
+    set result {}
+    set count 1
+    foreach edge $edges {
+        set last [expr {int(floor(($edge - $start) / $step + 1e-6))}]
+        for {} {$count <= $last} {incr count} {
+            set time [expr {$start + $count * $step}]
+            set window [expr {min(1.0, max(0.0, ($time - $start - 1e-9) / 0.5e-9))}]
+            set source [expr {$common + $sign * $window * $amplitude * sin($omega * $time + $phase)}]
+            set move [expr {([poly::value $terms $x0 $source] - $gate) * $factor}]
+            set gate [expr {$gate + $move}]
+            set curvature [expr {($move / $step - $slope) / $step}]
+            set slope [expr {$move / $step}]
+        }
+        lappend result [list $gate $slope $curvature]
+    }
+    return $result
 }
 
-# Sampling instant against the level d of the gate, delay0 + delay1 d +
-# delay2 d^2 seconds after the edge, fitted to the samples of one or more
-# halves, each half its held terms around x0 and its samples, each sample
-# its gate at the edge, its slope and the held value. The held value taken
-# back through the still transfer gives the gate value kept, whose distance
-# from the gate at the edge is the slope times the instant.
-proc blocks::instant {halves} {
+# Terms by which a moving gate's held value departs from the still
+# transfer: the gate kept is
+#   gate + slope (delay0 + delay1 d + delay2 d^2) + slope2 slope^2
+#        + curvature (curve0 + curve1 d + curve2 d^2)
+# with d the gate's distance from x0. The slope terms are a sampling instant
+# that moves with the level, the curvature terms the hold node's lag to
+# second order in time, and the slope's square the followers' shift with the
+# square of the current that charges the hold and gate capacitance. All are
+# zero on a still input. Fitted to the samples of one or more halves, each
+# half its held terms around x0 and its samples, each sample the gate,
+# slope and curvature at the edge and the held value. The held value taken
+# back through the still transfer gives the gate value kept.
+proc blocks::kept {halves} {
     set rows {}
     set shifts {}
     foreach half $halves {
         lassign $half terms x0 samples
         foreach sample $samples {
-            lassign $sample at_edge slope held
-            set d [expr {$at_edge - $x0}]
-            lappend rows [list $slope [expr {$slope * $d}] [expr {$slope * $d * $d}]]
-            lappend shifts [expr {[poly::invert $terms $x0 $held $at_edge] - $at_edge}]
+            lassign $sample gate slope curvature held
+            set d [expr {$gate - $x0}]
+            lappend rows [list $slope [expr {$slope * $d}] [expr {$slope * $d * $d}] [expr {$slope * $slope}] \
+                $curvature [expr {$curvature * $d}] [expr {$curvature * $d * $d}]]
+            lappend shifts [expr {[poly::invert $terms $x0 $held $gate] - $gate}]
         }
     }
     return [poly::least_squares $rows $shifts]
@@ -792,8 +832,7 @@ proc blocks::parameters {{moving 1}} {
     # the trim DAC's run needs no other block's terms, so it goes on beside them
     set trim [start_trim]
     set result [front_run]
-    set gates [list [dict get $result input_p_y0] [dict get $result input_n_y0]]
-    set result [dict merge $result [held_run $gates $moving]]
+    set result [dict merge $result [held_run $result $moving]]
     set holds [list [dict get $result held_p_y0] [dict get $result held_n_y0]]
     set gain [expr {[mean $result input a1] * [mean $result held a1]}]
     set result [dict merge $result [back_run $holds [expr {$amplitude * $gain}]]]

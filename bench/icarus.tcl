@@ -20,7 +20,8 @@ proc icarus::names {} {
         }
         if {$block eq "held"} {
             foreach half {p n} {
-                lappend names held_${half}_delay0 held_${half}_delay1 held_${half}_delay2
+                lappend names held_${half}_delay0 held_${half}_delay1 held_${half}_delay2 held_${half}_slope2 \
+                    held_${half}_curve0 held_${half}_curve1 held_${half}_curve2
             }
         } else {
             lappend names ${block}_pole_hz

@@ -43,7 +43,7 @@ if {[catch {
 
     # block runs and the parameter file
     set parameters [blocks::parameters]
-    dict set parameters step_s 0.1e-9
+    dict set parameters step_s $blocks::step
     set file [file join $folder hortrack.params]
     icarus::write_parameters $file [format "hortrack model parameters at %s (%s, %s V, %s C), written by bench/model.tcl from the block runs" \
         $corner [offset::environment SIGNOFF_PROCESS] [offset::environment SIGNOFF_VDD] $temperature] $parameters

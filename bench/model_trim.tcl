@@ -28,7 +28,7 @@ if {[catch {
     # not measured. The parameter file is for these procedures only; the
     # model bench writes the whole one.
     set parameters [blocks::parameters 0]
-    dict set parameters step_s 0.1e-9
+    dict set parameters step_s $blocks::step
     set file [file join $folder hortrack_still.params]
     icarus::write_parameters $file [format "hortrack model parameters for a still input at %s (%s, %s V, %s C), written by bench/model_trim.tcl; sampling instant not measured, set to zero" \
         $corner [offset::environment SIGNOFF_PROCESS] [offset::environment SIGNOFF_VDD] [offset::environment SIGNOFF_TEMP]] $parameters

@@ -3,7 +3,8 @@
 // capacitor while clk is high and holds from the falling edge, and an output
 // buffer, each a fifth-order polynomial of its own half around its operating
 // point with a single pole. The sampler keeps the gate at an instant that moves
-// with its level, 6-bit trim DACs add an offset (trim) and a share of the held
+// with its level, less a lag along the gate's curvature and a term in its
+// slope's square, 6-bit trim DACs add an offset (trim) and a share of the held
 // differential voltage (gain) at the outputs, and en low drives both outputs to 0 V.
 
 `timescale 1ps/1fs
@@ -38,7 +39,7 @@ module hortrack (
   localparam real PI = 3.14159265358979323846;
 
   real input_gain, track_gain, output_gain;
-  real gate_p, gate_n, slope_p, slope_n, hold_p, hold_n, outbuf_p, outbuf_n;
+  real gate_p, gate_n, slope_p, slope_n, curve_p, curve_n, hold_p, hold_n, outbuf_p, outbuf_n;
   realtime gate_time;
   real trim_volts, gain_factor;
   bit settled;
@@ -78,6 +79,8 @@ module hortrack (
     gate_n = poly(INPUT, N, inn);
     slope_p = 0.0;
     slope_n = 0.0;
+    curve_p = 0.0;
+    curve_n = 0.0;
     hold_p = clk === 1'b0 ? poly(HELD, P, gate_p) : poly(TRACK, P, gate_p);
     hold_n = clk === 1'b0 ? poly(HELD, N, gate_n) : poly(TRACK, N, gate_n);
     gate_time = $realtime;
@@ -90,6 +93,8 @@ module hortrack (
     step_n = (poly(INPUT, N, inn) - gate_n) * input_gain;
     gate_p = gate_p + step_p;
     gate_n = gate_n + step_n;
+    curve_p = (step_p / step_s - slope_p) / step_s;
+    curve_n = (step_n / step_s - slope_n) / step_s;
     slope_p = step_p / step_s;
     slope_n = step_n / step_s;
     gate_time = $realtime;
@@ -101,14 +106,17 @@ module hortrack (
   endtask
 
   // Gate kept by one half at a falling edge now: the gate extrapolated along
-  // its slope to the sampling instant. The extrapolation starts from the
-  // gate's last update, so the result does not depend on whether that update
-  // ran before or after the edge in the same time step.
-  function automatic real kept(int half, real gate, real slope);
-    real d, instant;
+  // its slope to the sampling instant, with the slope's square and the lag
+  // along the curvature. The extrapolation starts from the gate's last
+  // update, so the result does not depend on whether that update ran before
+  // or after the edge in the same time step.
+  function automatic real kept(int half, real gate, real slope, real curvature);
+    real d, instant, lag2;
     d = gate - x0[HELD][half];
     instant = delay[half][0] + delay[half][1] * d + delay[half][2] * d**2;
-    return gate + slope * (instant + ($realtime - gate_time) / 1s);
+    lag2 = curve[half][0] + curve[half][1] * d + curve[half][2] * d**2;
+    return gate + slope * (instant + ($realtime - gate_time) / 1s) + slope2[half] * slope**2
+        + curvature * lag2;
   endfunction
 
   initial begin
@@ -133,8 +141,8 @@ module hortrack (
 
   always @(negedge clk)
     if (settled) begin
-      hold_p = poly(HELD, P, kept(P, gate_p, slope_p));
-      hold_n = poly(HELD, N, kept(N, gate_n, slope_n));
+      hold_p = poly(HELD, P, kept(P, gate_p, slope_p, curve_p));
+      hold_n = poly(HELD, N, kept(N, gate_n, slope_n, curve_n));
     end
 
   // Gain DAC, whose share reaches the outputs through the output pole

@@ -15,9 +15,14 @@ real x0[4][2];
 real terms[4][2][ORDER + 1];
 real pole_hz[4];
 
-// sampling instant of each half, delay0 + delay1 d + delay2 d^2 seconds after
-// the clock's falling edge, d the gate's distance from the held x0
+// terms of each half by which a moving gate's held value departs from the
+// still transfer, d the gate's distance from the held x0: a sampling instant
+// delay0 + delay1 d + delay2 d^2 seconds after the clock's falling edge, a
+// term slope2 in the slope's square, and a lag curve0 + curve1 d + curve2 d^2
+// (s^2) along the gate's curvature
 real delay[2][3];
+real slope2[2];
+real curve[2][3];
 
 real trim_offset, gain_mid;
 real trim_weight[6], gain_weight[6];
@@ -65,9 +70,13 @@ task automatic read_params;
     if (b != HELD)
       required.push_back({blocks[b], "_pole_hz"});
   end
-  foreach (halves[h])
+  foreach (halves[h]) begin
     for (int k = 0; k < 3; k++)
       required.push_back($sformatf("held_%s_delay%0d", halves[h], k));
+    required.push_back($sformatf("held_%s_slope2", halves[h]));
+    for (int k = 0; k < 3; k++)
+      required.push_back($sformatf("held_%s_curve%0d", halves[h], k));
+  end
   required.push_back("trim_offset");
   required.push_back("gain_mid");
   for (int i = 0; i < 6; i++) begin
@@ -116,9 +125,13 @@ task automatic read_params;
     end
     pole_hz[b] = b == HELD ? 0.0 : param({blocks[b], "_pole_hz"});
   end
-  foreach (halves[h])
-    for (int k = 0; k < 3; k++)
+  foreach (halves[h]) begin
+    for (int k = 0; k < 3; k++) begin
       delay[h][k] = param($sformatf("held_%s_delay%0d", halves[h], k));
+      curve[h][k] = param($sformatf("held_%s_curve%0d", halves[h], k));
+    end
+    slope2[h] = param($sformatf("held_%s_slope2", halves[h]));
+  end
   trim_offset = param("trim_offset");
   gain_mid = param("gain_mid");
   for (int i = 0; i < 6; i++) begin

@@ -110,7 +110,8 @@ module hortrack_tb;
       gate = block(INPUT, h, u);
       slope = slope_of(INPUT, h, u) * sign * rate / 2.0;
       d = gate - x0[HELD][h];
-      hold[h] = block(HELD, h, gate + slope * (delay[h][0] + delay[h][1] * d + delay[h][2] * d * d));
+      hold[h] = block(HELD, h, gate + slope * (delay[h][0] + delay[h][1] * d + delay[h][2] * d * d)
+          + slope2[h] * slope * slope);
     end
     return outputs(hold[P], hold[N], 6'd0);
   endfunction

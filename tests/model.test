@@ -98,50 +98,73 @@ test halves-1 {the p and n halves keep their own terms} -body {
     lmap name {block_p_a2 block_n_a2 block_p_a5 block_n_a5} {format %.6f [expr {abs([dict get $result $name])}]}
 } -result {0.010000 0.030000 0.000000 0.000000}
 
-test instant-1 {the sampling instant against the level, from ramps through the edge} -body {
-    # held values of ramps whose kept gate lies instant(d) * s past the edge
+# samples of a tone whose kept gate departs from the gate by known terms
+proc kept_samples {terms x0 sign known omega amplitude phases} {
+    lassign $known t0 t1 t2 s2 c0 c1 c2
+    set samples {}
+    foreach phase $phases {
+        set angle [expr {$phase * acos(-1) / 180}]
+        set d [expr {$sign * $amplitude * sin($angle)}]
+        set slope [expr {$sign * $amplitude * $omega * cos($angle)}]
+        set curvature [expr {-$omega * $omega * $d}]
+        set kept [expr {$x0 + $d + $slope * ($t0 + $t1 * $d + $t2 * $d * $d) + $s2 * $slope * $slope
+            + $curvature * ($c0 + $c1 * $d + $c2 * $d * $d)}]
+        lappend samples [list [expr {$x0 + $d}] $slope $curvature [poly::value $terms $x0 $kept]]
+    }
+    return $samples
+}
+
+test kept-1 {the kept gate's terms from one tone on two halves, each through its own held terms} -body {
+    # the n half sits lower, bends the other way and sees the p half's
+    # samples mirrored; twelve phases a half, as the held run's six segments
+    # of two samples 177 degrees apart give
+    set known {-1.6e-10 2e-11 -4e-11 -5e-17 -5e-18 2e-17 1e-17}
+    set phases {}
+    foreach phase {15 45 75 105 135 165} {
+        lappend phases $phase [expr {$phase + 177.1875}]
+    }
+    set halves {}
+    foreach terms {{1.0 0.92 -0.01 0.03 0 0} {0.98 0.93 0.012 0.028 0 0}} x0 {2.0 1.9} sign {1 -1} {
+        lappend halves [list $terms $x0 [kept_samples $terms $x0 $sign $known 3.0925e7 0.19 $phases]]
+    }
+    lmap value [blocks::kept $halves] {format %.4g $value}
+} -result {-1.6e-10 2e-11 -4e-11 -5e-17 -5e-18 2e-17 1e-17}
+
+test kept-2 {ramps, with no curvature, do not decide the curvature terms} -body {
     set terms {1.0 0.92 -0.01 0.03 0 0}
     set ramps {}
     foreach d {-0.18 -0.1 -0.03 0.04 0.12 0.19} {
         foreach slope {5e6 -5e6 2e6 -2e6} {
-            set instant [expr {70e-12 + 2e-10 * $d - 4e-10 * $d * $d}]
-            lappend ramps [list [expr {2.0 + $d}] $slope [poly::value $terms 2.0 [expr {2.0 + $d + $instant * $slope}]]]
+            lappend ramps [list [expr {2.0 + $d}] $slope 0.0 [poly::value $terms 2.0 [expr {2.0 + $d + 70e-12 * $slope}]]]
         }
     }
-    lmap value [blocks::instant [list [list $terms 2.0 $ramps]]] {format %.4g $value}
-} -result {7e-11 2e-10 -4e-10}
+    blocks::kept [list [list $terms 2.0 $ramps]]
+} -returnCodes error -result {poly: a term is zero at every point}
 
-test instant-2 {one instant from two halves, each through its own held terms} -body {
-    # the n half sits lower and bends the other way, and sees the p half's
-    # samples mirrored
-    set instant {d {expr {70e-12 + 2e-10 * $d - 4e-10 * $d * $d}}}
-    set halves {}
-    foreach terms {{1.0 0.92 -0.01 0.03 0 0} {0.98 0.93 0.012 0.028 0 0}} x0 {2.0 1.9} sign {1 -1} {
-        set ramps {}
-        foreach phase {15 45 75 105 135 165} {
-            foreach shift {0 177.1875} {
-                set angle [expr {($phase + $shift) * acos(-1) / 180}]
-                set d [expr {$sign * 0.19 * sin($angle)}]
-                set slope [expr {$sign * 0.19 * 3.09e7 * cos($angle)}]
-                set kept [expr {$x0 + $d + [apply $instant $d] * $slope}]
-                lappend ramps [list [expr {$x0 + $d}] $slope [poly::value $terms $x0 $kept]]
-            }
-        }
-        lappend halves [list $terms $x0 $ramps]
-    }
-    lmap value [blocks::instant $halves] {format %.4g $value}
-} -result {7e-11 2e-10 -4e-10}
-
-test edge-1 {a sine's value and slope at the edge, from three reads a nanosecond apart} -body {
-    # the parabola's errors come from the third derivative, about 6 uV and
-    # 0.2 percent of the peak slope here
+test model-gate-1 {the model's gate on a windowed sine: the input terms through the discrete pole} -body {
+    # a linear input block, so the gate after the window's transient is the
+    # one-pole recursion's steady response to the sampled sine
+    set front {input_p_x0 0.9 input_p_y0 2.0 input_p_a1 0.95 input_p_a2 0 input_p_a3 0 input_p_a4 0 input_p_a5 0
+        input_pole_hz 2.2e8}
     set omega [expr {2 * acos(-1) * 4.921875e6}]
+    set edges {150e-9 250e-9}
     set result {}
-    foreach phase {0.3 1.4 2.9} {
-        set reads [lmap before {3 2 1} {expr {0.19 * sin($phase - $omega * $before * 1e-9)}}]
-        lassign [blocks::edge {*}$reads 1e-9] value slope
-        lappend result [expr {abs($value - 0.19 * sin($phase)) < 8e-6}] \
-            [expr {abs($slope - 0.19 * $omega * cos($phase)) < 0.19 * $omega * 2e-3}]
+    foreach {gate slope curvature} [concat {*}[blocks::model_gate $front p [list 0.9 1 0.2 $omega 0.7] 0.0 $edges]] \
+        edge $edges {
+        set factor [expr {1 - exp(-2 * acos(-1) * 2.2e8 * $blocks::step)}]
+        set z [expr {$omega * $blocks::step}]
+        # H = factor / (1 - (1 - factor) e^-jz)
+        set re [expr {1 - (1 - $factor) * cos($z)}]
+        set im [expr {(1 - $factor) * sin($z)}]
+        set gain [expr {$factor / hypot($re, $im)}]
+        set shift [expr {-atan2($im, $re)}]
+        set want [lmap t [list $edge [expr {$edge - $blocks::step}] [expr {$edge - 2 * $blocks::step}]] {
+            expr {2.0 + 0.95 * 0.2 * $gain * sin($omega * $t + 0.7 + $shift)}
+        }]
+        lassign $want g0 g1 g2
+        lappend result [expr {abs($gate - $g0) < 1e-9}] \
+            [expr {abs($slope - ($g0 - $g1) / $blocks::step) < 1e-3 * 0.19 * $omega}] \
+            [expr {abs($curvature - ($g0 - 2 * $g1 + $g2) / $blocks::step ** 2) < 1e-3 * 0.19 * $omega ** 2}]
     }
     set result
 } -result {1 1 1 1 1 1}

@@ -51,6 +51,29 @@ The two tones ask for sampling instants whose level terms differ (at slow_cold t
 
 On M4's logs, one tone, a fit with the halves' even terms shared and the held value remembering the step D from the last sample (a term in D and one in D to the fifth) read every row within 1.59 dB at all five corners. Its linear term is 0.26% of the step at slow_cold, so a full-scale step would leave about 1 mV a half in the model, where the settle bench reads 0.012 mV on the transistors at slow_cold. On the tone that term stands in for the input's curvature, which the second tone tells apart. It was not put into the model, because it would make the model wrong on every input step.
 
+## Attempt 4: the model's own gate, and the lag along the curvature
+
+A copy of each transistor THD deck of M4 read, at every held sample, the pins at the edge, each gate 3, 2 and 1 ns before it, and each hold node and output 25 ns after it (run D2: `ngspice` on those decks with the reads added, at 0.5 and 0.1 ns maximum step at the cold corners, and at 0.1 ns at -6 dBFS and at the other three corners). Each of the model's blocks, driven by the circuit's own node before it, then showed its share of the error. At slow_cold, 0.1 ns, full scale, the channel's HD3 at the output is 1.62 uV. The model's gate from the source carries a 3.27 uV HD3 error against the circuit's gate at the edge, in quadrature: the input followers' delay moves with the level, and their still terms and single pole can't carry that. The held terms, driven by the circuit's gate, carry 4.22 uV; the output terms 0.48 uV. At sf_cold, against 12.81 uV at the output, the three errors are 2.28, 6.90 and 0.84 uV.
+
+Fitted to D2's own samples, no form of the kept gate in the circuit's gate met both rows. Referred to the model's gate instead, the form below fitted on the full-scale tone reads within 2.54 dB at full scale and 1.22 dB at -6 dBFS at all five corners, against D2's transistor figures:
+
+    kept = gate + slope (delay0 + delay1 d + delay2 d^2) + slope2 slope^2
+                + curvature (curve0 + curve1 d + curve2 d^2)
+
+The curvature terms are the hold node's lag to second order in time, and the slope's square the followers' shift with the square of the current that charges the hold and gate capacitance. Every term is zero on a still input, so the offsets and the procedures don't see them. With the gate's level alone in place of the curvature (a cubic in d), the full-scale fit read within 1.6 dB but missed at -6 dBFS by 12 dB at slow_cold.
+
+The held block run now fits these seven terms to its twelve sine samples, each half's gate, slope and curvature taken from the model's own input terms and pole on the run's source, stepped at the model's step. The sine samples no longer use the gate reads. Run M5 is `bench/model.tcl` by hand at each corner, in the environment that signoff gives it, on M4's netlists:
+
+| Corner | Transistors, full scale | Model | `model_thd` | Transistors, -6 dBFS | Model | `model_thd_level` |
+|---|---|---|---|---|---|---|
+| typical | -73.02 dBc | -73.03 dBc | 0.01 dB | -84.02 dBc | -83.96 dBc | 0.06 dB |
+| slow_cold | -105.61 dBc | -108.33 dBc | 2.72 dB | -119.23 dBc | -116.72 dBc | 2.51 dB |
+| fast_hot | -82.94 dBc | -82.97 dBc | 0.02 dB | -98.80 dBc | -97.74 dBc | 1.06 dB |
+| fs_hot | -76.51 dBc | -76.45 dBc | 0.05 dB | -93.11 dBc | -92.19 dBc | 0.92 dB |
+| sf_cold | -88.98 dBc | -89.41 dBc | 0.43 dB | -107.16 dBc | -105.66 dBc | 1.50 dB |
+
+The offsets stay within 0.059 mV of the transistors'.
+
 ## What stays
 
-The bench is attempt 1's. `model_thd` (5.26 dB at sf_cold) and `model_thd_level` (3.48 dB at slow_cold) stand in `signoff/pending` as unmet, with those figures. The model meets both rows at typical, fast_hot and fs_hot.
+Both rows are met at every corner, with little margin at slow_cold. There the model's HD3 at full scale is 2 dB under the transistors' (-110.1 against -108.1 dBc), and at -6 dBFS its HD2 (-117.0 dBc, from the halves' even terms, fitted apart) sets its THD, where the transistors' HD2 is -143.2 dBc. D2 also shows that the bench's transistor THD at slow_cold moves with the maximum time step: -105.05 dBc at full scale and -117.37 dBc at -6 dBFS at 0.1 ns, against -105.61 and -119.23 dBc at the bench's 0.5 ns. The seven terms fitted to M4's held run and applied to D2's samples in a script (not the Icarus model, whose figures at 0.5 ns it matches within 0.01 dB) read 3.29 dB at full scale and 0.66 dB at -6 dBFS against the 0.1 ns figures: the full-scale row would miss at slow_cold against the finer transistor run. The bench keeps 0.5 ns, so the rows are met against the transistor figures that the bench makes, and this margin is not shown at a finer step.
