@@ -11,15 +11,24 @@ Every transistor figure on this page comes from ngspice with four cells as their
    * - Run
      - What was run
      - On
-   * - R10
+   * - R11
      - the clean-clone ``.ci/run`` (``signoff run`` on the channel's configuration and on each drawn cell's, five corners), 2026-12-23
-     - commit 8cdac7c, whose circuits, layouts and benches are those of this release
+     - commit 4c80963, whose circuits, layouts, benches and model are those of this release
+   * - R10
+     - the same, 2026-12-23
+     - commit 8cdac7c, the circuits, layouts and transistor benches of this release, and the model before its curvature and slope-square terms
+   * - M5
+     - ``bench/model.tcl`` by hand at every corner in the environment that ``signoff sim signoff/hortrack.toml model --corner CORNER --samples 0`` gives it, on M4's netlists, 2026-12-23
+     - the model and benches of commit 4c80963
+   * - D2
+     - the transistor THD decks of M4, with reads of the pins, gates, hold nodes and outputs at every held sample added, run by hand in ngspice at 0.5 and 0.1 ns maximum step, 2026-12-23
+     - the circuits of commit 8cdac7c
    * - D1
      - the settle bench's decks as ``signoff sim signoff/hortrack.toml settle --corner CORNER`` wrote them, run by hand in ngspice with ``clk`` high for 39.8 ns of each 100 ns and every step and read point moved with the falling edge, five corners, 2026-12-23
      - the circuits of commit 8cdac7c
    * - M4
      - ``signoff sim signoff/hortrack.toml model --corner CORNER --samples 0``, the model bench at every corner, 2026-12-23
-     - commit 018fd24, the circuits and benches of this release
+     - commit 018fd24, the circuits of this release and the model before its curvature and slope-square terms
    * - X4
      - the channel, track and THD runs of ``make crossings`` (``signoff sim bench/crossings.toml``, eight crossings at gain codes 0, 32 and 63, THD at three of them), 2026-12-23
      - the circuits of commit 8cdac7c
@@ -422,8 +431,8 @@ Real-number model
      - gate node to hold node
      - while ``clk`` is high, the same terms
    * - sampler, held
-     - gate node at the sampling instant to hold node
-     - signed terms to fifth order, applied at the falling edge of ``clk`` to the gate extrapolated along its slope to a sampling instant that depends on the level; the hold node then stays until ``clk`` rises
+     - gate node at the falling edge to hold node
+     - signed terms to fifth order, applied at the falling edge of ``clk`` to the gate kept: the gate extrapolated along its slope to a sampling instant that depends on the level, with a term in the slope's square and a lag along the gate's curvature that depends on the level; the hold node then stays until ``clk`` rises
    * - output follower
      - hold node to pin
      - gain, pole and signed terms, into 2 pF
@@ -436,11 +445,11 @@ Real-number model
 
 ``en`` low drives both outputs to 0 V. ``vdd`` and ``vss`` keep the pin list and are not used, since a parameter file describes one corner. The poles are integrated at a fixed 0.1 ns step. Every number comes from a parameter file that the model reads at time 0 (``+params=FILE``). The model bench writes one at each corner, and ``make model`` copies the typical corner's into ``model/hortrack_typical.params`` for the chip team. The model carries no mismatch, no noise and no start-up time.
 
-The model bench (``bench/model.tcl`` with the block runs of ``bench/blocks.tcl``) takes every term from the blocks' own runs at the corner, each block fed by its real source and loaded by its next stage, at the DC levels and codes that it sees in the channel, with the top cell's own wire estimates. The input followers are driven from 1 kOhm at levels on Chebyshev nodes over 0.2 V a side around 0.9 V, with ``clk`` held high and the sampler, the output followers, both trims and the 2 pF loads behind them. The held terms come from a staircase of still levels through the input followers, clocked at 10 MS/s, run down and back up so that the held value's memory of the previous step is the same for both halves. Segments of a full-scale 4.9 MHz sine, each a lead period and two held samples, give the sampling instant as a function of the level, in one fit for both halves. The output followers are driven at the held level and swing, and the gain trim's output is read at each single bit. The trim DAC's weights come from a clocked run of the whole channel with the input shorted, timed like the offset benches, at code 0, at each single bit and at each lower bit added to code 32, so that they carry the held pedestal's move with the code. Each lower bit's weight is the mean of its step from code 0 and from code 32, and ``trim_offset`` is the output at code 0 less the output at code 32, where the output followers were fitted, so the channel's own offset is counted once. The sampler's terms must come from held values: at typical the channel's THD is the hold-edge term, because the falling gate couples onto C_H through the follower's gate capacitance, and at slow_cold the blocks' third-order terms cancel each other, which the model keeps because every term keeps its sign.
+The model bench (``bench/model.tcl`` with the block runs of ``bench/blocks.tcl``) takes every term from the blocks' own runs at the corner, each block fed by its real source and loaded by its next stage, at the DC levels and codes that it sees in the channel, with the top cell's own wire estimates. The input followers are driven from 1 kOhm at levels on Chebyshev nodes over 0.2 V a side around 0.9 V, with ``clk`` held high and the sampler, the output followers, both trims and the 2 pF loads behind them. The held terms come from a staircase of still levels through the input followers, clocked at 10 MS/s, run down and back up so that the held value's memory of the previous step is the same for both halves. Segments of a full-scale 4.9 MHz sine, each a lead period and two held samples, give the terms by which a moving input's held value departs from the still transfer, in one fit for both halves: a sampling instant and a lag along the gate's curvature, each quadratic in the level, and a term in the slope's square. Each sample's gate, slope and curvature are the model's own, from the input terms and pole on the run's source, so the fit also carries the input followers' delay that moves with the level, which their still terms and single pole don't (design note on the model's THD at the cold corners). All these terms are zero on a still input. The output followers are driven at the held level and swing, and the gain trim's output is read at each single bit. The trim DAC's weights come from a clocked run of the whole channel with the input shorted, timed like the offset benches, at code 0, at each single bit and at each lower bit added to code 32, so that they carry the held pedestal's move with the code. Each lower bit's weight is the mean of its step from code 0 and from code 32, and ``trim_offset`` is the output at code 0 less the output at code 32, where the output followers were fitted, so the channel's own offset is counted once. The sampler's terms must come from held values: at typical the channel's THD is the hold-edge term, because the falling gate couples onto C_H through the follower's gate capacitance, and at slow_cold the blocks' third-order terms cancel each other, which the model keeps because every term keeps its sign.
 
-The model bench compares the model with the transistor channel at every corner (R10, and M4 before it with the same figures). The model runs the THD bench's stimulus and read instants in Icarus (4.921875 MHz, 0.8 Vpp, 128 held samples), and again at -6 dBFS and 2.96875 MHz (19 cycles in 64 held samples), and its held samples go through the same ngspice fft and spectrum script as the transistors'. The transistor runs are made again inside the bench, since benches share no results. The -6 dBFS transistor run takes reltol 1e-5, because at slow_cold its harmonics sit near -120 dBc, under the sign-off reltol's numerical floor (design note on the model's floor). The bench also reads the transistors' input-referred offset at trim codes 0, 32 and 63 in one transient and the model's at the same codes through the same timing.
+The model bench compares the model with the transistor channel at every corner (R11, and M5 before it with the same figures). The model runs the THD bench's stimulus and read instants in Icarus (4.921875 MHz, 0.8 Vpp, 128 held samples), and again at -6 dBFS and 2.96875 MHz (19 cycles in 64 held samples), and its held samples go through the same ngspice fft and spectrum script as the transistors'. The transistor runs are made again inside the bench, since benches share no results. The -6 dBFS transistor run takes reltol 1e-5, because at slow_cold its harmonics sit near -120 dBc, under the sign-off reltol's numerical floor (design note on the model's floor). The bench also reads the transistors' input-referred offset at trim codes 0, 32 and 63 in one transient and the model's at the same codes through the same timing.
 
-The procedures on the model have a bench of their own, ``model_trim``, so that the planted trim fault reruns no transistor THD. Its block runs are those that a still input uses: the held run is the still staircase alone (20 periods against the model bench's 54) and the sampling-instant terms are zero. The production trim procedure runs with the model as its measurement, at input offsets from -25 to +25 mV in 5 mV steps, and the gain procedure with gain errors of -2 to +2% injected into the model's held terms, each against the model's best of all 64 codes.
+The procedures on the model have a bench of their own, ``model_trim``, so that the planted trim fault reruns no transistor THD. Its block runs are those that a still input uses: the held run is the still staircase alone (20 periods against the model bench's 54) and the terms of a moving input are zero. The production trim procedure runs with the model as its measurement, at input offsets from -25 to +25 mV in 5 mV steps, and the gain procedure with gain errors of -2 to +2% injected into the model's held terms, each against the model's best of all 64 codes.
 
 .. list-table::
    :header-rows: 1
@@ -452,11 +461,11 @@ The procedures on the model have a bench of their own, ``model_trim``, so that t
      - fs_hot
      - sf_cold
    * - THD at full scale, 4.92 MHz, model
-     - -73.09 dBc
-     - -100.75 dBc
-     - -81.98 dBc
-     - -75.37 dBc
-     - -94.24 dBc
+     - -73.03 dBc
+     - -108.33 dBc
+     - -82.97 dBc
+     - -76.45 dBc
+     - -89.41 dBc
    * - THD at full scale, 4.92 MHz, transistors
      - -73.02 dBc
      - -105.61 dBc
@@ -464,17 +473,17 @@ The procedures on the model have a bench of their own, ``model_trim``, so that t
      - -76.51 dBc
      - -88.98 dBc
    * - Model error (``model_thd``, at most 3 dB)
-     - 0.07 dB
-     - 4.86 dB, missed
-     - 0.96 dB
-     - 1.14 dB
-     - 5.26 dB, missed
+     - 0.01 dB
+     - 2.72 dB
+     - 0.02 dB
+     - 0.05 dB
+     - 0.43 dB
    * - THD at -6 dBFS, 2.97 MHz, model
-     - -83.98 dBc
-     - -115.74 dBc
-     - -97.17 dBc
-     - -91.47 dBc
-     - -108.49 dBc
+     - -83.96 dBc
+     - -116.72 dBc
+     - -97.74 dBc
+     - -92.19 dBc
+     - -105.66 dBc
    * - THD at -6 dBFS, 2.97 MHz, transistors (reltol 1e-5)
      - -84.02 dBc
      - -119.23 dBc
@@ -482,17 +491,17 @@ The procedures on the model have a bench of their own, ``model_trim``, so that t
      - -93.11 dBc
      - -107.16 dBc
    * - Model error (``model_thd_level``, at most 3 dB)
-     - 0.04 dB
-     - 3.48 dB, missed
-     - 1.63 dB
-     - 1.64 dB
-     - 1.34 dB
+     - 0.06 dB
+     - 2.51 dB
+     - 1.06 dB
+     - 0.92 dB
+     - 1.50 dB
    * - HD2 at full scale, model and transistors
-     - -102.1, -104.1 dBc
-     - -119.6, -112.6 dBc
+     - -102.3, -104.1 dBc
+     - -118.6, -112.6 dBc
      - -100.8, -102.4 dBc
      - -99.2, -98.8 dBc
-     - -124.2, -109.7 dBc
+     - -127.2, -109.7 dBc
    * - Input-referred offset at trim codes 0, 32 and 63, model
      - -29.62, 1.447, 31.56 mV
      - -29.22, 1.360, 31.01 mV
@@ -542,7 +551,7 @@ The procedures on the model have a bench of their own, ``model_trim``, so that t
      - 0 LSB
      - 0 LSB
 
-HD3 is nearly the whole THD on both, except at slow_cold at full scale, where the transistors' HD2 (-112.6 dBc) is larger than their HD3 (-108.1 dBc). The model misses ``model_thd`` at sf_cold and slow_cold and ``model_thd_level`` at slow_cold, and both rows stand open in ``signoff/pending`` after three recorded attempts. Without the diode-node filters the channel's THD at the cold corners is a deeper cancellation between blocks, and the held block run's fit does not fix the sampler's harmonics on a moving input to that depth: fits of the same samples that leave the same residual put the model anywhere from -97.8 to -106.5 dBc at slow_cold (design note on the model's THD at the cold corners). Below full scale the sampling instant that moves with the level is what lets the model follow the transistors at the other corners: fitted from ramps started from a step, it overshot and read 3.17 dB at fast_hot at -6 dBFS (design note on the attempts).
+HD3 is nearly the whole THD on both, except at slow_cold at full scale, where the transistors' HD2 (-112.6 dBc) is larger than their HD3 (-108.1 dBc). The model meets both rows at every corner, with the least margin at slow_cold (2.72 and 2.51 dB), where the channel's THD is a deep cancellation between its blocks. There the model's HD3 at full scale is 2 dB under the transistors', and at -6 dBFS its HD2 (-117.0 dBc, from the halves' even terms, fitted apart) sets its THD. The transistor figures depend on the THD decks' maximum time step at slow_cold: at 0.1 ns instead of the benches' 0.5 ns they read -105.05 dBc at full scale and -117.37 dBc at -6 dBFS, against which the model's terms give about 3.3 and 0.7 dB (run D2, a script on the model's equations, not the Icarus model; design note on the model's THD at the cold corners). Below full scale the sampling instant that moves with the level is what lets the model follow the transistors at the other corners: fitted from ramps started from a step, it overshot and read 3.17 dB at fast_hot at -6 dBFS (design note on the attempts).
 
 With the trim DAC's most significant bit at half its units (the planted fault), the DAC's run hands the model the halved weight, and the model's trim procedure misses its best code: by 7 to 13 LSB over the corners in R10 (fault ``trim_msb_halved_model``, which reruns the ``model_trim`` bench). With the gain DAC's bits 5 and 0 exchanged (fault ``gain_bits_swapped``), the transistors' largest gain step reads 2.34 to 2.79% on the 10 samples of R10.
 
@@ -551,7 +560,7 @@ The model's own testbench (``model/hortrack_tb.sv``, run by ``make test`` throug
 Characteristics
 ---------------
 
-From R10, model rows included. The bench that made each figure is named. The rows from ``replica_feedforward`` on are the project's own, added by the reviews of the plan and with the gain trim of the specification's later revision, which gives the gain trim no figures of its own.
+From R10, and the model bench's rows from R11, which repeated every other figure of R10. The bench and run that made each figure are named. The rows from ``replica_feedforward`` on are the project's own, added by the reviews of the plan and with the gain trim of the specification's later revision, which gives the gain trim no figures of its own.
 
 .. list-table::
    :header-rows: 1
@@ -684,11 +693,11 @@ From R10, model rows included. The bench that made each figure is named. The row
      - startup
    * - ``model_thd``
      - at most 3 dB
-     - 5.2614 dB
-     - sf_cold
-     - missed, open
+     - 2.719 dB
+     - slow_cold
+     - met
      - model against four cells extracted
-     - model, run R10
+     - model, run R11
    * - ``model_trim_procedure``
      - at most 1 LSB
      - 0 LSB
@@ -761,18 +770,18 @@ From R10, model rows included. The bench that made each figure is named. The row
      - model_trim, run R10
    * - ``model_thd_level``
      - at most 3 dB
-     - 3.4824 dB
+     - 2.5086 dB
      - slow_cold
-     - missed, open
+     - met
      - model against four cells extracted
-     - model, run R10
+     - model, run R11
    * - ``model_offset``
      - at most 0.25 mV
      - 0.0588 mV
      - sf_cold
      - met
      - model against four cells extracted
-     - model, run R10
+     - model, run R11
    * - ``thd_gain_ends``
      - at most -60 dBc
      - -72.8304 dBc
@@ -1179,7 +1188,8 @@ What was not run
 - The model carries no mismatch, noise, supply dependence or start-up time. Its outputs return at once when ``en`` rises.
 - Mismatch runs only at typical. At the eight crossings of ``make crossings`` (run X3, and X4 on this release's circuits; design note on crossed corners) the channel and track rows were met with the gain trim at codes 0, 32 and 63, and THD ran at the three crossings where the gain trim has the least room (-79.1 dBc worst, fs_lowv_hot_rclow at code 63). The gain trim's bias points keep at least 0.118 V over V_dsat at all thirteen corners (run H1). The trims, the procedures, noise, settling and hold were not run at the crossings.
 - The held gain drifts by about 0.3% from 27 to -40 C, so a gain trimmed at 27 C misses the stretch row ``gain_drift``. No circuit cancels the channel's own gain drift.
-- The model misses ``model_thd`` at sf_cold (5.26 dB) and slow_cold (4.86 dB) and ``model_thd_level`` at slow_cold (3.48 dB), against 3 dB (R10). Both rows stand open in ``signoff/pending`` (section Real-number model).
+- The model meets ``model_thd`` and ``model_thd_level`` against the transistor runs that its bench makes at a 0.5 ns maximum step (R11). Against a finer transistor run at 0.1 ns, its full-scale error at slow_cold would be about 3.3 dB (run D2, section Real-number model).
+- The model's THD over frequency (M2's parameter files) and over level (L1) were made with the model's earlier sampler terms, before the curvature and slope-square terms, and were not repeated.
 - The noise at 85 C (181.2 uV at fast_hot, R10) meets the specification's 200 uV and misses the project's stretch row ``noise_stretch`` of 180 uV by 1.2 uV.
 - The noise figure is an estimate: ngspice's .noise in track mode plus 2kT/C_H at unit gain, since ngspice has no periodic noise analysis. The kit gives the logic nfets that are fully on in track (clock gates, enable inverters, the bit drivers of both trims) an undefined or far too small thermal noise. The noise bench bounds each of them from 4kT g_on, taken from a probe between the device's labelled nets, and its transfer to the output, and adds the bound (1.6 to 1.8 uV in R10) to the total. With the four cells extracted and the diode-node filters in place (R9) the noise read 3 to 5 uV lower than in R7 (159.9 against 164.6 uV at typical), which was not traced further.
 - The kit's pw2dn diode can't be used in a transient in ngspice, which gives it about 18 times its charge. The junction comparison uses its parameters in a charge model of the bench instead.

@@ -239,10 +239,12 @@ Findings
      - A full-scale step 1 ns into track read 0.69 mV at slow_cold: the diode-node filters delayed C_R's current.
      - serious
      - Filters removed (design note on the replica current's delay).
-     - Row ``settling``, steps in track; model THD rows open cold.
+     - Row ``settling``, steps in track; model THD rows met (R11).
 
 Runs
 ----
+
+R11 is the clean-clone ``.ci/run`` of commit 4c80963 on 2026-12-23, with an empty HOME, ``CI=true`` and a copy of the shared folder beside the clone. Its circuits and transistor benches are R10's, and its model carries the kept gate's curvature and slope-square terms, fitted on the model's own gate. All five configurations ended in SIGNOFF PASS: the channel's with spec 29 of 29 items and faults 5 of 5, and nothing in ``signoff/pending``. Every row's figure equals R10's but ``model_thd`` (2.719 dB, slow_cold) and ``model_thd_level`` (2.5086 dB, slow_cold), both met. The run counted 165 passed and 0 failed in 1,908 s of wall time on 8 cores (1,340 s for the channel's specification stage, 397 s for its faults).
 
 R10 is the clean-clone ``.ci/run`` of commit 8cdac7c on 2026-12-23, with an empty HOME, ``CI=true`` and a copy of the shared folder beside the clone, the first without the steering cell's diode-node filters and with the settle bench's steps in track. The four drawn cells' configurations ended in SIGNOFF PASS, and the channel's in SIGNOFF OPEN: spec 27 of 29 items, with ``model_thd`` and ``model_thd_level`` missed at the cold corners and open in ``signoff/pending``, and faults 5 of 5. The run counted 165 passed and 0 failed in 2,032 s of wall time on 8 cores: 1,426 s for the channel's specification and 430 s for its faults. M4 is the model bench at every corner on commit 018fd24, the same circuits, which R10 repeated figure for figure. D1 is the settle bench's decks of the same circuits run by hand with ``clk`` high for 39.8 ns of each period.
 

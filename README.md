@@ -19,9 +19,9 @@ Each half is a chain of three source followers in g5v0d10v5 devices. A pfet foll
 
 ## Results
 
-The transistor figures below come from one run, called R10 here: the clean-clone `.ci/run` of commit 8cdac7c on 2026-12-23, whose circuits, layouts and benches are those of this release, with an empty HOME and `CI=true`. In every row four cells are their drawn layouts, extracted with capacitance only: the sampler core, the input buffer pair, the steering cell and the output buffer pair. The bias, clock and both trim cells are their schematic netlists, and the wires between cells are per-net estimates from the macro floorplan (datasheet, section Floorplan). signoff prints such rows as "on the schematic", because not every block is extracted. The model rows come from the same run. Each row names the bench that made it. The corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and fast_hot (ff, 3.6 V, 85 C, low), and two of the project's own: fs_hot (fs, 3.6 V, 85 C, low) and sf_cold (sf, 3.0 V, -40 C, high). The mismatch rows use fixed seeds at typical. R10 met every row but `model_thd` and `model_thd_level`, which the model misses at the cold corners and which stand open in `signoff/pending`. The channel's configuration therefore ended in SIGNOFF OPEN, the four drawn cells' in SIGNOFF PASS, and the run counted 165 passed and 0 failed. The rows from `replica_feedforward` on are the project's own, added by the reviews of the plan and with the gain trim of the specification's later revision, which gives the gain trim no figures of its own.
+The transistor figures below come from one run, called R10 here: the clean-clone `.ci/run` of commit 8cdac7c on 2026-12-23, whose circuits, layouts and transistor benches are those of this release, with an empty HOME and `CI=true`. In every row four cells are their drawn layouts, extracted with capacitance only: the sampler core, the input buffer pair, the steering cell and the output buffer pair. The bias, clock and both trim cells are their schematic netlists, and the wires between cells are per-net estimates from the macro floorplan (datasheet, section Floorplan). signoff prints such rows as "on the schematic", because not every block is extracted. The rows of the model bench (`model_thd`, `model_thd_level`, `model_offset`) come from R11, the clean-clone `.ci/run` of commit 4c80963 on 2026-12-23, which changed only the real-number model and repeated every other figure of R10. Each row names the bench and run that made it. The corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and fast_hot (ff, 3.6 V, 85 C, low), and two of the project's own: fs_hot (fs, 3.6 V, 85 C, low) and sf_cold (sf, 3.0 V, -40 C, high). The mismatch rows use fixed seeds at typical. R11 met every row of the specification but the stretch rows `gain_drift` and `noise_stretch`, which gate nothing, with nothing in `signoff/pending`. All five configurations ended in SIGNOFF PASS (the channel's with 29 of 29 rows and 5 of 5 faults), and the run counted 165 passed and 0 failed in 1,908 s. The rows from `replica_feedforward` on are the project's own, added by the reviews of the plan and with the gain trim of the specification's later revision, which gives the gain trim no figures of its own.
 
-| Row | Limit | Worst | Where | Status | Netlist | Bench (run R10) |
+| Row | Limit | Worst | Where | Status | Netlist | Bench (run R10 unless named) |
 |---|---|---|---|---|---|---|
 | `function_typical` | at most 1 mV | 0.0857223 mV | typical | met | four cells extracted | channel |
 | `function` | at most 1 mV | 0.0857223 mV | typical | met | four cells extracted | channel |
@@ -40,7 +40,7 @@ The transistor figures below come from one run, called R10 here: the clean-clone
 | `trim_procedure` | at most 1 LSB | 0 LSB | typical sample 1 | met | four cells extracted | procedure |
 | `noise` | at most 200 uV | 181.24 uV | fast_hot temp=85 | met | four cells extracted | noise |
 | `startup` | at most 5 us | 0.2517 us | sf_cold | met | four cells extracted | startup |
-| `model_thd` | at most 3 dB | 5.2614 dB | sf_cold | missed, open | model against four cells extracted | model |
+| `model_thd` | at most 3 dB | 2.719 dB | slow_cold | met | model against four cells extracted | model (R11) |
 | `model_trim_procedure` | at most 1 LSB | 0 LSB | typical | met | model | model_trim |
 | `replica_feedforward` | at least 3 | 3.29162 | fs_hot | met | four cells extracted | track |
 | `stack_margin` | at least 0.05 V | 0.0798488 V | fs_hot | met | four cells extracted | track |
@@ -51,14 +51,14 @@ The transistor figures below come from one run, called R10 here: the clean-clone
 | `gain_trim_spare` | at least 2 codes | 17 | slow_cold temp=27 vdd=3.3 | met | four cells extracted | gain |
 | `gain_procedure` | at most 1 LSB | 0 LSB | typical sample 1 | met | four cells extracted | gain |
 | `model_gain_procedure` | at most 1 LSB | 0 LSB | typical | met | model | model_trim |
-| `model_thd_level` | at most 3 dB | 3.4824 dB | slow_cold | missed, open | model against four cells extracted | model |
-| `model_offset` | at most 0.25 mV | 0.0588 mV | sf_cold | met | model against four cells extracted | model |
+| `model_thd_level` | at most 3 dB | 2.5086 dB | slow_cold | met | model against four cells extracted | model (R11) |
+| `model_offset` | at most 0.25 mV | 0.0588 mV | sf_cold | met | model against four cells extracted | model (R11) |
 | `thd_gain_ends` | at most -60 dBc | -72.8304 dBc | typical gain=0 | met | four cells extracted | thd |
 | `bandwidth_gain_ends` | at least 60 MHz | 71.87833 MHz | sf_cold gain=63 | met | four cells extracted | track |
 | `gain_drift` | at most 0.1% | 0.31116% | typical sample 20 | missed (stretch) | four cells extracted | trim |
 | `noise_stretch` | at most 180 uV | 181.24 uV | fast_hot temp=85 | missed (stretch) | four cells extracted | noise |
 
-`signoff/pending` holds two rows, `model_thd` (5.26 dB at sf_cold, 4.86 dB at slow_cold) and `model_thd_level` (3.48 dB at slow_cold), each against 3 dB, after three recorded attempts. Without the steering cell's diode-node filters the channel's THD at the cold corners is a deeper cancellation between blocks (-105.6 dBc at slow_cold, -89.0 dBc at sf_cold), and the held block run's fit does not fix the sampler's harmonics on a moving input to that depth (design note on the model's THD at the cold corners). The model meets both rows at typical, fast_hot and fs_hot. No cell or fault is pending. The stretch row `noise_stretch` is missed by 1.24 uV (181.24 uV at fast_hot and 85 C against 180; the specification's 200 uV is met), since the filters went. The stretch row `gain_drift` is missed and printed as such: the held gain itself drifts by about 0.3% from 27 to -40 C, which no trim at 27 C can take out (datasheet, section Gain trim). Stretch rows gate nothing.
+`signoff/pending` holds nothing: no row, cell or fault is open. The model meets `model_thd` and `model_thd_level` at slow_cold with the least margin (2.72 and 2.51 dB against 3), against transistor runs at the bench's 0.5 ns maximum step; at 0.1 ns the transistors' THD there moves, and the model's full-scale error would be about 3.3 dB (datasheet, section Real-number model; design note on the model's THD at the cold corners). The stretch row `noise_stretch` is missed by 1.24 uV (181.24 uV at fast_hot and 85 C against 180; the specification's 200 uV is met), since the filters went. The stretch row `gain_drift` is missed and printed as such: the held gain itself drifts by about 0.3% from 27 to -40 C, which no trim at 27 C can take out (datasheet, section Gain trim). Stretch rows gate nothing.
 
 Each drawn cell has a configuration of its own, `signoff/NAME.toml`, with one row of the specification on that cell alone from its locked limits, and the other cells from their schematics. In R10 each ended in SIGNOFF PASS, clean in Magic's full DRC and in the kit's KLayout deck, with an LVS match:
 
@@ -109,7 +109,7 @@ Other targets, none of which CI runs:
 | `make crossings` | channel and track at eight crossed corners at gain codes 0, 32 and 63, the gain trim's headroom in track and at the held levels at all thirteen corners, and THD at the three crossings where the gain trim has the least room (`bench/crossings.toml`) |
 | `make junction` | THD at every corner with the follower islands' junctions modelled from the kit's pw2dn parameters |
 
-R10 took 2,032 s of wall time on 8 cores, 33.9 minutes against the specification's aim of 30: 1,426 s for the channel's specification stage, 430 s for its five faults, and about 176 s for the rest, that is the tcltests, drawing the four cells and the four drawn cells' configurations, of which the steering cell's THD at five corners took 123 s. The release before (R9, with the diode-node filters) took 2,015 s, and R7 (only the sampler drawn) 1,823 s, with its closing run at 1,737 s, so run-to-run spread is some 5%. The drawn cells add 22 extracted MOSFETs to every transient (285 against 263 with only the sampler drawn, design note on the simulation cost, before and after the trim bits were merged), and their configurations add about three minutes. The settle bench's two steps in track lengthen its transient from 3.3 to 3.4 us. No bench was eased in corners, samples, codes, stimulus, accuracy or limits. The THD deck keeps its 0.5 ns maximum step, since every larger step moved some corner's THD by more than 0.1 dB. On a machine with 2 cores the run would take about four times as long, over two hours, and every cell still to be drawn adds extracted devices and a configuration.
+R11 took 1,908 s of wall time on 8 cores, 31.8 minutes against the specification's aim of 30: 1,340 s for the channel's specification stage and 397 s for its five faults. R10 took 2,032 s, 33.9 minutes: 1,426 s for the channel's specification stage, 430 s for its five faults, and about 176 s for the rest, that is the tcltests, drawing the four cells and the four drawn cells' configurations, of which the steering cell's THD at five corners took 123 s. The release before (R9, with the diode-node filters) took 2,015 s, and R7 (only the sampler drawn) 1,823 s, with its closing run at 1,737 s, so run-to-run spread is some 5%. The drawn cells add 22 extracted MOSFETs to every transient (285 against 263 with only the sampler drawn, design note on the simulation cost, before and after the trim bits were merged), and their configurations add about three minutes. The settle bench's two steps in track lengthen its transient from 3.3 to 3.4 us. No bench was eased in corners, samples, codes, stimulus, accuracy or limits. The THD deck keeps its 0.5 ns maximum step, since every larger step moved some corner's THD by more than 0.1 dB. On a machine with 2 cores the run would take about four times as long, over two hours, and every cell still to be drawn adds extracted devices and a configuration.
 
 The tools are ngspice, xschem, Magic, Icarus Verilog (`iverilog -g2012`, `vvp`), Tcl 8.6 with tcltest, the SKY130 PDK under `PDK_ROOT` (sky130A), gnuplot for `make plots` and `make records_plots`, KLayout's Python module (`$PYTHON_EXE`) for `make layout_plot`, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification over the corners and mismatch samples, checks the locked limits and plants the faults. Only a run whose last line is SIGNOFF PASS is signed off. While any row, cell or fault stays in `signoff/pending`, the verdict is SIGNOFF OPEN.
 

@@ -34,7 +34,7 @@ The steering cell has no capacitor on its diode nodes, in the schematic and in t
 
 With the cell drawn and extracted again (`signoff sim signoff/hortrack.toml settle track --corner CORNER` and `noise --at temp=85` at each corner), the step at the start of track reads 0.014 mV at worst (sf_cold), and the settling row's worst is the step 1 ns into the hold, 0.055 mV at fs_hot. The bandwidth rises at every corner (74.7 MHz at sf_cold, from 66.0), and the replica ratio rises at typical and the cold corners and falls a little at the hot ones, to 3.29 at fs_hot (from 3.47) against its 3. The noise reads 181.24 uV at fast_hot and 85 C, within the specification's 200 uV, and misses the project's stretch row of 180 uV by 1.24 uV.
 
-Without the filters the model bench misses `model_thd` at sf_cold and slow_cold and `model_thd_level` at slow_cold, which stay open (design note on the model's THD at the cold corners).
+Without the filters the model bench missed `model_thd` at sf_cold and slow_cold and `model_thd_level` at slow_cold, until the model's kept gate took a lag along its curvature and a term in its slope's square, fitted on the model's own gate (design note on the model's THD at the cold corners).
 
 With `clk` high for 40% of each period on the redrawn cell (run D1: the decks that `signoff sim signoff/hortrack.toml settle --corner CORNER` wrote, with the clock's high time 39.8 ns and every step and read point moved with the hold edge, run by hand in ngspice at the five corners), the step 1 ns after the hold edge, which must then settle in the shorter track phase, reads 0.60 mV at sf_cold and 0.108 mV at slow_cold. The settling row is met with a track phase of half the period, and missed at 40%.
 

@@ -55,12 +55,12 @@ On M4's logs, one tone, a fit with the halves' even terms shared and the held va
 
 A copy of each transistor THD deck of M4 read, at every held sample, the pins at the edge, each gate 3, 2 and 1 ns before it, and each hold node and output 25 ns after it (run D2: `ngspice` on those decks with the reads added, at 0.5 and 0.1 ns maximum step at the cold corners, and at 0.1 ns at -6 dBFS and at the other three corners). Each of the model's blocks, driven by the circuit's own node before it, then showed its share of the error. At slow_cold, 0.1 ns, full scale, the channel's HD3 at the output is 1.62 uV. The model's gate from the source carries a 3.27 uV HD3 error against the circuit's gate at the edge, in quadrature: the input followers' delay moves with the level, and their still terms and single pole can't carry that. The held terms, driven by the circuit's gate, carry 4.22 uV; the output terms 0.48 uV. At sf_cold, against 12.81 uV at the output, the three errors are 2.28, 6.90 and 0.84 uV.
 
-Fitted to D2's own samples, no form of the kept gate in the circuit's gate met both rows. Referred to the model's gate instead, the form below fitted on the full-scale tone reads within 2.54 dB at full scale and 1.22 dB at -6 dBFS at all five corners, against D2's transistor figures:
+Of nine forms of the kept gate, each fitted to D2's own samples in the circuit's gate, none met both rows at slow_cold. Referred to the model's gate instead, the form below fitted on the full-scale tone reads within 2.54 dB at full scale and 1.22 dB at -6 dBFS at all five corners, against D2's transistor figures:
 
     kept = gate + slope (delay0 + delay1 d + delay2 d^2) + slope2 slope^2
                 + curvature (curve0 + curve1 d + curve2 d^2)
 
-The curvature terms are the hold node's lag to second order in time, and the slope's square the followers' shift with the square of the current that charges the hold and gate capacitance. Every term is zero on a still input, so the offsets and the procedures don't see them. With the gate's level alone in place of the curvature (a cubic in d), the full-scale fit read within 1.6 dB but missed at -6 dBFS by 12 dB at slow_cold.
+The curvature terms are the hold node's lag to second order in time, and the slope's square the followers' shift with the square of the current that charges the hold and gate capacitance. Every term is zero on a still input, so the offsets and the procedures don't see them. With a constant and terms in d, d^2 and d^3 in place of the curvature and the slope's square, the same fit met both rows at slow_cold but missed at -6 dBFS at sf_cold by 4.3 dB.
 
 The held block run now fits these seven terms to its twelve sine samples, each half's gate, slope and curvature taken from the model's own input terms and pole on the run's source, stepped at the model's step. The sine samples no longer use the gate reads. Run M5 is `bench/model.tcl` by hand at each corner, in the environment that signoff gives it, on M4's netlists:
 
@@ -76,4 +76,4 @@ The offsets stay within 0.059 mV of the transistors'.
 
 ## What stays
 
-Both rows are met at every corner, with little margin at slow_cold. There the model's HD3 at full scale is 2 dB under the transistors' (-110.1 against -108.1 dBc), and at -6 dBFS its HD2 (-117.0 dBc, from the halves' even terms, fitted apart) sets its THD, where the transistors' HD2 is -143.2 dBc. D2 also shows that the bench's transistor THD at slow_cold moves with the maximum time step: -105.05 dBc at full scale and -117.37 dBc at -6 dBFS at 0.1 ns, against -105.61 and -119.23 dBc at the bench's 0.5 ns. The seven terms fitted to M4's held run and applied to D2's samples in a script (not the Icarus model, whose figures at 0.5 ns it matches within 0.01 dB) read 3.29 dB at full scale and 0.66 dB at -6 dBFS against the 0.1 ns figures: the full-scale row would miss at slow_cold against the finer transistor run. The bench keeps 0.5 ns, so the rows are met against the transistor figures that the bench makes, and this margin is not shown at a finer step.
+Both rows are met at every corner, with little margin at slow_cold; R11, the clean-clone `.ci/run` of commit 4c80963, read the same figures as M5. There the model's HD3 at full scale is 2 dB under the transistors' (-110.1 against -108.1 dBc), and at -6 dBFS its HD2 (-117.0 dBc, from the halves' even terms, fitted apart) sets its THD, where the transistors' HD2 is -143.2 dBc. D2 also shows that the bench's transistor THD at slow_cold moves with the maximum time step: -105.05 dBc at full scale and -117.37 dBc at -6 dBFS at 0.1 ns, against -105.61 and -119.23 dBc at the bench's 0.5 ns. The seven terms fitted to M4's held run and applied to D2's samples in a script (not the Icarus model, whose figures at 0.5 ns it matches within 0.01 dB) read 3.29 dB at full scale and 0.66 dB at -6 dBFS against the 0.1 ns figures: the full-scale row would miss at slow_cold against the finer transistor run. The bench keeps 0.5 ns, so the rows are met against the transistor figures that the bench makes, and this margin is not shown at a finer step.
