@@ -825,8 +825,8 @@ proc blocks::thd_deck {amplitude bin count {reltol {}}} {
 }
 
 # Every block's parameters at the run's corner. With moving 0 the held run
-# is the shorter still staircase, which gives no sampling instant: for
-# benches whose model sees a still input at every hold edge.
+# is the shorter still staircase, which gives none of the terms of a moving
+# input: for benches whose model sees a still input at every hold edge.
 proc blocks::parameters {{moving 1}} {
     variable amplitude
     # the trim DAC's run needs no other block's terms, so it goes on beside them

@@ -23,14 +23,15 @@ if {[catch {
 
     # Block runs for a still input. Both procedures' benches hold the input
     # still from 1 ns into a period to the hold edge, so the sampler keeps
-    # the gate where it stands and the sampling instant does not enter: the
-    # held run is the still staircase alone, and its instant terms are zero,
-    # not measured. The parameter file is for these procedures only; the
+    # the gate where it stands, and the terms of a moving input (the sampling
+    # instant, the slope's square and the lag along the curvature) do not
+    # enter: the held run is the still staircase alone, and those terms are
+    # zero, not measured. The parameter file is for these procedures only; the
     # model bench writes the whole one.
     set parameters [blocks::parameters 0]
     dict set parameters step_s $blocks::step
     set file [file join $folder hortrack_still.params]
-    icarus::write_parameters $file [format "hortrack model parameters for a still input at %s (%s, %s V, %s C), written by bench/model_trim.tcl; sampling instant not measured, set to zero" \
+    icarus::write_parameters $file [format "hortrack model parameters for a still input at %s (%s, %s V, %s C), written by bench/model_trim.tcl; terms of a moving input not measured, set to zero" \
         $corner [offset::environment SIGNOFF_PROCESS] [offset::environment SIGNOFF_VDD] [offset::environment SIGNOFF_TEMP]] $parameters
 
     set all {}

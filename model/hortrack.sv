@@ -3,7 +3,7 @@
 // capacitor while clk is high and holds from the falling edge, and an output
 // buffer, each a fifth-order polynomial of its own half around its operating
 // point with a single pole. The sampler keeps the gate at an instant that moves
-// with its level, less a lag along the gate's curvature and a term in its
+// with its level, plus signed terms along the gate's curvature and in its
 // slope's square, 6-bit trim DACs add an offset (trim) and a share of the held
 // differential voltage (gain) at the outputs, and en low drives both outputs to 0 V.
 

@@ -98,7 +98,8 @@ module hortrack_tb;
   // the falling edge. The model sees each input half a step after the bench
   // sets it, and its single-pole step lags a ramp by a fixed time, so each
   // gate at the edge is the input block's value that much earlier. The
-  // sampler keeps it at its own instant along the gate's slope.
+  // sampler keeps it at its own instant along the gate's slope, plus the
+  // slope's square term; a steady ramp has no curvature at the edge.
   function automatic real expected_ramp(real v, real rate);
     real factor, lag_s, hold[2];
     factor = 1.0 - $exp(-2.0 * 3.14159265358979323846 * pole_hz[INPUT] * step_s);
